@@ -1,0 +1,82 @@
+"""Running ngspice decks and reading their results, for the Thiquad benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that signoff gives, or the typical one outside signoff."""
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "process": os.environ.get("SIGNOFF_PROCESS", "tt"),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+    }
+
+
+def header_lines(cells=None):
+    """Models and cells: signoff's files when it runs the bench, else the kit's library and the named cells' netlists."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        return [f".include {header}", f".include {netlist}"]
+    here = corner()
+    lines = [f".lib {KIT_LIB} {here['process']}", f".temp {here['temp']}", f".param vdd={here['vdd']}"]
+    paths = sorted((ROOT / "build/netlist").glob("*.spice")) if cells is None else [ROOT / f"build/netlist/{cell}.spice" for cell in cells]
+    lines += [f".include {path}" for path in paths]
+    return lines
+
+
+def run(deck, folder, name, timeout_s=None):
+    """Run one deck in batch mode; return its output. Any ngspice error fails the run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout_s)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if re.search(r"(?i)\berror\b|fatal|no convergence|timestep too small|failed!", line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{path}: ngspice failed: {(bad or [log[-400:]])[0]}")
+    return log
+
+
+def measures(log):
+    """The 'name = value' lines of a log, by name (the last one wins)."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})", log):
+        found[name.lower()] = float(value)
+    return found
+
+
+def read_wrdata(path, columns):
+    """A wrdata file of `columns` vectors: a time array and one array a vector."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: expected {2 * columns} columns, found {data.shape}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def crossings(time, voltage, level, rising=True):
+    """Times where the waveform crosses the level in one direction, by linear interpolation."""
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    if time.size < 2 or time.size != voltage.size:
+        raise ValueError("a waveform needs matching time and voltage arrays of two points or more")
+    above = voltage >= level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    v0, v1 = voltage[index], voltage[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)

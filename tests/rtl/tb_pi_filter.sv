@@ -1,0 +1,83 @@
+`timescale 1ns/1ps
+module tb_pi_filter;
+  `include "bench.svh"
+
+  logic              clk = 0, rst_n = 0, start = 0, load = 0, run = 0;
+  logic [7:0]        alpha = 8'd28, beta = 8'd13, k = 8'd84, start_code = 8'd100;
+  logic [23:0]       kp, ki, y;
+  logic [7:0]        k_used;
+  logic              busy;
+  logic signed [3:0] error = 0;
+
+  gain_scale scale (.clk, .rst_n, .start, .alpha, .beta, .k, .kp, .ki, .k_used, .busy);
+  pi_filter filter (.clk, .rst_n, .load, .start_code, .run, .error, .kp, .ki, .y);
+
+  always #10 clk = ~clk;
+
+  task automatic divide(input logic [7:0] new_k);
+    @(negedge clk);
+    k     = new_k;
+    start = 1;
+    @(negedge clk);
+    start = 0;
+    while (busy) @(negedge clk);
+  endtask
+
+  initial begin
+    bit ok;
+    logic [23:0] expected;
+
+    #25 rst_n = 1;
+
+    // COEFFICIENTS
+    divide(8'd84);
+    check(kp == (28 << 16) / 84 && ki == (13 << 12) / 84 && k_used == 84,
+          $sformatf("K=84/256: kp=%0d ki=%0d", kp, ki));
+    divide(8'd26);
+    check(kp == (28 << 16) / 26 && ki == (13 << 12) / 26,
+          $sformatf("K=26/256: kp=%0d ki=%0d", kp, ki));
+    divide(8'd0);
+    check(kp == 28 << 16 && ki == 13 << 12 && k_used == 0, "K=0 divides as 1/256");
+    divide(8'd84);
+
+    // RAMP FOR A CONSTANT ERROR
+    @(negedge clk);
+    load = 1;
+    @(negedge clk);
+    load  = 0;
+    error = 4'sd3;
+    run   = 1;
+    ok    = 1;
+    for (int n = 0; n < 100; n++) begin
+      #1;
+      expected = 24'((100 << 16) + n * 3 * ki + 3 * kp);
+      if (y != expected) ok = 0;
+      @(negedge clk);
+    end
+    check(ok, "e=+3 ramps y by 3 ki a cycle above 3 kp");
+    check(y[23:16] > 100, $sformatf("e>0 raises the fine code (%0d)", y[23:16]));
+
+    error = -4'sd2;
+    #1;
+    check(y == 24'((100 << 16) + 100 * 3 * ki - 2 * kp), "proportional step to e=-2");
+    @(negedge clk);
+    check(y == 24'((100 << 16) + 100 * 3 * ki - 2 * ki - 2 * kp), "e<0 lowers the integrator");
+
+    // SATURATION WITHOUT WRAP
+    error = 4'sd7;
+    ok = 1;
+    for (int n = 0; n < 5000; n++) begin
+      @(negedge clk);
+      if (filter.integ < (100 << 16)) ok = 0;
+    end
+    check(ok && filter.integ == 24'hFF_FFFF && y == 24'hFF_FFFF, "integrator holds at 255 + fraction");
+    error = -4'sd8;
+    repeat (5000) @(negedge clk);
+    check(filter.integ == 0 && y == 0, "integrator holds at 0");
+    error = 4'sd0;
+    @(negedge clk);
+    check(filter.integ == 0, "no wrap below 0");
+
+    finish_bench("tb_pi_filter");
+  end
+endmodule

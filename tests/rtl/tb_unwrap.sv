@@ -1,0 +1,59 @@
+`timescale 1ns/1ps
+module tb_unwrap;
+  `include "bench.svh"
+  `include "top.svh"
+  `include "apb.svh"
+
+  task automatic sample(input int ones, input int expected, input string what);
+    tdc_q = thermometer(ones);
+    @(posedge clk);
+    #1;
+    check(dut.error == expected, $sformatf("%s: count %0d, difference %0d, e=%0d (expected %0d)",
+                                           what, ones, dut.difference, dut.error, expected));
+  endtask
+
+  initial begin
+    bit steady;
+
+    #40 rst_n = 1'b1;
+    apb_write(4'd0, 16'h0021);
+    repeat (10) @(posedge clk);
+
+    // STEADY FEEDBACK
+    steady = 1;
+    repeat (100) begin
+      @(posedge clk);
+      #1;
+      if (dut.difference != 0) steady = 0;
+    end
+    check(steady, "difference constant at 0 over 100 cycles of regular feedback");
+    // The loop keeps tracking here: a hold would clear the accumulated difference.
+
+    sample(0, -8, "no slip");
+    sample(16, 7, "no slip");
+
+    // FEEDBACK BEHIND
+    fb_skip = 1;
+    repeat (5) @(posedge clk);
+    check(dut.difference == -1, $sformatf("a dropped feedback edge reads -1 (%0d)", dut.difference));
+    sample(0, 7, "feedback behind, saturated low");
+    sample(16, 7, "feedback behind, saturated high");
+    sample(5, -3, "feedback behind, inside the window");
+
+    // FEEDBACK AHEAD
+    fb_extra = 2;
+    repeat (6) @(posedge clk);
+    check(dut.difference == 1, $sformatf("two extra feedback edges read +1 (%0d)", dut.difference));
+    sample(16, -8, "feedback ahead, saturated high");
+    sample(0, -8, "feedback ahead, saturated low");
+    sample(11, 3, "feedback ahead, inside the window");
+
+    // MANY SLIPS
+    fb_skip = 40;
+    repeat (50) @(posedge clk);
+    check(dut.difference == -39, $sformatf("40 dropped edges read -39 without wrap (%0d)", dut.difference));
+    sample(0, 7, "after 40 slips, saturated low");
+
+    finish_bench("tb_unwrap");
+  end
+endmodule
