@@ -9,7 +9,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 
-STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COARSE_BITS, FINE_BITS, TRIM_BITS = 5, 8, 7
 SETTLE_CYCLES = 3
 COUNT_CYCLES = 6
@@ -76,8 +75,7 @@ def _driver(lines, name, net, level, vdd):
 
 def deck(points, corner, tstop):
     lines = ["* dco band table", *spicerun.header_lines(), ".options klu"]
-    if not os.environ.get("SIGNOFF_HEADER"):
-        lines.append(f".include {STD_CELLS}")
+    lines += spicerun.kit_cells(["sky130_fd_sc_hd__inv_1"], lines)
     vdd = corner["vdd"]
     lines += ["vss vss 0 0", f"vlogic vlogic 0 {vdd}",
               f"ven_in en_in 0 pwl(0 {vdd} {START_S:g} {vdd} {START_S + 100e-12:g} 0)"]

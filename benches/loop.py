@@ -16,11 +16,10 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 START_ERROR = 200e-12
 STEPS_PER_CYCLE = 50
-TRACK_CYCLES = 140
+TRACK_CYCLES = 130
 LOCK_CYCLES = 64
 LOCK_BAND_LSB = 3
 PRE_DELAY = 60e-9
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = ROOT / "build/rtl/thiquad_cosim"
 
 # Logic interface, in the d_cosim vector order (MSB first)
@@ -35,10 +34,10 @@ TOP_PORTS = (["vdd", "0", "ref_in", "out_i", "out_q", "en"] + [f"c{k}" for k in 
 
 
 # PRESETS
-def choose_codes(frequency, target):
+def choose_codes(frequency, target, bands=range(32)):
     """Coarse band whose fine range holds the target nearest its middle, and the fine code by interpolation."""
     best = None
-    for coarse in range(32):
+    for coarse in bands:
         low, high = frequency(coarse, 0), frequency(coarse, 255)
         if low <= target <= high:
             centre = abs((target - low) / (high - low) - 0.5)
@@ -65,11 +64,19 @@ def presets(folder, target, models=()):
     import tdc
     setup = {"coarse": 16, "fine": 128, "fine_step": 5e-4, "lsb": 30e-12, "zero": 255e-12}
     if "dco" not in models:
-        bands = [(coarse, fine) for coarse in range(32) for fine in (0, 255)]
-        table = dict(zip(bands, dco.frequencies(bands, folder / "dco_bands")))
-        coarse, fine = choose_codes(lambda c, f: table[(c, f)], target)
+        # Every fourth band at mid fine code places the target; only the bands around it get their ends.
+        probes = [(coarse, 128) for coarse in (*range(0, 32, 4), 31)]
+        middles = [hz for hz, _ in dco.simulate(probes, folder / "dco", "probe")[0]]
+        if not np.all(np.diff(middles) > 0):
+            raise ValueError("the DCO's band middles do not rise with the coarse code")
+        estimate = int(round(np.interp(target, middles, [coarse for coarse, _ in probes])))
+        around = [coarse for coarse in range(estimate - 2, estimate + 3) if 0 <= coarse <= 31]
+        ends = [(coarse, fine) for coarse in around for fine in (0, 255)]
+        found = dco.simulate(ends, folder / "dco", "ends", slowest=0.5 * target)[0]
+        table = {point: hz for point, (hz, _) in zip(ends, found)}
+        coarse, fine = choose_codes(lambda c, f: table.get((c, f), float("nan")), target, around)
         near = [(coarse, fine - 16), (coarse, fine), (coarse, fine + 16)]
-        f_minus, f_mid, f_plus = dco.frequencies(near, folder / "dco_near")
+        f_minus, f_mid, f_plus = [hz for hz, _ in dco.simulate(near, folder / "dco", "near", slowest=0.5 * target)[0]]
         fine = int(round(fine + 16 * (target - f_mid) / ((f_plus - f_minus) / 2)))
         _, step = loop_gain(f_minus, f_plus, 32, 1.0)
         setup.update({"coarse": coarse, "fine": fine, "fine_step": step, "f_mid": f_mid})
@@ -81,29 +88,6 @@ def presets(folder, target, models=()):
 
 
 # DECK
-def kit_cells(needed, defined):
-    """The kit's standard-cell subcircuits that the deck uses and the cells' netlist doesn't define."""
-    text = KIT_CELLS.read_text()
-    parts = []
-    for name in needed:
-        if name.lower() in defined:
-            continue
-        match = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends", text)
-        if not match:
-            raise ValueError(f"{name} is not in the kit's standard cells")
-        parts.append(match[0])
-    return parts
-
-
-def defined_subcircuits(lines):
-    names = set()
-    for line in lines:
-        path = line.split(None, 1)[1] if line.lower().startswith(".include") else None
-        if path and Path(path).exists():
-            names |= {n.lower() for n in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(path).read_text())}
-    return names
-
-
 MODEL_BLOCKS = ("refbuf", "dco", "divider", "outbuf", "fbdiv", "tdc", "quad")
 OSCILLATOR = ("xbias", "xdac", "xring", "xsplit", "xskew")
 
@@ -149,7 +133,7 @@ def loop_deck(setup, ref_delay, stop, record, folder, models=()):
         top.write_text(top_with_models(models, setup))
         lines.append(f".include {ROOT / 'benches/models/bench_models.spice'}")
     lines += [f".include {path}" for path in (ROOT / "spice/fbdiv.spice", top, ROOT / "benches/spine.spice")]
-    lines += kit_cells(["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"], defined_subcircuits(lines))
+    lines += spicerun.kit_cells(["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"], lines)
     plusargs = " ".join(f'"+{name}={setup[name] if name != "k" else round(setup["k"] * 256)}"'
                         for name in ("coarse", "fine", "trim", "m", "k"))
     digital_in = " ".join(f"d_{name}" for name in LOGIC_IN)
@@ -181,6 +165,8 @@ def loop_deck(setup, ref_delay, stop, record, folder, models=()):
     lines += [
         ".model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p",
         ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p input_load=1e-15",
+        "* KLU loses the operating point of this deck, so the default solver is kept",
+        ".options method=trap",
         ".control",
         "set num_threads=1",
         "save " + " ".join(record),
@@ -248,7 +234,7 @@ def main():
     parser.add_argument("--folder", default=None)
     options = parser.parse_args()
     here = spicerun.corner()
-    n = int(os.environ.get("SIGNOFF_N", "24"))
+    n = int(round(float(os.environ.get("SIGNOFF_N", "24"))))
     folder = Path(options.folder or os.environ.get("SIGNOFF_DIR") or ROOT / f"build/loop/{here['name']}")
     folder.mkdir(parents=True, exist_ok=True)
     target = n * F_REF

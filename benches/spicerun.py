@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -37,6 +38,25 @@ def header_lines(cells=None):
     paths = sorted((ROOT / "build/netlist").glob("*.spice")) if cells is None else [ROOT / f"build/netlist/{cell}.spice" for cell in cells]
     lines += [f".include {path}" for path in paths]
     return lines
+
+
+def kit_cells(names, lines):
+    """The kit's standard-cell subcircuits that a deck uses and its included files don't define."""
+    defined = set()
+    for line in lines:
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]).exists():
+            defined |= {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(words[1]).read_text())}
+    text = KIT_CELLS.read_text()
+    parts = []
+    for name in names:
+        if name.lower() in defined:
+            continue
+        match = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends", text)
+        if not match:
+            raise SimulationError(f"{name} is not in the kit's standard cells")
+        parts.append(match[0])
+    return parts
 
 
 def run(deck, folder, name, timeout_s=None):
