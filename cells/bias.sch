@@ -96,8 +96,8 @@ C {lab_pin.sym} 220 530 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 500 0 0 {name=l27 sig_type=std_logic lab=vss}
 T {clears the start-up once b rises} 240 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 500 0 0 {name=MNS
-W=0.42
-L=1
+W=2
+L=0.15
 nf=1
 mult=1
 model=nfet_01v8
@@ -107,7 +107,7 @@ C {lab_pin.sym} 480 470 0 0 {name=l28 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 440 500 0 0 {name=l29 sig_type=std_logic lab=k}
 C {lab_pin.sym} 480 530 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 500 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {start-up kick: pulls pbias down while the loop is off} 500 520 0 0 0.15 0.15 {}
+T {start-up kick: pulls pbias down while the loop is off, strong enough to slew the DAC gates in tens of ns} 500 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 500 0 0 {name=MPEN
 W=2
 L=0.15

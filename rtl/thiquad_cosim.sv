@@ -100,6 +100,10 @@ module thiquad_cosim (
     while (dut.scale.busy) @(negedge boot_clk);
     apb_write(4'd0, 16'b10_0001);
 
+    // Clock on until TRACK is entered with the presets, then stop, so the
+    // first reference edge is the first that the loop acts on.
+    while (dut.state != 4'd3) @(posedge boot_clk);
+    #1;
     boot_running = 1'b0;
     wait (ref_clk === 1'b0);
     boot = 1'b0;

@@ -45,7 +45,6 @@ module thiquad_ctrl (
 
   assign pready  = 1'b1;
   assign pslverr = 1'b0;
-  assign en      = 1'b1;
 
   // REGISTERS
   logic       enable, restart, chop_en, start_at_track, divide_write;
@@ -83,6 +82,13 @@ module thiquad_ctrl (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) qdec_sampled <= 1'b0;
     else        qdec_sampled <= qdec;
+
+  // OSCILLATOR ENABLE
+  // Bias and DCO stay off while reset is asserted and start on the first
+  // clock edge after it, so the ring starts from a defined stopped state.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) en <= 1'b0;
+    else        en <= 1'b1;
 
   // SEQUENCER
   logic hold, bypass, tracking, running, enter_track;
