@@ -19,8 +19,8 @@ STEPS_PER_CYCLE = 50
 TRACK_CYCLES = 130
 LOCK_CYCLES = 64
 LOCK_BAND_LSB = 3
-# The bias settles to about a fine step's worth of DAC current 400 ns after en rises
-PRE_DELAY = 500e-9
+# The bias settles to a fine step's worth of DAC current about 300 ns after en rises
+PRE_DELAY = 350e-9
 COSIM = ROOT / "build/rtl/thiquad_cosim"
 
 # Logic interface, in the d_cosim vector order (MSB first)

@@ -91,10 +91,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 220 470 0 0 {name=l24 sig_type=std_logic lab=k}
-C {lab_pin.sym} 180 500 0 0 {name=l25 sig_type=std_logic lab=s}
+C {lab_pin.sym} 180 500 0 0 {name=l25 sig_type=std_logic lab=b}
 C {lab_pin.sym} 220 530 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 500 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {clears the start-up once the sense copy sees current} 240 520 0 0 0.15 0.15 {}
+T {clears the start-up once b rises} 240 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 500 0 0 {name=MNS
 W=2
 L=0.15
@@ -125,29 +125,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 980 500 0 0 {name=C1 model=cap_mim_m3_1 W=10 L
 C {lab_pin.sym} 980 470 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 530 0 0 {name=l37 sig_type=std_logic lab=pbias}
 T {pbias filter to vdd so the DAC gate follows supply steps} 1010 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 300 0 0 {name=MPS
-W=4
-L=0.5
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1780 330 0 0 {name=l40 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1740 300 0 0 {name=l41 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1780 270 0 0 {name=l42 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 300 0 0 {name=l43 sig_type=std_logic lab=vdd}
-T {sense copy of pbias, wide so it outpulls MNW once pbias falls below about 1 V} 1800 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 500 0 0 {name=MNW
-W=0.42
-L=8
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1780 470 0 0 {name=l44 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1740 500 0 0 {name=l45 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1780 530 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1780 500 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {weak load of the sense copy, a few uA at every corner} 1800 520 0 0 0.15 0.15 {}
