@@ -19,8 +19,10 @@ STEPS_PER_CYCLE = 50
 TRACK_CYCLES = 130
 LOCK_CYCLES = 64
 LOCK_BAND_LSB = 3
-# The bias settles to a fine step's worth of DAC current about 300 ns after en rises
-PRE_DELAY = 350e-9
+# Bias and DCO settle to about a fine step 300 ns after en rises
+PRE_DELAY = 450e-9
+PRE_RUNS = 3
+PRESET_TOLERANCE = 2e-4
 COSIM = ROOT / "build/rtl/thiquad_cosim"
 
 # Logic interface, in the d_cosim vector order (MSB first)
@@ -71,7 +73,9 @@ def presets(folder, target, models=()):
         if not np.all(np.diff(middles) > 0):
             raise ValueError("the DCO's band middles do not rise with the coarse code")
         estimate = int(round(np.interp(target, middles, [coarse for coarse, _ in probes])))
-        around = [coarse for coarse in range(estimate - 2, estimate + 3) if 0 <= coarse <= 31]
+        # The bench reads the ring soon after it starts, before the bias has recovered, so it reads
+        # high; the bands above the estimate are kept for the correction from the pre-run.
+        around = [coarse for coarse in range(estimate - 2, estimate + 5) if 0 <= coarse <= 31]
         ends = [(coarse, fine) for coarse in around for fine in (0, 255)]
         found = dco.simulate(ends, folder / "dco", "ends", slowest=0.5 * target)[0]
         table = {point: hz for point, (hz, _) in zip(ends, found)}
@@ -80,12 +84,25 @@ def presets(folder, target, models=()):
         f_minus, f_mid, f_plus = [hz for hz, _ in dco.simulate(near, folder / "dco", "near", slowest=0.5 * target)[0]]
         fine = int(round(fine + 16 * (target - f_mid) / ((f_plus - f_minus) / 2)))
         _, step = loop_gain(f_minus, f_plus, 32, 1.0)
-        setup.update({"coarse": coarse, "fine": fine, "fine_step": step, "f_mid": f_mid})
+        setup.update({"coarse": coarse, "fine": fine, "fine_step": step, "f_mid": f_mid, "bands": table})
     if "tdc" not in models:
         timing = tdc.characterise(folder / "tdc")
         setup.update({"lsb": timing["lsb_s"], "zero": timing["zero_s"]})
     setup["k"] = setup["fine_step"] * T_REF / setup["lsb"]
     return setup
+
+
+def corrected_codes(setup, error, target, first):
+    """Codes for the target from the settled DCO's relative error: the first time by scaling the bench's
+    band table, after that by the fine step alone."""
+    if first:
+        scale = 1 + error
+        bands = sorted({coarse for coarse, _ in setup["bands"]})
+        return choose_codes(lambda c, f: setup["bands"].get((c, f), float("nan")) * scale, target, bands)
+    fine = int(round(setup["fine"] - error / setup["fine_step"]))
+    if not 0 <= fine <= 255:
+        raise RuntimeError(f"pre-run: the settled DCO needs fine code {fine}, outside the band")
+    return setup["coarse"], fine
 
 
 # DECK
@@ -247,7 +264,6 @@ def main():
     setup.update({"f_base": target, "f_fine": setup["fine_step"] * target,
                   "f_coarse": 0.06 * target, "fb_delay": 200e-12})
     setup.update({"trim": 64, "m": n // 2, "tstep": 1 / (target * STEPS_PER_CYCLE)})
-    (folder / "presets.txt").write_text("".join(f"{key} = {value}\n" for key, value in setup.items()))
     print(f"preset_coarse = {setup['coarse']}")
     print(f"preset_fine = {setup['fine']}")
     print(f"preset_k = {setup['k']:.4f}")
@@ -255,14 +271,26 @@ def main():
 
     record = ["v(xtop.ref)", "v(fb)", "v(lock)", "i(vsupply)"]
 
-    # Pre-run: the feedback edges before the logic acts, and the reference's delay to the TDC
+    # Pre-runs: the settled DCO at the preset codes, corrected until it sits on the target, then the
+    # feedback edges before the logic acts and the reference's delay to the TDC
     stop = PRE_DELAY + 3.5 * T_REF
-    spicerun.run(loop_deck(setup, PRE_DELAY, stop, record, folder, models), folder, "prerun")
-    time, (ref_wave, fb_wave, _, _) = spicerun.read_wrdata(folder / "waves.txt", 4)
-    ref_edges = spicerun.crossings(time, ref_wave, vdd / 2)
-    fb_edges = spicerun.crossings(time, fb_wave, vdd / 2)
-    if ref_edges.size == 0 or fb_edges.size < 2:
-        raise RuntimeError("pre-run: no reference or feedback edges")
+    for attempt in range(PRE_RUNS):
+        spicerun.run(loop_deck(setup, PRE_DELAY, stop, record, folder, models), folder, "prerun")
+        time, (ref_wave, fb_wave, _, _) = spicerun.read_wrdata(folder / "waves.txt", 4)
+        ref_edges = spicerun.crossings(time, ref_wave, vdd / 2)
+        fb_edges = spicerun.crossings(time, fb_wave, vdd / 2)
+        if ref_edges.size == 0 or fb_edges.size < 4:
+            raise RuntimeError("pre-run: no reference or feedback edges")
+        settled = fb_edges[(fb_edges > PRE_DELAY - 5 * T_REF) & (fb_edges < ref_edges[0] + 0.5 * T_REF)]
+        if settled.size < 3:
+            raise RuntimeError("pre-run: too few feedback edges to measure the settled DCO")
+        error = n * (settled.size - 1) / (settled[-1] - settled[0]) / target - 1
+        print(f"prerun_{attempt}_error_pct = {100 * error:.3f}")
+        if abs(error) < PRESET_TOLERANCE or attempt == PRE_RUNS - 1 or "dco" in models:
+            break
+        setup["coarse"], setup["fine"] = corrected_codes(setup, error, target, first=attempt == 0)
+        print(f"prerun_{attempt}_codes = {setup['coarse']}.{setup['fine']:03d}")
+    (folder / "presets.txt").write_text("".join(f"{key} = {value}\n" for key, value in setup.items()))
     ref_lag = ref_edges[0] - PRE_DELAY
     wanted = fb_edges - ref_lag - setup["zero"] - START_ERROR
     usable = wanted[(wanted <= PRE_DELAY) & (wanted >= PRE_DELAY - T_REF)]

@@ -109,3 +109,21 @@ def test_logic_trace_parses_cycle_lines():
 def test_measures_reads_last_value():
     log = "x = 1.0\nfoo = 2e-3\nx = 3\n"
     assert spicerun.measures(log) == {"x": 3.0, "foo": 2e-3}
+
+
+def test_corrected_codes_scale_the_band_table_then_step_the_fine_code():
+    bands = {(c, f): 800e6 + c * 60e6 + f * 0.5e6 for c in range(5, 12) for f in (0, 255)}
+    setup = {"bands": bands, "coarse": 7, "fine": 126, "fine_step": 5e-4}
+    coarse, fine = loop.corrected_codes(setup, -0.12, 1200e6, first=True)
+    settled = (800e6 + coarse * 60e6 + fine * 0.5e6) * 0.88
+    assert settled == pytest.approx(1200e6, rel=2e-3)
+    assert coarse > 7
+    setup.update({"coarse": coarse, "fine": fine})
+    assert loop.corrected_codes(setup, 1e-3, 1200e6, first=False) == (coarse, fine - 2)
+    assert loop.corrected_codes(setup, -1e-3, 1200e6, first=False) == (coarse, fine + 2)
+
+
+def test_corrected_codes_refuse_a_fine_code_off_the_band():
+    setup = {"bands": {}, "coarse": 7, "fine": 250, "fine_step": 5e-4}
+    with pytest.raises(RuntimeError):
+        loop.corrected_codes(setup, -0.01, 1200e6, first=False)
