@@ -305,11 +305,11 @@ def main():
     ref_edges = spicerun.crossings(time, ref_wave, vdd / 2)
     fb_edges = spicerun.crossings(time, fb_wave, vdd / 2)
     starts, errors = phase_errors(ref_edges, fb_edges, setup["zero"])
+    np.savetxt(folder / "phase_error.txt", np.column_stack([starts, errors]), header="t_ref_s error_s")
     lock_levels = np.interp(starts + 0.75 * T_REF, time, lock_wave) > vdd / 2
     locked, worst = lock_verdict(starts, errors, lock_levels, setup["lsb"])
     window = (time >= starts[-LOCK_CYCLES]) & (time <= starts[-1] + T_REF)
     power = -vdd * np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
-    np.savetxt(folder / "phase_error.txt", np.column_stack([starts, errors]), header="t_ref_s error_s")
 
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
     print(f"final_error_ps = {errors[-1] * 1e12:.2f}")

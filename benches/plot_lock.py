@@ -13,18 +13,24 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
+import spicerun  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("folder", help="a loop run's folder (phase_error.txt, loop.log, loop.sp)")
+    parser.add_argument("folder", help="a loop run's folder (waves.txt, presets.txt, loop.log, loop.sp)")
     parser.add_argument("output")
     parser.add_argument("--title", default="")
     options = parser.parse_args()
     folder = Path(options.folder)
-    starts, errors = np.loadtxt(folder / "phase_error.txt", unpack=True)
+    presets = (folder / "presets.txt").read_text()
+    lsb = float(re.search(r"(?m)^lsb = (\S+)", presets)[1])
+    zero = float(re.search(r"(?m)^zero = (\S+)", presets)[1])
+    vdd = float(re.search(r"(?m)^\s*vsupply vdd 0 (\S+)", (folder / "loop.sp").read_text())[1])
+    time, (ref_wave, fb_wave, _, _) = spicerun.read_wrdata(folder / "waves.txt", 4)
+    starts, errors = loop.phase_errors(spicerun.crossings(time, ref_wave, vdd / 2),
+                                       spicerun.crossings(time, fb_wave, vdd / 2), zero)
     trace = loop.logic_trace((folder / "loop.log").read_text())
-    lsb = float(re.search(r"(?m)^lsb = (\S+)", (folder / "presets.txt").read_text())[1])
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     t0 = starts[0]

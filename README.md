@@ -16,26 +16,32 @@ Leaf cells are xschem schematics in `cells/`; the feedback divider and the analo
 
 ## Results
 
-The figures below come from the CI sign-off run (`signoff run signoff/thiquad.toml`) on the schematic netlists, with no layout extracted. Until that run is recorded here, they are from `make loop` (the same bench through `signoff sim` at tt, N = 24) and from the first sign-off run of the block benches, on the same sources. Each figure names its run.
+The figures below come from one whole sign-off run (`bash .ci/run`, which runs `signoff run signoff/thiquad.toml`) on a clean clone of the sources as committed here, on the schematic netlists with estimated wire loads and no layout extracted. The CI run of each landing repeats it.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| DCO lowest frequency | at most 800 MHz | 507.8 MHz worst | ff | `dco` bench, signoff run, schematic |
-| DCO highest frequency | at least 1200 MHz | 1450.8 MHz worst | ss | `dco` bench, signoff run, schematic |
-| Coarse band overlap | at least 30 % | 39.4 % worst | ss | `dco` bench, signoff run, schematic |
-| Transistor loop locks (`lock_typical`) | 1 | LOCKED | tt | `loop` bench, make loop, schematic |
-| Supply power in lock, N = 24 | at most 20 mW | POWER mW | tt | `loop` bench, make loop, schematic |
-| Divider lowest locked input, 0.6 Vpp | at most 0.6 GHz | 0.8 GHz worst (missed) | ff | `divider` bench, signoff run, schematic |
-| Divider highest locked input, 0.6 Vpp | at least 1.5 GHz | 1.3 GHz worst (missed) | sf | `divider` bench, signoff run, schematic |
-| Divider output with inputs held | 0 edges | 72 edges (missed) | sf | `divider` bench, signoff run, schematic |
+| Transistor loop locks (`lock_typical`) | 1 | not met: the run ended before lock qualified | tt | `loop` |
+| Supply power in lock, N = 24 | at most 20 mW | not measured (taken in lock) | tt | `loop` |
+| DCO lowest frequency | at most 800 MHz | 507.8 MHz worst | ff | `dco` |
+| DCO highest frequency | at least 1200 MHz | 1450.8 MHz worst | ss | `dco` |
+| Coarse band overlap | at least 30 % | 39.4 % worst | ss | `dco` |
+| Divider lowest locked input, 0.6 Vpp | at most 0.6 GHz | 0.8 GHz worst (missed) | ff | `divider` |
+| Divider highest locked input, 0.6 Vpp | at least 1.5 GHz | 1.3 GHz worst (missed) | sf | `divider` |
+| Divider output with inputs held | 0 edges | 72 edges worst (missed) | sf | `divider` |
 
-Other figures of the same tt loop run: preset coarse 7 and fine 126, K = 0.290 (fine step 0.0518 % over a TDC LSB of 35.8 ps), initial phase error INITIAL ps, final phase error FINAL ps, worst error over the last 64 reference cycles WORST LSB, mean frequency error over them FREQ ppm. The DCO at tt reaches 1200 MHz in coarse band 7 (band table at tt, `benches/plot_dco.py`, schematic).
+In the same tt loop run, the DCO bench's presets (coarse 7, fine 126, K = 0.278 from a fine step of 0.0497 % and a TDC LSB of 35.8 ps) were corrected by three pre-runs, which measured the settled DCO −12.2 %, +0.59 % and +0.04 % off the target, to coarse 10, fine 55. The loop then started from the preset 200 ps phase error, which it brought to about −60 ps in five reference cycles. The feedback edge then moved ahead of the reference, because the DCO was still speeding up as the bias settled, and the TDC sat at its low end for about 95 cycles while the fine code came down to 46. The phase was back within 10 ps of zero 2.5 µs after the start, but the 130-cycle run ended before lock could qualify, so `lock_typical` is not met. The lock transient plot shows this run, and the design failure notes give the cause.
 
-Every other row of the specification is open and listed in `signoff/pending` with its reason: the loop at ss and ff (the bias start-up does not fire there), the divider rows above, the quadrature and duty rows (the `quad` bench is not built), the model rows (bandwidth, peaking, jitter, cold start, agreement), and the logic bench and flow rows.
+The logic, the register path, the d_cosim bridges, the pre-run placement of the reference and the measurement were all exercised in this run. The loop also locked at tt after each swap of the bring-up below, when the DCO was a bench model.
+
+The `dco` bench reads the ring within about 30 ns of its start, before the bias has recovered from it, and reads high: at tt it gave 1210 MHz at coarse 7, fine 126, where the settled ring runs at 1054 MHz. Its three figures above are therefore optimistic by up to about 13 %, and the bench's fix is on the pending list. The loop bench does not rely on it: it corrects its preset codes from the settled DCO of up to three pre-runs.
+
+Every other row of the specification is open and listed in `signoff/pending` with its reason: the loop at tt (above) and at ss and ff (the bias start-up does not fire there), the divider rows above, the quadrature and duty rows (the `quad` bench is not built), the model rows (bandwidth, peaking, jitter, cold start, agreement), and the logic bench and flow rows.
 
 ![DCO tuning at tt](doc/plots/dco_tuning_tt.png)
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
+
+The tuning plot is the band table of `benches/plot_dco.py` at tt, with the same early reading as the `dco` bench. The lock plot is made by `benches/plot_lock.py` from the tt loop run above. Cycles where the feedback edge came before the reference are not plotted, because the continuous error pairs each feedback edge with the reference edge before it, so the gap between 0.1 and 2 µs is the time the feedback ran ahead.
 
 ## Tools
 
@@ -54,16 +60,16 @@ On a fresh machine, two commands do all the set-up:
 
 ## Run time
 
-The tt loop (presets from the DCO and TDC benches, a pre-run to place the reference, then 130 tracked reference cycles at 50 time steps a DCO cycle) took CPU minutes of CPU time in `make loop`. That is over the 30 minutes a corner that the specification allows, so the corner rows will use its two-run fallback: a settling run with the bench models in `benches/models/bench_models.spice` (DCO, divider, feedback divider and TDC), fitted to that corner's block benches, and ten reference cycles on transistors alone, started in lock, which show the right count and a correction of the right sign. The bench models and the loop bench's `--models` option already exist; the fit and the ten-cycle run are not built yet and are on the pending list. The run is not shortened below settling.
+The tt loop (presets from the DCO and TDC benches, up to three pre-runs of 520 ns that correct the presets and place the reference (three in this run), then 130 tracked reference cycles at 50 time steps a DCO cycle) took about 60 CPU-minutes in the sign-off run above, about 40 of them in the main transient. That is over the 30 minutes a corner that the specification allows, so the corner rows will use its two-run fallback: a settling run with the bench models in `benches/models/bench_models.spice` (DCO, divider, feedback divider and TDC), fitted to that corner's block benches, and ten reference cycles on transistors alone, started in lock, which show the right count and a correction of the right sign. The bench models and the loop bench's `--models` option already exist; the fit and the ten-cycle run are not built yet and are on the pending list. The run is not shortened below settling.
 
 ## Bring-up
 
-The loop was first closed with every block as a bench model and the RTL in d_cosim, then the blocks were swapped for their transistors a few at a time, with the loop locked after each swap. These runs were made with `python3 benches/loop.py --models ...` at tt on the schematic, with the sources of the time (before the bias start-up was mended), and are kept here as a record.
+The loop was first closed with every block as a bench model and the RTL in d_cosim, then the blocks were swapped for their transistors a few at a time, with the loop locked after each swap. These runs were made with `python3 benches/loop.py --models ...` at tt on the schematic, with the sources of the time, and are kept here as a record.
 
 | Bench models | Transistor blocks | Result |
 |---|---|---|
 | all | none | locked |
-| refbuf, dco, fbdiv, tdc, quad | divider, outbuf | locked, 5.6 mW |
+| refbuf, dco, fbdiv, tdc, quad | divider, outbuf | locked, 5.6 mW in the transistor blocks |
 | dco, tdc, quad | refbuf, divider, outbuf, fbdiv | locked, initial error 200.0 ps, 595 CPU s |
 | dco | all but the oscillator | locked, initial error 199.9 ps, 1898 CPU s |
 | none | all | see Results |
