@@ -29,7 +29,7 @@ The figures below come from one whole sign-off run (`bash .ci/run`, which runs `
 | Divider highest locked input, 0.6 Vpp | at least 1.5 GHz | 1.3 GHz worst (missed) | sf | `divider` |
 | Divider output with inputs held | 0 edges | 72 edges worst (missed) | sf | `divider` |
 
-In the same tt loop run, the DCO bench's presets (coarse 7, fine 126, K = 0.278 from a fine step of 0.0497 % and a TDC LSB of 35.8 ps) were corrected by three pre-runs, which measured the settled DCO −12.2 %, +0.59 % and +0.04 % off the target, to coarse 10, fine 55. The loop then started from the preset 200 ps phase error, which it brought to about −60 ps in five reference cycles. The feedback edge then moved ahead of the reference, because the DCO was still speeding up as the bias settled, and the TDC sat at its low end for about 95 cycles while the fine code came down to 46. The phase was back within 10 ps of zero 2.5 µs after the start, but the 130-cycle run ended before lock could qualify, so `lock_typical` is not met. The lock transient plot shows this run, and the design failure notes give the cause.
+In the same tt loop run, the DCO bench's presets (coarse 7, fine 126, K = 0.278 from a fine step of 0.0497 % and a TDC LSB of 35.8 ps) were corrected by three pre-runs, which measured the settled DCO −12.2 %, +0.59 % and +0.04 % off the target, to coarse 10, fine 55. The loop then started from the preset 200 ps phase error, which it brought to about −60 ps in five reference cycles. The feedback edge then moved ahead of the reference, most likely because the DCO was still speeding up as the bias settled, and the TDC sat at its low end for about 95 cycles while the fine code came down to 46. The phase was back within 10 ps of zero 2.5 µs after the start, but the 130-cycle run ended before lock could qualify, so `lock_typical` is not met. The lock transient plot shows this run, and the design failure notes give the cause.
 
 The logic, the register path, the d_cosim bridges, the pre-run placement of the reference and the measurement were all exercised in this run. The loop also locked at tt after each swap of the bring-up below, when the DCO was a bench model.
 
