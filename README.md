@@ -16,7 +16,7 @@ Leaf cells are xschem schematics in `cells/`; the feedback divider and the analo
 
 ## Results
 
-The figures below come from one whole sign-off run (`bash .ci/run`, which runs `signoff run signoff/thiquad.toml`) on a clean clone of the sources as committed here, on the schematic netlists with estimated wire loads and no layout extracted. The CI run of each landing repeats it.
+The figures below come from one whole sign-off run (`bash .ci/run`, which runs `signoff run signoff/thiquad.toml`) on a clean clone at commit d573bbe (the cells, logic and benches as committed here, apart from the lock plot script and the order of one file write in the loop bench), on the schematic netlists with estimated wire loads and no layout extracted. The CI run of each landing repeats it.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
