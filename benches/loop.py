@@ -198,12 +198,15 @@ def loop_deck(setup, ref_delay, stop, record, folder, models=()):
 
 # MEASUREMENT
 def edge_pairs(ref_edges, fb_edges):
-    """Each feedback edge with the reference edge it is measured against (the last one before it)."""
+    """Each feedback edge with the nearest reference edge within half a period, so an early edge gives a
+    negative error; a feedback edge with no reference that near is left out."""
     pairs = []
+    if ref_edges.size == 0:
+        return np.zeros((0, 2))
     for t_fb in fb_edges:
-        before = ref_edges[ref_edges <= t_fb]
-        if before.size and t_fb - before[-1] < 0.5 * T_REF:
-            pairs.append((before[-1], t_fb))
+        nearest = ref_edges[np.argmin(np.abs(ref_edges - t_fb))]
+        if abs(t_fb - nearest) < 0.5 * T_REF:
+            pairs.append((nearest, t_fb))
     return np.array(pairs).reshape(-1, 2)
 
 
@@ -310,12 +313,15 @@ def main():
     locked, worst = lock_verdict(starts, errors, lock_levels, setup["lsb"])
     window = (time >= starts[-LOCK_CYCLES]) & (time <= starts[-1] + T_REF)
     power = -vdd * np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+    print(f"last_cycles_power_mw = {power * 1e3:.3f}")
 
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
     print(f"final_error_ps = {errors[-1] * 1e12:.2f}")
     print(f"worst_lock_error_lsb = {worst / setup['lsb']:.3f}")
     print(f"freq_error_ppm = {frequency_error_ppm(fb_edges, ref_edges):.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    # The power row is the supply in lock, so it is given only for a locked run
+    if locked:
+        print(f"power_mw = {power * 1e3:.3f}")
     print(f"cpu_s = {cpu_seconds() - start_cpu:.1f}")
     print(f"locked = {locked}")
     trace = logic_trace(log)

@@ -34,6 +34,14 @@ def test_phase_error_sign_and_size():
     assert errors == pytest.approx(np.full(10, -150e-12))
 
 
+def test_phase_error_early_feedback_is_negative():
+    ref = np.arange(1, 6) * T_REF
+    _, errors = loop.phase_errors(ref, ref - 300e-12, zero=100e-12)
+    assert errors == pytest.approx(np.full(5, -400e-12))
+    _, errors = loop.phase_errors(ref, ref - 300e-12, zero=0)
+    assert len(errors) == 5
+
+
 def test_phase_error_skips_feedback_without_reference():
     ref = np.arange(1, 5) * T_REF
     feedback = np.arange(0, 5) * T_REF + 200e-12

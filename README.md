@@ -29,7 +29,7 @@ The figures below come from one whole sign-off run (`bash .ci/run`, which runs `
 | Divider highest locked input, 0.6 Vpp | at least 1.5 GHz | 1.3 GHz worst (missed) | sf | `divider` |
 | Divider output with inputs held | 0 edges | 72 edges worst (missed) | sf | `divider` |
 
-In the same tt loop run, the DCO bench's presets (coarse 7, fine 126, K = 0.278 from a fine step of 0.0497 % and a TDC LSB of 35.8 ps) were corrected by three pre-runs, which measured the settled DCO −12.2 %, +0.59 % and +0.04 % off the target, to coarse 10, fine 55. The loop then started from the preset 200 ps phase error, which it brought to about −60 ps in five reference cycles. The feedback edge then moved ahead of the reference, most likely because the DCO was still speeding up as the bias settled, and the TDC sat at its low end for about 95 cycles while the fine code came down to 46. The phase was back within 10 ps of zero 2.5 µs after the start, but the 130-cycle run ended before lock could qualify, so `lock_typical` is not met. The lock transient plot shows this run, and the design failure notes give the cause.
+In the same tt loop run, the DCO bench's presets (coarse 7, fine 126, K = 0.278 from a fine step of 0.0497 % and a TDC LSB of 35.8 ps) were corrected by three pre-runs, which measured the settled DCO −12.2 %, +0.59 % and +0.04 % off the target, to coarse 10, fine 55. The loop then started from the preset 200 ps phase error and crossed zero in four reference cycles, but the feedback edge kept moving ahead of the reference, to −635 ps (about 18 TDC LSB), most likely because the DCO was still speeding up as the bias settled. The TDC sat at its low end for about 95 cycles while the fine code came down to 46. The phase was back within 10 ps of zero 2.5 µs after the start, but the 130-cycle run ended before lock could qualify, so `lock_typical` is not met (the worst error over the last 64 cycles was 526 ps, about 15 LSB). The lock transient plot shows this run, and the design failure notes give the cause.
 
 The logic, the register path, the d_cosim bridges, the pre-run placement of the reference and the measurement were all exercised in this run. The loop also locked at tt after each swap of the bring-up below, when the DCO was a bench model.
 
@@ -41,7 +41,7 @@ Every other row of the specification is open and listed in `signoff/pending` wit
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The tuning plot is the band table of `benches/plot_dco.py` at tt, with the same early reading as the `dco` bench. The lock plot is made by `benches/plot_lock.py` from the tt loop run above. Cycles where the feedback edge came before the reference are not plotted, because the continuous error pairs each feedback edge with the reference edge before it, so the gap between 0.1 and 2 µs is the time the feedback ran ahead.
+The tuning plot is the band table of `benches/plot_dco.py` at tt, with the same early reading as the `dco` bench. The lock plot is made by `benches/plot_lock.py` from the waveforms of the tt loop run above. That run's own verdict stopped with an error, because its edge pairing dropped feedback edges that came before the reference; the pairing now takes the nearest reference edge, so the same waveforms give `locked = 0` and the plot shows the whole excursion.
 
 ## Tools
 
