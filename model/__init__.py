@@ -1,0 +1,1 @@
+"""Python model of the Thiquad PLL."""
