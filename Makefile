@@ -1,15 +1,28 @@
 CORNER ?= tt
 N ?= 24
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+REQUIREMENTS := build/requirements.stamp
 
-.PHONY: all netlists loop loop-behavioural test test-python signoff plots clean
+.PHONY: all netlists requirements loop model test test-python signoff crossings plots clean
 
 all: netlists rtl
 
 include rtl/rtl.mk
+
+cocotb: $(REQUIREMENTS) rtl
+
+# PYTHON PACKAGES
+requirements: $(REQUIREMENTS)
+
+$(REQUIREMENTS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
 
 # XSCHEM NETLISTS
 netlists: $(NETLISTS)
@@ -21,27 +34,31 @@ build/netlist/%.spice: cells/%.sch
 	# xschem comments out a top cell's .subckt and .ends; restore them and drop .end so the file can be included
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/xschem/$*.spice > $@
 
-# CLOSED LOOP
-loop: netlists rtl
-	signoff sim signoff/thiquad.toml loop --corner $(CORNER) --at n=$(N)
+# WHOLE TRANSISTOR LOOP
+loop: $(REQUIREMENTS) netlists rtl
+	signoff sim signoff/thiquad.toml loop --corner $(CORNER) --at n=$(N) --at whole=1 --out build/loop-$(CORNER)
 
-loop-behavioural: rtl
-	$(PYTHON) benches/loop.py --models refbuf,dco,divider,outbuf,fbdiv,tdc,quad --folder build/loop-behavioural/$(CORNER)
+# MODEL AGAINST THE SETTLING RUN
+model: $(REQUIREMENTS) netlists rtl
+	signoff sim signoff/thiquad.toml model --corner $(CORNER) --out build/model-$(CORNER)
+
+# PLOTS FROM THE WHOLE TT LOOP RUN (make loop first)
+plots: $(REQUIREMENTS)
+	$(PYTHON) benches/plot_dco.py build/loop-tt/spec/loop/tt_n_24.0_whole_1.0/dco/dco_table_tt.csv --run "band table of make loop CORNER=tt"
+	$(PYTHON) benches/plot_lock.py build/loop-tt/spec/loop/tt_n_24.0_whole_1.0 doc/plots/lock_tt.png --title "make loop CORNER=tt N=24, schematic"
 
 # TESTS
-test: netlists rtl test-rtl test-python
+test: $(REQUIREMENTS) netlists rtl test-rtl test-python
 
-test-python:
+test-python: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl
+signoff: $(REQUIREMENTS) netlists rtl
 	signoff run signoff/thiquad.toml
 
-# PLOTS
-plots: netlists rtl
-	$(PYTHON) benches/plot_dco.py
-	$(PYTHON) benches/loop.py --folder build/loop/plot-tt
-	$(PYTHON) benches/plot_lock.py build/loop/plot-tt doc/plots/lock_tt.png --title "Transistor loop at tt, N = 24 (schematic, make plots)"
+# CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
+crossings: $(REQUIREMENTS) netlists rtl
+	signoff sim benches/crossings.toml $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml | grep -v crossings)
 
 clean:
 	rm -rf build

@@ -1,6 +1,8 @@
-"""Closed-loop bench: presets from the corner's DCO and TDC, then the whole loop from a 200 ps phase error."""
+#!/usr/bin/env python3
+"""Closed-loop bench: presets from the corner's block benches, then the settling run and the transistor runs."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -9,36 +11,34 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import loopdeck  # noqa: E402
 import spicerun  # noqa: E402
+from model.params import CornerFit  # noqa: E402
 
-ROOT = spicerun.ROOT
 F_REF = 50e6
 T_REF = 1 / F_REF
 START_ERROR = 200e-12
-STEPS_PER_CYCLE = 50
-TRACK_CYCLES = 130
+OFFSETS_LSB = (0.0, 0.25, 0.5, 0.75)
+SETTLE_BAND = 50e-12
 LOCK_CYCLES = 64
 LOCK_BAND_LSB = 3
-# Bias and DCO settle to about a fine step 300 ns after en rises
-PRE_DELAY = 450e-9
-PRE_RUNS = 3
-PRESET_TOLERANCE = 2e-4
-COSIM = ROOT / "build/rtl/thiquad_cosim"
-
-# Logic interface, in the d_cosim vector order (MSB first)
-# XSPICE reads brackets as vectors, so the deck's bus nodes are named without them
-LOGIC_IN = ["rst_n", "clk_logic", "fb", "qdec"] + [f"tdc_q{k}" for k in range(15, -1, -1)]
-LOGIC_OUT = (["en"] + [f"c{k}" for k in range(4, -1, -1)] + [f"f{k}" for k in range(7, -1, -1)]
-             + [f"t{k}" for k in range(6, -1, -1)] + ["chop"] + [f"m{k}" for k in range(3, -1, -1)] + ["lock"])
-TOP_PORTS = (["vdd", "0", "ref_in", "out_i", "out_q", "en"] + [f"c{k}" for k in range(4, -1, -1)]
-             + [f"f{k}" for k in range(7, -1, -1)] + [f"t{k}" for k in range(6, -1, -1)]
-             + [f"m{k}" for k in range(3, -1, -1)] + ["chop", "clk_logic", "fb"]
-             + [f"tdc_q{k}" for k in range(15, -1, -1)] + ["qdec"])
+FIRST_RUN_CYCLES = 112
+OFFSET_RUN_MARGIN = 1.5
+OFFSET_RUN_EXTRA = 12
+TEN_CYCLES = 10
+KNOWN_ERROR_LSB = 4
+WHOLE_RUN_CYCLES = 150
+STEPS_PER_CYCLE = 50
+PRESET_SLOW = 0.125  # fine codes
+PLACE_AT = 66e-9  # feedback edges 2 and 3 are measured by then
 
 
 # PRESETS
-def choose_codes(frequency, target, bands=range(32)):
-    """Coarse band whose fine range holds the target nearest its middle, and the fine code by interpolation."""
+def choose_codes(frequency, target, bands=range(32), slow=PRESET_SLOW):
+    """Coarse band whose fine range holds the target nearest its middle, and the fine code in eighths, set
+    `slow` of a fine code below the target. A DCO preset slightly fast adds its frequency error to the
+    step's undershoot, and at a whole code the error can be anything up to half a code either way."""
     best = None
     for coarse in bands:
         low, high = frequency(coarse, 0), frequency(coarse, 255)
@@ -49,151 +49,34 @@ def choose_codes(frequency, target, bands=range(32)):
     if best is None:
         raise ValueError(f"no coarse band reaches {target / 1e6:.1f} MHz")
     _, coarse, low, high = best
-    fine = int(round(255 * (target - low) / (high - low)))
-    return coarse, min(max(fine, 16), 239)
+    eighths = math.floor(8 * (255 * (target - low) / (high - low) - slow))
+    eighths = min(max(eighths, 16 * 8), 239 * 8)
+    return coarse, eighths // 8, eighths % 8
 
 
-def loop_gain(f_minus, f_plus, span, lsb):
-    """K in TDC LSB per fine code per reference cycle, from two fine codes `span` apart."""
-    if not (f_plus > f_minus > 0 and span > 0 and lsb > 0):
-        raise ValueError("loop gain needs two rising frequencies, a span and an LSB")
-    step = (f_plus - f_minus) / span / (0.5 * (f_plus + f_minus))
-    return step * T_REF / lsb, step
-
-
-def presets(folder, target, models=()):
-    """Codes and K from the corner's own DCO and TDC runs; bench-model blocks take their nominal values."""
+def corner_fit(folder, n):
+    """The corner's settled DCO band table and TDC thresholds, measured afresh."""
     import dco
     import tdc
-    setup = {"coarse": 16, "fine": 128, "fine_step": 5e-4, "lsb": 30e-12, "zero": 255e-12}
-    if "dco" not in models:
-        # Every fourth band at mid fine code places the target; only the bands around it get their ends.
-        probes = [(coarse, 128) for coarse in (*range(0, 32, 4), 31)]
-        middles = [hz for hz, _ in dco.simulate(probes, folder / "dco", "probe")[0]]
-        if not np.all(np.diff(middles) > 0):
-            raise ValueError("the DCO's band middles do not rise with the coarse code")
-        estimate = int(round(np.interp(target, middles, [coarse for coarse, _ in probes])))
-        # The bench reads the ring soon after it starts, before the bias has recovered, so it reads
-        # high; the bands above the estimate are kept for the correction from the pre-run.
-        around = [coarse for coarse in range(estimate - 2, estimate + 5) if 0 <= coarse <= 31]
-        ends = [(coarse, fine) for coarse in around for fine in (0, 255)]
-        found = dco.simulate(ends, folder / "dco", "ends", slowest=0.5 * target)[0]
-        table = {point: hz for point, (hz, _) in zip(ends, found)}
-        coarse, fine = choose_codes(lambda c, f: table.get((c, f), float("nan")), target, around)
-        near = [(coarse, fine - 16), (coarse, fine), (coarse, fine + 16)]
-        f_minus, f_mid, f_plus = [hz for hz, _ in dco.simulate(near, folder / "dco", "near", slowest=0.5 * target)[0]]
-        fine = int(round(fine + 16 * (target - f_mid) / ((f_plus - f_minus) / 2)))
-        _, step = loop_gain(f_minus, f_plus, 32, 1.0)
-        setup.update({"coarse": coarse, "fine": fine, "fine_step": step, "f_mid": f_mid, "bands": table})
-    if "tdc" not in models:
-        timing = tdc.characterise(folder / "tdc")
-        setup.update({"lsb": timing["lsb_s"], "zero": timing["zero_s"]})
-    setup["k"] = setup["fine_step"] * T_REF / setup["lsb"]
-    return setup
+    table = dco.band_table(folder / "dco")
+    timing = tdc.characterise(folder / "tdc")
+    return CornerFit(corner=spicerun.corner()["name"], n=n, band_low_hz=list(table["low_hz"]),
+                     band_high_hz=list(table["high_hz"]), tdc_thresholds_s=list(timing["thresholds_s"]),
+                     notes={"nodesets": table.get("nodesets", {})})
 
 
-def corrected_codes(setup, error, target, first):
-    """Codes for the target from the settled DCO's relative error: the first time by scaling the bench's
-    band table, after that by the fine step alone."""
-    if first:
-        scale = 1 + error
-        bands = sorted({coarse for coarse, _ in setup["bands"]})
-        return choose_codes(lambda c, f: setup["bands"].get((c, f), float("nan")) * scale, target, bands)
-    fine = int(round(setup["fine"] - error / setup["fine_step"]))
-    if not 0 <= fine <= 255:
-        raise RuntimeError(f"pre-run: the settled DCO needs fine code {fine}, outside the band")
-    return setup["coarse"], fine
-
-
-# DECK
-MODEL_BLOCKS = ("refbuf", "dco", "divider", "outbuf", "fbdiv", "tdc", "quad")
-OSCILLATOR = ("xbias", "xdac", "xring", "xsplit", "xskew")
-
-
-def statements(text):
-    """SPICE lines with their continuations joined."""
-    return re.sub(r"\n\+", " ", text).split("\n")
-
-
-def top_with_models(models, fit):
-    """The analog top with the named blocks swapped for their bench models, for bring-up."""
-    unknown = set(models) - set(MODEL_BLOCKS)
-    if unknown:
-        raise ValueError(f"no bench model for {sorted(unknown)}")
-    swaps = {"xrefbuf": "refbuf", "xdiv": "divider", "xout": "outbuf", "xfbdiv": "fbdiv", "xtdc": "tdc"}
-    extra = {"dco": f" f_base={fit['f_base']} f_fine={fit['f_fine']} f_coarse={fit['f_coarse']}",
-             "fbdiv": f" modulus={fit['m']} fb_delay={fit['fb_delay']}", "tdc": f" lsb={fit['lsb']}"}
-    lines = []
-    for line in statements((ROOT / "spice/thiquad.spice").read_text()):
-        words = line.split()
-        name = words[0].lower() if words else ""
-        if "dco" in models and name in OSCILLATOR:
-            if name == "xbias":
-                lines.append("xdco_model vdd vss en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 ckt ckbt dco_model" + extra["dco"])
-            continue
-        if "quad" in models and name in ("xquad", "xcomp"):
-            if name == "xquad":
-                lines.append("xquad_model vdd vss out_i out_q chop ref qdec quad_model")
-            continue
-        block = swaps.get(name)
-        if block in models:
-            line = " ".join(words[:-1] + [f"{words[-1]}_model"]) + extra.get(block, "")
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def loop_deck(setup, ref_delay, stop, record, folder, models=()):
-    vdd = spicerun.corner()["vdd"]
-    lines = ["* thiquad closed loop", *spicerun.header_lines()]
-    top = ROOT / "spice/thiquad.spice"
-    if models:
-        top = folder / "thiquad_models.spice"
-        top.write_text(top_with_models(models, setup))
-        lines.append(f".include {ROOT / 'benches/models/bench_models.spice'}")
-    lines += [f".include {path}" for path in (ROOT / "spice/fbdiv.spice", top, ROOT / "benches/spine.spice")]
-    lines += spicerun.kit_cells(["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"], lines)
-    plusargs = " ".join(f'"+{name}={setup[name] if name != "k" else round(setup["k"] * 256)}"'
-                        for name in ("coarse", "fine", "trim", "m", "k"))
-    digital_in = " ".join(f"d_{name}" for name in LOGIC_IN)
-    digital_out = " ".join(f"~do_{name}" for name in LOGIC_OUT)
-    lines += [
-        "* SUPPLIES AND REFERENCE",
-        f"vsupply vdd 0 {vdd}",
-        f"vlogic vdd_logic 0 {vdd}",
-        f"vref ref_source 0 pulse(0 {vdd} {ref_delay:.6e} 1n 1n 9n 20n)",
-        "rref ref_source ref_in 50",
-        "cpad ref_in 0 2p",
-        f"vreset rst_n 0 pwl(0 0 100p 0 200p {vdd})",
-        "* ANALOG TOP AND SPINE LOADS",
-        "xtop " + " ".join(TOP_PORTS) + " thiquad",
-        "xspine_i out_i spine",
-        "xspine_q out_q spine",
-        "* The divider's two latches start from a set state: with no noise in the run, a",
-        "* symmetric operating point would rest at the common mode.",
-        ".ic v(xtop.i)={vdd} v(xtop.ib)=0 v(xtop.q)={vdd} v(xtop.qb)=0",
-        "* LOGIC",
-        "abridge_in [" + " ".join(LOGIC_IN) + f"] [{digital_in}] bridge_in",
-        f"alogic [{digital_in}] [{digital_out}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{COSIM}" {plusargs}]',
-        "abridge_out [" + " ".join(f"do_{name}" for name in LOGIC_OUT) + "] ["
-        + " ".join(f"da_{name}" for name in LOGIC_OUT) + "] bridge_out",
-    ]
-    lines += [f"xcell_{index} da_{name} 0 0 vdd_logic vdd_logic {name} sky130_fd_sc_hd__inv_1"
-              for index, name in enumerate(LOGIC_OUT)]
-    lines += [
-        ".model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p",
-        ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p input_load=1e-15",
-        "* KLU loses the operating point of this deck, so the default solver is kept",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(record),
-        f"tran {setup['tstep']:.4e} {stop:.6e} 0 {setup['tstep']:.4e}",
-        "wrdata waves.txt " + " ".join(record),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def presets(fit):
+    target = fit.n * F_REF
+    coarse, fine, fraction = choose_codes(fit.dco_hz, target)
+    return {
+        "n": fit.n, "m": fit.n // 2, "coarse": coarse, "fine": fine, "fraction": fraction, "trim": 64,
+        "k": fit.loop_gain(coarse), "fine_step": fit.fine_step(coarse),
+        "lsb": fit.tdc_lsb_s, "zero": fit.tdc_zero_s, "f_preset": fit.dco_hz(coarse, fine),
+        "band_low_hz": fit.band_low_hz, "band_high_hz": fit.band_high_hz,
+        "model_delay": 100e-12, "steps_per_cycle": STEPS_PER_CYCLE,
+        # the DCO bench names the bias's nodes from the level that holds it, which is xtop here
+        "nodesets": {f"xtop.{node}": volts for node, volts in fit.notes.get("nodesets", {}).items()},
+    }
 
 
 # MEASUREMENT
@@ -235,6 +118,33 @@ def frequency_error_ppm(fb_edges, ref_edges, cycles=LOCK_CYCLES):
     return 1e6 * (f_fb / f_ref - 1)
 
 
+def periods_per_feedback(dco_edges, fb_edges):
+    """DCO rising edges between each pair of successive feedback edges."""
+    dco_edges, fb_edges = np.asarray(dco_edges), np.asarray(fb_edges)
+    if fb_edges.size < 2:
+        raise ValueError("a count needs two feedback edges or more")
+    if np.any(np.diff(fb_edges) <= 0) or np.any(np.diff(dco_edges) <= 0):
+        raise ValueError("edge times must rise strictly")
+    if dco_edges.size == 0 or dco_edges[0] > fb_edges[0] or dco_edges[-1] < fb_edges[-1]:
+        raise ValueError("the DCO edges do not cover the feedback edges")
+    return np.diff(np.searchsorted(dco_edges, fb_edges))
+
+
+def correction_sign(preset_code, fine_codes, error):
+    """+1 when the fine code's mean moved from the preset in the direction that cancels the error, -1 when
+    it moved the other way, 0 when it did not move. A late feedback edge (positive error) needs a faster DCO.
+
+    The preset code carries its fraction, because the modulator alone dithers the integer codes around
+    it. Over n cycles a first-order modulator's mean is within 1/n of its input, so a smaller move is
+    no correction."""
+    if not len(fine_codes) or not math.isfinite(error) or error == 0:
+        raise ValueError("a correction needs fine codes and a non-zero error")
+    moved = float(np.mean(fine_codes)) - preset_code
+    if abs(moved) <= 1 / len(fine_codes):
+        return 0
+    return 1 if np.sign(moved) == np.sign(error) else -1
+
+
 def logic_trace(log):
     """The logic's per-cycle lines as a list of dicts of integers."""
     rows = []
@@ -243,91 +153,228 @@ def logic_trace(log):
     return rows
 
 
+def supply_power(time, current, vdd, start, stop):
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise ValueError("the power window holds fewer than two points")
+    return -vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+
+
 # RUNS
 def cpu_seconds():
     times = os.times()
     return times.children_user + times.children_system
 
 
+class Run:
+    """One ngspice run, with its own CPU time."""
+
+    def __init__(self, folder, name):
+        self.folder, self.name = Path(folder), name
+
+    def __call__(self, deck):
+        start = cpu_seconds()
+        self.log = spicerun.run(deck, self.folder, self.name)
+        self.cpu_s = cpu_seconds() - start
+        return self.log
+
+
+def reference_delay(setup, folder, vdd):
+    """The reference source's mid-swing to the TDC's start, through the pad and the reference buffer with
+    its real loads."""
+    run = Run(folder, "reference")
+    run(loopdeck.reference_deck(setup, vdd, 30e-9, ["v(ref_source)", "v(ref)"]))
+    time, (source, ref) = spicerun.read_wrdata(folder / "waves.txt", 2)
+    driven, buffered = spicerun.crossings(time, source, vdd / 2), spicerun.crossings(time, ref, vdd / 2)
+    if driven.size == 0 or buffered.size == 0:
+        raise RuntimeError("reference run: no edge at the source or at the TDC's start")
+    return float(buffered[0] - driven[0])
+
+
+def settling_run(setup, folder, vdd, offset_lsb, cycles, record, name=None):
+    """One settling run on the bench models, started at 200 ps plus an offset."""
+    error = START_ERROR + offset_lsb * setup["lsb"]
+    delay = setup.get("settling_ref_delay", setup["ref_buffer_delay"])
+    placement = {"at": PLACE_AT, "lead": setup["zero"] + error, "ref_delay": delay}
+    stop = PLACE_AT + 1.5 * T_REF + cycles * T_REF
+    run = Run(folder, name or f"settling_{offset_lsb:.2f}")
+    log = run(loopdeck.settling_deck(setup, vdd, stop, record, placement))
+    time, waves = spicerun.read_wrdata(folder / "waves.txt", len(record))
+    ref_edges = spicerun.crossings(time, waves[0], vdd / 2)
+    fb_edges = spicerun.crossings(time, waves[1], vdd / 2)
+    if ref_edges.size < cycles:
+        raise RuntimeError(f"settling run {offset_lsb:.2f}: {ref_edges.size} reference edges, {cycles} wanted")
+    starts, errors = phase_errors(ref_edges, fb_edges, setup["zero"])
+    np.savetxt(folder / f"settling_{offset_lsb:.2f}.txt", np.column_stack([starts, errors]),
+               header="t_ref_s error_s")
+    return {"starts": starts, "errors": errors, "time": time, "waves": waves, "log": log,
+            "cpu_s": run.cpu_s, "ref_edges": ref_edges, "fb_edges": fb_edges, "target": error}
+
+
+def settling_placement(setup, folder, vdd, record):
+    """The reference buffer's delay as the settling deck itself gives it, from its first cycle.
+
+    The settling deck steps by up to 0.3 ns around the reference edge, which delays the buffered edge
+    by about 30 ps against the reference deck's reading at tt, so the start error would miss 200 ps by
+    as much. One short run of the same deck measures the start and corrects the delay."""
+    run = settling_run(setup, folder, vdd, 0.0, 1, record, name="placement")
+    return setup["ref_buffer_delay"] + run["target"] - run["errors"][0], run["cpu_s"]
+
+
+def settling(setup, folder, vdd, report):
+    """The settling run of the two-run fallback: four starts, the first one run on to lock."""
+    record = ["v(ref)", "v(fb)", "v(lock)"]
+    setup["settling_ref_delay"], cpu_s = settling_placement(setup, folder, vdd, record)
+    report("settling_ref_delay_ps", setup["settling_ref_delay"] * 1e12)
+    report("settling_placement_cpu_s", cpu_s)
+    runs = [settling_run(setup, folder, vdd, 0.0, FIRST_RUN_CYCLES, record)]
+    first = runs[0]
+    lock_levels = np.interp(first["starts"] + 0.75 * T_REF, first["time"], first["waves"][2]) > vdd / 2
+    locked, worst = lock_verdict(first["starts"], first["errors"], lock_levels, setup["lsb"])
+    settle_cycles = settled_cycle(first["errors"], SETTLE_BAND)
+    report("settling_initial_error_ps", first["errors"][0] * 1e12)
+    report("settling_final_error_ps", first["errors"][-1] * 1e12)
+    report("settling_worst_lock_error_lsb", worst / setup["lsb"])
+    report("settling_freq_error_ppm", frequency_error_ppm(first["fb_edges"], first["ref_edges"]))
+    report("settling_run0_cpu_s", first["cpu_s"])
+    report("settling_locked", locked)
+    # The offset runs stop once settled: a count of cycles from the first run's settling time
+    cycles = int(math.ceil(OFFSET_RUN_MARGIN * (settle_cycles if settle_cycles is not None else FIRST_RUN_CYCLES)))
+    cycles = min(cycles + OFFSET_RUN_EXTRA, FIRST_RUN_CYCLES)
+    for index, offset in enumerate(OFFSETS_LSB[1:], start=1):
+        run = settling_run(setup, folder, vdd, offset, cycles, record)
+        report(f"settling_run{index}_cpu_s", run["cpu_s"])
+        runs.append(run)
+    for index, run in enumerate(runs):
+        if abs(run["errors"][0] - run["target"]) > 5e-12:
+            raise RuntimeError(f"settling run {index}: started {run['errors'][0] * 1e12:.1f} ps against "
+                               f"{run['target'] * 1e12:.1f} ps; the reference placement is off")
+    return locked, runs
+
+
+def settled_cycle(errors, band):
+    """Index of the first cycle after which every error stays inside ±band, or None."""
+    errors = np.asarray(errors)
+    outside = np.nonzero(np.abs(errors) > band)[0]
+    if outside.size == 0:
+        return 0
+    if outside[-1] == errors.size - 1:
+        return None
+    return int(outside[-1] + 1)
+
+
+def transistor_run(setup, folder, vdd, cycles, error, name):
+    """The whole transistor deck from the operating point, the reference placed so the feedback edge
+    comes `error` after the TDC's zero."""
+    record = ["v(xtop.ref)", "v(fb)", "v(lock)", "v(xtop.ring)", "i(vsupply)"]
+    placement = {"at": PLACE_AT, "lead": setup["zero"] + error, "ref_delay": setup["ref_buffer_delay"]}
+    stop = PLACE_AT + 1.5 * T_REF + cycles * T_REF
+    run = Run(folder, name)
+    log = run(loopdeck.transistor_deck(setup, vdd, stop, record, placement))
+    time, (ref, fb, lock, ring, supply) = spicerun.read_wrdata(folder / "waves.txt", 5)
+    found = re.search(r"placement fb_last (\S+) fb_period (\S+) ref_edge (\S+)", log)
+    if not found:
+        raise RuntimeError(f"{name}: the reference placement line is missing from the log")
+    ref_edges = spicerun.crossings(time, ref, vdd / 2)
+    fb_edges = spicerun.crossings(time, fb, vdd / 2)
+    dco_edges = spicerun.crossings(time, ring, 0.5 * (ring.max() + ring.min()))
+    starts, errors = phase_errors(ref_edges, fb_edges, setup["zero"])
+    np.savetxt(folder / f"{name}_phase_error.txt", np.column_stack([starts, errors]), header="t_ref_s error_s")
+    return {"time": time, "ref_edges": ref_edges, "fb_edges": fb_edges, "dco_edges": dco_edges,
+            "starts": starts, "errors": errors, "lock": lock, "supply": supply, "log": log, "cpu_s": run.cpu_s}
+
+
+def ten_cycles(setup, folder, vdd, report):
+    """Ten reference cycles of the whole transistor deck, started in lock with a known error."""
+    error = KNOWN_ERROR_LSB * setup["lsb"]
+    run = transistor_run(setup, folder, vdd, TEN_CYCLES, error, "transistor")
+    counts = periods_per_feedback(run["dco_edges"], run["fb_edges"][run["fb_edges"] > 20e-9])
+    count_ok = int(counts.size >= TEN_CYCLES and np.all(counts == setup["n"]))
+    trace = [row for row in logic_trace(run["log"])]
+    if len(trace) < TEN_CYCLES - 1:
+        raise RuntimeError(f"transistor run: the logic printed {len(trace)} cycle lines")
+    preset_code = setup["fine"] + setup["fraction"] / 8
+    sign = correction_sign(preset_code, [row["fine"] for row in trace], run["errors"][0])
+    start, stop = run["ref_edges"][0], run["ref_edges"][-1]
+    power = supply_power(run["time"], run["supply"], vdd, start, stop)
+    report("transistor_initial_error_ps", run["errors"][0] * 1e12)
+    report("transistor_initial_error_lsb", run["errors"][0] / setup["lsb"])
+    report("transistor_final_error_ps", run["errors"][-1] * 1e12)
+    report("transistor_periods_min", int(counts.min()))
+    report("transistor_periods_max", int(counts.max()))
+    report("transistor_count_ok", count_ok)
+    report("transistor_fine_mean_shift", float(np.mean([row["fine"] for row in trace])) - preset_code)
+    report("transistor_correction_ok", int(sign == 1))
+    report("transistor_power_mw", power * 1e3)
+    report("transistor_cpu_s", run["cpu_s"])
+    return count_ok and sign == 1, power
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--models", default="", help="blocks swapped for bench models, with commas, for bring-up: " + ",".join(MODEL_BLOCKS))
+    parser.add_argument("--whole", action="store_true", help="run the whole transistor loop to lock instead")
     parser.add_argument("--folder", default=None)
     options = parser.parse_args()
+    whole = options.whole or float(os.environ.get("SIGNOFF_WHOLE", "0")) != 0
     here = spicerun.corner()
-    n = int(round(float(os.environ.get("SIGNOFF_N", "24"))))
-    folder = Path(options.folder or os.environ.get("SIGNOFF_DIR") or ROOT / f"build/loop/{here['name']}")
-    folder.mkdir(parents=True, exist_ok=True)
-    target = n * F_REF
     vdd = here["vdd"]
+    n = int(round(float(os.environ.get("SIGNOFF_N", "24"))))
+    folder = Path(options.folder or os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/loop/{here['name']}")
+    folder.mkdir(parents=True, exist_ok=True)
     start_cpu = cpu_seconds()
 
-    models = [name for name in options.models.split(",") if name]
-    setup = presets(folder, target, models)
-    setup.update({"f_base": target, "f_fine": setup["fine_step"] * target,
-                  "f_coarse": 0.06 * target, "fb_delay": 200e-12})
-    setup.update({"trim": 64, "m": n // 2, "tstep": 1 / (target * STEPS_PER_CYCLE)})
-    print(f"preset_coarse = {setup['coarse']}")
-    print(f"preset_fine = {setup['fine']}")
-    print(f"preset_k = {setup['k']:.4f}")
-    print(f"tdc_lsb_ps = {setup['lsb'] * 1e12:.2f}")
+    def report(name, value):
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
-    record = ["v(xtop.ref)", "v(fb)", "v(lock)", "i(vsupply)"]
+    fit = corner_fit(folder, n)
+    fit.save(folder / "fit.json")
+    setup = presets(fit)
+    setup["ref_buffer_delay"] = reference_delay(setup, folder, vdd)
+    report("preset_coarse", setup["coarse"])
+    report("preset_fine", setup["fine"])
+    report("preset_fraction_eighths", setup["fraction"])
+    report("preset_k", setup["k"])
+    report("tdc_lsb_ps", setup["lsb"] * 1e12)
+    report("ref_buffer_delay_ps", setup["ref_buffer_delay"] * 1e12)
+    report("presets_cpu_s", cpu_seconds() - start_cpu)
 
-    # Pre-runs: the settled DCO at the preset codes, corrected until it sits on the target, then the
-    # feedback edges before the logic acts and the reference's delay to the TDC
-    stop = PRE_DELAY + 3.5 * T_REF
-    for attempt in range(PRE_RUNS):
-        spicerun.run(loop_deck(setup, PRE_DELAY, stop, record, folder, models), folder, "prerun")
-        time, (ref_wave, fb_wave, _, _) = spicerun.read_wrdata(folder / "waves.txt", 4)
-        ref_edges = spicerun.crossings(time, ref_wave, vdd / 2)
-        fb_edges = spicerun.crossings(time, fb_wave, vdd / 2)
-        if ref_edges.size == 0 or fb_edges.size < 4:
-            raise RuntimeError("pre-run: no reference or feedback edges")
-        settled = fb_edges[(fb_edges > PRE_DELAY - 5 * T_REF) & (fb_edges < ref_edges[0] + 0.5 * T_REF)]
-        if settled.size < 3:
-            raise RuntimeError("pre-run: too few feedback edges to measure the settled DCO")
-        error = n * (settled.size - 1) / (settled[-1] - settled[0]) / target - 1
-        print(f"prerun_{attempt}_error_pct = {100 * error:.3f}")
-        if abs(error) < PRESET_TOLERANCE or attempt == PRE_RUNS - 1 or "dco" in models:
-            break
-        setup["coarse"], setup["fine"] = corrected_codes(setup, error, target, first=attempt == 0)
-        print(f"prerun_{attempt}_codes = {setup['coarse']}.{setup['fine']:03d}")
-    (folder / "presets.txt").write_text("".join(f"{key} = {value}\n" for key, value in setup.items()))
-    ref_lag = ref_edges[0] - PRE_DELAY
-    wanted = fb_edges - ref_lag - setup["zero"] - START_ERROR
-    usable = wanted[(wanted <= PRE_DELAY) & (wanted >= PRE_DELAY - T_REF)]
-    if usable.size == 0:
-        raise RuntimeError("pre-run: no feedback edge to place the reference against")
-    ref_delay = float(usable[-1])
+    if whole:
+        run = transistor_run(setup, folder, vdd, WHOLE_RUN_CYCLES, START_ERROR, "whole")
+        lock_levels = np.interp(run["starts"] + 0.75 * T_REF, run["time"], run["lock"]) > vdd / 2
+        locked, worst = lock_verdict(run["starts"], run["errors"], lock_levels, setup["lsb"])
+        report("whole_initial_error_ps", run["errors"][0] * 1e12)
+        report("whole_final_error_ps", run["errors"][-1] * 1e12)
+        report("whole_worst_lock_error_lsb", worst / setup["lsb"])
+        report("whole_freq_error_ppm", frequency_error_ppm(run["fb_edges"], run["ref_edges"]))
+        report("whole_cpu_s", run["cpu_s"])
+        if locked:
+            window = run["starts"][-LOCK_CYCLES], run["starts"][-1]
+            report("power_mw", supply_power(run["time"], run["supply"], vdd, *window) * 1e3)
+        report("locked", locked)
+        report("cpu_s", cpu_seconds() - start_cpu)
+        return
 
-    # Main run
-    stop = ref_delay + (TRACK_CYCLES + 3) * T_REF
-    log = spicerun.run(loop_deck(setup, ref_delay, stop, record, folder, models), folder, "loop")
-    time, (ref_wave, fb_wave, lock_wave, supply) = spicerun.read_wrdata(folder / "waves.txt", 4)
-    ref_edges = spicerun.crossings(time, ref_wave, vdd / 2)
-    fb_edges = spicerun.crossings(time, fb_wave, vdd / 2)
-    starts, errors = phase_errors(ref_edges, fb_edges, setup["zero"])
-    np.savetxt(folder / "phase_error.txt", np.column_stack([starts, errors]), header="t_ref_s error_s")
-    lock_levels = np.interp(starts + 0.75 * T_REF, time, lock_wave) > vdd / 2
-    locked, worst = lock_verdict(starts, errors, lock_levels, setup["lsb"])
-    window = (time >= starts[-LOCK_CYCLES]) & (time <= starts[-1] + T_REF)
-    power = -vdd * np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
-    print(f"last_cycles_power_mw = {power * 1e3:.3f}")
+    settled_locked, runs = settling(setup, folder, vdd, report)
+    transistor_ok, power = ten_cycles(setup, folder, vdd, report)
+    from model import stepmetrics
 
-    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"final_error_ps = {errors[-1] * 1e12:.2f}")
-    print(f"worst_lock_error_lsb = {worst / setup['lsb']:.3f}")
-    print(f"freq_error_ppm = {frequency_error_ppm(fb_edges, ref_edges):.2f}")
-    # The power row is the supply in lock, so it is given only for a locked run
-    if locked:
-        print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_s = {cpu_seconds() - start_cpu:.1f}")
-    print(f"locked = {locked}")
-    trace = logic_trace(log)
-    if not trace:
-        raise RuntimeError("the logic printed no cycle lines")
+    # A settling run that never leaves its start or never settles has no figure to compare; the bench
+    # says so and goes on, and the two agreement rows then find no figure and fail.
+    try:
+        figures = stepmetrics.compare_with_model(fit, setup, [run["errors"] for run in runs])
+    except ValueError as error:
+        print(f"loop: no agreement figures: {error}", file=sys.stderr)
+        figures = {}
+    for name, value in figures.items():
+        report(name, value)
+    report("power_mw", power * 1e3)
+    report("cpu_s", cpu_seconds() - start_cpu)
+    report("locked", int(settled_locked and transistor_ok))
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spicerun.SimulationError, RuntimeError, ValueError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,4 +1,5 @@
-"""Lock transient plot from a loop run's folder: continuous phase error and the logic's fine code."""
+#!/usr/bin/env python3
+"""Lock transient plot from a loop bench's run folder: phase error a reference cycle."""
 
 import argparse
 import re
@@ -11,47 +12,56 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
-import spicerun  # noqa: E402
+RUNS = (
+    ("whole_phase_error.txt", "whole transistor loop", "-", 4),
+    ("settling_0.00.txt", "settling run, bench-model oscillator and dividers", "-", 3),
+    ("transistor_phase_error.txt", "ten cycles, whole transistor loop", "-", 3),
+)
+
+
+def bench_figure(folder, name):
+    found = re.search(rf"(?m)^{name} = (\S+)", (folder / "command.log").read_text())
+    if not found:
+        raise ValueError(f"{folder}/command.log has no {name}")
+    return float(found[1])
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("folder", help="a loop run's folder (waves.txt, presets.txt, loop.log, loop.sp)")
+    parser.add_argument("folder", help="the loop bench's run folder (command.log and the phase-error files)")
     parser.add_argument("output")
     parser.add_argument("--title", default="")
     options = parser.parse_args()
     folder = Path(options.folder)
-    presets = (folder / "presets.txt").read_text()
-    lsb = float(re.search(r"(?m)^lsb = (\S+)", presets)[1])
-    zero = float(re.search(r"(?m)^zero = (\S+)", presets)[1])
-    vdd = float(re.search(r"(?m)^\s*vsupply vdd 0 (\S+)", (folder / "loop.sp").read_text())[1])
-    time, (ref_wave, fb_wave, _, _) = spicerun.read_wrdata(folder / "waves.txt", 4)
-    starts, errors = loop.phase_errors(spicerun.crossings(time, ref_wave, vdd / 2),
-                                       spicerun.crossings(time, fb_wave, vdd / 2), zero)
-    trace = loop.logic_trace((folder / "loop.log").read_text())
+    lsb_ps = bench_figure(folder, "tdc_lsb_ps")
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    t0 = starts[0]
-    top.plot((starts - t0) * 1e6, errors * 1e12, ".-", markersize=3)
-    for level in (-3e12 * lsb, 3e12 * lsb):
-        top.axhline(level, color="grey", linestyle=":", linewidth=0.8)
-    top.set_ylabel("phase error (ps)")
-    top.grid(True, linewidth=0.3)
-    if trace:
-        times = np.array([row["t_ps"] for row in trace]) * 1e-12
-        bottom.step((times - t0) * 1e6, [row["fine"] for row in trace], where="post", label="fine code")
-        bottom.step((times - t0) * 1e6, [row["lock"] * 10 + min(row["fine"] for row in trace) - 12 for row in trace],
-                    where="post", label="lock (offset)")
-        bottom.legend(fontsize=7)
-    bottom.set_ylabel("code")
-    bottom.set_xlabel("time from first tracked reference edge (µs)")
-    bottom.grid(True, linewidth=0.3)
-    figure.suptitle(options.title, fontsize=8)
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=80)
+    drawn = 0
+    for name, label, style, size in RUNS:
+        path = folder / name
+        if not path.exists():
+            continue
+        starts, errors = np.loadtxt(path, unpack=True)
+        axes.plot((starts - starts[0]) * 1e6, errors * 1e12, style, marker=".", markersize=size, linewidth=0.8,
+                  label=label)
+        drawn += 1
+    if not drawn:
+        raise ValueError(f"{folder} holds no phase-error file of the loop bench")
+    for level in (-3 * lsb_ps, 3 * lsb_ps):
+        axes.axhline(level, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("time from the first reference edge (µs)")
+    axes.set_ylabel("phase error (ps)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title(f"{options.title}\ndotted: ±3 TDC LSB ({lsb_ps:.1f} ps), the lock band", fontsize=8)
     figure.tight_layout()
-    figure.savefig(options.output, dpi=80)
+    figure.savefig(options.output)
+    print(f"wrote {options.output}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (ValueError, OSError) as error:
+        print(f"plot_lock: {error}", file=sys.stderr)
+        sys.exit(1)

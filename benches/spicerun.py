@@ -59,13 +59,13 @@ def kit_cells(names, lines):
     return parts
 
 
-def run(deck, folder, name, timeout_s=None):
+def run(deck, folder, name):
     """Run one deck in batch mode; return its output. Any ngspice error fails the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout_s)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if re.search(r"(?i)\berror\b|fatal|no convergence|timestep too small|failed!", line)]

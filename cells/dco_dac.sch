@@ -21,19 +21,19 @@ C {ipin.sym} 40 300 0 0 {name=p14 lab=f[2]}
 C {ipin.sym} 40 320 0 0 {name=p15 lab=f[1]}
 C {ipin.sym} 40 340 0 0 {name=p16 lab=f[0]}
 C {opin.sym} 40 360 0 0 {name=p17 lab=vtop}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MSF0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=MSF0
 W=0.42
 L=1
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 330 0 0 {name=l1 sig_type=std_logic lab=df0}
 C {lab_pin.sym} 180 300 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 220 270 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 300 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {1 units of 0.42/1.0: fine bit 0} 240 320 0 0 0.15 0.15 {}
+T {1 units of 0.42/1.0 lvt: fine bit 0} 240 320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 300 0 0 {name=MWF0
 W=0.42
 L=0.15
@@ -73,19 +73,19 @@ C {lab_pin.sym} 960 300 0 0 {name=l14 sig_type=std_logic lab=f[0]}
 C {lab_pin.sym} 1000 330 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 300 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {local inverter, minimum} 1020 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 300 0 0 {name=MSF1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 300 0 0 {name=MSF1
 W=0.84
 L=1
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1260 330 0 0 {name=l17 sig_type=std_logic lab=df1}
 C {lab_pin.sym} 1220 300 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1260 270 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 300 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {2 units of 0.42/1.0: fine bit 1} 1280 320 0 0 0.15 0.15 {}
+T {2 units of 0.42/1.0 lvt: fine bit 1} 1280 320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MWF1
 W=0.42
 L=0.15
@@ -125,19 +125,19 @@ C {lab_pin.sym} 440 500 0 0 {name=l30 sig_type=std_logic lab=f[1]}
 C {lab_pin.sym} 480 530 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 500 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {local inverter, minimum} 500 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 500 0 0 {name=MSF2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 500 0 0 {name=MSF2
 W=1.68
 L=1
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 740 530 0 0 {name=l33 sig_type=std_logic lab=df2}
 C {lab_pin.sym} 700 500 0 0 {name=l34 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 740 470 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 500 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {4 units of 0.42/1.0: fine bit 2} 760 520 0 0 0.15 0.15 {}
+T {4 units of 0.42/1.0 lvt: fine bit 2} 760 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 500 0 0 {name=MWF2
 W=0.42
 L=0.15
@@ -177,19 +177,19 @@ C {lab_pin.sym} 1480 500 0 0 {name=l46 sig_type=std_logic lab=f[2]}
 C {lab_pin.sym} 1520 530 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 500 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {local inverter, minimum} 1540 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=MSF3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 700 0 0 {name=MSF3
 W=3.36
 L=1
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 730 0 0 {name=l49 sig_type=std_logic lab=df3}
 C {lab_pin.sym} 180 700 0 0 {name=l50 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 220 670 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 700 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {8 units of 0.42/1.0: fine bit 3} 240 720 0 0 0.15 0.15 {}
+T {8 units of 0.42/1.0 lvt: fine bit 3} 240 720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 700 0 0 {name=MWF3
 W=0.84
 L=0.15
@@ -229,19 +229,19 @@ C {lab_pin.sym} 960 700 0 0 {name=l62 sig_type=std_logic lab=f[3]}
 C {lab_pin.sym} 1000 730 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 700 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {local inverter, minimum} 1020 720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 700 0 0 {name=MSF4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 700 0 0 {name=MSF4
 W=6.72
 L=1
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1260 730 0 0 {name=l65 sig_type=std_logic lab=df4}
 C {lab_pin.sym} 1220 700 0 0 {name=l66 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1260 670 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 700 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {16 units of 0.42/1.0: fine bit 4} 1280 720 0 0 0.15 0.15 {}
+T {16 units of 0.42/1.0 lvt: fine bit 4} 1280 720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 700 0 0 {name=MWF4
 W=1.68
 L=0.15
@@ -281,19 +281,19 @@ C {lab_pin.sym} 440 900 0 0 {name=l78 sig_type=std_logic lab=f[4]}
 C {lab_pin.sym} 480 930 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 900 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {local inverter, minimum} 500 920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 900 0 0 {name=MSF5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 900 0 0 {name=MSF5
 W=13.44
 L=1
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 740 930 0 0 {name=l81 sig_type=std_logic lab=df5}
 C {lab_pin.sym} 700 900 0 0 {name=l82 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 740 870 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 900 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {32 units of 0.42/1.0: fine bit 5} 760 920 0 0 0.15 0.15 {}
+T {32 units of 0.42/1.0 lvt: fine bit 5} 760 920 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 900 0 0 {name=MWF5
 W=3.36
 L=0.15
@@ -333,19 +333,19 @@ C {lab_pin.sym} 1480 900 0 0 {name=l94 sig_type=std_logic lab=f[5]}
 C {lab_pin.sym} 1520 930 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 900 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {local inverter, minimum} 1540 920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MSF6
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1100 0 0 {name=MSF6
 W=26.88
 L=1
 nf=3
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 1130 0 0 {name=l97 sig_type=std_logic lab=df6}
 C {lab_pin.sym} 180 1100 0 0 {name=l98 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 220 1070 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1100 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {64 units of 0.42/1.0: fine bit 6} 240 1120 0 0 0.15 0.15 {}
+T {64 units of 0.42/1.0 lvt: fine bit 6} 240 1120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 1100 0 0 {name=MWF6
 W=6.72
 L=0.15
@@ -385,19 +385,19 @@ C {lab_pin.sym} 960 1100 0 0 {name=l110 sig_type=std_logic lab=f[6]}
 C {lab_pin.sym} 1000 1130 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 1100 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {local inverter, minimum} 1020 1120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 1100 0 0 {name=MSF7
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 1100 0 0 {name=MSF7
 W=53.76
 L=1
 nf=6
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1260 1130 0 0 {name=l113 sig_type=std_logic lab=df7}
 C {lab_pin.sym} 1220 1100 0 0 {name=l114 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1260 1070 0 0 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 1100 0 0 {name=l116 sig_type=std_logic lab=vdd}
-T {128 units of 0.42/1.0: fine bit 7} 1280 1120 0 0 0.15 0.15 {}
+T {128 units of 0.42/1.0 lvt: fine bit 7} 1280 1120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1100 0 0 {name=MWF7
 W=13.44
 L=0.15
@@ -437,19 +437,19 @@ C {lab_pin.sym} 440 1300 0 0 {name=l126 sig_type=std_logic lab=f[7]}
 C {lab_pin.sym} 480 1330 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 1300 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {local inverter, minimum} 500 1320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1300 0 0 {name=MSC0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1300 0 0 {name=MSC0
 W=58.8
 L=1
 nf=7
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 740 1330 0 0 {name=l129 sig_type=std_logic lab=dc0}
 C {lab_pin.sym} 700 1300 0 0 {name=l130 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 740 1270 0 0 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 1300 0 0 {name=l132 sig_type=std_logic lab=vdd}
-T {140 units of 0.42/1.0: coarse bit 0, 140 fine LSBs a step for band overlap} 760 1320 0 0 0.15 0.15 {}
+T {140 units of 0.42/1.0 lvt: coarse bit 0, 140 fine LSBs a step for band overlap} 760 1320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 1300 0 0 {name=MWC0
 W=14.7
 L=0.15
@@ -489,19 +489,19 @@ C {lab_pin.sym} 1480 1300 0 0 {name=l142 sig_type=std_logic lab=c[0]}
 C {lab_pin.sym} 1520 1330 0 0 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1300 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {local inverter, minimum} 1540 1320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MSC1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1500 0 0 {name=MSC1
 W=117.6
 L=1
 nf=14
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 1530 0 0 {name=l145 sig_type=std_logic lab=dc1}
 C {lab_pin.sym} 180 1500 0 0 {name=l146 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 220 1470 0 0 {name=l147 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1500 0 0 {name=l148 sig_type=std_logic lab=vdd}
-T {280 units of 0.42/1.0: coarse bit 1, 140 fine LSBs a step for band overlap} 240 1520 0 0 0.15 0.15 {}
+T {280 units of 0.42/1.0 lvt: coarse bit 1, 140 fine LSBs a step for band overlap} 240 1520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 1500 0 0 {name=MWC1
 W=29.4
 L=0.15
@@ -541,19 +541,19 @@ C {lab_pin.sym} 960 1500 0 0 {name=l158 sig_type=std_logic lab=c[1]}
 C {lab_pin.sym} 1000 1530 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 1500 0 0 {name=l160 sig_type=std_logic lab=vss}
 T {local inverter, minimum} 1020 1520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 1500 0 0 {name=MSC2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 1500 0 0 {name=MSC2
 W=235.2
 L=1
 nf=29
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1260 1530 0 0 {name=l161 sig_type=std_logic lab=dc2}
 C {lab_pin.sym} 1220 1500 0 0 {name=l162 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1260 1470 0 0 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 1500 0 0 {name=l164 sig_type=std_logic lab=vdd}
-T {560 units of 0.42/1.0: coarse bit 2, 140 fine LSBs a step for band overlap} 1280 1520 0 0 0.15 0.15 {}
+T {560 units of 0.42/1.0 lvt: coarse bit 2, 140 fine LSBs a step for band overlap} 1280 1520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=MWC2
 W=58.8
 L=0.15
@@ -593,19 +593,19 @@ C {lab_pin.sym} 440 1700 0 0 {name=l174 sig_type=std_logic lab=c[2]}
 C {lab_pin.sym} 480 1730 0 0 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 1700 0 0 {name=l176 sig_type=std_logic lab=vss}
 T {local inverter, minimum} 500 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1700 0 0 {name=MSC3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1700 0 0 {name=MSC3
 W=470.4
 L=1
 nf=32
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 740 1730 0 0 {name=l177 sig_type=std_logic lab=dc3}
 C {lab_pin.sym} 700 1700 0 0 {name=l178 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 740 1670 0 0 {name=l179 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 1700 0 0 {name=l180 sig_type=std_logic lab=vdd}
-T {1120 units of 0.42/1.0: coarse bit 3, 140 fine LSBs a step for band overlap} 760 1720 0 0 0.15 0.15 {}
+T {1120 units of 0.42/1.0 lvt: coarse bit 3, 140 fine LSBs a step for band overlap} 760 1720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 1700 0 0 {name=MWC3
 W=117.6
 L=0.15
@@ -645,19 +645,19 @@ C {lab_pin.sym} 1480 1700 0 0 {name=l190 sig_type=std_logic lab=c[3]}
 C {lab_pin.sym} 1520 1730 0 0 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1700 0 0 {name=l192 sig_type=std_logic lab=vss}
 T {local inverter, minimum} 1540 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1900 0 0 {name=MSC4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1900 0 0 {name=MSC4
 W=940.8
 L=1
 nf=32
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 1930 0 0 {name=l193 sig_type=std_logic lab=dc4}
 C {lab_pin.sym} 180 1900 0 0 {name=l194 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 220 1870 0 0 {name=l195 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1900 0 0 {name=l196 sig_type=std_logic lab=vdd}
-T {2240 units of 0.42/1.0: coarse bit 4, 140 fine LSBs a step for band overlap} 240 1920 0 0 0.15 0.15 {}
+T {2240 units of 0.42/1.0 lvt: coarse bit 4, 140 fine LSBs a step for band overlap} 240 1920 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 1900 0 0 {name=MWC4
 W=235.2
 L=0.15
@@ -697,19 +697,19 @@ C {lab_pin.sym} 960 1900 0 0 {name=l206 sig_type=std_logic lab=c[4]}
 C {lab_pin.sym} 1000 1930 0 0 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 1900 0 0 {name=l208 sig_type=std_logic lab=vss}
 T {local inverter, minimum} 1020 1920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 1900 0 0 {name=MSBASE
-W=205.8
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 1900 0 0 {name=MSBASE
+W=138.6
 L=1
-nf=25
+nf=17
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1260 1930 0 0 {name=l209 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 1220 1900 0 0 {name=l210 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1260 1870 0 0 {name=l211 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 1900 0 0 {name=l212 sig_type=std_logic lab=vdd}
-T {base current, 490 units, keeps code 0 oscillating} 1280 1920 0 0 0.15 0.15 {}
+T {base current, 330 units of 0.42/1.0 lvt, keeps code 0 oscillating} 1280 1920 0 0 0.15 0.15 {}
 C {capa.sym} 1500 1900 0 0 {name=C1
 m=1
 value=20f
@@ -717,4 +717,4 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 1500 1870 0 0 {name=l213 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 1500 1930 0 0 {name=l214 sig_type=std_logic lab=vss}
-T {estimate: wire load on vtop, DAC to ring} 1530 1920 0 0 0.15 0.15 {}
+T {wire estimate: vtop, DAC to ring} 1530 1920 0 0 0.15 0.15 {}

@@ -119,7 +119,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 720 470 0 0 {name=l33 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 720 530 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {estimate: wire load on n1} 750 520 0 0 0.15 0.15 {}
+T {wire estimate: n1} 750 520 0 0 0.15 0.15 {}
 C {capa.sym} 980 500 0 0 {name=C2
 m=1
 value=4f
@@ -127,7 +127,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 980 470 0 0 {name=l35 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 980 530 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {estimate: wire load on n2} 1010 520 0 0 0.15 0.15 {}
+T {wire estimate: n2} 1010 520 0 0 0.15 0.15 {}
 C {capa.sym} 1240 500 0 0 {name=C3
 m=1
 value=6f
@@ -135,4 +135,4 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 1240 470 0 0 {name=l37 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1240 530 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {estimate: wire load on out, runs to the splitter} 1270 520 0 0 0.15 0.15 {}
+T {wire estimate: out, runs to the splitter} 1270 520 0 0 0.15 0.15 {}

@@ -19,11 +19,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=fa_t}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=fa_x}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ckin}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=fa_t}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {state a: clocked pull-up, minimum} 30 40 0 0 0.15 0.15 {}
+T {state a: clocked pull-up next to fa_x, so no charge is shared into it while the clock is high} 30 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=M2
 L=0.15
 W=0.42
@@ -32,9 +32,9 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 30 0 0 {name=l5 sig_type=std_logic lab=fa_x}
+C {devices/lab_pin.sym} 260 30 0 0 {name=l5 sig_type=std_logic lab=fa_t}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=ab}
-C {devices/lab_pin.sym} 260 -30 0 0 {name=l7 sig_type=std_logic lab=fa_t}
+C {devices/lab_pin.sym} 260 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 260 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {nand pull-up, minimum} 270 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=M3
@@ -45,9 +45,9 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 30 0 0 {name=l9 sig_type=std_logic lab=fa_x}
+C {devices/lab_pin.sym} 500 30 0 0 {name=l9 sig_type=std_logic lab=fa_t}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l10 sig_type=std_logic lab=bb}
-C {devices/lab_pin.sym} 500 -30 0 0 {name=l11 sig_type=std_logic lab=fa_t}
+C {devices/lab_pin.sym} 500 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {nand pull-up, minimum} 510 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M4
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 1700 0 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {evaluate foot, minimum} 1710 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=M9
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=pfet_01v8
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 1940 30 0 0 {name=l33 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 1900 0 0 0 {name=l34 sig_type=std_logic lab=fa_y}
 C {devices/lab_pin.sym} 1940 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1940 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {output pull-up, minimum} 1950 40 0 0 0.15 0.15 {}
+T {output pull-up, twice minimum so it overrides the keeper at ss cold} 1950 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=M10
 L=0.15
 W=0.42
@@ -162,11 +162,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2660 30 0 0 {name=l45 sig_type=std_logic lab=fb_t}
+C {devices/lab_pin.sym} 2660 30 0 0 {name=l45 sig_type=std_logic lab=fb_x}
 C {devices/lab_pin.sym} 2620 0 0 0 {name=l46 sig_type=std_logic lab=ckin}
-C {devices/lab_pin.sym} 2660 -30 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2660 -30 0 0 {name=l47 sig_type=std_logic lab=fb_t}
 C {devices/lab_pin.sym} 2660 0 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {swallow: clocked pull-up, minimum} 2670 40 0 0 0.15 0.15 {}
+T {swallow: clocked pull-up next to fb_x, so no charge is shared into it while the clock is high} 2670 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M13
 L=0.15
 W=0.42
@@ -175,9 +175,9 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 230 0 0 {name=l49 sig_type=std_logic lab=fb_x}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l49 sig_type=std_logic lab=fb_t}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l50 sig_type=std_logic lab=ckout}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l51 sig_type=std_logic lab=fb_t}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {nand pull-up, minimum} 30 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 200 0 0 {name=M14
@@ -188,9 +188,9 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 230 0 0 {name=l53 sig_type=std_logic lab=fb_x}
+C {devices/lab_pin.sym} 260 230 0 0 {name=l53 sig_type=std_logic lab=fb_t}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l54 sig_type=std_logic lab=p}
-C {devices/lab_pin.sym} 260 170 0 0 {name=l55 sig_type=std_logic lab=fb_t}
+C {devices/lab_pin.sym} 260 170 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 260 200 0 0 {name=l56 sig_type=std_logic lab=vdd}
 T {nand pull-up, minimum} 270 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 200 0 0 {name=M15
@@ -201,9 +201,9 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 230 0 0 {name=l57 sig_type=std_logic lab=fb_x}
+C {devices/lab_pin.sym} 500 230 0 0 {name=l57 sig_type=std_logic lab=fb_t}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l58 sig_type=std_logic lab=modin}
-C {devices/lab_pin.sym} 500 170 0 0 {name=l59 sig_type=std_logic lab=fb_t}
+C {devices/lab_pin.sym} 500 170 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {nand pull-up, minimum} 510 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=M16
@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 1940 200 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {evaluate foot, minimum} 1950 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2160 200 0 0 {name=M22
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=pfet_01v8
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 2180 230 0 0 {name=l85 sig_type=std_logic lab=bb}
 C {devices/lab_pin.sym} 2140 200 0 0 {name=l86 sig_type=std_logic lab=fb_y}
 C {devices/lab_pin.sym} 2180 170 0 0 {name=l87 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 200 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {output pull-up, minimum} 2190 240 0 0 0.15 0.15 {}
+T {output pull-up, twice minimum so it overrides the keeper at ss cold} 2190 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=M23
 L=0.15
 W=0.42
@@ -350,7 +350,7 @@ C {devices/lab_pin.sym} 260 430 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 260 400 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {drives the next cell's eight clock gates} 270 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 400 0 0 {name=M27
-L=1.0
+L=2.0
 W=0.42
 nf=1
 mult=1
@@ -361,9 +361,9 @@ C {devices/lab_pin.sym} 500 430 0 0 {name=l105 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 460 400 0 0 {name=l106 sig_type=std_logic lab=ckout}
 C {devices/lab_pin.sym} 500 370 0 0 {name=l107 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 400 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {weak keeper, holds ab while the clock is low} 510 440 0 0 0.15 0.15 {}
+T {weak keeper, holds ab while the clock is low, L = 2 so stage 3 overrides it} 510 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M28
-L=1.0
+L=2.0
 W=0.42
 nf=1
 mult=1
@@ -374,7 +374,7 @@ C {devices/lab_pin.sym} 740 370 0 0 {name=l109 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l110 sig_type=std_logic lab=ckout}
 C {devices/lab_pin.sym} 740 430 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 400 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {weak keeper, holds ab while the clock is low} 750 440 0 0 0.15 0.15 {}
+T {weak keeper, holds ab while the clock is low, L = 2 so stage 3 overrides it} 750 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 400 0 0 {name=M29
 L=0.15
 W=0.42
@@ -402,7 +402,7 @@ C {devices/lab_pin.sym} 1220 430 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {keeper forward inverter, minimum} 1230 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 400 0 0 {name=M31
-L=1.0
+L=2.0
 W=0.42
 nf=1
 mult=1
@@ -413,9 +413,9 @@ C {devices/lab_pin.sym} 1460 430 0 0 {name=l121 sig_type=std_logic lab=bb}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l122 sig_type=std_logic lab=bt}
 C {devices/lab_pin.sym} 1460 370 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1460 400 0 0 {name=l124 sig_type=std_logic lab=vdd}
-T {weak keeper, holds bb while the clock is low} 1470 440 0 0 0.15 0.15 {}
+T {weak keeper, holds bb while the clock is low, L = 2 so stage 3 overrides it} 1470 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 400 0 0 {name=M32
-L=1.0
+L=2.0
 W=0.42
 nf=1
 mult=1
@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 1700 370 0 0 {name=l125 sig_type=std_logic lab=bb}
 C {devices/lab_pin.sym} 1660 400 0 0 {name=l126 sig_type=std_logic lab=bt}
 C {devices/lab_pin.sym} 1700 430 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 400 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {weak keeper, holds bb while the clock is low} 1710 440 0 0 0.15 0.15 {}
+T {weak keeper, holds bb while the clock is low, L = 2 so stage 3 overrides it} 1710 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 400 0 0 {name=M33
 L=0.15
 W=0.42

@@ -4,526 +4,338 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 40 40 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 40 60 0 0 {name=p2 lab=vss}
-C {ipin.sym} 40 80 0 0 {name=p3 lab=ck}
-C {ipin.sym} 40 100 0 0 {name=p4 lab=ckb}
-C {ipin.sym} 40 120 0 0 {name=p5 lab=t[6]}
-C {ipin.sym} 40 140 0 0 {name=p6 lab=t[5]}
-C {ipin.sym} 40 160 0 0 {name=p7 lab=t[4]}
-C {ipin.sym} 40 180 0 0 {name=p8 lab=t[3]}
-C {ipin.sym} 40 200 0 0 {name=p9 lab=t[2]}
-C {ipin.sym} 40 220 0 0 {name=p10 lab=t[1]}
-C {ipin.sym} 40 240 0 0 {name=p11 lab=t[0]}
-C {opin.sym} 40 260 0 0 {name=p12 lab=ckt}
-C {opin.sym} 40 280 0 0 {name=p13 lab=ckbt}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MPI0
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 330 0 0 {name=l1 sig_type=std_logic lab=tb0}
-C {lab_pin.sym} 180 300 0 0 {name=l2 sig_type=std_logic lab=t[0]}
-C {lab_pin.sym} 220 270 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 300 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {code inverter, minimum} 240 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 300 0 0 {name=MNI0
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 480 270 0 0 {name=l5 sig_type=std_logic lab=tb0}
-C {lab_pin.sym} 440 300 0 0 {name=l6 sig_type=std_logic lab=t[0]}
-C {lab_pin.sym} 480 330 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 300 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {code inverter, minimum} 500 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=MCA0
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 740 270 0 0 {name=l9 sig_type=std_logic lab=tb0}
-C {lab_pin.sym} 700 300 0 0 {name=l10 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 740 330 0 0 {name=l11 sig_type=std_logic lab=tb0}
-C {lab_pin.sym} 740 300 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {ck load, 1 units: channel forms only while its bit is high} 760 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 300 0 0 {name=MCB0
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 270 0 0 {name=l13 sig_type=std_logic lab=t[0]}
-C {lab_pin.sym} 960 300 0 0 {name=l14 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 1000 330 0 0 {name=l15 sig_type=std_logic lab=t[0]}
-C {lab_pin.sym} 1000 300 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {ckb load, 1 units: on while its bit is low} 1020 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 300 0 0 {name=MPI1
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 330 0 0 {name=l17 sig_type=std_logic lab=tb1}
-C {lab_pin.sym} 1220 300 0 0 {name=l18 sig_type=std_logic lab=t[1]}
-C {lab_pin.sym} 1260 270 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1260 300 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {code inverter, minimum} 1280 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MNI1
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 270 0 0 {name=l21 sig_type=std_logic lab=tb1}
-C {lab_pin.sym} 1480 300 0 0 {name=l22 sig_type=std_logic lab=t[1]}
-C {lab_pin.sym} 1520 330 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 300 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {code inverter, minimum} 1540 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MCA1
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 470 0 0 {name=l25 sig_type=std_logic lab=tb1}
-C {lab_pin.sym} 180 500 0 0 {name=l26 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 220 530 0 0 {name=l27 sig_type=std_logic lab=tb1}
-C {lab_pin.sym} 220 500 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {ck load, 2 units: channel forms only while its bit is high} 240 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 500 0 0 {name=MCB1
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 480 470 0 0 {name=l29 sig_type=std_logic lab=t[1]}
-C {lab_pin.sym} 440 500 0 0 {name=l30 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 480 530 0 0 {name=l31 sig_type=std_logic lab=t[1]}
-C {lab_pin.sym} 480 500 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {ckb load, 2 units: on while its bit is low} 500 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 500 0 0 {name=MPI2
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 740 530 0 0 {name=l33 sig_type=std_logic lab=tb2}
-C {lab_pin.sym} 700 500 0 0 {name=l34 sig_type=std_logic lab=t[2]}
-C {lab_pin.sym} 740 470 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 500 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {code inverter, minimum} 760 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 500 0 0 {name=MNI2
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 470 0 0 {name=l37 sig_type=std_logic lab=tb2}
-C {lab_pin.sym} 960 500 0 0 {name=l38 sig_type=std_logic lab=t[2]}
-C {lab_pin.sym} 1000 530 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 500 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {code inverter, minimum} 1020 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 500 0 0 {name=MCA2
-W=1.68
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 470 0 0 {name=l41 sig_type=std_logic lab=tb2}
-C {lab_pin.sym} 1220 500 0 0 {name=l42 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 1260 530 0 0 {name=l43 sig_type=std_logic lab=tb2}
-C {lab_pin.sym} 1260 500 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {ck load, 4 units: channel forms only while its bit is high} 1280 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MCB2
-W=1.68
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 470 0 0 {name=l45 sig_type=std_logic lab=t[2]}
-C {lab_pin.sym} 1480 500 0 0 {name=l46 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 1520 530 0 0 {name=l47 sig_type=std_logic lab=t[2]}
-C {lab_pin.sym} 1520 500 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {ckb load, 4 units: on while its bit is low} 1540 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=MPI3
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 730 0 0 {name=l49 sig_type=std_logic lab=tb3}
-C {lab_pin.sym} 180 700 0 0 {name=l50 sig_type=std_logic lab=t[3]}
-C {lab_pin.sym} 220 670 0 0 {name=l51 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 700 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {code inverter, minimum} 240 720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 700 0 0 {name=MNI3
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 480 670 0 0 {name=l53 sig_type=std_logic lab=tb3}
-C {lab_pin.sym} 440 700 0 0 {name=l54 sig_type=std_logic lab=t[3]}
-C {lab_pin.sym} 480 730 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 700 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {code inverter, minimum} 500 720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 700 0 0 {name=MCA3
-W=3.36
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 740 670 0 0 {name=l57 sig_type=std_logic lab=tb3}
-C {lab_pin.sym} 700 700 0 0 {name=l58 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 740 730 0 0 {name=l59 sig_type=std_logic lab=tb3}
-C {lab_pin.sym} 740 700 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {ck load, 8 units: channel forms only while its bit is high} 760 720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 700 0 0 {name=MCB3
-W=3.36
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 670 0 0 {name=l61 sig_type=std_logic lab=t[3]}
-C {lab_pin.sym} 960 700 0 0 {name=l62 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 1000 730 0 0 {name=l63 sig_type=std_logic lab=t[3]}
-C {lab_pin.sym} 1000 700 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {ckb load, 8 units: on while its bit is low} 1020 720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 700 0 0 {name=MPI4
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 730 0 0 {name=l65 sig_type=std_logic lab=tb4}
-C {lab_pin.sym} 1220 700 0 0 {name=l66 sig_type=std_logic lab=t[4]}
-C {lab_pin.sym} 1260 670 0 0 {name=l67 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1260 700 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {code inverter, minimum} 1280 720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 700 0 0 {name=MNI4
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 670 0 0 {name=l69 sig_type=std_logic lab=tb4}
-C {lab_pin.sym} 1480 700 0 0 {name=l70 sig_type=std_logic lab=t[4]}
-C {lab_pin.sym} 1520 730 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 700 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {code inverter, minimum} 1540 720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=MCA4
-W=6.72
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 870 0 0 {name=l73 sig_type=std_logic lab=tb4}
-C {lab_pin.sym} 180 900 0 0 {name=l74 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 220 930 0 0 {name=l75 sig_type=std_logic lab=tb4}
-C {lab_pin.sym} 220 900 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {ck load, 16 units: channel forms only while its bit is high} 240 920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 900 0 0 {name=MCB4
-W=6.72
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 480 870 0 0 {name=l77 sig_type=std_logic lab=t[4]}
-C {lab_pin.sym} 440 900 0 0 {name=l78 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 480 930 0 0 {name=l79 sig_type=std_logic lab=t[4]}
-C {lab_pin.sym} 480 900 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {ckb load, 16 units: on while its bit is low} 500 920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 900 0 0 {name=MPI5
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 740 930 0 0 {name=l81 sig_type=std_logic lab=tb5}
-C {lab_pin.sym} 700 900 0 0 {name=l82 sig_type=std_logic lab=t[5]}
-C {lab_pin.sym} 740 870 0 0 {name=l83 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 900 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {code inverter, minimum} 760 920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 900 0 0 {name=MNI5
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 870 0 0 {name=l85 sig_type=std_logic lab=tb5}
-C {lab_pin.sym} 960 900 0 0 {name=l86 sig_type=std_logic lab=t[5]}
-C {lab_pin.sym} 1000 930 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 900 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {code inverter, minimum} 1020 920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 900 0 0 {name=MCA5
-W=13.44
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 870 0 0 {name=l89 sig_type=std_logic lab=tb5}
-C {lab_pin.sym} 1220 900 0 0 {name=l90 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 1260 930 0 0 {name=l91 sig_type=std_logic lab=tb5}
-C {lab_pin.sym} 1260 900 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {ck load, 32 units: channel forms only while its bit is high} 1280 920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MCB5
-W=13.44
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 870 0 0 {name=l93 sig_type=std_logic lab=t[5]}
-C {lab_pin.sym} 1480 900 0 0 {name=l94 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 1520 930 0 0 {name=l95 sig_type=std_logic lab=t[5]}
-C {lab_pin.sym} 1520 900 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {ckb load, 32 units: on while its bit is low} 1540 920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MPI6
-W=0.84
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 1130 0 0 {name=l97 sig_type=std_logic lab=tb6}
-C {lab_pin.sym} 180 1100 0 0 {name=l98 sig_type=std_logic lab=t[6]}
-C {lab_pin.sym} 220 1070 0 0 {name=l99 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 1100 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {code inverter, minimum} 240 1120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 1100 0 0 {name=MNI6
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 480 1070 0 0 {name=l101 sig_type=std_logic lab=tb6}
-C {lab_pin.sym} 440 1100 0 0 {name=l102 sig_type=std_logic lab=t[6]}
-C {lab_pin.sym} 480 1130 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 1100 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {code inverter, minimum} 500 1120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=MCA6
-W=26.88
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 740 1070 0 0 {name=l105 sig_type=std_logic lab=tb6}
-C {lab_pin.sym} 700 1100 0 0 {name=l106 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 740 1130 0 0 {name=l107 sig_type=std_logic lab=tb6}
-C {lab_pin.sym} 740 1100 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {ck load, 64 units: channel forms only while its bit is high} 760 1120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 1100 0 0 {name=MCB6
-W=26.88
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 1070 0 0 {name=l109 sig_type=std_logic lab=t[6]}
-C {lab_pin.sym} 960 1100 0 0 {name=l110 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 1000 1130 0 0 {name=l111 sig_type=std_logic lab=t[6]}
-C {lab_pin.sym} 1000 1100 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {ckb load, 64 units: on while its bit is low} 1020 1120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1100 0 0 {name=MCBN
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 1070 0 0 {name=l113 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1100 0 0 {name=l114 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 1260 1130 0 0 {name=l115 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1260 1100 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {one unit always on, so code 64 loads both phases equally} 1280 1120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=MCAN
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 1070 0 0 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 1100 0 0 {name=l118 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 1520 1130 0 0 {name=l119 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1520 1100 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {one unit always off, balances the off-state load of the line above} 1540 1120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=MP1ckt
-W=2
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 1330 0 0 {name=l121 sig_type=std_logic lab=mckt}
-C {lab_pin.sym} 180 1300 0 0 {name=l122 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 220 1270 0 0 {name=l123 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 1300 0 0 {name=l124 sig_type=std_logic lab=vdd}
-T {first output stage, light so the loads stay the main term} 240 1320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 1300 0 0 {name=MN1ckt
-W=1
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 480 1270 0 0 {name=l125 sig_type=std_logic lab=mckt}
-C {lab_pin.sym} 440 1300 0 0 {name=l126 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 480 1330 0 0 {name=l127 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 1300 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {first output stage pull-down} 500 1320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1300 0 0 {name=MP2ckt
-W=6
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 740 1330 0 0 {name=l129 sig_type=std_logic lab=ckt}
-C {lab_pin.sym} 700 1300 0 0 {name=l130 sig_type=std_logic lab=mckt}
-C {lab_pin.sym} 740 1270 0 0 {name=l131 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 1300 0 0 {name=l132 sig_type=std_logic lab=vdd}
-T {drives the divider clock gates, about 25 fF} 760 1320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 1300 0 0 {name=MN2ckt
-W=3
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 1270 0 0 {name=l133 sig_type=std_logic lab=ckt}
-C {lab_pin.sym} 960 1300 0 0 {name=l134 sig_type=std_logic lab=mckt}
-C {lab_pin.sym} 1000 1330 0 0 {name=l135 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 1300 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {divider clock driver pull-down} 1020 1320 0 0 0.15 0.15 {}
-C {capa.sym} 1240 1300 0 0 {name=CCKT
-m=1
-value=8f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1240 1270 0 0 {name=l137 sig_type=std_logic lab=ckt}
-C {lab_pin.sym} 1240 1330 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {estimate: wire load on ckt to the divider} 1270 1320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1300 0 0 {name=MP1ckbt
-W=2
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 1330 0 0 {name=l139 sig_type=std_logic lab=mckbt}
-C {lab_pin.sym} 1480 1300 0 0 {name=l140 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 1520 1270 0 0 {name=l141 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1520 1300 0 0 {name=l142 sig_type=std_logic lab=vdd}
-T {first output stage, light so the loads stay the main term} 1540 1320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=MN1ckbt
-W=1
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 1470 0 0 {name=l143 sig_type=std_logic lab=mckbt}
-C {lab_pin.sym} 180 1500 0 0 {name=l144 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 220 1530 0 0 {name=l145 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 1500 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {first output stage pull-down} 240 1520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 1500 0 0 {name=MP2ckbt
-W=6
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 480 1530 0 0 {name=l147 sig_type=std_logic lab=ckbt}
-C {lab_pin.sym} 440 1500 0 0 {name=l148 sig_type=std_logic lab=mckbt}
-C {lab_pin.sym} 480 1470 0 0 {name=l149 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 1500 0 0 {name=l150 sig_type=std_logic lab=vdd}
-T {drives the divider clock gates, about 25 fF} 500 1520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1500 0 0 {name=MN2ckbt
-W=3
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 740 1470 0 0 {name=l151 sig_type=std_logic lab=ckbt}
-C {lab_pin.sym} 700 1500 0 0 {name=l152 sig_type=std_logic lab=mckbt}
-C {lab_pin.sym} 740 1530 0 0 {name=l153 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 1500 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {divider clock driver pull-down} 760 1520 0 0 0.15 0.15 {}
-C {capa.sym} 980 1500 0 0 {name=CCKBT
-m=1
-value=8f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 980 1470 0 0 {name=l155 sig_type=std_logic lab=ckbt}
-C {lab_pin.sym} 980 1530 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {estimate: wire load on ckbt to the divider} 1010 1520 0 0 0.15 0.15 {}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=ck}
+C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=ckb}
+C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=t[6]}
+C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=t[5]}
+C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=t[4]}
+C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=t[3]}
+C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=t[2]}
+C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=t[1]}
+C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=t[0]}
+C {devices/opin.sym} -400 440 0 0 {name=p12 lab=ckt}
+C {devices/opin.sym} -400 480 0 0 {name=p13 lab=ckbt}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNI0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=tb0}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=t[0]}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {bit 0 code inverter, minimum} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MPI0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 30 0 1 {name=l5 sig_type=std_logic lab=tb0}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=t[0]}
+C {devices/lab_pin.sym} 340 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {bit 0 code inverter, minimum} 360 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MNA0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 -30 0 1 {name=l9 sig_type=std_logic lab=ta0}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=tb0}
+C {devices/lab_pin.sym} 660 30 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {bit 0 buffer for the ckb side, minimum} 680 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MPA0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 30 0 1 {name=l13 sig_type=std_logic lab=ta0}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=tb0}
+C {devices/lab_pin.sym} 980 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {bit 0 buffer for the ckb side, minimum} 1000 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=MCA0 W=0.42 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -30 0 1 {name=l17 sig_type=std_logic lab=tb0}
+C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 sig_type=std_logic lab=tb0}
+C {devices/lab_pin.sym} 1300 0 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {ck load, 1 units of 0.42/0.27: its channel forms only while t[0] is high} 1320 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MCB0 W=0.42 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l21 sig_type=std_logic lab=ta0}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l23 sig_type=std_logic lab=ta0}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {ckb load, 1 units: on while t[0] is low} 1640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=MNI1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 -30 0 1 {name=l25 sig_type=std_logic lab=tb1}
+C {devices/lab_pin.sym} 1900 0 0 0 {name=l26 sig_type=std_logic lab=t[1]}
+C {devices/lab_pin.sym} 1940 30 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 0 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {bit 1 code inverter, minimum} 1960 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 0 0 0 {name=MPI1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 30 0 1 {name=l29 sig_type=std_logic lab=tb1}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l30 sig_type=std_logic lab=t[1]}
+C {devices/lab_pin.sym} 2260 -30 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2260 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {bit 1 code inverter, minimum} 2280 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNA1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l33 sig_type=std_logic lab=ta1}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l34 sig_type=std_logic lab=tb1}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {bit 1 buffer for the ckb side, minimum} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 200 0 0 {name=MPA1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 230 0 1 {name=l37 sig_type=std_logic lab=ta1}
+C {devices/lab_pin.sym} 300 200 0 0 {name=l38 sig_type=std_logic lab=tb1}
+C {devices/lab_pin.sym} 340 170 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 340 200 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {bit 1 buffer for the ckb side, minimum} 360 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=MCA1 W=0.84 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 170 0 1 {name=l41 sig_type=std_logic lab=tb1}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l42 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 660 230 0 1 {name=l43 sig_type=std_logic lab=tb1}
+C {devices/lab_pin.sym} 660 200 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {ck load, 2 units of 0.42/0.27: its channel forms only while t[1] is high} 680 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=MCB1 W=0.84 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 170 0 1 {name=l45 sig_type=std_logic lab=ta1}
+C {devices/lab_pin.sym} 940 200 0 0 {name=l46 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 980 230 0 1 {name=l47 sig_type=std_logic lab=ta1}
+C {devices/lab_pin.sym} 980 200 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {ckb load, 2 units: on while t[1] is low} 1000 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 200 0 0 {name=MNI2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 170 0 1 {name=l49 sig_type=std_logic lab=tb2}
+C {devices/lab_pin.sym} 1260 200 0 0 {name=l50 sig_type=std_logic lab=t[2]}
+C {devices/lab_pin.sym} 1300 230 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 200 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {bit 2 code inverter, scaled with its load, so every bit's channel charge settles alike} 1320 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MPI2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=l53 sig_type=std_logic lab=tb2}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l54 sig_type=std_logic lab=t[2]}
+C {devices/lab_pin.sym} 1620 170 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=l56 sig_type=std_logic lab=vdd}
+T {bit 2 code inverter, scaled with its load, so every bit's channel charge settles alike} 1640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 200 0 0 {name=MNA2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 170 0 1 {name=l57 sig_type=std_logic lab=ta2}
+C {devices/lab_pin.sym} 1900 200 0 0 {name=l58 sig_type=std_logic lab=tb2}
+C {devices/lab_pin.sym} 1940 230 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 200 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {bit 2 buffer for the ckb side, scaled with its load, so every bit's channel charge settles alike} 1960 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 200 0 0 {name=MPA2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 230 0 1 {name=l61 sig_type=std_logic lab=ta2}
+C {devices/lab_pin.sym} 2220 200 0 0 {name=l62 sig_type=std_logic lab=tb2}
+C {devices/lab_pin.sym} 2260 170 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2260 200 0 1 {name=l64 sig_type=std_logic lab=vdd}
+T {bit 2 buffer for the ckb side, scaled with its load, so every bit's channel charge settles alike} 2280 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MCA2 W=1.68 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l65 sig_type=std_logic lab=tb2}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l66 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l67 sig_type=std_logic lab=tb2}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {ck load, 4 units of 0.42/0.27: its channel forms only while t[2] is high} 40 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 400 0 0 {name=MCB2 W=1.68 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 370 0 1 {name=l69 sig_type=std_logic lab=ta2}
+C {devices/lab_pin.sym} 300 400 0 0 {name=l70 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 340 430 0 1 {name=l71 sig_type=std_logic lab=ta2}
+C {devices/lab_pin.sym} 340 400 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {ckb load, 4 units: on while t[2] is low} 360 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 400 0 0 {name=MNI3 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 370 0 1 {name=l73 sig_type=std_logic lab=tb3}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l74 sig_type=std_logic lab=t[3]}
+C {devices/lab_pin.sym} 660 430 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 400 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {bit 3 code inverter, scaled with its load, so every bit's channel charge settles alike} 680 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 400 0 0 {name=MPI3 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 430 0 1 {name=l77 sig_type=std_logic lab=tb3}
+C {devices/lab_pin.sym} 940 400 0 0 {name=l78 sig_type=std_logic lab=t[3]}
+C {devices/lab_pin.sym} 980 370 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 400 0 1 {name=l80 sig_type=std_logic lab=vdd}
+T {bit 3 code inverter, scaled with its load, so every bit's channel charge settles alike} 1000 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=MNA3 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 370 0 1 {name=l81 sig_type=std_logic lab=ta3}
+C {devices/lab_pin.sym} 1260 400 0 0 {name=l82 sig_type=std_logic lab=tb3}
+C {devices/lab_pin.sym} 1300 430 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 400 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {bit 3 buffer for the ckb side, scaled with its load, so every bit's channel charge settles alike} 1320 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MPA3 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=l85 sig_type=std_logic lab=ta3}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l86 sig_type=std_logic lab=tb3}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=l88 sig_type=std_logic lab=vdd}
+T {bit 3 buffer for the ckb side, scaled with its load, so every bit's channel charge settles alike} 1640 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 400 0 0 {name=MCA3 W=3.36 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 370 0 1 {name=l89 sig_type=std_logic lab=tb3}
+C {devices/lab_pin.sym} 1900 400 0 0 {name=l90 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1940 430 0 1 {name=l91 sig_type=std_logic lab=tb3}
+C {devices/lab_pin.sym} 1940 400 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {ck load, 8 units of 0.42/0.27: its channel forms only while t[3] is high} 1960 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 400 0 0 {name=MCB3 W=3.36 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 370 0 1 {name=l93 sig_type=std_logic lab=ta3}
+C {devices/lab_pin.sym} 2220 400 0 0 {name=l94 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 2260 430 0 1 {name=l95 sig_type=std_logic lab=ta3}
+C {devices/lab_pin.sym} 2260 400 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {ckb load, 8 units: on while t[3] is low} 2280 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNI4 W=3.36 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l97 sig_type=std_logic lab=tb4}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l98 sig_type=std_logic lab=t[4]}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {bit 4 code inverter, scaled with its load, so every bit's channel charge settles alike} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 600 0 0 {name=MPI4 W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 630 0 1 {name=l101 sig_type=std_logic lab=tb4}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l102 sig_type=std_logic lab=t[4]}
+C {devices/lab_pin.sym} 340 570 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 340 600 0 1 {name=l104 sig_type=std_logic lab=vdd}
+T {bit 4 code inverter, scaled with its load, so every bit's channel charge settles alike} 360 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=MNA4 W=3.36 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 570 0 1 {name=l105 sig_type=std_logic lab=ta4}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l106 sig_type=std_logic lab=tb4}
+C {devices/lab_pin.sym} 660 630 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 600 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {bit 4 buffer for the ckb side, scaled with its load, so every bit's channel charge settles alike} 680 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 600 0 0 {name=MPA4 W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 630 0 1 {name=l109 sig_type=std_logic lab=ta4}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l110 sig_type=std_logic lab=tb4}
+C {devices/lab_pin.sym} 980 570 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 600 0 1 {name=l112 sig_type=std_logic lab=vdd}
+T {bit 4 buffer for the ckb side, scaled with its load, so every bit's channel charge settles alike} 1000 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 600 0 0 {name=MCA4 W=6.72 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 570 0 1 {name=l113 sig_type=std_logic lab=tb4}
+C {devices/lab_pin.sym} 1260 600 0 0 {name=l114 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1300 630 0 1 {name=l115 sig_type=std_logic lab=tb4}
+C {devices/lab_pin.sym} 1300 600 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {ck load, 16 units of 0.42/0.27: its channel forms only while t[4] is high} 1320 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MCB4 W=6.72 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l117 sig_type=std_logic lab=ta4}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l118 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l119 sig_type=std_logic lab=ta4}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {ckb load, 16 units: on while t[4] is low} 1640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 600 0 0 {name=MNI5 W=8 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 570 0 1 {name=l121 sig_type=std_logic lab=tb5}
+C {devices/lab_pin.sym} 1900 600 0 0 {name=l122 sig_type=std_logic lab=t[5]}
+C {devices/lab_pin.sym} 1940 630 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 600 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {bit 5 code inverter, scaled with its load, so every bit's channel charge settles alike} 1960 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 600 0 0 {name=MPI5 W=8 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 630 0 1 {name=l125 sig_type=std_logic lab=tb5}
+C {devices/lab_pin.sym} 2220 600 0 0 {name=l126 sig_type=std_logic lab=t[5]}
+C {devices/lab_pin.sym} 2260 570 0 1 {name=l127 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2260 600 0 1 {name=l128 sig_type=std_logic lab=vdd}
+T {bit 5 code inverter, scaled with its load, so every bit's channel charge settles alike} 2280 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNA5 W=8 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l129 sig_type=std_logic lab=ta5}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l130 sig_type=std_logic lab=tb5}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l131 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {bit 5 buffer for the ckb side, scaled with its load, so every bit's channel charge settles alike} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 800 0 0 {name=MPA5 W=8 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 830 0 1 {name=l133 sig_type=std_logic lab=ta5}
+C {devices/lab_pin.sym} 300 800 0 0 {name=l134 sig_type=std_logic lab=tb5}
+C {devices/lab_pin.sym} 340 770 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 340 800 0 1 {name=l136 sig_type=std_logic lab=vdd}
+T {bit 5 buffer for the ckb side, scaled with its load, so every bit's channel charge settles alike} 360 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 800 0 0 {name=MCA5 W=13.44 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 770 0 1 {name=l137 sig_type=std_logic lab=tb5}
+C {devices/lab_pin.sym} 620 800 0 0 {name=l138 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 660 830 0 1 {name=l139 sig_type=std_logic lab=tb5}
+C {devices/lab_pin.sym} 660 800 0 1 {name=l140 sig_type=std_logic lab=vss}
+T {ck load, 32 units of 0.42/0.27: its channel forms only while t[5] is high} 680 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 800 0 0 {name=MCB5 W=13.44 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 770 0 1 {name=l141 sig_type=std_logic lab=ta5}
+C {devices/lab_pin.sym} 940 800 0 0 {name=l142 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 980 830 0 1 {name=l143 sig_type=std_logic lab=ta5}
+C {devices/lab_pin.sym} 980 800 0 1 {name=l144 sig_type=std_logic lab=vss}
+T {ckb load, 32 units: on while t[5] is low} 1000 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 800 0 0 {name=MNI6 W=14 L=0.15 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 770 0 1 {name=l145 sig_type=std_logic lab=tb6}
+C {devices/lab_pin.sym} 1260 800 0 0 {name=l146 sig_type=std_logic lab=t[6]}
+C {devices/lab_pin.sym} 1300 830 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 800 0 1 {name=l148 sig_type=std_logic lab=vss}
+T {bit 6 code inverter, scaled with its load, so every bit's channel charge settles alike} 1320 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=MPI6 W=14 L=0.15 nf=7 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 830 0 1 {name=l149 sig_type=std_logic lab=tb6}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l150 sig_type=std_logic lab=t[6]}
+C {devices/lab_pin.sym} 1620 770 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 800 0 1 {name=l152 sig_type=std_logic lab=vdd}
+T {bit 6 code inverter, scaled with its load, so every bit's channel charge settles alike} 1640 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 800 0 0 {name=MNA6 W=14 L=0.15 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 770 0 1 {name=l153 sig_type=std_logic lab=ta6}
+C {devices/lab_pin.sym} 1900 800 0 0 {name=l154 sig_type=std_logic lab=tb6}
+C {devices/lab_pin.sym} 1940 830 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 800 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {bit 6 buffer for the ckb side, scaled with its load, so every bit's channel charge settles alike} 1960 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 800 0 0 {name=MPA6 W=14 L=0.15 nf=7 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 830 0 1 {name=l157 sig_type=std_logic lab=ta6}
+C {devices/lab_pin.sym} 2220 800 0 0 {name=l158 sig_type=std_logic lab=tb6}
+C {devices/lab_pin.sym} 2260 770 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2260 800 0 1 {name=l160 sig_type=std_logic lab=vdd}
+T {bit 6 buffer for the ckb side, scaled with its load, so every bit's channel charge settles alike} 2280 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MCA6 W=26.88 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l161 sig_type=std_logic lab=tb6}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l162 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l163 sig_type=std_logic lab=tb6}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l164 sig_type=std_logic lab=vss}
+T {ck load, 64 units of 0.42/0.27: its channel forms only while t[6] is high} 40 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1000 0 0 {name=MCB6 W=26.88 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 970 0 1 {name=l165 sig_type=std_logic lab=ta6}
+C {devices/lab_pin.sym} 300 1000 0 0 {name=l166 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 340 1030 0 1 {name=l167 sig_type=std_logic lab=ta6}
+C {devices/lab_pin.sym} 340 1000 0 1 {name=l168 sig_type=std_logic lab=vss}
+T {ckb load, 64 units: on while t[6] is low} 360 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1000 0 0 {name=MCBN W=0.42 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 970 0 1 {name=l169 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l170 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 660 1030 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 1000 0 1 {name=l172 sig_type=std_logic lab=vss}
+T {one unit always on, so code 64 loads both phases equally} 680 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1000 0 0 {name=MCAN W=0.42 L=0.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 970 0 1 {name=l173 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 940 1000 0 0 {name=l174 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 980 1030 0 1 {name=l175 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 1000 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {one unit always off, balances the off-state load of the line above} 1000 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1000 0 0 {name=MP1ckt W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1030 0 1 {name=l177 sig_type=std_logic lab=mckt}
+C {devices/lab_pin.sym} 1260 1000 0 0 {name=l178 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1300 970 0 1 {name=l179 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1300 1000 0 1 {name=l180 sig_type=std_logic lab=vdd}
+T {first output stage, light so the loads stay the main term} 1320 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MN1ckt W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 970 0 1 {name=l181 sig_type=std_logic lab=mckt}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l182 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1620 1030 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 1000 0 1 {name=l184 sig_type=std_logic lab=vss}
+T {first output stage pull-down} 1640 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 1000 0 0 {name=MP2ckt W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 1030 0 1 {name=l185 sig_type=std_logic lab=ckt}
+C {devices/lab_pin.sym} 1900 1000 0 0 {name=l186 sig_type=std_logic lab=mckt}
+C {devices/lab_pin.sym} 1940 970 0 1 {name=l187 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1940 1000 0 1 {name=l188 sig_type=std_logic lab=vdd}
+T {drives the divider clock gates; two fingers, as the kit models give three fingers of 2 um a fraction of the current} 1960 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1000 0 0 {name=MN2ckt W=3 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 970 0 1 {name=l189 sig_type=std_logic lab=ckt}
+C {devices/lab_pin.sym} 2220 1000 0 0 {name=l190 sig_type=std_logic lab=mckt}
+C {devices/lab_pin.sym} 2260 1030 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2260 1000 0 1 {name=l192 sig_type=std_logic lab=vss}
+T {divider clock driver pull-down} 2280 1040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1200 0 0 {name=CCKT value=8f m=1}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l193 sig_type=std_logic lab=ckt}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l194 sig_type=std_logic lab=vss}
+T {wire estimate, ckt to the divider} 40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 1200 0 0 {name=MP1ckbt W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 1230 0 1 {name=l195 sig_type=std_logic lab=mckbt}
+C {devices/lab_pin.sym} 300 1200 0 0 {name=l196 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 340 1170 0 1 {name=l197 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 340 1200 0 1 {name=l198 sig_type=std_logic lab=vdd}
+T {first output stage, light so the loads stay the main term} 360 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1200 0 0 {name=MN1ckbt W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1170 0 1 {name=l199 sig_type=std_logic lab=mckbt}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l200 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 660 1230 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 1200 0 1 {name=l202 sig_type=std_logic lab=vss}
+T {first output stage pull-down} 680 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1200 0 0 {name=MP2ckbt W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1230 0 1 {name=l203 sig_type=std_logic lab=ckbt}
+C {devices/lab_pin.sym} 940 1200 0 0 {name=l204 sig_type=std_logic lab=mckbt}
+C {devices/lab_pin.sym} 980 1170 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 1200 0 1 {name=l206 sig_type=std_logic lab=vdd}
+T {drives the divider clock gates; two fingers, as the kit models give three fingers of 2 um a fraction of the current} 1000 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1200 0 0 {name=MN2ckbt W=3 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1170 0 1 {name=l207 sig_type=std_logic lab=ckbt}
+C {devices/lab_pin.sym} 1260 1200 0 0 {name=l208 sig_type=std_logic lab=mckbt}
+C {devices/lab_pin.sym} 1300 1230 0 1 {name=l209 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 1200 0 1 {name=l210 sig_type=std_logic lab=vss}
+T {divider clock driver pull-down} 1320 1240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 1200 0 0 {name=CCKBT value=8f m=1}
+C {devices/lab_pin.sym} 1600 1170 0 0 {name=l211 sig_type=std_logic lab=ckbt}
+C {devices/lab_pin.sym} 1600 1230 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {wire estimate, ckbt to the divider} 1640 1240 0 0 0.2 0.2 {}
+T {Unit loads are 0.42/0.27 single-finger nMOS, long enough for the range at ff. At this length their charge below mid-swing is nearly the same per micron at every width, which keeps the step even across the carry at code 64. Several fingers of 0.42 are avoided, because the kit models give them far less charge per finger.} -400 -160 0 0 0.25 0.25 {}
+T {A higher code loads ck more and ckb less, which delays ckt against ckbt and makes Q lag I less.} -400 -120 0 0 0.25 0.25 {}

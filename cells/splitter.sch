@@ -102,7 +102,7 @@ C {lab_pin.sym} 480 530 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 500 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {restorer second stage pull-down} 500 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 500 0 0 {name=MP3
-W=2
+W=1.8
 L=0.15
 nf=1
 mult=1
@@ -113,9 +113,9 @@ C {lab_pin.sym} 740 530 0 0 {name=l30 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 700 500 0 0 {name=l31 sig_type=std_logic lab=a}
 C {lab_pin.sym} 740 470 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 500 0 0 {name=l33 sig_type=std_logic lab=vdd}
-T {inverter path, sized to match the gate below} 760 520 0 0 0.15 0.15 {}
+T {inverter path, weaker than the transmission gate path so that ck rises half a period before ckb} 760 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 500 0 0 {name=MN3
-W=1
+W=0.8
 L=0.15
 nf=1
 mult=1
@@ -126,7 +126,7 @@ C {lab_pin.sym} 1000 470 0 0 {name=l34 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 960 500 0 0 {name=l35 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1000 530 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 500 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {inverter path pull-down} 1020 520 0 0 0.15 0.15 {}
+T {inverter path pull-down, its fall sets when ck rises} 1020 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 500 0 0 {name=MNT
 W=1
 L=0.15
@@ -212,7 +212,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 1240 670 0 0 {name=l62 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1240 730 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {estimate: wire load on a} 1270 720 0 0 0.15 0.15 {}
+T {wire estimate on a} 1270 720 0 0 0.15 0.15 {}
 C {capa.sym} 1500 700 0 0 {name=CB1
 m=1
 value=2f
@@ -220,7 +220,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 1500 670 0 0 {name=l64 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1500 730 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {estimate: wire load on b1} 1530 720 0 0 0.15 0.15 {}
+T {wire estimate on b1} 1530 720 0 0 0.15 0.15 {}
 C {capa.sym} 200 900 0 0 {name=CB2
 m=1
 value=2f
@@ -228,7 +228,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 200 870 0 0 {name=l66 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 200 930 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {estimate: wire load on b2} 230 920 0 0 0.15 0.15 {}
+T {wire estimate on b2} 230 920 0 0 0.15 0.15 {}
 C {capa.sym} 460 900 0 0 {name=CCK
 m=1
 value=5f
@@ -236,7 +236,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 460 870 0 0 {name=l68 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 460 930 0 0 {name=l69 sig_type=std_logic lab=vss}
-T {estimate: wire load on ck to the skew adjuster} 490 920 0 0 0.15 0.15 {}
+T {wire estimate, ck to the skew adjuster} 490 920 0 0 0.15 0.15 {}
 C {capa.sym} 720 900 0 0 {name=CCKB
 m=1
 value=5f
@@ -244,4 +244,4 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 720 870 0 0 {name=l70 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 720 930 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {estimate: wire load on ckb to the skew adjuster} 750 920 0 0 0.15 0.15 {}
+T {wire estimate, ckb to the skew adjuster} 750 920 0 0 0.15 0.15 {}

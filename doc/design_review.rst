@@ -1,11 +1,21 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked concrete
-cases through it. A second reading of the plan added four cases (R1 to R4 below). Each row gives
-the failing case, its severity, the fix now in the plan, and the test or run that covers it. Where
-that test belongs to a part that is not built yet, the row says so, and the part is on the pending
-list (signoff/pending).
+The plan was read before design work by reviewers who had no part in it and worked concrete
+cases through it (DR1 to DR11). A second reading of the plan added four cases (R1 to R4). After
+the first closed loop on transistors had run at tt, where it ended before lock, the loop, its
+benches and its failure notes were read in a separate review (L1 to L10), and a later reading
+of the revised plan against the budgets added L11 to L17. Each row gives the failing case, its
+severity, the fix as built, and the test or run that covers it.
+
+The tests named below run in three places. The unit benches of the logic (``tests/rtl``) and the
+Python tests (``tests/test_*.py``) run with ``make test``. The cocotb cases around the event-level
+plant (``tests/cocotb/sequencer_cases.py``) run with ``make cocotb`` and again in the logic bench
+(``benches/logic.py``), which gives the rows ``logic_bench`` and ``logic_reset``. The block
+benches, the model bench (``benches/model_bench.py``) and the loop bench (``benches/loop.py``)
+give the specification rows under sign-off at each corner. A row that is built but not yet met,
+or that has no test yet, says so, and the open item is on the pending list. The run figures in
+the last column come from bench runs on the schematic netlists with estimated wire loads.
 
 First review
 ------------
@@ -25,86 +35,121 @@ First review
        no frequency sense, and a 2 % residual never locked. TRACK had no exit.
      - blocks cold start
      - Unwrapped detector (the accumulated feedback-minus-reference count signs a saturated
-       sample), acquisition gear sized for the largest K, 64-cycle FREQ exit, TRACK time-out back
-       to FREQ and ``acq_fail`` after three tries.
-     - The unwrapped detector is built and has its unit bench (a slipped cycle gives the right sign
-       while saturated). The logic-bench cases from ±6 % at 16 start phases and the
-       ``cold_start`` row come with the sequencer and the model (pending).
+       sample), acquisition gear with slip kicks, a FREQ exit after 64 cycles without a slip and
+       16 unsaturated samples, TRACK time-out back to FREQ and ``acq_fail`` after three tries.
+     - The logic bench's ``acquisition`` cases (row ``logic_bench``) run 160 cold starts from
+       ±6 % at 16 start phases on five typed-in plants with K of 0.10 to 0.67. Each must lock
+       within 40 µs with K within 15 % and no flag. ``tb_unwrap`` checks the sign of slipped
+       cycles, and the fault ``logic_saturated_sign`` must fail ``logic_bench``. ``cold_start``
+       comes from the model bench, which runs the RTL's cold start around each corner's fitted
+       plant (``model/coldstart.py``). A model bench run at tt gave 18.6 µs. The fitted K at ff
+       for N = 16 and 20 lies above the typed-in plants (the loop model notes, Results). There only
+       the model bench's cold start covers acquisition.
    * - DR2
      - GAIN ran on saturated codes after FREQ, K spreads 6×, a short fit was off by −41 to +18 %,
        and the loop deck could not preset K.
      - blocks bandwidth and cold start
-     - FREQ, TRACK at preset gains, GAIN around the locked point, TRACK again. K is a writable
-       register.
-     - K is writable and the transistor loop presets it (``loop`` bench). The GAIN state, the
-       logic-bench cases at K = 0.10 and 0.62 and ``loop_bandwidth`` at every corner come with the
-       sequencer and the model (pending).
+     - FREQ, TRACK at preset gains, GAIN around the locked point with the integrator frozen,
+       TRACK again. K is a writable register.
+     - The ``acquisition`` cases on the plants ``k010`` and ``k062`` (K = 0.10 and 0.62) require
+       the K that GAIN writes to lie within 15 % of the plant's. ``loop_bandwidth`` is taken from
+       the K and coefficients that the RTL's GAIN produces around each corner's fitted plant. A
+       model bench run at tt gave 1.19 MHz. The ss and ff runs are in the loop model notes,
+       Results. sf and fs have not been run.
    * - DR3
      - The stated 1 MHz was the proportional crossover. The ζ = 1 loop with half a cycle of latency
        has a −3 dB bandwidth of 1.41 to 1.44 MHz, and −41 % of K error gave 2.5 MHz.
      - blocks bandwidth row
-     - ``model.bw_mhz`` is the closed-loop −3 dB bandwidth, designed at 1.1 MHz.
-     - ``loop_bandwidth`` and ``loop_peaking`` for N = 16, 20 and 24 at every corner, with the
-       model (pending). The RTL's default coefficients are set for 1.1 MHz.
+     - ``model.bw_mhz`` is the closed-loop −3 dB bandwidth, set by the RTL's defaults
+       ALPHA = 28 and BETA = 13 (the loop model notes, Loop equations).
+     - ``loop_bandwidth`` and ``loop_peaking`` from the model bench, with each N printed
+       (``bw_mhz_n16`` to ``bw_mhz_n24``, ``peaking_db_n16`` to ``peaking_db_n24``), and
+       ``tests/test_model_zdomain.py`` (``test_design_point_with_half_cycle_latency``,
+       ``test_k_error_moves_bandwidth_and_peaking_the_right_way``). A model bench run at tt gave
+       1.19 MHz and 1.49 dB. sf and fs have not been run.
    * - DR4
-     - Integer fine codes and the TDC's zero bin form a one-LSB limit cycle: 15 ps at tt and up to
+     - Integer fine codes and the TDC's zero bin form a one-LSB limit cycle, 15 ps at tt and up to
        23.5 ps at ss against a 9.5 ps budget.
      - blocks jitter row
      - First-order ΣΔ on the fine code's fraction, TDC LSB ≤ 45 ps at ss, jitter from the model's
        time-domain run with seeded DCO noise.
-     - The ΣΔ is built and has its unit bench (mean code over 4096 cycles), and runs inside the
-       transistor loop. ``jitter`` at every corner and the phase-noise plot come with the model
-       (pending).
+     - The ΣΔ has its unit bench ``tb_sigma_delta``. Row ``tdc_lsb`` from the TDC bench holds the
+       LSB to 45 ps at every corner. ``jitter`` comes from the model bench's time-domain run
+       (``model/timedomain.py``, ``model/noise.py``), which prints each source apart, and
+       ``benches/plot_phase_noise.py`` draws the phase noise by source. A model bench run at tt
+       gave 9.23 ps. The fault ``tdc_stage_default_width`` must fail ``jitter``.
    * - DR5
      - The overshoot of a 200 ps step at ζ = 1 is under one LSB, so a 0.1-LSB shift moved the
        agreement figures by more than 20 % in a third to half of the cases.
      - blocks agreement rows
      - Settling and overshoot from the continuous feedback-edge error, averaged over four runs
-       started at 200 ps plus 0, ¼, ½ and ¾ LSB, with the same offsets in the model.
-     - The ``loop`` bench measures the continuous edge error of every reference cycle. The four
-       offsets and the two agreement rows come with the model (pending).
+       started at 200 ps plus 0, ¼, ½ and ¾ LSB, with the same offsets and presets in the model.
+     - Built in the loop bench, whose settling run on the corner's fitted bench models starts at
+       the four offsets, and in ``model/stepmetrics.py`` (``tests/test_model_stepmetrics.py``).
+       The model bench prints the fit's uncertainty as ``fit_settle_move_pct`` and
+       ``fit_overshoot_move_pct``. Not met yet. No agreement figure has been recorded, and at tt
+       the fit's uncertainty moves the settling time by more than 20 % (the loop model notes, The
+       preset's residual frequency error). ``model_settling`` and ``model_overshoot`` are on the
+       pending list.
    * - DR6
      - A 6-bit trim at 1.2 ps reaches only −38.4 to +37.2 ps against the ±55 ps the splitter's
        own 4 % needs at 800 MHz.
      - blocks trimmed quadrature
-     - 7 bits, code 64 neutral, step ≤ 1.2 ps at ss, range ≥ ±55 ps at ff.
-     - ``skew_adj`` is built with 7 bits and code 64 neutral. ``quad_untrimmed`` and
-       ``quad_trimmed`` at every corner, the mismatch run and the logic's trim-out-of-range case
-       come with the ``quad`` bench and the sequencer (pending).
+     - 7 bits, code 64 neutral, step ≤ 1.2 ps at ss, range ≥ ±55 ps at ff, and 8 bits if the
+       step spreads more than 1.4 times.
+     - The quad bench (``benches/quad.py``) gives ``quad_untrimmed``, ``quad_trimmed``,
+       ``skew_step`` and ``skew_range`` at every corner and ``quad_trimmed_mismatch`` over ten
+       samples. The logic bench's ``trim_out_of_range`` case requires ``trim_fail``, code 127 kept
+       and lock held. Not met yet. The step spreads more than 1.4 times over the corners, and the
+       8-bit adjuster that the plan provides for this is not built. A quad bench run at tt gave a
+       step of 1.243 ps against 1.2 ps. ``skew_step`` is on the pending list.
    * - DR7
      - Two chopped decisions a bit stop the search anywhere within the comparator offset, about 1°
        at 3σ.
      - degrades trimmed quadrature
-     - One search in each chop state, the mean of the two codes applied.
-     - The ``quad`` bench's detector part and ``quad_trimmed_mismatch`` (pending, with TRIM).
+     - One search in each chop state, the mean of the two codes applied (``trim_search``).
+     - ``tests/test_quad.py`` (``test_chopped_searches_cancel_the_comparator_offset``) and the
+       quad bench, which runs the detector and comparator on replicas of the corner's pins in
+       both chop states and then the two searches as the logic runs them. The fault
+       ``quad_chop_polarity`` must fail ``quad_trimmed``. A quad bench run at tt gave 0.43° after
+       trim. ``quad_trimmed_mismatch`` has no recorded result yet.
    * - DR8
      - The XOR nulls at T/4 + (d_I − d_Q)·T/2, so rising-edge quadrature moves 1.8° with 1 %
        of duty difference.
      - degrades trimmed quadrature
      - Quadrature is defined on pulse centres (the phase of the fundamentals). Duty has its own
        row.
-     - Unit tests of the quadrature measurement with unequal duty cycles, with the ``quad`` bench
-       (pending).
+     - ``tests/test_quadrature.py`` (``test_unequal_duty_moves_rising_edges_not_centres``,
+       ``test_ideal_xor_nulls_at_zero_pulse_centre_error``). The quad bench measures quadrature on
+       pulse centres. The duty row itself is not met yet (52.1 % at tt in a quad bench run) and is
+       on the pending list.
    * - DR9
      - Leaving hold jumped to TRACK from any state, a frozen code drifted out of the TDC window,
        and MANUAL needed 19 bits in one register, so bypass applied half a code.
      - blocks mode cases
      - Leaving hold resumes the paused state. MANUAL is split in two registers behind a shadow
        applied on the second write. A DIVIDE write restarts from BAND.
-     - The register unit bench checks that the shadow is applied only on the MANUAL_TRIM write.
-       Hold in every state and the DIVIDE restart come with the sequencer (pending).
+     - The logic bench's cases ``cold_start_every_state_held``, ``bypass_code_in_two_halves`` and
+       ``divide_write_restarts_band`` (row ``logic_bench``), and ``tb_regs``, which checks that a
+       MANUAL_DCO write alone changes no code.
    * - DR10
      - A ±1 LSB wander moves the phase 60 to 75 ps over 640 ns, which is 94 to 117 ppm against
        a 100 ppm test.
      - blocks lock at ss
      - ``loop.locked`` requires 64 cycles of lock flag with every continuous phase error within
        ±3 LSB. The mean frequency error is printed, not judged.
-     - ``lock_typical`` (met at tt in CI) and ``lock_corners`` (pending at ss and ff).
+     - ``lock_verdict`` in the loop bench, with ``tests/test_loop.py``
+       (``test_lock_verdict_flag_and_band``, ``test_lock_verdict_looks_only_at_the_last_cycles``).
+       Not met yet. The settling run at tt locked with a worst error of 0.63 LSB over its last 64
+       cycles, but the ten-cycle transistor run that ``loop.locked`` also needs (L12) has no
+       recorded result, and ss and ff have not been run. ``lock_typical`` and ``lock_corners``
+       are on the pending list.
    * - DR11
      - Two 1 pF outputs at 600 MHz and their chains draw 6.7 to 7 mW, not 5.5.
      - margin only
      - Budget raised to 7 mW, total about 14.5 mW.
-     - ``power`` at tt, N = 24, from the transistor loop.
+     - ``power`` at tt and N = 24, read in the loop bench's ten-cycle transistor run
+       (``transistor_power_mw``). Not measured yet, and on the pending list.
 
 Second review
 -------------
@@ -113,7 +158,7 @@ Second review
    :header-rows: 1
    :widths: 6 34 10 26 24
 
-   * - Case
+   * - Finding
      - Failing case
      - Severity
      - Fix
@@ -123,26 +168,35 @@ Second review
        of a few tenths of a percent after lock (temperature, supply) then runs the fine code into
        its end. Lock drops and TRACK cannot move the coarse code.
      - blocks lock over temperature and supply
-     - In TRACK and LOCK, step the coarse code with a compensating fine-code jump when the fine
-       code nears an end. Return to FREQ if lock does not re-qualify within the TRACK time-out.
-     - Not built: the rule is in the sequencer notes (doc/sequencer.rst), and a logic-bench case
-       with a slow drift is on the pending list.
+     - In LOCK, when the integrator comes within 16 codes of an end, the coarse code steps by one
+       and the integrator jumps by the step that GAIN measured. Lock not regained within the TRACK
+       time-out returns to FREQ.
+     - The logic bench's ``drift_in_lock_steps_coarse`` case, in which a 1 % drift in LOCK must
+       step the coarse code once with lock held and the fine code clear of its ends. TRACK has no
+       hand-over, and no case drifts during TRACK.
    * - R2
      - At ff with 46 MHz coarse steps a binary band search tries a code above the divider's lock
        range. The divider then drops edges, the count reads low, and the search runs to code 31.
      - blocks cold start at ff
-     - Search upward from coarse code 0 in steps of four, then one, stopping at the first count
-       above target. The cold-start plant holds the divider's measured lock range.
-     - Not built: the rule is in the sequencer notes, and the case is on the pending list.
+     - The search runs upward from coarse code 0 in steps of four, then one, and a band that
+       counts two or more below the band under it marks the top of the divider's range. The
+       cold-start plant holds the divider's measured lock range.
+     - The logic bench's ``band_above_divider_range`` case, in which bands above the divider's
+       range give no feedback and the search must go no more than three bands past it. The fit
+       takes the lock range from the divider bench (``tests/test_model_fit.py``), and
+       ``tests/test_plant.py`` (``test_no_feedback_outside_the_divider_range``) checks the plant.
    * - R3
      - With a fine step of 1 the phase ramps K LSB a cycle, 18 LSB over 32 cycles at ff, and the
        TDC ends at +7. The fitted K is then far too low and the bandwidth too high, while the row
        would pass on the model's own K.
      - blocks bandwidth row
-     - Measure the slope between two unsaturated TDC codes with the proportional path off. Take
-       bandwidth, peaking and jitter from the coefficients that the RTL's GAIN state produces at
-       each corner.
-     - Not built: the rule is in the sequencer notes, and the case is on the pending list.
+     - ``gain_measure`` ramps the phase across unsaturated TDC counts with the integrator frozen
+       and the proportional path off. Bandwidth, peaking and jitter are taken from the
+       coefficients that the RTL's GAIN produces at each corner.
+     - The ``acquisition`` cases hold the measured K within 15 % of the plant's on every plant.
+       The model bench takes K, kp and ki from the RTL's cold start around the fitted plant for
+       ``loop_bandwidth``, ``loop_peaking`` and ``jitter``, and ``tests/test_logic_bench.py``
+       (``test_cold_start_of_the_nominal_plant``) checks those coefficients against K.
    * - R4
      - Leaving a hold of 1 ms with the code up to one LSB off, the unwrapped detector pulls back
        about 25 reference cycles of drift with a saturated error, and the output frequency swings
@@ -150,6 +204,210 @@ Second review
      - blocks hold mode
      - On leaving hold or bypass, the accumulated cycle difference is reset to zero, so the loop
        corrects at most half a reference cycle.
-     - Built: a hold restarts the detector's baseline fill, and bypass leaves through RESET,
-       which does the same. The logic unit bench ``tb_hold`` drifts the feedback by five cycles
-       during a hold and checks a zero difference after it, and the same drift while tracking.
+     - A hold restarts the detector's baseline fill, and bypass leaves through RESET, which does
+       the same. ``tb_hold`` drifts the feedback by five cycles during a hold and checks a zero
+       difference after it, and the same drift while tracking. The logic bench's
+       ``cold_start_every_state_held`` case holds in every state and must lock afterwards.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The bias's start-up was released by a node that floats near 0.9 V at ff and never fired
+       there, and the loop at ss and ff found no feedback edge. At tt pbias settled over
+       microseconds through about 18 pF of DAC gates. The DCO was still speeding up after the
+       presets were measured, and the 130-cycle loop ended before lock.
+     - blocks lock rows
+     - The bias is a VGS/R core that runs its current through the DAC's diode, with a
+       dominant pole on its feedback node and a kick released from a sense node. It starts from
+       zero current. The loop runs start from the operating point with en tied high and the
+       bias settled.
+     - The bias bench (``benches/bias.py``) starts the bias, DAC and ring from zero current after
+       an en step and after a fast and a slow supply ramp. Row ``bias_settle`` holds the worst of
+       the three to 640 ns, to within one fine step of the final frequency, and ``bias_starts``
+       requires every run to reach the same operating point with the kick released.
+       ``tests/test_bias.py`` checks the settling and lag measurements. The crossing runs are in
+       the bias and DCO crossing notes. The lock rows stay open (DR10).
+   * - L2
+     - The first bias diode (8 × 0.5 µm) was small and noisy, flicker included, and its noise
+       reached the ring multiplied by a mirror ratio of about 127. The pbias pole passed most
+       of it inside the 100 kHz to 25 MHz band.
+     - risk to jitter
+     - The noise estimate includes the bias and DAC devices as separate sources. The diode
+       was made much larger, with the DAC's device and length, at a higher current.
+     - ``jitter`` from the model bench, which prints ``jitter_bias_ps`` and ``jitter_dac_ps``
+       apart, the phase-noise plot by source, and ``tests/test_model_noise.py``. A model bench run
+       at tt gave 9.23 ps in all, of which the bias is the largest part at 5.2 ps. The failure
+       note on the bias noise gives the history.
+   * - L3
+     - The DCO bench read the ring within 30 ns of its start, before the bias had recovered, and
+       read up to 13 % high. The top of the range at ss was then thin against 1200 MHz, and the
+       bench took about 12 CPU-minutes at tt.
+     - rows met on an optimistic reading
+     - Every DCO run starts from a running operating point with the bias settled, and a reading
+       counts only when two back-to-back windows at the end agree (within one fine step for the
+       band edges and a fifth of one for the fine step). The rows, the model's fit and the loop's
+       presets all take the same settled measurement.
+     - Rows ``dco_low``, ``dco_high`` and ``dco_overlap``, and ``tests/test_dco.py``
+       (``test_settled_frequency_reads_the_last_two_windows``,
+       ``test_settling_ring_is_not_settled``, ``test_settled_frequency_from_simulated_waveform``).
+       A DCO bench run at tt gave 415 MHz, 1963 MHz and 42.2 % in 66 CPU-seconds.
+   * - L4
+     - With both clocks held at mid-supply the divider free-ran at sf, its locked range missed
+       0.6 to 1.5 GHz at ff and sf, and with Q and Qb both low it could rest in a common-mode state
+       that running clocks do not leave. An .ic hid that state, and at ss the bench counted
+       division at a swing the next stage could not use.
+     - blocks the divider rows and start-up
+     - The clocks are AC-coupled into the latches, whose tails and loads are biased from mirrors
+       and clamped against full-swing clocks. The common-mode state is no longer stable. Every
+       lock run starts from the symmetric operating point with no .ic, and the lock rule also
+       requires the buffered outputs to swing rail to rail. The phasor equations are in
+       ``model/phasor.py``.
+     - The divider bench (``benches/divider.py``) in rows ``divider_low``, ``divider_high``,
+       ``divider_quiet``, ``divider_symmetric_start`` and ``divider_full_swing``, and the fault
+       ``divider_load_clock``, which must fail ``divider_full_swing``. ``tests/test_phasor.py``
+       checks the equations against the letter's values (for example
+       ``test_alpha0_is_87_7_degrees``). The crossing runs meet every divider row (the divider
+       crossing notes).
+   * - L5
+     - The divider bench wrote every corner to one fixed folder, and corners and mismatch samples
+       run side by side overwrote each other's waveforms.
+     - corrupts parallel runs
+     - Every bench works in ``$SIGNOFF_DIR``, and outside sign-off in a folder named after its
+       bench and corner.
+     - Built in the ``main`` of every bench in ``benches``. No test checks it.
+   * - L6
+     - One transistor loop run from 200 ps to 64 qualified cycles costs 40 to 60 CPU-minutes at
+       tt, about eight times the plan's estimate, and CI took 65 minutes on 8 cores against a
+       30-minute aim.
+     - threatens CI
+     - Under sign-off the loop bench runs the specification's two-run fallback at tt, ss and ff.
+       A settling run on bench models fitted to the corner starts at four offsets, and ten cycles
+       on transistors, started in lock, give the count, the correction and the power.
+       ``make loop`` runs the whole transistor loop outside CI.
+     - Not met yet. The CPU time of a whole sign-off run with the fallback has not been recorded,
+       and ``make loop`` has not been run with the present logic. The loop rows are on the
+       pending list.
+   * - L7
+     - The loop bench corrected its presets with three pre-runs of 520 ns, which cost 1.5 µs of
+       transistor time a run and still left the DCO drifting.
+     - costs CPU, hides L1 and L3
+     - Presets come from the corner's settled DCO band table and TDC thresholds, an eighth of a
+       fine code below the target with the fraction loaded into the integrator, and every run
+       starts from the operating point. No pre-run is made.
+     - The loop bench (``presets``, ``choose_codes``) and ``tests/test_loop.py``
+       (``test_choose_codes_picks_band_nearest_centre``,
+       ``test_choose_codes_sets_the_preset_below_the_target``). The bench stops with an error
+       when a settling run starts more than 5 ps from its intended error.
+   * - L8
+     - The TDC LSB was 47 ps at ss, over the 45 ps that the jitter budget assumes.
+     - risk to jitter
+     - A two-rail delay line with StrongARM samplers, held to at most 45 ps at ss.
+     - Row ``tdc_lsb`` (``lsb_ps`` from ``benches/tdc.py``) at every corner, and
+       ``tests/test_tdc.py`` (``test_summary_gives_lsb_zero_and_dnl``). The TDC crossing notes
+       give the LSB at every corner and crossing, all under 45 ps.
+   * - L9
+     - ``benches/models/thiquad_behavioural.spice`` was used by no bench or test.
+     - housekeeping
+     - Removed. The settling run's bench models are in ``benches/models/bench_models.spice``.
+     - Nothing refers to the file. No test is needed.
+   * - L10
+     - In a clean clone with an empty HOME, ``make test`` stopped at a missing pytest, because
+       only the CI script installed the Python requirements.
+     - set-up fails
+     - ``make test``, ``make loop``, ``make model``, ``make cocotb`` and ``make signoff`` depend
+       on a stamp that installs ``requirements.txt`` with pip.
+     - Built in the Makefile. No test covers it, and the clean-clone try has not been repeated.
+   * - L11
+     - With the full sequencer each settling run passed through GAIN, TRACK and TRIM, about 380
+       cycles, and twelve such runs came to about 51 CPU-minutes, over 300 on two cores.
+     - threatens CI
+     - ``start_at_track`` loads the presets and K and goes from TRACK to LOCK, skipping GAIN and
+       TRIM. The bench models are event-driven except for the feedback divider's last cell, the
+       three offset runs stop once settled, and every run prints its CPU time.
+     - The logic bench's ``start_at_track_from_presets`` case (RESET, TRACK and LOCK only, lock
+       within 150 cycles). The loop bench prints ``settling_run0_cpu_s`` to
+       ``settling_run3_cpu_s`` and ``transistor_cpu_s``. Not shown yet, since no complete loop
+       bench run has a recorded CPU time.
+   * - L12
+     - Under the fallback only the transistor run's power was a figure, so a deck that drops a
+       DCO edge every reference cycle would still pass both lock rows on the behavioural run.
+     - lock rows could pass falsely
+     - ``loop.locked`` is 1 only when the settling run locks and the ten-cycle transistor run,
+       started 4 LSB late, shows every feedback period equal to N DCO periods and a correction of
+       the right sign. Both are printed as separate figures.
+     - ``transistor_count_ok`` and ``transistor_correction_ok`` in ``lock_typical`` and
+       ``lock_corners``, with ``tests/test_loop.py``
+       (``test_periods_per_feedback_sees_a_dropped_edge``,
+       ``test_correction_sign_late_edge_speeds_the_dco``). Not met yet. The ten-cycle run has no
+       recorded result at any corner. The sign check compares the mean fine code with the integer
+       preset, so with a preset fraction the ΣΔ alone moves the mean up, as a correction of a late
+       edge would, and a loop that does not correct can pass. This is open.
+   * - L13
+     - The ζ = 1 response undershoots a 200 ps step by 27 to 33 ps, against a ±1 LSB band of
+       ±30 ps at tt, so 2 ps decided whether a run settled at about 12 cycles or 41.
+     - agreement rows by chance
+     - The settling band is a quarter of the step (±50 ps) in the loop bench and in the model, so
+       the last entry falls on the steep part of the response.
+     - ``tests/test_loop.py`` (``test_settled_cycle_last_entry_into_the_band``) and
+       ``tests/test_model_stepmetrics.py``
+       (``test_settling_on_the_undershoot_counts_the_last_entry``), and rows ``model_settling``
+       and ``model_overshoot``. Not met yet. A preset that leaves the DCO slightly fast still
+       brings the undershoot close to the band at tt, and the fit's uncertainty moves the settling
+       time by more than 20 % there (the loop model notes, The preset's residual frequency
+       error). No agreement figure has been recorded. Both rows are on the pending list.
+   * - L14
+     - pbias had to fall about 1 V at about 30 µA into 18 pF, about 1.2 µs in all, three times
+       RESET's 400 ns, so BAND's first window counted a slow DCO. BAND's worst case is 11 windows,
+       not the 180 cycles budgeted, and the worst cold start about 34 µs.
+     - cold-start margin
+     - RESET lasts 64 reference cycles, and the bias bench's worst start-up must fit in half of
+       it. BAND is budgeted at 11 windows (the sequencer notes, States). The model's cold start
+       includes the bias lag fitted from the bias bench.
+     - Row ``bias_settle`` (at most 640 ns), ``tests/test_plant.py``
+       (``test_bias_lag_delays_and_slows_the_start``) for the plant's lag, and ``cold_start``
+       from the model bench. A model bench run at tt gave 18.6 µs against 40 µs.
+   * - L15
+     - The letter's values give gm5·RO = 0.16, and no process spread raises that six times at sf,
+       yet the divider free-ran there with its clocks at mid-supply. The rule does not govern that
+       mode.
+     - blocks divider quiet row
+     - The phasor equations guide the sizing, and the simulated held-clock check at every corner
+       and crossing decides.
+     - Row ``divider_quiet`` (``free_run_edges``), for which the divider bench runs the clocks,
+       stops them at the common mode and counts output edges. The bench prints the phasor
+       estimate beside it (``gm5_ro_held``, ``phasor_low_ghz``). The crossing runs gave no edges
+       (the divider crossing notes).
+   * - L16
+     - The bias diode (L = 0.5 µm) and the DAC sources (L = 1 µm) had different lengths, so the
+       mirror ratio, and with it the fine step and band overlap, moved over the corners. A note on
+       the schematic said the lengths were equal.
+     - spreads fine step and overlap
+     - The diode is the DAC's device (pfet_01v8_lvt) at the same length of 1 µm, and the
+       schematic's note says so.
+     - Built in the bias schematic. No test checks the lengths. Their effect shows in
+       ``dco_overlap`` and in the DCO bench's ``fine_step_pct`` at every corner. The diode is
+       drawn as 22 fingers of 8.4 µm and the DAC units as single fingers of 0.42 µm, and the
+       devices still differ in finger width.
+   * - L17
+     - In one loop run with the DCO 12 % slow, a late feedback edge that saturated the TDC read
+       −8 where +7 was due, while Icarus gave +7 for the same timing.
+     - blocks acquisition
+     - A stop more than half a period late samples the reference's falling half and reads
+       count 0, like an early edge, and the lost edge reaches the cycle difference only two to
+       three samples later. ``phase_detect`` keeps the sign before a jump between the ends of the
+       TDC for three samples, and the cycle difference is limited to ±1 cycle.
+     - The logic bench's ``late_saturated_edge_reads_late`` case (row ``logic_bench``),
+       ``tests/test_cosim.py`` (``test_edges_past_half_a_period_read_late``,
+       ``test_first_wrap_comes_before_the_cycle_difference``), which runs the d_cosim deck
+       ``tests/cases/cosim_late_edge.sp``, and ``tb_unwrap``, which jumps between the ends of the
+       TDC. The failure note on the late saturated edge gives the cause.

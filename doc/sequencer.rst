@@ -1,48 +1,390 @@
 Sequencer
 =========
 
-The logic in ``rtl/thiquad_ctrl.sv`` holds the register block, the TDC decode, the unwrapped
-detector, the PI filter with its ΣΔ modulator and the lock detector. Of the sequencer, only the
-path that the transistor loop uses is built: after reset the codes sit at mid-scale, and with
-``start_at_track`` the preset coarse, fine, trim and K are loaded and the state goes straight to
-TRACK and then LOCK. BAND, FREQ, GAIN and TRIM have reserved state codes and are not built yet.
+The control logic in ``rtl/thiquad_ctrl.sv`` runs on the inverted reference at 50 MHz. It reads
+the TDC and the feedback Gray counter at each rising edge of that clock (the reference's falling
+edge) and updates the coarse, fine and trim codes on the same edge, so a TDC sample reaches the
+DCO half a reference cycle after its feedback edge. A cold start runs RESET, BAND, FREQ, TRACK,
+GAIN, TRACK, TRIM and LOCK. The modules are:
 
-The rules below are part of the sequencer's description and must hold when those states are
-written. Each one has a case on the pending list until the logic bench covers it.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
 
-Band search
------------
+   * - Module
+     - Function
+   * - ``tdc_decode``
+     - Bubble-tolerant count of the thermometer code, signed error −8 to +7, saturation flag
+   * - ``unwrap``
+     - Feedback Gray counter, two-flop synchroniser, slips per cycle, cycle difference (±1)
+   * - ``phase_detect``
+     - Unwrapped detector: signs a saturated sample from the cycle difference
+   * - ``pi_filter``, ``sigma_delta``
+     - PI filter in 8.16 fixed point and first-order ΣΔ on the fine code's fraction
+   * - ``gain_scale``
+     - Division of the PI coefficients by K
+   * - ``band_search``, ``gain_measure``, ``trim_search``
+     - BAND, GAIN and TRIM
+   * - ``lock_detect``
+     - Lock qualification and loss of lock
+   * - ``regs``
+     - APB3 register block
 
-- The search runs upward from coarse code 0 in steps of four, then in steps of one, and stops at
-  the first band whose feedback count over 32 reference cycles is above the target. A binary
-  search would try bands above the divider's lock range, where the divider drops edges and the
-  low count pushes the search further up.
-- A search that ends at either end of the coarse code sets ``band_fail``.
-- The cold-start plant in the model holds the divider's measured lock range, so that a band above
-  it gives a low count there too.
+States
+------
 
-Tracking over drift
--------------------
+The cycle counts are reference cycles. The measured figures come from the logic bench: 160 cold
+starts over five typed-in plants (K = 0.10 to 0.67), each from ±6 % frequency error at 16 start
+phases.
 
-- In TRACK and LOCK, when the fine code comes within 16 codes of either end, the coarse code steps
-  by one towards the middle and the integrator jumps by the measured coarse step in fine codes, in
-  the same reference cycle, so the frequency does not move.
-- Lock that does not re-qualify within the TRACK time-out after such a step returns the sequencer
-  to FREQ.
+.. list-table::
+   :header-rows: 1
+   :widths: 9 47 22 22
 
-Gain calibration
-----------------
+   * - State
+     - What it does
+     - Leaves when
+     - Cycles (median, worst)
+   * - RESET
+     - Codes at mid-scale (coarse 16, fine 128, trim 64), bias and DCO running
+     - ``RESET_CYCLES`` (64) after enable
+     - 64
+   * - BAND
+     - Counts feedback edges over 32 cycles after 3 cycles of settling, upward from coarse 0 in
+       steps of four and then one
+     - A band counts more than 32, or two below the band under it
+     - 217, 289 (11 windows, 385, at most)
+   * - FREQ
+     - Acquisition gear: slip kicks, steering and gear PI gains
+     - 64 cycles without a slip and 16 unsaturated samples in a row
+     - 135, 364
+   * - TRACK
+     - Unwrapped detector at the preset or scaled gains
+     - 16 samples in a row with \|e\| ≤ 2 LSB, no slip, no cycle difference
+     - 17, 190
+   * - GAIN
+     - Measures K and the coarse step around the locked point; followed by TRACK at the scaled
+       gains
+     - Both measured, or given up
+     - 232, 593 (with the second TRACK)
+   * - TRIM
+     - Two 7-bit searches of the skew code, one in each chop state, loop tracking
+     - Both searches done
+     - 225
+   * - LOCK
+     - Tracking with lock detection and coarse hand-over
+     - Lock lost for the TRACK time-out: back to FREQ
+     - 0 to 32 to qualify
 
-- GAIN measures the phase slope between two unsaturated TDC codes with the proportional path off
-  and the integrator frozen, so that no sample in the fit is saturated.
-- The model takes bandwidth, peaking and jitter from the coefficients that this state produces at
-  each corner, not from the K fitted to the DCO bench.
+Cold starts from en to lock, trim done, took 15.7 to 32.9 µs in those cases (27.2 µs at most
+with K of 0.15 or more), against the specification's 40 µs. The worst is K = 0.10, where GAIN's
+ramps are slowest.
 
-Hold and bypass
+Detector
+--------
+
+The TDC is started by the reference and stopped by the feedback edge. Code 8 is zero error, and a
+late edge gives a higher count. The line carries the reference itself, so a stop more than half a
+period late samples the falling half and reads count 0, like an early edge.
+
+- The cycle difference is the change of the synchronised feedback count less the reference count,
+  accumulated from a baseline taken 3 cycles after FREQ or TRACK is entered and after a hold. It
+  is limited to ±1 cycle, as in a phase-frequency detector, so after a run of slips the first slip
+  back returns it to zero and the loop never unwinds more than one cycle.
+- A saturated sample reads +7 when the difference is negative (feedback behind) and −8 when it is
+  positive. With no difference it reads its raw code.
+- The difference shows a lost edge two to three samples after the TDC does. A saturated sample
+  that jumps straight to the other end of the TDC therefore keeps the sign before the jump for
+  three samples. A true zero crossing that skips the window is followed three samples late.
+- FREQ and the gear phases of GAIN use the raw code, which steers towards the nearest edge.
+
+Loop filter and gains
+---------------------
+
+The integrator and the output are 8.16 fixed point in fine codes. The proportional and integral
+coefficients are in fine codes per TDC LSB with 16 fractional bits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 50
+
+   * - Gains
+     - kp, ki (codes per LSB)
+     - Used in
+   * - Preset or scaled
+     - α/K, β/(16 K)
+     - TRACK, TRIM, LOCK; α = ALPHA/256, β = BETA/4096, K = K register/256
+   * - Gear, unsaturated sample
+     - 1.5, 0.375
+     - FREQ, GAIN settling and probe; stable up to K = 0.7
+   * - Gear, saturated sample
+     - 2.5, 1/16
+     - FREQ, GAIN settling and probe; a 20-code steering offset
+
+The defaults ALPHA = 28 and BETA = 13 give ζ ≈ 1 in normalised units. The ΣΔ dithers the fine
+code with the integrator's fraction at the reference rate.
+
+In FREQ each slip also moves the integrator against it by a kick, 64 fine codes at first, halved
+each time the slips change direction, down to 4. When the integrator reaches either end of the
+fine range, the coarse code steps by one and the integrator jumps back by the coarse step.
+FREQ gives up after 1023 cycles, which counts as a failed try.
+
+GAIN
+----
+
+GAIN first runs the gear for at least 64 cycles and until 16 good samples and 32 cycles without a
+slip. It then freezes the integrator at the locked code I, turns the proportional path off and
+drives the fine code at I + 1 and I − 1 through the ΣΔ, so the phase ramps at ±K LSB a cycle:
+
+- down to count 2, then up: n_up cycles from count 3 to count 13;
+- down again: n_down cycles from count 12 to count 2; then back up to count 8.
+
+K = 10 (1/n_up + 1/n_down) / 2, which cancels a residual frequency error of less than one code,
+and only unsaturated codes are used. The divider writes K × 256 into the GAIN register, and the
+coefficients are rescaled. A ramp that does not reach its count within 255 cycles sends GAIN back
+to settle once more, then K is kept.
+
+GAIN then measures the coarse step. The coarse code moves by one towards a band that reaches the
+locked frequency with 16 codes of room, the integrator jumps by the preset step, and the gear
+(kicks included) runs until settled, at most 400 cycles. The integrator's total change is the
+step, written to the GAIN register, and the codes are moved back. When neither neighbouring band
+has room, or the probe does not settle, the preset step is kept. With ``gain_cal_en`` low only
+the step is measured.
+
+TRIM
+----
+
+Each search is a 7-bit successive approximation: a bit is set, the detector's RC settles for 16
+cycles, and the bit is kept when ``qdec`` is 1, which means the skew needs a higher code. The
+first search runs with chop 0 and the second with chop 1 (only the first when ``chop_en`` is
+low), and the mean of the two codes is applied. A search that ends at code 0 or 127 sets
+``trim_fail`` and its end code is applied. The PLL stays locked either way.
+
+LOCK
+----
+
+- Lock is asserted after 32 good samples in a row (\|e\| ≤ 2 LSB, no slip, no cycle difference).
+  The count runs through TRIM, so lock usually rises on entering LOCK.
+- Lock drops after 8 bad samples in a row, a bad sample being saturated or slipped, and sets the
+  sticky ``lost``. Tracking goes on and lock qualifies again. If it does not within the TRACK
+  time-out, the sequencer returns to FREQ and keeps its calibration.
+- When the integrator comes within 16 codes of either end, the coarse code steps by one and the
+  integrator jumps by the measured step in the same sample, so the DCO sees both together. A
+  second hand-over waits 63 cycles.
+
+A sample is good only with the cycle count in step because a TDC that gets no stop edge keeps its
+last code. Without feedback the logic never locks.
+
+Modes and flags
 ---------------
 
-- Hold freezes the PI filter and every code and pauses the sequencer in its state. Leaving hold
-  resumes that state.
-- On leaving hold or bypass, the accumulated feedback-minus-reference cycle difference is reset
-  to zero, so the loop corrects at most half a reference cycle of drift. This one is built: a hold
-  restarts the detector's baseline fill, and bypass leaves through RESET.
+- Hold (mode 1) freezes the PI filter, the ΣΔ, every code and every counter, and pauses the
+  sequencer in its state. On leaving hold the cycle difference is taken again, BAND counts its
+  window again, GAIN restarts from its settling, and TRIM settles its bit again.
+- Bypass (mode 2) drives coarse, fine and trim from MANUAL_DCO and MANUAL_TRIM with the loop open,
+  and holds the sequencer in RESET. The MANUAL_DCO fields wait in a shadow until MANUAL_TRIM is
+  written, so both halves of a code reach the outputs in the same cycle.
+- ``start_at_track`` loads the preset coarse, fine and trim and the K register, enters TRACK
+  without waiting in RESET, and goes on to LOCK, skipping GAIN and TRIM.
+- A DIVIDE write restarts from BAND (after the hold, if written during one). A restart goes back
+  to RESET. Both clear the flags.
+- ``en`` rises on the first clock after reset and stays high, so the bias settles during RESET.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Flag
+     - Set when
+   * - ``band_fail``
+     - The band search ends at coarse 0 with a count above 32, or at coarse 31 without one. The
+       end band is kept and FREQ runs.
+   * - ``acq_fail``
+     - Three tries fail (a FREQ or TRACK time-out each). The sequencer then stays in TRACK
+       without time-out and goes on normally if lock ever qualifies.
+   * - ``trim_fail``
+     - A trim search ends at code 0 or 127.
+
+Registers
+---------
+
+APB3, 16-bit data, 4-bit address, no wait states and no errors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 12 50 14
+
+   * - Address
+     - Register
+     - Bits
+     - Field
+     - Reset
+   * - 0
+     - CTRL
+     - 0
+     - enable
+     - 0
+   * -
+     -
+     - 2:1
+     - mode: 0 normal, 1 hold, 2 bypass
+     - 0
+   * -
+     -
+     - 3
+     - restart (reads 0)
+     - 0
+   * -
+     -
+     - 4
+     - chop_en: second trim search with chop 1
+     - 1
+   * -
+     -
+     - 5
+     - start_at_track
+     - 0
+   * - 1
+     - DIVIDE
+     - 3:0
+     - M, held to 8 to 12; N = 2 M
+     - 12
+   * - 2
+     - GAIN
+     - 7:0
+     - K × 256, written by GAIN
+     - 84
+   * -
+     -
+     - 8
+     - gain_cal_en
+     - 1
+   * -
+     -
+     - 15:9
+     - coarse step / 2 in fine codes, written by GAIN
+     - 64
+   * - 3
+     - COEF
+     - 7:0
+     - ALPHA (α × 256)
+     - 28
+   * -
+     -
+     - 15:8
+     - BETA (β × 4096)
+     - 13
+   * - 4
+     - LOCKCFG
+     - 2:0
+     - lock window in LSB
+     - 2
+   * -
+     -
+     - 8:3
+     - lock count
+     - 32
+   * -
+     -
+     - 12:9
+     - loss count
+     - 8
+   * -
+     -
+     - 15:13
+     - TRACK time-out t: 100 (t + 1) cycles
+     - 5
+   * - 5
+     - MANUAL_DCO
+     - 4:0, 12:5
+     - coarse, fine (shadow)
+     - 16, 128
+   * - 6
+     - MANUAL_TRIM
+     - 6:0
+     - trim; applies the MANUAL_DCO shadow
+     - 64
+   * - 7
+     - STATUS
+     - 3:0
+     - state (RESET 0, BAND 1, FREQ 2, TRACK 3, GAIN 4, TRIM 5, LOCK 6)
+     - 0
+   * -
+     -
+     - 4, 5
+     - lock, lost (sticky, a write of 1 clears it)
+     - 0
+   * -
+     -
+     - 6, 7, 8
+     - band_fail, acq_fail, trim_fail
+     - 0
+   * -
+     -
+     - 9, 10
+     - K register is 0, qdec
+     - 0
+   * - 8
+     - READBACK0
+     - 4:0, 12:5
+     - coarse, fine at the outputs
+     -
+   * - 9
+     - READBACK1
+     - 6:0, 11:7
+     - trim, TDC count
+     -
+   * - 10
+     - READBACK2
+     - 7:0, 15:8
+     - K in use × 256, coarse step
+     -
+
+Verification
+------------
+
+The unit benches in ``tests/rtl`` run with ``make test-rtl``; ``tb_reset`` counts output bits left
+X or Z after reset. ``make cocotb`` runs the cases below in Icarus under cocotb around the
+event-level plant of ``model/plant.py``, which holds the band table, the bias lag, the divider's
+range, the delays, the TDC thresholds with the half-period wrap, the quadrature detector with its
+RC and offset, and seeded DCO period jitter. The logic bench (``benches/logic.py``) runs the same
+cases and the reset test and prints ``failures`` and ``reset_unknowns``. The plants in
+``tests/cases/corner_plants.py`` are typed in, shaped like the corners, and not measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Pass condition
+   * - acquisition (160)
+     - Plants tt, ss, ff, K = 0.10 and K = 0.62; the DCO moved ±6 % when FREQ begins, at 16 start
+       phases. Lock within 40 µs of en, K within 15 %, trim within one code of ideal, no flag.
+   * - cold_start_every_state_held
+     - Hold for 40 cycles in each of the seven states freezes state, codes and lock; the start
+       then locks with K and trim right.
+   * - bypass_code_in_two_halves
+     - No mixed code reaches the outputs; the code changes on the MANUAL_TRIM write.
+   * - drift_in_lock_steps_coarse
+     - Coarse step measured within 4 codes of the plant's 178; a 1 % drift in LOCK steps the
+       coarse code once, lock held, fine code within 8 to 247.
+   * - band_above_divider_range
+     - The search turns back from a band with no feedback and tries nothing beyond three bands
+       above it; lock, no flag.
+   * - calibration_without_band, calibration_without_feedback
+     - band_fail and acq_fail set, the sequencer parks in TRACK, lock never asserted, a restart
+       reaches BAND and clears the flags.
+   * - trim_out_of_range
+     - trim_fail set, code 127 kept, lock held.
+   * - late_saturated_edge_reads_late
+     - DCO 12 % slow from presets: every saturated sample of a late edge reads +7, including edges
+       past half a period (count 0).
+   * - start_at_track_from_presets
+     - RESET, TRACK, LOCK only, lock within 150 cycles, preset trim kept.
+   * - frequency_step_in_lock
+     - A 3 % step drops lock, sets lost, and the loop locks again within 3000 cycles.
+   * - divide_write_restarts_band
+     - A DIVIDE write in lock starts BAND and locks again at 1.0 GHz with M = 10.
+
+All 171 cases passed in the last run of the logic bench (about 45 CPU-seconds). The transistor
+loop has not been run with this RTL.

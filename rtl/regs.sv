@@ -32,8 +32,11 @@ module regs #(
     output logic [2:0]  window,
     output logic [5:0]  lock_count,
     output logic [3:0]  loss_count,
+    output logic [2:0]  timeout_code,
+    output logic [7:0]  coarse_step,
     output logic [4:0]  manual_coarse,
     output logic [7:0]  manual_fine,
+    output logic [2:0]  manual_fraction,
     output logic [6:0]  manual_trim,
     output logic        lost,
 
@@ -49,7 +52,13 @@ module regs #(
     input  logic [7:0]  fine,
     input  logic [6:0]  trim,
     input  logic [4:0]  tdc_count,
-    input  logic [7:0]  k_used
+    input  logic [7:0]  k_used,
+
+    // MEASURED BY THE SEQUENCER
+    input  logic        k_measured_valid,
+    input  logic [7:0]  k_measured,
+    input  logic        step_measured_valid,
+    input  logic [7:0]  step_measured
 );
 
   localparam logic [3:0] ADDR_CTRL        = 4'd0;
@@ -67,6 +76,7 @@ module regs #(
   logic       write;
   logic [4:0] shadow_coarse;
   logic [7:0] shadow_fine;
+  logic [2:0] shadow_fraction;
 
   assign write = psel && penable && pwrite;
 
@@ -81,20 +91,24 @@ module regs #(
     if (!rst_n) begin
       enable         <= 1'b0;
       mode           <= 2'd0;
-      chop_en        <= 1'b0;
+      chop_en        <= 1'b1;
       start_at_track <= 1'b0;
       m              <= 4'd12;
       k              <= K_DEFAULT;
-      gain_cal_en    <= 1'b0;
+      gain_cal_en    <= 1'b1;
       alpha          <= ALPHA_DEFAULT;
       beta           <= BETA_DEFAULT;
       window         <= 3'd2;
       lock_count     <= 6'd32;
       loss_count     <= 4'd8;
+      timeout_code   <= 3'd5;
+      coarse_step    <= 8'd128;
       shadow_coarse  <= 5'd16;
       shadow_fine    <= 8'd128;
+      shadow_fraction <= 3'd0;
       manual_coarse  <= 5'd16;
       manual_fine    <= 8'd128;
+      manual_fraction <= 3'd0;
       manual_trim    <= 7'd64;
     end else if (write) begin
       case (paddr)
@@ -111,6 +125,7 @@ module regs #(
         ADDR_GAIN: begin
           k           <= pwdata[7:0];
           gain_cal_en <= pwdata[8];
+          coarse_step <= {pwdata[15:9], 1'b0};
         end
         ADDR_COEF: begin
           alpha <= pwdata[7:0];
@@ -119,19 +134,25 @@ module regs #(
         ADDR_LOCKCFG: begin
           window     <= pwdata[2:0];
           lock_count <= pwdata[8:3];
-          loss_count <= pwdata[12:9];
+          loss_count   <= pwdata[12:9];
+          timeout_code <= pwdata[15:13];
         end
         ADDR_MANUAL_DCO: begin
           shadow_coarse <= pwdata[4:0];
           shadow_fine   <= pwdata[12:5];
+          shadow_fraction <= pwdata[15:13];
         end
         ADDR_MANUAL_TRIM: begin
           manual_coarse <= shadow_coarse;
           manual_fine   <= shadow_fine;
+          manual_fraction <= shadow_fraction;
           manual_trim   <= pwdata[6:0];
         end
         default: ;
       endcase
+    end else begin
+      if (k_measured_valid)    k           <= k_measured;
+      if (step_measured_valid) coarse_step <= step_measured;
     end
 
   // STICKY LOSS OF LOCK
@@ -145,16 +166,16 @@ module regs #(
     case (paddr)
       ADDR_CTRL:        prdata = {10'd0, start_at_track, chop_en, 1'b0, mode, enable};
       ADDR_DIVIDE:      prdata = {12'd0, m};
-      ADDR_GAIN:        prdata = {7'd0, gain_cal_en, k};
+      ADDR_GAIN:        prdata = {coarse_step[7:1], gain_cal_en, k};
       ADDR_COEF:        prdata = {beta, alpha};
-      ADDR_LOCKCFG:     prdata = {3'd0, loss_count, lock_count, window};
-      ADDR_MANUAL_DCO:  prdata = {3'd0, shadow_fine, shadow_coarse};
+      ADDR_LOCKCFG:     prdata = {timeout_code, loss_count, lock_count, window};
+      ADDR_MANUAL_DCO:  prdata = {shadow_fraction, shadow_fine, shadow_coarse};
       ADDR_MANUAL_TRIM: prdata = {9'd0, manual_trim};
       ADDR_STATUS:      prdata = {5'd0, qdec, k == 8'd0, trim_fail, acq_fail, band_fail,
                                   lost, lock, state};
       ADDR_READBACK0:   prdata = {3'd0, fine, coarse};
       ADDR_READBACK1:   prdata = {4'd0, tdc_count, trim};
-      ADDR_READBACK2:   prdata = {8'd0, k_used};
+      ADDR_READBACK2:   prdata = {coarse_step, k_used};
       default:          prdata = '0;
     endcase
 

@@ -1,10 +1,12 @@
-RTL_SOURCES := rtl/tdc_decode.sv rtl/unwrap.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
-               rtl/lock_detect.sv rtl/gain_scale.sv rtl/regs.sv rtl/thiquad_ctrl.sv
+RTL_SOURCES := rtl/tdc_decode.sv rtl/unwrap.sv rtl/phase_detect.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
+               rtl/lock_detect.sv rtl/gain_scale.sv rtl/ratio_divide.sv rtl/band_search.sv \
+               rtl/gain_measure.sv rtl/trim_search.sv rtl/regs.sv rtl/thiquad_ctrl.sv
 RTL_BENCHES := $(basename $(notdir $(wildcard tests/rtl/tb_*.sv)))
 IVERILOG ?= iverilog
 VVP ?= vvp
+PYTHON ?= python3
 
-.PHONY: rtl test-rtl
+.PHONY: rtl test-rtl cocotb
 
 rtl: build/rtl/thiquad_cosim
 
@@ -28,3 +30,7 @@ test-rtl: $(addprefix build/rtl/,$(addsuffix .vvp,$(RTL_BENCHES)))
 	done; \
 	if [ $$status -ne 0 ]; then echo "test-rtl: FAIL"; else echo "test-rtl: PASS"; fi; \
 	exit $$status
+
+# COCOTB CASES AROUND THE PLANT
+cocotb:
+	$(PYTHON) tests/cocotb/run.py --folder build/cocotb

@@ -53,11 +53,24 @@ module thiquad_cosim (
       .en, .coarse, .fine, .trim, .chop, .m, .lock
   );
 
-  assign dout = {en, coarse, fine, trim, chop, m, lock};
-
   // PRESETS
   integer preset_coarse = 16, preset_fine = 128, preset_trim = 64, preset_m = 12;
-  integer preset_k = 84, preset_alpha = 28, preset_beta = 13;
+  integer preset_k = 84, preset_alpha = 28, preset_beta = 13, preset_fraction = 0;
+
+  // OUTPUTS
+  // Until the reference takes over the clock, the outputs show the preset
+  // register state that the chip's bus would have written before the run, so
+  // a deck whose operating point holds the preset codes sees them from the
+  // first input event. d_cosim reports only changes, and starts every output
+  // at zero, so the outputs also start at zero until reset is released.
+  logic started = 1'b0;
+  logic [26:0] preset_word;
+
+  always @(posedge rst_n) started = 1'b1;
+
+  assign preset_word = {1'b1, 5'(preset_coarse), 8'(preset_fine), 7'(preset_trim), 1'b0,
+                        4'(preset_m), 1'b0};
+  assign dout = !started ? '0 : boot ? preset_word : {en, coarse, fine, trim, chop, m, lock};
 
   task automatic apb_write(input logic [3:0] address, input logic [15:0] data);
     @(negedge boot_clk);
@@ -84,6 +97,7 @@ module thiquad_cosim (
     note_missing("trim",   $value$plusargs("trim=%d",   preset_trim),   preset_trim);
     note_missing("m",      $value$plusargs("m=%d",      preset_m),      preset_m);
     note_missing("k",      $value$plusargs("k=%d",      preset_k),      preset_k);
+    void'($value$plusargs("fraction=%d", preset_fraction));
     void'($value$plusargs("alpha=%d", preset_alpha));
     void'($value$plusargs("beta=%d",  preset_beta));
     $display("boot coarse=%0d fine=%0d trim=%0d m=%0d k=%0d alpha=%0d beta=%0d",
@@ -91,19 +105,26 @@ module thiquad_cosim (
              preset_alpha, preset_beta);
 
     wait (boot_running);
-    apb_write(4'd2, 16'(preset_k & 8'hFF));
+    apb_write(4'd2, {7'd64, 1'b0, 8'(preset_k)});
     apb_write(4'd3, {8'(preset_beta), 8'(preset_alpha)});
-    apb_write(4'd4, {3'd0, 4'd8, 6'd32, 3'd2});
-    apb_write(4'd5, {3'd0, 8'(preset_fine), 5'(preset_coarse)});
+    apb_write(4'd4, {3'd5, 4'd8, 6'd32, 3'd2});
+    apb_write(4'd5, {3'(preset_fraction), 8'(preset_fine), 5'(preset_coarse)});
     apb_write(4'd6, 16'(7'(preset_trim)));
     apb_write(4'd1, 16'(4'(preset_m)));
     while (dut.scale.busy) @(negedge boot_clk);
     apb_write(4'd0, 16'b10_0001);
 
     // Clock on until TRACK is entered with the presets, then stop, so the
-    // first reference edge is the first that the loop acts on.
-    while (dut.state != 4'd3) @(posedge boot_clk);
-    #1;
+    // first reference edge is the first that the loop acts on. The state is
+    // read a picosecond after each edge, once it has updated, so the clock
+    // stops on the edge that enters TRACK: one more boot edge would advance
+    // the detector's baseline fill, which must count reference cycles only, or
+    // the feedback edges seen before the reference reach the cycle difference
+    // as a slip.
+    do begin
+      @(posedge boot_clk);
+      #1;
+    end while (dut.state != 4'd3);
     boot_running = 1'b0;
     wait (ref_clk === 1'b0);
     boot = 1'b0;
@@ -126,7 +147,7 @@ module thiquad_cosim (
 
   always @(negedge clk)
     if (!boot && cycle >= 0)
-      $display("cycle=%0d t_ps=%0t count=%0d e=%0d fine=%0d coarse=%0d lock=%0d state=%0d",
-               cycle, edge_time, dut.count, dut.error, fine, coarse, lock, dut.state);
+      $display("cycle=%0d t_ps=%0t count=%0d e=%0d fine=%0d coarse=%0d lock=%0d state=%0d diff=%0d",
+               cycle, edge_time, dut.count, dut.error, fine, coarse, lock, dut.state, dut.difference);
 
 endmodule

@@ -1,4 +1,4 @@
-// Control logic of the Thiquad PLL: detector, loop filter, lock and registers.
+// Control logic of the Thiquad PLL: sequencer, detector, loop filter, lock and registers.
 module thiquad_ctrl (
     input  logic        clk,        // inverted reference
     input  logic        rst_n,
@@ -34,12 +34,32 @@ module thiquad_ctrl (
     LOCK  = 4'd6
   } state_t;
 
+  localparam int          RESET_CYCLES  = 64;       // bias start-up before the band search
+  localparam int          FREQ_LIMIT    = 1023;     // one acquisition try
+  localparam int          FREQ_QUIET    = 64;       // cycles without a slip to leave FREQ
+  localparam int          FREQ_INSIDE   = 16;       // unsaturated samples in a row to leave FREQ
+  localparam int          TRACK_GOOD    = 16;
+  localparam int          TRIES         = 3;
+  localparam int          FILL_CYCLES   = 3;
+  localparam int          HANDOVER_GAP  = 63;
+  localparam logic [7:0]  FINE_LOW      = 8'd16;    // coarse hand-over margins in LOCK
+  localparam logic [7:0]  FINE_HIGH     = 8'd239;
+  localparam logic [6:0]  KICK_FIRST    = 7'd64;
+  localparam logic [6:0]  KICK_LAST     = 7'd4;
+
+  // Acquisition gains in fine codes per TDC LSB (16 fractional bits). Inside
+  // the TDC window the loop is stable up to K = 0.7; a saturated sample steers
+  // the phase towards the nearest reference edge with a fixed 20-code offset.
+  localparam logic [23:0] KP_GEAR       = 24'h01_8000;   // 1.5
+  localparam logic [23:0] KI_GEAR       = 24'h00_6000;   // 0.375
+  localparam logic [23:0] KP_STEER      = 24'h02_8000;   // 2.5
+  localparam logic [23:0] KI_STEER      = 24'h00_1000;   // 1/16
+
   localparam logic [7:0]  K_DEFAULT     = 8'd84;    // 0.328
   localparam logic [7:0]  ALPHA_DEFAULT = 8'd28;
   localparam logic [7:0]  BETA_DEFAULT  = 8'd13;
   localparam logic [23:0] KP_DEFAULT    = 24'((32'(ALPHA_DEFAULT) << 16) / 32'(K_DEFAULT));
   localparam logic [23:0] KI_DEFAULT    = 24'((32'(BETA_DEFAULT) << 12) / 32'(K_DEFAULT));
-  localparam int          FILL_CYCLES   = 3;
 
   state_t state;
 
@@ -49,17 +69,21 @@ module thiquad_ctrl (
   // REGISTERS
   logic       enable, restart, chop_en, start_at_track, divide_write;
   logic [1:0] mode;
-  logic [7:0] k, alpha, beta, k_used;
+  logic [7:0] k, alpha, beta, k_used, coarse_step;
   logic       gain_cal_en, gain_write, coef_write;
-  logic [2:0] window;
+  logic [2:0] window, timeout_code;
   logic [5:0] lock_count;
   logic [3:0] loss_count;
   logic [4:0] manual_coarse;
   logic [7:0] manual_fine;
+  logic [2:0] manual_fraction;
   logic [6:0] manual_trim;
   logic       lost, loss, qualify;
   logic       qdec_sampled;
   logic [4:0] count;
+  logic       band_fail, acq_fail, trim_fail;
+  logic       k_valid, step_valid;
+  logic [7:0] k_value, step_value;
 
   regs #(
       .K_DEFAULT    (K_DEFAULT),
@@ -69,11 +93,13 @@ module thiquad_ctrl (
       .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
       .enable, .mode, .restart, .chop_en, .start_at_track, .m, .divide_write,
       .k, .gain_cal_en, .gain_write, .alpha, .beta, .coef_write,
-      .window, .lock_count, .loss_count,
-      .manual_coarse, .manual_fine, .manual_trim, .lost,
+      .window, .lock_count, .loss_count, .timeout_code, .coarse_step,
+      .manual_coarse, .manual_fine, .manual_fraction, .manual_trim, .lost,
       .state(state), .lock, .lost_set(loss),
-      .band_fail(1'b0), .acq_fail(1'b0), .trim_fail(1'b0),
-      .qdec(qdec_sampled), .coarse, .fine, .trim, .tdc_count(count), .k_used
+      .band_fail, .acq_fail, .trim_fail,
+      .qdec(qdec_sampled), .coarse, .fine, .trim, .tdc_count(count), .k_used,
+      .k_measured_valid(k_valid && state == GAIN), .k_measured(k_value),
+      .step_measured_valid(step_valid && state == GAIN), .step_measured(step_value)
   );
 
   // INPUT SAMPLING
@@ -84,71 +110,394 @@ module thiquad_ctrl (
     else        qdec_sampled <= qdec;
 
   // OSCILLATOR ENABLE
-  // Bias and DCO stay off while reset is asserted and start on the first
-  // clock edge after it, so the ring starts from a defined stopped state.
+  // Bias and DCO start on the first clock edge after reset, so the ring
+  // starts from a defined stopped state and the bias settles during RESET.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) en <= 1'b0;
     else        en <= 1'b1;
 
-  // SEQUENCER
-  logic hold, bypass, tracking, running, enter_track;
-  logic [1:0] fill;
+  // MODES
+  logic hold, bypass, advance, hold_last, resume;
 
-  assign hold        = (mode == 2'd1);
-  assign bypass      = (mode == 2'd2);
-  assign tracking    = (state == TRACK) || (state == LOCK);
-  assign running     = tracking && !hold;
-  assign enter_track = (state == RESET) && enable && start_at_track && !bypass && !hold
-                       && !restart && !divide_write;
+  assign hold    = (mode == 2'd1);
+  assign bypass  = (mode == 2'd2);
+  assign advance = !hold;
+  assign resume  = hold_last && !hold;
 
-  // BAND, FREQ, GAIN and TRIM are not built yet. Enable without
-  // start_at_track leaves the state in RESET until that sequencer is added.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                                          state <= RESET;
-    else if (!enable || bypass || restart || divide_write) state <= RESET;
-    else if (hold)                                       state <= state;
-    else if (enter_track)                                state <= TRACK;
-    else if (qualify)                                    state <= LOCK;
-    else if (loss)                                       state <= TRACK;
-
-  // A hold restarts the fill as well, so the cycles that drifted during the
-  // hold are dropped from the accumulated difference. The loop then corrects
-  // at most half a reference cycle when it resumes.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                 fill <= '0;
-    else if (!tracking || hold) fill <= '0;
-    else if (fill != 2'(FILL_CYCLES)) fill <= fill + 2'd1;
+    if (!rst_n) hold_last <= 1'b0;
+    else        hold_last <= hold;
 
   // PHASE DETECTOR
-  logic signed [3:0] tdc_error, error;
+  logic signed [3:0] tdc_error, error, loop_error;
   logic signed [7:0] difference;
-  logic              saturated;
+  logic signed [3:0] slip;
+  logic [7:0]        fb_count;
+  logic              saturated, recapture;
+  logic [1:0]        fill;
 
   tdc_decode decode (.code(tdc_q), .count, .error(tdc_error), .saturated);
 
-  // The baseline is taken once the synchroniser holds feedback counts from
-  // the running reference, a few cycles after TRACK is entered.
+  // The baseline of the cycle difference is taken again a few cycles after
+  // FREQ or TRACK is entered and after a hold, once the synchroniser holds
+  // feedback counts from the running reference. Cycles that slipped during
+  // a hold are dropped, so the loop corrects at most half a reference cycle.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                        fill <= '0;
+    else if (recapture || hold)        fill <= '0;
+    else if (fill != 2'(FILL_CYCLES))  fill <= fill + 2'd1;
+
   unwrap detector (
       .clk, .fb, .rst_n,
       .capture   (fill != 2'(FILL_CYCLES)),
+      .fb_count,
+      .slip,
       .difference
   );
 
-  always_comb
-    if (saturated && difference > 0)      error = -4'sd8;
-    else if (saturated && difference < 0) error = 4'sd7;
-    else                                  error = tdc_error;
+  phase_detect unwrapped (
+      .clk, .rst_n, .advance,
+      .clear     (recapture),
+      .tdc_error, .saturated, .difference,
+      .error
+  );
 
-  // LOOP FILTER
-  logic [23:0] kp, ki, y;
+  // SEQUENCER
+  logic        tracking, loop_running, track_good, parked, gear, frozen;
+  logic [10:0] dwell, unlocked;
+  logic [6:0]  reset_ticks;
+  logic [1:0]  tries;
+  logic        need_gain, need_trim;
+  logic [4:0]  coarse_held;
+  logic [7:0]  fine_held;
+  logic [6:0]  trim_held;
+  logic [6:0]  kick, quiet;
+  logic [4:0]  in_window;
+  logic        kicked, kick_down;
+  logic [5:0]  handover_wait;
+  logic [10:0] track_limit;
+  logic        load_presets, start_band, enter_freq, enter_track, divide_pending;
+  logic        freq_done, freq_timeout, last_try;
+
+  logic        band_done, band_failed;
+  logic [4:0]  band_coarse;
+  logic        gain_start, gain_gear, gain_done;
+  logic signed [8:0] gain_offset;
+  logic signed [9:0] gain_jump;
+  logic signed [1:0] gain_coarse_move;
+  logic        trim_start, trim_done, trim_failed, trim_chop;
+  logic [6:0]  trim_code;
+  logic        good;
+  logic [5:0]  good_run;
+  logic [23:0] integ, y;
   logic [7:0]  loop_fine;
-  logic        rescale;
+  logic signed [9:0] jump;
+  logic signed [1:0] coarse_move;
+
+  assign tracking     = (state == TRACK) || (state == TRIM) || (state == LOCK);
+  assign loop_running = (state != RESET) && (state != BAND) && advance;
+  assign track_good   = good && (good_run >= 6'(TRACK_GOOD - 1));
+  assign track_limit  = 11'(100) * (11'(timeout_code) + 11'd1);
+
+  assign load_presets = (state == RESET) && enable && start_at_track && !bypass && !hold && !restart;
+  assign start_band   = enable && !bypass && !hold && !restart
+                        && (((state == RESET) && !start_at_track && reset_ticks == 7'(RESET_CYCLES - 1))
+                            || ((divide_write || divide_pending) && state != RESET));
+  assign last_try     = tries == 2'(TRIES - 1);
+  assign freq_done    = state == FREQ && quiet >= 7'(FREQ_QUIET - 1) && slip == 0
+                        && in_window >= 5'(FREQ_INSIDE - 1) && !saturated;
+  assign freq_timeout = state == FREQ && !freq_done && dwell == 11'(FREQ_LIMIT);
+  assign enter_freq   = advance && ((state == BAND && band_done)
+                                    || (freq_timeout && !last_try)
+                                    || (state == TRACK && !track_good && !parked && dwell == track_limit
+                                        && !last_try)
+                                    || (state == LOCK && unlocked == track_limit));
+  assign enter_track  = load_presets
+                        || (advance && (freq_done || (freq_timeout && last_try)
+                                        || (state == GAIN && gain_done)));
+  assign recapture    = enter_freq || enter_track;
+  assign gain_start   = advance && state == TRACK && track_good && need_gain;
+  assign trim_start   = advance && state == TRACK && track_good && !need_gain && need_trim;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state       <= RESET;
+      reset_ticks <= '0;
+      dwell       <= '0;
+      unlocked    <= '0;
+      tries       <= '0;
+      parked      <= 1'b0;
+      need_gain   <= 1'b0;
+      need_trim   <= 1'b0;
+      band_fail   <= 1'b0;
+      acq_fail    <= 1'b0;
+      trim_fail   <= 1'b0;
+    end else if (!enable || bypass || restart) begin
+      state       <= RESET;
+      reset_ticks <= '0;
+      if (restart) begin
+        band_fail <= 1'b0;
+        acq_fail  <= 1'b0;
+        trim_fail <= 1'b0;
+      end
+    end else if (load_presets) begin
+      state     <= TRACK;
+      dwell     <= '0;
+      tries     <= '0;
+      parked    <= 1'b0;
+      need_gain <= 1'b0;
+      need_trim <= 1'b0;
+      band_fail <= 1'b0;
+      acq_fail  <= 1'b0;
+      trim_fail <= 1'b0;
+    end else if (start_band) begin
+      state     <= BAND;
+      tries     <= '0;
+      parked    <= 1'b0;
+      need_gain <= 1'b1;
+      need_trim <= 1'b1;
+      band_fail <= 1'b0;
+      acq_fail  <= 1'b0;
+      trim_fail <= 1'b0;
+    end else if (advance) begin
+      dwell <= (dwell == 11'h7FF) ? dwell : dwell + 11'd1;
+      if (state != LOCK) unlocked <= '0;
+      case (state)
+        RESET: reset_ticks <= reset_ticks + 7'd1;
+
+        BAND:
+          if (band_done) begin
+            state     <= FREQ;
+            dwell     <= '0;
+            band_fail <= band_failed;
+          end
+
+        // FREQUENCY ACQUISITION
+        // A time-out is a failed try; the last one parks the loop in TRACK
+        FREQ:
+          if (freq_done) begin
+            state <= TRACK;
+            dwell <= '0;
+          end else if (freq_timeout) begin
+            dwell <= '0;
+            tries <= tries + 2'd1;
+            if (last_try) begin
+              state    <= TRACK;
+              acq_fail <= 1'b1;
+              parked   <= 1'b1;
+            end
+          end
+
+        // TRACKING AT PRESET OR SCALED GAINS
+        TRACK:
+          if (track_good) begin
+            dwell  <= '0;
+            tries  <= '0;
+            parked <= 1'b0;
+            if (need_gain)      state <= GAIN;
+            else if (need_trim) state <= TRIM;
+            else                state <= LOCK;
+          end else if (!parked && dwell == track_limit) begin
+            dwell <= '0;
+            tries <= tries + 2'd1;
+            if (last_try) begin
+              acq_fail <= 1'b1;
+              parked   <= 1'b1;
+            end else begin
+              state <= FREQ;
+            end
+          end
+
+        GAIN:
+          if (gain_done) begin
+            state     <= TRACK;
+            dwell     <= '0;
+            need_gain <= 1'b0;
+          end
+
+        TRIM:
+          if (trim_done) begin
+            state     <= LOCK;
+            dwell     <= '0;
+            unlocked  <= '0;
+            need_trim <= 1'b0;
+            trim_fail <= trim_failed;
+          end
+
+        // LOCKED TRACKING
+        // Lock that does not come back within the TRACK time-out starts a
+        // new acquisition; the calibration is kept.
+        LOCK:
+          if (unlocked == track_limit) begin
+            state <= FREQ;
+            dwell <= '0;
+          end else begin
+            unlocked <= lock ? 11'd0 : unlocked + 11'd1;
+          end
+
+        default: state <= RESET;
+      endcase
+    end
+
+  // A DIVIDE write during a hold restarts the search once the hold ends
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                           divide_pending <= 1'b0;
+    else if (start_band || state == RESET) divide_pending <= 1'b0;
+    else if (divide_write && hold)        divide_pending <= 1'b1;
+
+  // BAND SEARCH
+  band_search band (
+      .clk, .rst_n,
+      .advance        (advance && state == BAND),
+      .start          (start_band),
+      .restart_window (resume),
+      .fb_count,
+      .coarse         (band_coarse),
+      .busy           (),
+      .done           (band_done),
+      .fail           (band_failed)
+  );
+
+  // GAIN MEASUREMENT
+  gain_measure measure (
+      .clk, .rst_n,
+      .advance     (advance && state == GAIN),
+      .start       (gain_start),
+      .resume      (resume && state == GAIN),
+      .calibrate   (gain_cal_en),
+      .count, .good, .slip, .integ,
+      .coarse      (coarse_held),
+      .step_preset (coarse_step),
+      .gear        (gain_gear),
+      .offset      (gain_offset),
+      .jump        (gain_jump),
+      .coarse_move (gain_coarse_move),
+      .busy        (),
+      .done        (gain_done),
+      .k_valid,
+      .k_value,
+      .step_valid,
+      .step_value
+  );
+
+  // TRIM SEARCH
+  // The detector swaps its XOR and XNOR with chop, so the decision is read
+  // through chop to keep its sense in both searches.
+  trim_search quadrature (
+      .clk, .rst_n,
+      .advance     (advance && state == TRIM),
+      .start       (trim_start),
+      .restart_bit (resume),
+      .chop_en,
+      .qdec        (qdec_sampled ^ chop),
+      .trim        (trim_code),
+      .chop        (trim_chop),
+      .busy        (),
+      .done        (trim_done),
+      .fail        (trim_failed)
+  );
+
+  // ACQUISITION KICKS
+  // Each slip moves the integrator against it by the kick size, which halves
+  // whenever the slips change direction, from 64 fine codes down to 4.
+  logic [6:0] kick_now;
+  logic       reversal;
+
+  assign reversal = kicked && ((slip < 0) != kick_down);
+  assign kick_now = (reversal && kick > KICK_LAST) ? kick >> 1 : kick;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      kick      <= KICK_FIRST;
+      kicked    <= 1'b0;
+      kick_down <= 1'b0;
+      quiet     <= '0;
+      in_window    <= '0;
+    end else if (enter_freq || resume || (advance && state == GAIN && gain_coarse_move != 0)) begin
+      if (!resume) begin
+        kick   <= KICK_FIRST;
+        kicked <= 1'b0;
+      end
+      quiet  <= '0;
+      in_window <= '0;
+    end else if (advance && gear) begin
+      quiet  <= (slip != 0) ? 7'd0 : (quiet == 7'h7F) ? quiet : quiet + 7'd1;
+      in_window <= saturated ? 5'd0 : (in_window == 5'h1F) ? in_window : in_window + 5'd1;
+      if (slip != 0) begin
+        kick      <= kick_now;
+        kicked    <= 1'b1;
+        kick_down <= slip < 0;
+      end
+    end
+
+  // LOOP FILTER INPUTS
+  logic [23:0]       kp, ki, kp_used, ki_used;
+  logic              integrate, rescale, load;
+  logic [7:0]        load_code;
+  logic signed [8:0] offset;
+  logic signed [9:0] kick_jump, band_jump;
+  logic              wrap_up, wrap_down, handover_up, handover_down;
+
+  assign gear   = (state == FREQ) || (state == GAIN && gain_gear);
+  assign frozen = (state == GAIN) && !gain_gear;
+
+  always_comb begin
+    if (gear) begin
+      loop_error = tdc_error;
+      kp_used    = saturated ? KP_STEER : KP_GEAR;
+      ki_used    = saturated ? KI_STEER : KI_GEAR;
+    end else if (frozen) begin
+      loop_error = tdc_error;
+      kp_used    = '0;
+      ki_used    = '0;
+    end else begin
+      loop_error = error;
+      kp_used    = kp;
+      ki_used    = ki;
+    end
+  end
+
+  assign integrate = loop_running && !frozen;
+  assign offset    = frozen ? gain_offset : 9'sd0;
+
+  // Coarse wrap in FREQ, and hand-over in LOCK with the measured step
+  assign wrap_up       = (state == FREQ) && integ[23:16] == 8'd255 && coarse_held != 5'd31;
+  assign wrap_down     = (state == FREQ) && integ[23:16] == 8'd0 && coarse_held != 5'd0;
+  assign handover_up   = (state == LOCK) && handover_wait == 6'd0 && integ[23:16] > FINE_HIGH
+                         && coarse_held != 5'd31;
+  assign handover_down = (state == LOCK) && handover_wait == 6'd0 && integ[23:16] < FINE_LOW
+                         && coarse_held != 5'd0;
+
+  assign kick_jump = (gear && slip != 0)
+                     ? ((slip > 0) ? -signed'({3'b0, kick_now}) : signed'({3'b0, kick_now})) : 10'sd0;
+  assign band_jump = (wrap_up || handover_up) ? -signed'({2'b0, coarse_step})
+                   : (wrap_down || handover_down) ? signed'({2'b0, coarse_step}) : 10'sd0;
+
+  always_comb begin
+    jump        = '0;
+    coarse_move = '0;
+    if (advance) begin
+      if (state == GAIN) begin
+        jump        = gain_jump + kick_jump;
+        coarse_move = gain_coarse_move;
+      end else begin
+        jump        = kick_jump + band_jump;
+        coarse_move = (wrap_up || handover_up) ? 2'sd1 : (wrap_down || handover_down) ? -2'sd1 : 2'sd0;
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                                 handover_wait <= '0;
+    else if (state != LOCK)                     handover_wait <= 6'(HANDOVER_GAP);
+    else if (advance && coarse_move != 0)       handover_wait <= 6'(HANDOVER_GAP);
+    else if (advance && handover_wait != 6'd0)  handover_wait <= handover_wait - 6'd1;
 
   // Start the division a cycle after the write, once K and COEF hold the
   // new values.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) rescale <= 1'b0;
-    else        rescale <= gain_write || coef_write || enter_track;
+    else        rescale <= gain_write || coef_write || load_presets || (k_valid && state == GAIN);
 
   gain_scale #(
       .KP_RESET(KP_DEFAULT),
@@ -161,18 +510,28 @@ module thiquad_ctrl (
       .busy()
   );
 
+  assign load      = load_presets || (advance && state == BAND && band_done);
+  assign load_code = load_presets ? manual_fine : 8'd128;
+
   pi_filter filter (
       .clk, .rst_n,
-      .load      (enter_track),
-      .start_code(manual_fine),
-      .run       (running),
-      .error, .kp, .ki, .y
+      .load,
+      .start_code(load_code),
+      .start_fraction(load_presets ? manual_fraction : 3'd0),
+      .run       (integrate),
+      .error     (loop_error),
+      .kp        (kp_used),
+      .ki        (ki_used),
+      .offset,
+      .jump,
+      .integ,
+      .y
   );
 
   sigma_delta modulator (
       .clk, .rst_n,
-      .clear(enter_track),
-      .run  (running),
+      .clear(load),
+      .run  (loop_running),
       .y,
       .code (loop_fine)
   );
@@ -180,31 +539,38 @@ module thiquad_ctrl (
   // LOCK DETECTION
   lock_detect detect (
       .clk, .rst_n,
-      .clear(!tracking),
-      .run  (running),
-      .error, .saturated, .window, .lock_count, .loss_count,
+      .clear    (!tracking || recapture),
+      .run      (tracking && advance),
+      .allow    (state == LOCK),
+      .error, .saturated,
+      .slipped  (slip != 0 || difference != 0),
+      .window, .lock_count, .loss_count,
+      .good, .good_run,
       .lock, .qualify, .loss
   );
 
   // CODES
-  // The code register takes the filter's output for the sample read at this
+  // The code registers take the filter's output for the sample read at this
   // edge, so a TDC sample reaches the DCO half a reference cycle after the
   // feedback edge.
-  logic [4:0] coarse_held;
-  logic [7:0] fine_held;
-  logic [6:0] trim_held;
-
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       coarse_held <= 5'd16;
       fine_held   <= 8'd128;
       trim_held   <= 7'd64;
-    end else if (enter_track) begin
+    end else if (load_presets) begin
       coarse_held <= manual_coarse;
       fine_held   <= manual_fine;
       trim_held   <= manual_trim;
-    end else if (running) begin
-      fine_held <= loop_fine;
+    end else if (start_band) begin
+      trim_held <= 7'd64;
+    end else if (advance && state == BAND && band_done) begin
+      coarse_held <= band_coarse;
+      fine_held   <= 8'd128;
+    end else if (loop_running) begin
+      fine_held   <= loop_fine;
+      coarse_held <= coarse_held + 5'(coarse_move);
+      if (state == TRIM && trim_done) trim_held <= trim_code;
     end
 
   always_comb
@@ -216,12 +582,16 @@ module thiquad_ctrl (
       coarse = 5'd16;
       fine   = 8'd128;
       trim   = 7'd64;
+    end else if (state == BAND) begin
+      coarse = band_coarse;
+      fine   = 8'd128;
+      trim   = trim_held;
     end else begin
       coarse = coarse_held;
       fine   = fine_held;
-      trim   = trim_held;
+      trim   = (state == TRIM) ? trim_code : trim_held;
     end
 
-  assign chop = chop_en;
+  assign chop = (state == TRIM) && trim_chop;
 
 endmodule

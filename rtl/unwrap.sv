@@ -1,26 +1,30 @@
-// Accumulated feedback-minus-reference cycle count for the unwrapped detector.
-module unwrap (
+// Feedback edges counted against reference cycles, for the unwrapped detector and the band search.
+module unwrap #(
+    parameter int LIMIT = 1                  // largest accumulated difference kept, in cycles
+) (
     input  logic              clk,
     input  logic              fb,
     input  logic              rst_n,
-    input  logic              capture,   // hold the count at zero
+    input  logic              capture,       // hold the difference at zero and report no slip
+    output logic [7:0]        fb_count,      // feedback edges, synchronised to clk
+    output logic signed [3:0] slip,          // feedback minus reference edges in the last cycle
     output logic signed [7:0] difference
 );
 
   // FEEDBACK DOMAIN
-  logic [5:0] fb_binary, fb_gray;
+  logic [7:0] fb_binary, fb_gray;
 
   always_ff @(posedge fb or negedge rst_n)
     if (!rst_n) begin
       fb_binary <= '0;
       fb_gray   <= '0;
     end else begin
-      fb_binary <= fb_binary + 6'd1;
-      fb_gray   <= (fb_binary + 6'd1) ^ ((fb_binary + 6'd1) >> 1);
+      fb_binary <= fb_binary + 8'd1;
+      fb_gray   <= (fb_binary + 8'd1) ^ ((fb_binary + 8'd1) >> 1);
     end
 
   // SYNCHRONISER
-  logic [5:0] gray_meta, gray_sync;
+  logic [7:0] gray_meta, gray_sync;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -31,30 +35,30 @@ module unwrap (
       gray_sync <= gray_meta;
     end
 
-  logic [5:0] fb_count;
-
   always_comb begin
-    fb_count[5] = gray_sync[5];
-    for (int i = 4; i >= 0; i--) fb_count[i] = fb_count[i+1] ^ gray_sync[i];
+    fb_count[7] = gray_sync[7];
+    for (int i = 6; i >= 0; i--) fb_count[i] = fb_count[i+1] ^ gray_sync[i];
   end
 
   // REFERENCE DOMAIN
-  logic [5:0] ref_count, offset, offset_last;
+  logic [7:0] ref_count, offset, offset_last;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) ref_count <= '0;
-    else        ref_count <= ref_count + 6'd1;
+    else        ref_count <= ref_count + 8'd1;
 
   assign offset = fb_count - ref_count;
 
-  // Both counts step once a cycle in lock, so the offset is constant there.
-  // Its change is accumulated into a wider saturating count, to avoid the
-  // 6-bit counters wrapping the sign after 32 slips.
-  logic signed [5:0] step;
+  // Both counts step once a cycle in lock, so the offset is constant there and
+  // its change is a slip. The accumulated difference is limited to +-LIMIT, so
+  // after a run of slips in one direction the first slip back returns it to
+  // zero, as in a phase-frequency detector.
+  logic signed [7:0] step;
   logic signed [8:0] sum;
 
   assign step = signed'(offset - offset_last);
   assign sum  = 9'(difference) + 9'(step);
+  assign slip = capture ? 4'sd0 : (step > 7) ? 4'sd7 : (step < -8) ? -4'sd8 : 4'(step);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -63,8 +67,8 @@ module unwrap (
     end else begin
       offset_last <= offset;
       if (capture)          difference <= '0;
-      else if (sum > 127)   difference <= 8'sd127;
-      else if (sum < -128)  difference <= -8'sd128;
+      else if (sum > LIMIT)  difference <= 8'(LIMIT);
+      else if (sum < -LIMIT) difference <= 8'(-LIMIT);
       else                  difference <= 8'(sum);
     end
 

@@ -8,12 +8,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import divider  # noqa: E402
 
 PERIOD = 1e-9
+VDD = 1.8
 
 
 def edges(count, output_period, start=0.0):
     return start + output_period * np.arange(count)
 
 
+def square(time, period, low, high, delay=0.0):
+    return np.where(((time - delay) / period) % 1.0 < 0.5, high, low)
+
+
+# DIVISION
 def test_two_input_periods_lock():
     out = edges(60, 2 * PERIOD)
     assert divider.locked(out, out + PERIOD / 2, PERIOD, 20e-9, 100e-9)
@@ -21,6 +27,11 @@ def test_two_input_periods_lock():
 
 def test_divide_by_three_does_not_lock():
     out = edges(60, 3 * PERIOD)
+    assert not divider.locked(out, out, PERIOD, 20e-9, 100e-9)
+
+
+def test_input_rate_does_not_lock():
+    out = edges(120, PERIOD)
     assert not divider.locked(out, out, PERIOD, 20e-9, 100e-9)
 
 
@@ -49,6 +60,7 @@ def test_garbled_edges_fail():
         divider.divides_by_two(edges(10, 2 * PERIOD), 0, 0, 10e-9)
 
 
+# EDGES
 def test_differential_edges_of_a_sine():
     time = np.linspace(0, 10e-9, 4001)
     wave = 0.5 * np.sin(2 * np.pi * 0.5e9 * time)
@@ -66,3 +78,150 @@ def test_small_ripple_gives_no_edges():
 def test_mismatched_waveform_fails():
     with pytest.raises(ValueError):
         divider.differential_edges(np.arange(5.0), np.arange(4.0))
+
+
+def test_rail_edges_need_both_rails():
+    time = np.linspace(0, 20e-9, 8001)
+    full = square(time, 2 * PERIOD, 0.0, VDD)
+    assert np.allclose(np.diff(divider.rail_edges(time, full, VDD)), 2 * PERIOD, rtol=1e-3)
+    short_of_low = square(time, 2 * PERIOD, 0.3, VDD)
+    assert divider.rail_edges(time, short_of_low, VDD).size == 0
+    with pytest.raises(ValueError):
+        divider.rail_edges(time, full, -VDD)
+
+
+# LOCK RULE
+def run_waves(buffered_period, buffered_low=0.0, swing=0.6):
+    time = np.linspace(0, 80 * PERIOD, 80 * 200 + 1)
+    i = 1.2 + swing / 2 * square(time, 2 * PERIOD, -1, 1)
+    q = 1.2 + swing / 2 * square(time, 2 * PERIOD, -1, 1, delay=PERIOD / 2)
+    ib, qb = 2.4 - i, 2.4 - q
+    out_i = square(time, buffered_period, buffered_low, VDD)
+    out_q = square(time, buffered_period, buffered_low, VDD, delay=buffered_period / 4)
+    return time, i, ib, q, qb, out_i, out_q
+
+
+def test_lock_rule_passes_a_clean_division():
+    waves = run_waves(2 * PERIOD)
+    assert divider.lock_rule(*waves, PERIOD, VDD, 40 * PERIOD, 80 * PERIOD)
+
+
+def test_lock_rule_fails_a_buffer_at_the_input_rate():
+    waves = run_waves(PERIOD)
+    assert not divider.lock_rule(*waves, PERIOD, VDD, 40 * PERIOD, 80 * PERIOD)
+
+
+def test_lock_rule_fails_a_buffer_that_misses_a_rail():
+    waves = run_waves(2 * PERIOD, buffered_low=0.5)
+    assert not divider.lock_rule(*waves, PERIOD, VDD, 40 * PERIOD, 80 * PERIOD)
+
+
+def test_lock_rule_fails_a_divider_below_the_hysteresis():
+    waves = run_waves(2 * PERIOD, swing=0.08)
+    assert not divider.lock_rule(*waves, PERIOD, VDD, 40 * PERIOD, 80 * PERIOD)
+
+
+# AVERAGES
+def test_window_mean_of_an_offset_sine():
+    time = np.linspace(0, 10e-9, 2001)
+    current = 20e-6 + 5e-6 * np.sin(2 * np.pi * 1e9 * time)
+    assert divider.window_mean(time, current, 0, 10e-9) == pytest.approx(20e-6, rel=1e-3)
+
+
+def test_window_mean_needs_samples():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(divider.MeasurementError):
+        divider.window_mean(time, np.ones(11), 3.1e-9, 3.2e-9)
+    with pytest.raises(ValueError):
+        divider.window_mean(time, np.ones(10), 0, 10e-9)
+
+
+def test_injection_ratio_of_a_known_current():
+    time = np.linspace(0, 20e-9, 20001)
+    current = 40e-6 * (1 + 0.8 * np.cos(2 * np.pi * 1.2e9 * time + 0.3))
+    assert divider.injection_ratio(time, current, 1.2e9, 5e-9, 20e-9) == pytest.approx(0.8, rel=0.01)
+    assert divider.injection_ratio(time, current, 2.4e9, 5e-9, 20e-9) < 0.05
+
+
+def test_injection_ratio_needs_a_positive_mean():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(divider.MeasurementError):
+        divider.injection_ratio(time, -np.ones_like(time), 1e9, 0, 20e-9)
+    with pytest.raises(ValueError):
+        divider.injection_ratio(time, np.ones_like(time), 0, 0, 20e-9)
+
+
+# SEARCH
+def window(low, high, holes=()):
+    visited = []
+
+    def locks(ghz):
+        visited.append(ghz)
+        return low <= ghz <= high and not any(a < ghz < b for a, b in holes)
+    return locks, visited
+
+
+def test_band_edges_land_within_the_resolution():
+    locks, _ = window(0.43, 1.87)
+    low = divider.band_edge(locks, limit=0.2)
+    high = divider.band_edge(locks, limit=3.0)
+    assert 0.43 <= low <= 0.43 + 0.0125
+    assert 1.87 - 0.0125 <= high <= 1.87
+
+
+def test_band_edge_stops_at_a_hole():
+    locks, _ = window(0.2, 3.0, holes=[(0.55, 0.65)])
+    assert divider.band_edge(locks, limit=0.2) >= 0.65
+    locks, _ = window(0.2, 3.0, holes=[(1.35, 1.45)])
+    assert divider.band_edge(locks, limit=3.0) <= 1.35
+
+
+def test_band_edge_reports_the_search_limit():
+    locks, _ = window(0.1, 5.0)
+    assert divider.band_edge(locks, limit=0.2) == pytest.approx(0.2)
+    assert divider.band_edge(locks, limit=3.0) == pytest.approx(3.0)
+
+
+def test_band_edge_needs_the_start_to_lock():
+    locks, visited = window(1.2, 2.0)
+    assert divider.band_edge(locks, limit=3.0) is None
+    assert visited == [1.0]
+
+
+def test_inward_edge_takes_an_end_that_locks():
+    locks, visited = window(0.3, 2.5)
+    assert divider.inward_edge(locks, 0.4152) == 0.4152
+    assert divider.inward_edge(locks, 1.9636) == 1.9636
+    assert visited == [0.4152, 1.9636]
+
+
+def test_inward_edge_walks_in_from_an_end_that_fails():
+    locks, visited = window(0.43, 1.87)
+    low = divider.inward_edge(locks, 0.4152)
+    high = divider.inward_edge(locks, 2.3)
+    assert 0.43 <= low <= 0.43 + 0.0125
+    assert 1.87 - 0.0125 <= high <= 1.87
+    assert len(visited) < 15
+
+
+def test_inward_edge_gives_up_at_the_start():
+    locks, visited = window(1.2, 2.0)
+    assert divider.inward_edge(locks, 0.5) is None
+    assert visited[-1] == 1.0
+
+
+def test_bracketed_lock_range_needs_the_start_inside(tmp_path):
+    with pytest.raises(divider.MeasurementError):
+        divider.lock_range(tmp_path, span_hz=(1.1e9, 1.9e9))
+
+
+# OPERATING POINT
+def test_device_values_are_read_by_name():
+    log = "@m.xdiv.xm2_1.msky130_fd_pr__nfet_01v8[gm] = 1.25e-04\n@m.xdiv.xm6_1.msky130_fd_pr__pfet_01v8[gds] = 3e-06\n"
+    found = divider.device_values(log, ["@m.xdiv.xm2_1.msky130_fd_pr__nfet_01v8[gm]"])
+    assert found["@m.xdiv.xm2_1.msky130_fd_pr__nfet_01v8[gm]"] == pytest.approx(1.25e-4)
+
+
+def test_missing_device_value_fails():
+    with pytest.raises(divider.MeasurementError):
+        divider.device_values("no operating point here\n", ["@m.xdiv.xm2_1.msky130_fd_pr__nfet_01v8[gm]"])

@@ -87,24 +87,27 @@ def test_choose_codes_picks_band_nearest_centre():
     def frequency(coarse, fine):
         return 800e6 + coarse * 40e6 + fine * 0.4e6
 
-    coarse, fine = loop.choose_codes(frequency, 1200e6)
+    coarse, fine, fraction = loop.choose_codes(frequency, 1200e6)
     low = frequency(coarse, 0)
     assert low <= 1200e6 <= frequency(coarse, 255)
     assert abs(fine - 128) <= 50
-    assert frequency(coarse, fine) == pytest.approx(1200e6, abs=0.5e6)
+    preset = frequency(coarse, fine) + 0.4e6 * fraction / 8
+    assert 1200e6 - 0.4e6 * 0.25 < preset <= 1200e6 - 0.4e6 * 0.125
+
+
+def test_choose_codes_sets_the_preset_below_the_target():
+    def frequency(coarse, fine):
+        return 1000e6 + coarse * 100e6 + fine * 1e6
+
+    for target in (1150.3e6, 1150.9e6, 1151.0e6):
+        coarse, fine, fraction = loop.choose_codes(frequency, target)
+        below = (target - frequency(coarse, fine)) / 1e6 - fraction / 8
+        assert 0.125 <= below < 0.25
 
 
 def test_choose_codes_fails_out_of_range():
     with pytest.raises(ValueError):
         loop.choose_codes(lambda coarse, fine: 500e6 + fine * 1e5, 1200e6)
-
-
-def test_loop_gain_known_answer():
-    k, step = loop.loop_gain(1200e6 * (1 - 16 * 5e-4), 1200e6 * (1 + 16 * 5e-4), 32, 30e-12)
-    assert step == pytest.approx(5e-4, rel=1e-3)
-    assert k == pytest.approx(5e-4 * 20e-9 / 30e-12, rel=1e-3)
-    with pytest.raises(ValueError):
-        loop.loop_gain(1.2e9, 1.1e9, 32, 30e-12)
 
 
 def test_logic_trace_parses_cycle_lines():
@@ -119,19 +122,68 @@ def test_measures_reads_last_value():
     assert spicerun.measures(log) == {"x": 3.0, "foo": 2e-3}
 
 
-def test_corrected_codes_scale_the_band_table_then_step_the_fine_code():
-    bands = {(c, f): 800e6 + c * 60e6 + f * 0.5e6 for c in range(5, 12) for f in (0, 255)}
-    setup = {"bands": bands, "coarse": 7, "fine": 126, "fine_step": 5e-4}
-    coarse, fine = loop.corrected_codes(setup, -0.12, 1200e6, first=True)
-    settled = (800e6 + coarse * 60e6 + fine * 0.5e6) * 0.88
-    assert settled == pytest.approx(1200e6, rel=2e-3)
-    assert coarse > 7
-    setup.update({"coarse": coarse, "fine": fine})
-    assert loop.corrected_codes(setup, 1e-3, 1200e6, first=False) == (coarse, fine - 2)
-    assert loop.corrected_codes(setup, -1e-3, 1200e6, first=False) == (coarse, fine + 2)
+# FEEDBACK COUNT
+def test_periods_per_feedback_counts_each_interval():
+    dco = np.arange(0, 200) * 1.0
+    fb = np.array([10.5, 34.5, 58.5, 82.5])
+    assert list(loop.periods_per_feedback(dco, fb)) == [24, 24, 24]
 
 
-def test_corrected_codes_refuse_a_fine_code_off_the_band():
-    setup = {"bands": {}, "coarse": 7, "fine": 250, "fine_step": 5e-4}
-    with pytest.raises(RuntimeError):
-        loop.corrected_codes(setup, -0.01, 1200e6, first=False)
+def test_periods_per_feedback_sees_a_dropped_edge():
+    dco = np.delete(np.arange(0, 200) * 1.0, 40)
+    fb = np.array([10.5, 34.5, 58.5, 82.5])
+    assert list(loop.periods_per_feedback(dco, fb)) == [24, 23, 24]
+
+
+def test_periods_per_feedback_refuses_garbled_edges():
+    with pytest.raises(ValueError):
+        loop.periods_per_feedback(np.arange(10.0), np.array([3.5]))
+    with pytest.raises(ValueError):
+        loop.periods_per_feedback(np.arange(10.0), np.array([5.5, 3.5]))
+    with pytest.raises(ValueError):
+        loop.periods_per_feedback(np.arange(5.0), np.array([3.5, 8.5]))
+
+
+# CORRECTION SIGN
+def test_correction_sign_late_edge_speeds_the_dco():
+    assert loop.correction_sign(100, [101, 102, 101], 120e-12) == 1
+    assert loop.correction_sign(100, [99, 98, 99], 120e-12) == -1
+
+
+def test_correction_sign_early_edge_slows_the_dco():
+    assert loop.correction_sign(100, [99, 98, 99], -120e-12) == 1
+    assert loop.correction_sign(100, [101, 102], -120e-12) == -1
+
+
+def test_correction_sign_fraction_dither_is_no_correction():
+    # the modulator alone, preset 157 and 3/8: the integer codes rise but the mean stays on the preset
+    codes = [157, 157, 158, 157, 157, 158, 157, 158]
+    assert loop.correction_sign(157 + 3 / 8, codes, 4 * 31e-12) == 0
+    assert loop.correction_sign(157 + 3 / 8, [159, 160, 160, 159], 4 * 31e-12) == 1
+
+
+def test_correction_sign_no_move_and_bad_input():
+    assert loop.correction_sign(100, [100, 100], 50e-12) == 0
+    with pytest.raises(ValueError):
+        loop.correction_sign(100, [], 50e-12)
+    with pytest.raises(ValueError):
+        loop.correction_sign(100, [101], 0.0)
+    with pytest.raises(ValueError):
+        loop.correction_sign(100, [101], float("nan"))
+
+
+# SETTLING AND POWER
+def test_settled_cycle_last_entry_into_the_band():
+    errors = np.array([200, 120, 60, 40, -55, -30, 10, 5]) * 1e-12
+    assert loop.settled_cycle(errors, 50e-12) == 5
+    assert loop.settled_cycle(errors[::-1], 50e-12) is None
+    assert loop.settled_cycle(np.zeros(4), 50e-12) == 0
+
+
+def test_supply_power_known_answer():
+    time = np.linspace(0, 1e-6, 1001)
+    current = np.where(time < 0.5e-6, -2e-3, -4e-3)
+    assert loop.supply_power(time, current, 1.8, 0, 0.4e-6) == pytest.approx(3.6e-3)
+    assert loop.supply_power(time, current, 1.8, 0, 1e-6) == pytest.approx(5.4e-3, rel=1e-2)
+    with pytest.raises(ValueError):
+        loop.supply_power(time, current, 1.8, 2e-6, 3e-6)

@@ -34,8 +34,9 @@ module tb_hold;
     fb_extra = 5;
     repeat (20) @(posedge clk);
     #1;
-    check(dut.detector.difference == 5,
-          $sformatf("the same drift while tracking accumulates (%0d)", dut.detector.difference));
+    check(dut.detector.difference == 1,
+          $sformatf("the same drift while tracking reads one cycle ahead, the limit (%0d)",
+                    dut.detector.difference));
     check(dut.error == -8, "and signs the saturated sample as feedback ahead");
     finish_bench("tb_hold");
   end

@@ -2,16 +2,17 @@
 module tb_lock_detect;
   `include "bench.svh"
 
-  logic              clk = 0, rst_n = 0, clear = 0, run = 1;
+  logic              clk = 0, rst_n = 0, clear = 0, run = 1, allow = 1;
   logic signed [3:0] error = -4'sd8;
-  logic              saturated = 1;
-  logic              lock, qualify, loss;
+  logic              saturated = 1, slipped = 0;
+  logic              lock, qualify, loss, good;
+  logic [5:0]        good_run;
   int                losses = 0;
 
   lock_detect dut (
-      .clk, .rst_n, .clear, .run, .error, .saturated,
+      .clk, .rst_n, .clear, .run, .allow, .error, .saturated, .slipped,
       .window(3'd2), .lock_count(6'd32), .loss_count(4'd8),
-      .lock, .qualify, .loss
+      .good, .good_run, .lock, .qualify, .loss
   );
 
   always #10 clk = ~clk;
@@ -90,6 +91,27 @@ module tb_lock_detect;
     @(negedge clk);
     clear = 0;
     check(!lock, "clear drops lock");
+
+    // LOCK NOT ALLOWED
+    allow = 0;
+    repeat (40) @(negedge clk);
+    check(!lock && good_run == 40, $sformatf("good samples counted but no lock while not allowed (%0d)", good_run));
+    allow = 1;
+    @(negedge clk);
+    #1;
+    check(lock, "lock on the first good sample once allowed");
+
+    // MISSING FEEDBACK
+    // A TDC without stop edges holds its last code, here a centred one
+    slipped = 1;
+    repeat (7) @(negedge clk);
+    check(lock, "7 slipped samples keep lock");
+    @(negedge clk);
+    #1;
+    check(!lock, "8 slipped samples with a centred code drop lock");
+    repeat (40) @(negedge clk);
+    check(!lock && good_run == 0, "no lock while the feedback slips");
+    slipped = 0;
 
     finish_bench("tb_lock_detect");
   end

@@ -4,13 +4,16 @@ module tb_pi_filter;
 
   logic              clk = 0, rst_n = 0, start = 0, load = 0, run = 0;
   logic [7:0]        alpha = 8'd28, beta = 8'd13, k = 8'd84, start_code = 8'd100;
-  logic [23:0]       kp, ki, y;
+  logic [2:0]        start_fraction = 3'd0;
+  logic [23:0]       kp, ki, y, integ;
+  logic signed [8:0] offset = 0;
+  logic signed [9:0] jump = 0;
   logic [7:0]        k_used;
   logic              busy;
   logic signed [3:0] error = 0;
 
   gain_scale scale (.clk, .rst_n, .start, .alpha, .beta, .k, .kp, .ki, .k_used, .busy);
-  pi_filter filter (.clk, .rst_n, .load, .start_code, .run, .error, .kp, .ki, .y);
+  pi_filter filter (.clk, .rst_n, .load, .start_code, .start_fraction, .run, .error, .kp, .ki, .offset, .jump, .integ, .y);
 
   always #10 clk = ~clk;
 
@@ -77,6 +80,41 @@ module tb_pi_filter;
     error = 4'sd0;
     @(negedge clk);
     check(filter.integ == 0, "no wrap below 0");
+
+    // OFFSET AND JUMP
+    error = 0;
+    @(negedge clk);
+    load = 1;
+    @(negedge clk);
+    load   = 0;
+    run    = 0;
+    offset = -9'sd3;
+    #1;
+    check(y == 24'(97 << 16) && integ == 24'(100 << 16), "offset moves the output only");
+    @(negedge clk);
+    check(integ == 24'(100 << 16), "and leaves the integrator alone");
+    offset = 0;
+    jump   = -10'sd40;
+    #1;
+    check(y == 24'(60 << 16), "a jump reaches the output in its own sample");
+    @(negedge clk);
+    jump = 0;
+    #1;
+    check(integ == 24'(60 << 16) && y == 24'(60 << 16), "and stays in the integrator");
+    jump = 10'sd300;
+    @(negedge clk);
+    jump = 0;
+    check(integ == 24'hFF_FFFF, "a jump past the top clamps");
+
+    // PRESET FRACTION
+    start_fraction = 3'd5;
+    @(negedge clk);
+    load = 1;
+    @(negedge clk);
+    load = 0;
+    #1;
+    check(integ == {8'd100, 3'd5, 13'd0} && y == integ, "the preset fraction lands in the integrator");
+    start_fraction = 3'd0;
 
     finish_bench("tb_pi_filter");
   end

@@ -29,7 +29,9 @@ module tb_regs;
     apb_read(COEF, data);
     check(data == {8'd13, 8'd28}, "COEF defaults to alpha 28, beta 13");
     apb_read(LOCKCFG, data);
-    check(data == {3'd0, 4'd8, 6'd32, 3'd2}, "LOCKCFG defaults to window 2, lock 32, loss 8");
+    check(data == {3'd5, 4'd8, 6'd32, 3'd2}, "LOCKCFG defaults to window 2, lock 32, loss 8, time-out 600");
+    apb_read(GAIN, data);
+    check(data == {7'd64, 1'b1, 8'd84}, "GAIN defaults to K 84, calibration on, coarse step 128");
 
     // READ AND WRITE
     write_read(CTRL, 16'h0016, 16'h0016, "CTRL mode, chop_en");
@@ -41,7 +43,7 @@ module tb_regs;
     write_read(GAIN, 16'h01A5, 16'h01A5, "GAIN K and calibration enable");
     write_read(COEF, 16'h2040, 16'h2040, "COEF");
     write_read(LOCKCFG, 16'h1FFF, 16'h1FFF, "LOCKCFG all ones");
-    write_read(LOCKCFG, {3'd0, 4'd8, 6'd32, 3'd2}, {3'd0, 4'd8, 6'd32, 3'd2}, "LOCKCFG defaults");
+    write_read(LOCKCFG, {3'd5, 4'd8, 6'd32, 3'd2}, {3'd5, 4'd8, 6'd32, 3'd2}, "LOCKCFG defaults");
     write_read(COEF, {8'd13, 8'd28}, {8'd13, 8'd28}, "COEF defaults");
 
     // K OF ZERO
@@ -61,12 +63,12 @@ module tb_regs;
     @(posedge clk);
     #1;
     check(coarse == 3 && fine == 200 && trim == 10, "bypass drives the applied manual codes");
-    apb_write(MANUAL_DCO, {3'd0, 8'd17, 5'd29});
+    apb_write(MANUAL_DCO, {3'd6, 8'd17, 5'd29});
     repeat (5) @(posedge clk);
     #1;
     check(coarse == 3 && fine == 200 && trim == 10, "a MANUAL_DCO write alone changes no code");
     apb_read(MANUAL_DCO, data);
-    check(data == {3'd0, 8'd17, 5'd29}, "MANUAL_DCO shadow reads back");
+    check(data == {3'd6, 8'd17, 5'd29}, "MANUAL_DCO shadow reads back with its fraction");
     apb_write(MANUAL_TRIM, 16'd99);
     #1;
     check(coarse == 29 && fine == 17 && trim == 99, "MANUAL_TRIM applies shadow and trim together");
@@ -117,7 +119,7 @@ module tb_regs;
     tdc_q = thermometer(16);
     repeat (9) @(posedge clk);
     #1;
-    check(!lock && dut.state == 3, "lock drops on saturation, state back to TRACK");
+    check(!lock && dut.state == 6, "lock drops on saturation, tracking goes on in LOCK");
     tdc_q = thermometer(8);
     apb_read(STATUS, data);
     check(data[5], "lost is set");
@@ -142,7 +144,10 @@ module tb_regs;
     apb_write(CTRL, 16'h0001);
     repeat (20) @(posedge clk);
     #1;
-    check(dut.state == 0, "enable without start_at_track stays in RESET");
+    check(dut.state == 0, "enable without start_at_track holds RESET for the bias");
+    repeat (50) @(posedge clk);
+    #1;
+    check(dut.state == 1 && coarse == 0, "then the band search starts from coarse 0");
 
     finish_bench("tb_regs");
   end

@@ -4,14 +4,21 @@ module tb_reset;
   `include "top.svh"
   `include "apb.svh"
 
+  int unknown_bits = 0;
+
   function automatic bit known(input logic [63:0] value);
     return ^value !== 1'bx;
   endfunction
 
+  // Every output bit still X or Z is counted, and the count is printed at the end
   task automatic outputs_known(input string when);
     logic [46:0] all;
+    int found;
     all = {prdata, pready, pslverr, en, coarse, fine, trim, chop, m, lock};
-    check(known(64'(all)), $sformatf("no X or Z on any output %s (%b)", when, all));
+    found = 0;
+    foreach (all[i]) if (all[i] !== 1'b0 && all[i] !== 1'b1) found++;
+    unknown_bits += found;
+    check(found == 0, $sformatf("no X or Z on any output %s (%b)", when, all));
   endtask
 
   initial begin
@@ -33,6 +40,7 @@ module tb_reset;
     ok = 1;
     for (int address = 0; address < 16; address++) begin
       apb_read(4'(address), data);
+      foreach (data[i]) if (data[i] !== 1'b0 && data[i] !== 1'b1) unknown_bits++;
       if (!known(64'(data))) ok = 0;
     end
     check(ok, "every register reads without X or Z after reset");
@@ -52,6 +60,7 @@ module tb_reset;
     outputs_known("100 cycles after reset");
     check(dut.state == 0, "state stays in RESET without enable");
 
+    $display("unknown_outputs = %0d", unknown_bits);
     finish_bench("tb_reset");
   end
 endmodule

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+import argparse
+import dataclasses
+import json
+import os
+import sys
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import spicerun  # noqa: E402
+from model import fit as fitting  # noqa: E402
+from model import noise, stepmetrics, timedomain, zdomain  # noqa: E402
+from model.params import CornerFit  # noqa: E402
+
+RATIOS = (16, 20, 24)
+JITTER_RATIO = 24
+STEP_TABLE_CYCLES = 80
+BANDWIDTH_LIMITS_HZ = (0.7e6, 2.0e6)
+COLD_START_INPUTS = {"divider_low_hz", "divider_high_hz", "bias_delay_s", "bias_tau_s"}
+# The feedback divider's bench is left out: its delays only move the phase at which the cold start
+# finds the reference, which the loop absorbs, and it costs about three CPU-minutes.
+COLD_START_PARTS = ("dco", "tdc", "divider", "bias")
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def coldstart_module():
+    try:
+        from model import coldstart
+    except ImportError:
+        return None
+    return coldstart
+
+
+# LOOP COEFFICIENTS AT EACH N
+
+def coefficients(fit, folder, coldstart):
+    """Operating point at each N: codes and coefficients from the RTL's cold start when it can run,
+    else the presets and the RTL's scaling of the fitted K."""
+    points, starts = {}, {}
+    for n in RATIOS:
+        if coldstart is None:
+            points[n] = timedomain.operating_point(fit, n)
+            continue
+        result = coldstart.cold_start(dataclasses.replace(fit, n=n), folder / f"cold_start_{n}")
+        starts[n] = result
+        points[n] = timedomain.operating_point(fit, n, coarse=int(result["coarse"]), fine=int(result["fine_code"]),
+                                               k_code=int(result["k_code"]), kp=int(result["kp_raw"]),
+                                               ki=int(result["ki_raw"]))
+    return points, starts
+
+
+def worst_bandwidth(bandwidths):
+    """The bandwidth with the least margin to either limit."""
+    low, high = BANDWIDTH_LIMITS_HZ
+    return min(bandwidths, key=lambda value: min(value - low, high - value))
+
+
+# STEP TABLE
+
+def read_transistor_runs(paths):
+    """Continuous errors of the transistor settling runs, one file a run (columns t_ref_s error_s)."""
+    runs = []
+    for path in paths:
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] != 2 or data.shape[0] < 2:
+            raise ValueError(f"{path}: expected two columns of reference time and error")
+        runs.append((data[:, 0], data[:, 1]))
+    return runs
+
+
+def print_step_table(fit, transistor_paths=(), cycles=STEP_TABLE_CYCLES, prefix=""):
+    """The model's four offset runs, error per cycle in ps, beside the transistors' when given."""
+    point = timedomain.operating_point(fit, JITTER_RATIO)
+    runs = timedomain.phase_step(fit, point)
+    labels = [f"+{offset:g} LSB" for offset in timedomain.STEP_OFFSETS]
+    if transistor_paths:
+        transistors = read_transistor_runs(transistor_paths)
+        table = stepmetrics.side_by_side([run.errors_s for run in runs], transistors, labels)
+        result = stepmetrics.agreement([run.errors_s for run in runs], transistors)
+        table += f"\nsettle error {result['settle_error_pct']:.1f} %, overshoot error {result['overshoot_error_pct']:.1f} %"
+    else:
+        rows = ["cycle" + "".join(f"  {label:>10}" for label in labels)]
+        for cycle in range(min(cycles, len(runs[0].errors_s))):
+            rows.append(f"{cycle:5d}" + "".join(f"  {run.errors_s[cycle] * 1e12:10.1f}" for run in runs))
+        table = "\n".join(rows)
+    print("\n".join(prefix + row for row in table.splitlines()))
+
+
+# BENCH
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--step", metavar="FOLDER", help="print the phase-step table from the fit a model run left in FOLDER")
+    parser.add_argument("--transistor", nargs="*", default=(), help="transistor settling runs, one file a start offset")
+    options = parser.parse_args()
+    if options.step:
+        print_step_table(CornerFit.load(Path(options.step) / "fit.json"), options.transistor)
+        return
+
+    corner = spicerun.corner()["name"]
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / f"build/model/{corner}")
+    folder.mkdir(parents=True, exist_ok=True)
+    start = cpu_seconds()
+
+    # FIT
+    coldstart = coldstart_module()
+    parts = COLD_START_PARTS if coldstart is not None else ("dco", "tdc")
+    fit = fitting.fit_corner(folder / "fit", n=JITTER_RATIO, parts=parts)
+    fit.save(folder / "fit.json")
+    print(f"tdc_lsb_ps = {fit.tdc_lsb_s * 1e12:.2f}")
+    print(f"fine_step_pct = {100 * fit.notes['fine_step']:.4f}")
+    print(f"fine_step_band_pct = {100 * fit.notes['fine_step_band']:.4f}")
+    print(f"fit_fine_step_tolerance_pct = {100 * fitting.fine_step_tolerance(fit):.2f}")
+
+    # BANDWIDTH AND PEAKING
+    points, starts = coefficients(fit, folder, coldstart)
+    bandwidths, peaks = [], []
+    for n, point in points.items():
+        bandwidth, peaking = zdomain.closed_loop_figures(point.k_true, point.kp / 65536, point.ki / 65536)
+        bandwidths.append(bandwidth)
+        peaks.append(peaking)
+        print(f"k_n{n} = {point.k_true:.4f}")
+        print(f"k_register_n{n} = {point.k_code}")
+        print(f"bw_mhz_n{n} = {bandwidth / 1e6:.4f}")
+        print(f"peaking_db_n{n} = {peaking:.3f}")
+    print(f"bw_mhz = {worst_bandwidth(bandwidths) / 1e6:.4f}")
+    print(f"peaking_db = {max(peaks):.3f}")
+
+    # PHASE STEP AND THE FIT'S UNCERTAINTY
+    spread = fitting.step_sensitivity(fit, JITTER_RATIO)
+    print(f"step_settle_ns = {spread['nominal']['settle_s'] * 1e9:.1f}")
+    print(f"step_overshoot_ps = {spread['nominal']['overshoot_s'] * 1e12:.2f}")
+    print(f"fit_settle_move_pct = {spread['worst_pct']['settle_s']:.2f}")
+    print(f"fit_overshoot_move_pct = {spread['worst_pct']['overshoot_s']:.2f}")
+    print("# phase step of the model, error in ps from the presets at N = 24")
+    print_step_table(fit, prefix="# ")
+
+    # JITTER ESTIMATE
+    point = points[JITTER_RATIO]
+    f_dco = point.f_preset_hz
+    spectrum = noise.oscillator_spectrum(point, folder / "noise", f_dco)
+    results = noise.jitter_runs(fit, point, spectrum)
+    for name, result in results.items():
+        if name != "total":
+            print(f"jitter_{name}_ps = {result['jitter_s'] * 1e12:.3f}")
+    print(f"jitter_ps = {results['total']['jitter_s'] * 1e12:.3f}")
+    np.savez(folder / "phase_noise.npz", corner=corner, n=JITTER_RATIO, f_dco_hz=f_dco,
+             spectrum_frequency_hz=spectrum.frequency_hz,
+             **{f"free_{name}": spectrum.sources[name] for name in noise.SOURCES},
+             **{f"loop_{name}_frequency_hz": result["frequency"] for name, result in results.items()},
+             **{f"loop_{name}_density": result["density"] for name, result in results.items()},
+             **{f"loop_{name}_jitter_s": result["jitter_s"] for name, result in results.items()})
+
+    # COLD START
+    missing = COLD_START_INPUTS & set(fit.notes["placeholders"])
+    if starts and not missing:
+        print(f"cold_start_us = {max(result['time_to_lock_s'] for result in starts.values()) * 1e6:.3f}")
+    elif starts:
+        worst = max(result["time_to_lock_s"] for result in starts.values())
+        print(f"# cold start on placeholder inputs ({', '.join(sorted(missing))}): {worst * 1e6:.2f} us, not judged")
+    else:
+        print("# no cold start: model/coldstart.py is not available")
+    if fit.notes["placeholders"]:
+        print(f"# placeholders: {', '.join(fit.notes['placeholders'])}")
+
+    (folder / "model.json").write_text(json.dumps({
+        "points": {n: dataclasses.asdict(point) for n, point in points.items()},
+        "cold_starts": starts, "step": spread, "isf": spectrum.notes,
+    }, indent=1, default=float) + "\n")
+    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, fitting.FitError, noise.NoiseError, ValueError, OSError, RuntimeError) as error:
+        place = traceback.extract_tb(error.__traceback__)[-1]
+        print(f"model: {error} ({Path(place.filename).name}:{place.lineno})", file=sys.stderr)
+        sys.exit(1)

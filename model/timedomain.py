@@ -1,0 +1,184 @@
+from bisect import bisect_left
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model import zdomain
+from model.params import F_REF, FINE_CODES
+
+T_REF = 1 / F_REF
+FULL = (1 << 24) - 1
+SYNC_CYCLES = 2    # Gray count through the two-flop synchroniser
+FILL_CYCLES = 3    # detector baseline taken after TRACK is entered
+STEP_START_S = 200e-12
+STEP_OFFSETS = (0.0, 0.25, 0.5, 0.75)   # of the corner's TDC LSB
+
+
+# OPERATING POINT
+
+def preset_codes(fit, n):
+    """Coarse band whose fine range holds n x F_REF nearest its middle, and the nearest fine code."""
+    target = n * F_REF
+    best = None
+    for coarse in range(len(fit.band_low_hz)):
+        low, high = fit.band_low_hz[coarse], fit.band_high_hz[coarse]
+        if not (np.isfinite(low) and np.isfinite(high) and high > low):
+            continue
+        if low <= target <= high:
+            centre = abs((target - low) / (high - low) - 0.5)
+            if best is None or centre < best[0]:
+                best = (centre, coarse)
+    if best is None:
+        raise ValueError(f"no coarse band reaches {target / 1e6:.1f} MHz")
+    coarse = best[1]
+    low, high = fit.band_low_hz[coarse], fit.band_high_hz[coarse]
+    fine = int(round((FINE_CODES - 1) * (target - low) / (high - low)))
+    return coarse, min(max(fine, 16), FINE_CODES - 17)
+
+
+def fine_step_hz(fit, coarse):
+    """DCO change for one fine code: the band's average slope, the same plant that the loop bench's
+    presets and the cold start use."""
+    return (fit.band_high_hz[coarse] - fit.band_low_hz[coarse]) / (FINE_CODES - 1)
+
+
+def loop_gain(fit, coarse, fine):
+    """K: TDC LSBs of phase moved in one reference cycle by one fine code."""
+    return fine_step_hz(fit, coarse) / fit.dco_hz(coarse, fine) * T_REF / fit.tdc_lsb_s
+
+
+@dataclass
+class Operating:
+    n: int
+    coarse: int
+    fine: int
+    k_code: int        # K x 256 in the register
+    kp: int            # fine codes per LSB, 16 fractional bits
+    ki: int
+    k_true: float      # K of the fitted plant at this point
+    f_preset_hz: float
+    step_hz: float
+    fraction: int = 0  # preset eighths of a fine code in the integrator
+
+    @property
+    def gains(self):
+        return zdomain.normalised_gains(self.k_true, self.kp, self.ki)
+
+
+def operating_point(fit, n, coarse=None, fine=None, k_code=None, kp=None, ki=None, fraction=0):
+    """Presets and coefficients at N; K defaults to the fitted K quantised as the register holds it."""
+    if coarse is None or fine is None:
+        coarse, fine = preset_codes(fit, n)
+    k_true = loop_gain(fit, coarse, fine)
+    if k_code is None:
+        k_code = zdomain.k_register(k_true)
+    if kp is None or ki is None:
+        kp, ki = zdomain.rtl_coefficients(k_code)
+    return Operating(n, coarse, fine, k_code, kp, ki, k_true, fit.dco_hz(coarse, fine), fine_step_hz(fit, coarse),
+                     fraction)
+
+
+# RUN
+
+@dataclass
+class Trace:
+    times_s: np.ndarray       # reference edges
+    errors_s: np.ndarray      # continuous feedback-edge error, stop - start - zero
+    counts: np.ndarray
+    fine: np.ndarray          # code applied from the update after each sample
+    notes: dict = field(default_factory=dict)
+
+
+def tdc_error(count, difference):
+    """Signed error of tdc_decode and the unwrapped detector."""
+    saturated = count == 0 or count == 16
+    if saturated and difference > 0:
+        return -8
+    if saturated and difference < 0:
+        return 7
+    return 7 if count == 16 else count - 8
+
+
+def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=False, modulator_ideal=False):
+    """The loop from start_at_track, one sample a reference cycle, as the RTL computes it.
+
+    The DCO phase is tracked at the code updates, half a cycle after each reference edge. Between
+    updates the frequency is constant, so the feedback edge's time follows exactly from the phase.
+    oscillator_noise holds the DCO's fractional frequency deviation over each half reference cycle
+    (two values a cycle). tdc_ideal replaces the TDC by an unquantised, unsaturated one, and
+    modulator_ideal applies the filter's output without quantising it to a fine code.
+    """
+    if cycles < 1:
+        raise ValueError("the run needs one cycle or more")
+    if oscillator_noise is not None and len(oscillator_noise) < 2 * cycles:
+        raise ValueError(f"the DCO noise has {len(oscillator_noise)} values, {2 * cycles} are needed")
+    thresholds = sorted(float(value) for value in fit.tdc_thresholds_s)
+    noise = [0.0] * (2 * cycles) if oscillator_noise is None else [float(value) for value in oscillator_noise[:2 * cycles]]
+    zero = fit.tdc_zero_s
+    lsb = fit.tdc_lsb_s
+    half = 0.5 * T_REF
+    n = point.n
+
+    def frequency(code):
+        return point.f_preset_hz + (code - point.fine) * point.step_hz
+
+    integ = (point.fine << 16) + (point.fraction << 13)
+    residue = 0
+    code = float(point.fine)
+    f_now = frequency(code)
+
+    # phase in DCO cycles at the update before reference edge 0, placed so the first error is the start error
+    phase = -f_now * (half + zero + start_error_s)
+    slips = []
+    times, errors, counts, codes = [], [], [], []
+    for k in range(cycles):
+
+        # REFERENCE EDGE k
+        phase_at_edge = phase + f_now * half * (1 + noise[2 * k])
+        error = (k * n - phase_at_edge) / f_now - zero
+        times.append(k * T_REF)
+        errors.append(error)
+        slips.append(int(round(error / T_REF)))
+        wrapped = error - T_REF * slips[-1]
+
+        # TDC AND DETECTOR
+        if tdc_ideal:
+            count = 8
+            sample = wrapped / lsb
+        else:
+            count = bisect_left(thresholds, zero + wrapped)
+            difference = 0 if k < FILL_CYCLES + SYNC_CYCLES else -slips[k - SYNC_CYCLES]
+            sample = tdc_error(count, difference)
+        counts.append(count)
+
+        # PI FILTER AND SIGMA-DELTA
+        if tdc_ideal or modulator_ideal:
+            y = integ / 65536 + point.kp * sample / 65536
+            integ = min(max(integ + point.ki * sample, 0.0), float(FULL))
+            y = min(max(y, 0.0), FULL / 65536)
+            if modulator_ideal:
+                code = y
+            else:
+                whole = int(y)
+                total = residue + (y - whole)
+                carry = int(total)
+                code = min(whole + carry, FINE_CODES - 1)
+                residue = total - carry
+        else:
+            y = min(max(integ + point.kp * sample, 0), FULL)
+            total = residue + (y & 0xFFFF)
+            code = min((y >> 16) + (total >> 16), FINE_CODES - 1)
+            residue = total & 0xFFFF
+            integ = min(max(integ + point.ki * sample, 0), FULL)
+        codes.append(code)
+
+        # UPDATE AT THE FALLING EDGE
+        phase = phase_at_edge + f_now * half * (1 + noise[2 * k + 1])
+        f_now = frequency(code)
+
+    return Trace(np.array(times), np.array(errors), np.array(counts), np.array(codes, float))
+
+
+def phase_step(fit, point, cycles=200, offsets=STEP_OFFSETS, start_s=STEP_START_S):
+    """The agreement runs: one from each start error of start_s plus an offset in TDC LSBs."""
+    return [run(fit, point, cycles, start_s + offset * fit.tdc_lsb_s) for offset in offsets]

@@ -1,0 +1,103 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import params, timedomain  # noqa: E402
+
+LSB = 30e-12
+F_REF = 50e6
+
+
+def plant(lsb=LSB):
+    fit = params.nominal(n=24, lsb_s=lsb, fine_step=5e-4)
+    point = timedomain.operating_point(fit, 24)
+    point.f_preset_hz = 24 * F_REF     # preset exactly on frequency
+    return fit, point
+
+
+# DECODE
+def test_detector_error_and_saturation_sign():
+    assert timedomain.tdc_error(8, 0) == 0
+    assert timedomain.tdc_error(11, 0) == 3
+    assert timedomain.tdc_error(5, 0) == -3
+    assert timedomain.tdc_error(16, 0) == 7
+    assert timedomain.tdc_error(0, 0) == -8
+    # a saturated sample takes the sign of the cycle difference: feedback ahead reads early
+    assert timedomain.tdc_error(16, 1) == -8
+    assert timedomain.tdc_error(0, -1) == 7
+
+
+# OPERATING POINT
+def test_presets_sit_on_the_target():
+    fit = params.nominal(n=20)
+    coarse, fine = timedomain.preset_codes(fit, 20)
+    assert abs(fit.dco_hz(coarse, fine) - 20 * F_REF) <= 0.5 * fit.fine_step(coarse) * 20 * F_REF * 1.01
+
+
+def test_loop_gain_is_step_times_period_over_lsb():
+    fit, point = plant()
+    assert point.k_true == pytest.approx(5e-4 * 20e-9 / LSB, rel=0.01)
+    # a band half as wide has half the gain
+    low, high = fit.band_low_hz[point.coarse], fit.band_high_hz[point.coarse]
+    fit.band_low_hz[point.coarse] = 0.75 * low + 0.25 * high
+    fit.band_high_hz[point.coarse] = 0.25 * low + 0.75 * high
+    assert timedomain.loop_gain(fit, point.coarse, point.fine) == pytest.approx(0.5 * point.k_true, rel=0.01)
+
+
+def test_unreachable_target_raises():
+    fit = params.nominal(n=24)
+    with pytest.raises(ValueError):
+        timedomain.preset_codes(fit, 60)
+
+
+# RUNS
+def test_locked_loop_stays_in_the_zero_bin():
+    fit, point = plant()
+    trace = timedomain.run(fit, point, 200, 0.0)
+    assert np.all(np.abs(trace.errors_s) < 0.5 * LSB)
+    assert np.all(trace.counts == 8)
+
+
+def test_first_correction_acts_for_half_a_cycle():
+    # unquantised: the code moves by kp e0 at the first update, which acts for half of the
+    # next cycle, so e1 = e0 (1 - a / 2) with a = K kp
+    fit, point = plant()
+    start = 3 * LSB
+    trace = timedomain.run(fit, point, 3, start, tdc_ideal=True, modulator_ideal=True)
+    a, _ = point.gains
+    assert trace.errors_s[0] == pytest.approx(start, rel=1e-9)
+    assert trace.errors_s[1] == pytest.approx(start * (1 - a / 2), rel=1e-3)
+
+
+def test_late_feedback_speeds_the_dco_up():
+    fit, point = plant()
+    late = timedomain.run(fit, point, 5, 150e-12)
+    early = timedomain.run(fit, point, 5, -150e-12)
+    assert late.fine[0] > point.fine > early.fine[0]
+    assert late.errors_s[2] < late.errors_s[0]
+    assert early.errors_s[2] > early.errors_s[0]
+
+
+def test_saturated_start_reads_the_end_code_and_settles():
+    fit, point = plant()
+    trace = timedomain.run(fit, point, 300, 1e-9)
+    assert trace.counts[0] == 16
+    assert np.all(np.abs(trace.errors_s[-50:]) < LSB)
+
+
+def test_phase_step_starts_at_the_offsets():
+    fit, point = plant()
+    runs = timedomain.phase_step(fit, point, cycles=10)
+    starts = [run.errors_s[0] for run in runs]
+    assert starts == pytest.approx([200e-12 + offset * LSB for offset in (0, 0.25, 0.5, 0.75)], abs=1e-15)
+
+
+def test_bad_run_requests_raise():
+    fit, point = plant()
+    with pytest.raises(ValueError):
+        timedomain.run(fit, point, 0, 0.0)
+    with pytest.raises(ValueError):
+        timedomain.run(fit, point, 10, 0.0, oscillator_noise=np.zeros(5))

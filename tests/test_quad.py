@@ -1,0 +1,358 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import quad  # noqa: E402
+import quadrature  # noqa: E402
+
+
+# DCO CODES
+
+def band_model(coarse, fine):
+    return 700e6 * 1.045 ** coarse * (1 + 0.0005 * fine)
+
+
+def current_model(coarse, fine):
+    offset, step = quad.DAC_UNITS
+    return 13.9e6 * (offset + step * coarse + fine) ** 0.62
+
+
+def test_codes_land_near_the_target():
+    probed = []
+
+    def frequency(coarse, fine):
+        probed.append((coarse, fine))
+        return current_model(coarse, fine)
+    coarse, fine = quad.find_codes(frequency)
+    assert abs(current_model(coarse, fine) / quad.TARGET_DCO_HZ - 1) < 0.001
+    # the guess from the two bands needs no secant
+    assert probed[-1] == (coarse, fine) and len(set(probed)) <= 2 * quad.COARSE_BITS + 1
+
+
+def test_secants_mend_a_poor_first_guess():
+    coarse, fine = quad.find_codes(band_model)
+    assert abs(band_model(coarse, fine) / quad.TARGET_DCO_HZ - 1) <= quad.FREQUENCY_TOLERANCE / 2
+    assert 0 <= fine <= quad.FINE_TOP
+    coarse, fine = quad.find_codes(band_model, tolerance=5e-4)
+    assert abs(band_model(coarse, fine) / quad.TARGET_DCO_HZ - 1) <= 5e-4
+
+
+def test_codes_out_of_reach_raise():
+    with pytest.raises(quad.BenchError):
+        quad.find_codes(band_model, target=5e9)
+    with pytest.raises(quad.BenchError):
+        quad.find_codes(band_model, target=100e6)
+    with pytest.raises(quad.BenchError):
+        quad.find_codes(lambda coarse, fine: 1.2e9 * (1 + 0.01 * coarse) * (1 - 1e-4 * fine))
+
+
+@pytest.mark.parametrize("target", [0.8e9, 0.9e9, 1.2e9, 1.5e9, 2.4e9])
+def test_coarse_bands_hold_the_target(target):
+    probed = []
+
+    def frequency(coarse, fine):
+        probed.append(coarse)
+        return band_model(coarse, fine)
+    low, high = quad.coarse_band(frequency, target, 128)
+    assert high == low + 1
+    assert band_model(low, 128) < target <= band_model(high, 128)
+    assert len(probed) == len(set(probed)) <= 2 * quad.COARSE_BITS
+
+
+def test_known_frequencies_leave_the_last_code_to_the_caller():
+    known = {}
+
+    def frequency(coarse, fine):
+        known[coarse, fine] = band_model(coarse, fine)
+        return known[coarse, fine]
+    coarse, fine = quad.find_codes(frequency, known=known)
+    assert (coarse, fine) not in known
+    assert (coarse, fine) == quad.find_codes(band_model)
+
+    # once the caller has measured it, the search ends there
+    known[coarse, fine] = band_model(coarse, fine)
+    assert quad.find_codes(frequency, known=known) == (coarse, fine)
+
+
+# DIVISION
+
+def test_division_check():
+    dco = 1 / 1.2e9
+    rows = np.column_stack([np.arange(4) * 2 * dco, np.arange(4) * 2 * dco + dco, np.arange(1, 5) * 2 * dco])
+    quad.check_division(rows, dco, "out_i")
+    slow = rows * 1.5
+    with pytest.raises(quad.BenchError):
+        quad.check_division(slow, dco, "out_i")
+
+
+# DETECTOR FIT
+
+def first_order(gain, null, tau, span=2.0, rate=0.01, period=1 / 600e6):
+    phase, _, stop, jumps = quad.trajectory(span, rate)
+    time = np.arange(0, stop, 1e-11)
+    level = np.zeros_like(time)
+    level[0] = gain * (phase(0.0) - null)
+    for k in range(1, time.size):
+        drive = gain * (phase(time[k - 1]) - null)
+        level[k] = level[k - 1] + (drive - level[k - 1]) * (1 - math.exp(-(time[k] - time[k - 1]) / tau))
+    edges = np.arange(0, stop - period, period)
+    means = quad.period_means(time, level, edges)
+    centres = 0.5 * (edges[1:] + edges[:-1])
+    return phase, time, level, centres, means, jumps
+
+
+def away_from(centres, jumps, period=1 / 600e6):
+    used = np.ones(centres.size, bool)
+    for start, stop in jumps:
+        used &= (centres < start - 2 * period) | (centres > stop + 2 * period)
+    return used
+
+
+@pytest.mark.parametrize("gain", [0.02, -0.02])
+@pytest.mark.parametrize("tau", [80e-9, 100e-9, 140e-9])
+def test_filter_fit_recovers_gain_null_and_tau(gain, tau):
+    phase, _, _, centres, means, jumps = first_order(gain, 0.3, tau)
+    fitted_gain, null, fitted_tau = quad.fit_filter(centres, phase(centres), means, away_from(centres, jumps))
+    assert fitted_gain == pytest.approx(gain, rel=0.02)
+    assert null == pytest.approx(0.3, abs=0.01)
+    assert fitted_tau == pytest.approx(tau, rel=0.02)
+
+
+@pytest.mark.parametrize("tau", [80e-9, 90e-9, 130e-9, 140e-9])
+def test_sweep_covers_the_span_both_ways_at_the_ramp_rate(tau):
+    span, rate, period = 1.5, 0.01, 1 / 600e6
+    phase, _, _, centres, means, _ = first_order(0.02, 0.0, tau, span, rate)
+    turn = np.argmax(means)
+    # x - xb passes +-span (less the filter's settling at the slowest) in each direction
+    reach = 0.1 if tau > quad.TAU_GUESS else 0.0
+    assert means[turn] / 0.02 >= span - reach
+    assert means[turn:].min() / 0.02 <= -span + reach
+    # and crosses zero no faster than the ramp where the filter is at least as slow as TAU_SHORT, so
+    # the threshold's resolution is as fine
+    slopes = np.abs(np.diff(means)) / period / 0.02
+    rising = np.nonzero((means[:-1] < 0) & (means[1:] >= 0))[0]
+    falling = np.nonzero((means[:-1] >= 0) & (means[1:] < 0))[0]
+    assert rising.size == 1 and falling.size == 1
+    limit = 1.01 if tau >= quad.TAU_SHORT else 1.05
+    assert slopes[rising[0]] <= limit * rate * 1e9
+    assert slopes[falling[0]] <= limit * rate * 1e9
+
+
+def test_filter_fit_of_garbled_samples_raises():
+    with pytest.raises(quadrature.MeasurementError):
+        quad.fit_filter([0, 1, 2], [0, 1, 2], [0, 1, 2])
+    phase, _, _, centres, means, _ = first_order(0.02, 0.3, 100e-9)
+    with pytest.raises(quadrature.MeasurementError):
+        quad.fit_filter(centres, phase(centres), means, np.arange(centres.size) < 5)
+    means[40] = np.nan
+    with pytest.raises(quadrature.MeasurementError):
+        quad.fit_filter(centres, phase(centres), means)
+
+
+def test_period_means():
+    time = np.linspace(0, 10e-9, 10001)
+    wave = 0.9 + 0.5 * np.sin(2 * np.pi * 1e9 * time)
+    means = quad.period_means(time, wave, np.arange(0, 10e-9 + 1e-15, 1e-9))
+    assert np.allclose(means, 0.9, atol=1e-4)
+    with pytest.raises(quadrature.MeasurementError):
+        quad.period_means(time, wave, [5e-9, 2e-9])
+    with pytest.raises(quadrature.MeasurementError):
+        quad.period_means(time, wave[:-1], [0, 1e-9])
+
+
+# THRESHOLD
+
+def test_threshold_in_both_orders():
+    levels = np.linspace(-5e-3, 5e-3, 21)
+    decisions = levels > 1.2e-3
+    found, width = quad.threshold(levels, decisions)
+    assert found == pytest.approx(1.25e-3)
+    assert width == pytest.approx(0.25e-3)
+    assert quad.threshold(levels[::-1], decisions[::-1]) == pytest.approx((found, width))
+
+
+def test_threshold_without_a_change_raises():
+    levels = np.linspace(-5e-3, 5e-3, 21)
+    with pytest.raises(quadrature.MeasurementError):
+        quad.threshold(levels, levels > 1.0)
+    with pytest.raises(quadrature.MeasurementError):
+        quad.threshold(levels, levels[:-1] > 0)
+
+
+def test_thresholds_of_a_sweep_with_hysteresis():
+    # a slow sweep, so that consecutive decisions lie 0.8 mV apart
+    period = 1 / 600e6
+    phase, time, level, centres, means, jumps = first_order(0.02, 0.0, 100e-9, span=1.0, rate=0.002)
+    clocks = np.arange(5e-9, time[-1] - 20e-9, 20e-9)
+    # comparator at +1 mV with 0.5 mV of hysteresis
+    decisions, state = [], False
+    for value in np.interp(clocks, time, level):
+        if abs(value - 1e-3) > 0.5e-3:
+            state = value > 1e-3
+        decisions.append(state)
+    qdec = np.zeros_like(time)
+    for clock, decision in zip(clocks, decisions):
+        qdec[(time > clock) & (time <= clock + 20e-9)] = 1.8 * decision
+    ref = 1.8 * (((time - 5e-9) % 20e-9) < 10e-9)
+    found = quad.detector_thresholds(time, level + 0.9, np.full_like(time, 0.9), qdec, ref, phase, period, 1.8, jumps)
+    assert found["level"] == pytest.approx(1e-3, abs=0.3e-3)
+    assert found["hysteresis"] == pytest.approx(0.5e-3, abs=0.3e-3)
+    assert found["threshold"] == pytest.approx(0.05, abs=0.02)
+
+
+# TRIM SEARCH
+
+STEP_DEG = 0.25
+
+
+def linear_curve(zero_code=70.4):
+    return lambda code: STEP_DEG * (zero_code - code)
+
+
+def state(gain, offset_v=0.0, hysteresis=0.0, null=0.0):
+    return {"gain": gain, "null": null, "tau": 1e-9, "level": offset_v, "hysteresis": hysteresis,
+            "threshold": null + offset_v / gain}
+
+
+def test_chopped_searches_cancel_the_comparator_offset():
+    curve = linear_curve()
+    offset = 0.02 * 1.0  # 1 degree at 20 mV/deg
+    states = [state(0.02, offset), state(-0.02, offset)]
+    applied, codes, _, failed = quad.trim(curve, states)
+    assert not failed
+    # each search alone lands about four codes off, in opposite directions
+    assert codes[0] == 66 and codes[1] == 74
+    assert applied == 70
+    assert abs(curve(applied)) < STEP_DEG
+
+
+def test_single_state_searches_follow_the_threshold():
+    curve = linear_curve()
+    code, *_ = quad.search(curve, state(0.02), 0, 0.0, False, 1e-6)
+    assert code == 70
+    late, *_ = quad.search(curve, state(0.02, 0.02 * 0.5), 0, 0.0, False, 1e-6)
+    assert late == 68
+
+
+def test_mean_rounds_half_up():
+    curve = linear_curve(64.0)
+    states = [state(0.02, 0.02 * 0.375), state(-0.02, 0.02 * 0.375)]
+    applied, codes, _, _ = quad.trim(curve, states)
+    assert codes == [62, 65]
+    assert applied == 64
+
+
+def test_wrong_detector_polarity_runs_to_a_rail():
+    curve = linear_curve()
+    states = [state(-0.02), state(0.02)]
+    applied, codes, _, failed = quad.trim(curve, states)
+    assert failed
+    assert applied in (0, quad.TOP_CODE)
+    assert abs(curve(applied)) > 10
+
+
+def test_detector_that_never_flips_fails_the_trim():
+    curve = linear_curve()
+    stuck = {"gain": 0.02, "null": 0.0, "tau": 1e-9, "level": math.inf, "hysteresis": 0.0,
+             "threshold": math.nan, "resolution": math.nan}
+    applied, codes, _, failed = quad.trim(curve, [stuck, state(-0.02)])
+    assert failed
+    assert codes[0] == 0
+    assert applied == 0
+
+
+def test_unsettled_trials_wait_for_the_first():
+    curve = linear_curve()
+    states = [state(0.02), state(-0.02)]
+    measured = {code: curve(code) for code in (32, 64, 96)}
+    _, _, trials, _ = quad.trim(quad.code_curve(measured), states)
+    # 64 and 96 are simulated; 80 lies between them on either side of the threshold
+    assert quad.unsettled_codes(measured, states, trials) == {80}
+    for _ in range(10):
+        _, _, trials, _ = quad.trim(quad.code_curve(measured), states)
+        wanted = quad.unsettled_codes(measured, states, trials)
+        if not wanted:
+            break
+        measured.update({code: curve(code) for code in wanted})
+    applied, codes, _, _ = quad.trim(quad.code_curve(measured), states)
+    assert codes == [70, 70] and applied == 70
+    assert {68, 70, 71, 72} <= set(measured)
+
+
+def test_trials_beyond_the_guard_are_decided_by_their_neighbours():
+    measured = {32: 8.0, 64: 3.0, 96: -5.0}
+    states = [state(0.02)]
+    # 48 lies between codes that both clear the guard on the same side; 80 does not
+    assert quad.unsettled_codes(measured, states, [[64, 32, 48]]) == set()
+    assert quad.unsettled_codes(measured, states, [[64, 96, 80]]) == {80}
+    # beyond the simulated codes the extended curve decides
+    assert quad.unsettled_codes({64: 3.0, 96: -5.0}, states, [[112, 120]]) == set()
+    assert quad.unsettled_codes({64: 0.5, 66: 0.2}, states, [[70]]) == {70}
+
+
+def test_trim_holds_settle_after_jumps():
+    holds = quad.trim_holds([72, 74, 79], 96)
+    assert [held for _, held, _ in holds] == [quad.HOLD_PERIODS + quad.SETTLE_PERIODS, quad.HOLD_PERIODS,
+                                               quad.HOLD_PERIODS + quad.SETTLE_PERIODS]
+    assert all(measured == quad.MEASURE_PERIODS for _, _, measured in holds)
+
+
+def test_code_curve():
+    curve = quad.code_curve({0: 16.0, 64: 0.5, 127: -15.0, 65: 0.2})
+    assert curve(64) == 0.5
+    assert curve(65) == 0.2
+    assert curve(32) == pytest.approx(8.25)
+    with pytest.raises(quadrature.MeasurementError):
+        quad.code_curve({64: 0.5})
+
+
+def test_code_curve_extends_past_the_simulated_codes():
+    curve = quad.code_curve({32: 8.0, 64: 0.5, 96: -7.5})
+    assert curve(0) == pytest.approx(15.5)
+    assert curve(127) == pytest.approx(-15.25)
+    assert curve(48) == pytest.approx(4.25)
+
+
+# REPLICA PINS
+
+def test_trajectory_holds_jumps_then_sweeps_up_and_down():
+    phase, expression, stop, jumps = quad.trajectory(2.0, 0.01)
+    lag, slack = 0.01e9 * quad.TAU_SHORT, 0.01e9 * (quad.TAU_GUESS - quad.TAU_SHORT)
+    start, turn = (jump[0] for jump in jumps)
+    assert phase(0.0) == pytest.approx(-2.0)
+    assert start == quad.DETECTOR_START_S and phase(start) == pytest.approx(-2.0)
+    assert phase(start + quad.JUMP_S) == pytest.approx(-2.0 + lag)
+    assert phase(turn) == pytest.approx(2.0 + lag + slack)
+    assert phase(turn + quad.JUMP_S) == pytest.approx(2.0 - lag + slack)
+    assert phase(stop) == pytest.approx(-2.0 - lag - slack)
+    # the ramps run at the rate
+    middle = 0.5 * (start + turn)
+    assert phase(middle + 1e-9) - phase(middle) == pytest.approx(0.01)
+    assert expression.startswith("pwl(time,")
+
+
+def test_pin_table_and_its_limits():
+    rise = [(-40e-12, 0.0), (0.0, 0.9), (40e-12, 1.8)]
+    fall = [(-40e-12, 1.8), (0.0, 0.9), (40e-12, 0.0)]
+    period = 1 / 600e6
+    table = [float(value) for value in quad._pin_table(0.5, period, rise, fall).split(",")]
+    times = table[0::2]
+    assert times[0] == 0.0 and times[-1] == pytest.approx(period)
+    assert np.all(np.diff(times) > 0)
+    with pytest.raises(quad.BenchError):
+        quad._pin_table(0.9, period, rise, fall)
+
+
+def test_edge_shape_of_a_trapezoid():
+    time = np.linspace(0, 10e-9, 20001)
+    wave = 1.8 * np.clip(((time % 2e-9) - 0.5e-9) / 100e-12 + 0.5, 0, 1) * ((time % 2e-9) < 1.5e-9)
+    shape = quad.edge_shape(time, wave, 2e-9, 8e-9, True, 0.9)
+    offsets = np.array([point[0] for point in shape])
+    values = np.array([point[1] for point in shape])
+    assert np.allclose(offsets, quad.EDGE_OFFSETS_S)
+    assert values[offsets == 0][0] == pytest.approx(0.9, abs=0.02)
+    assert values[0] == pytest.approx(0.0, abs=1e-6) and values[-1] == pytest.approx(1.8, abs=1e-6)
