@@ -41,6 +41,10 @@ loop: $(REQUIREMENTS) netlists rtl
 # MODEL AGAINST THE SETTLING RUN
 model: $(REQUIREMENTS) netlists rtl
 	signoff sim signoff/thiquad.toml model --corner $(CORNER) --out build/model-$(CORNER)
+	@# beside the transistors' settling runs of the last sign-off run at this corner, where there is one
+	@runs="$$(ls build/signoff/thiquad/spec/loop/$(CORNER)/settling_0.*.txt 2>/dev/null)"; \
+	if [ -z "$$runs" ]; then echo "no settling runs at $(CORNER) in build/signoff/thiquad: run make signoff first to see them beside the model"; fi; \
+	$(PYTHON) benches/model_bench.py --step build/model-$(CORNER)/spec/model/$(CORNER) --transistor $$runs
 
 # PLOTS FROM THE WHOLE TT LOOP RUN (make loop first)
 plots: $(REQUIREMENTS)

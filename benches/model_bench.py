@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 import spicerun  # noqa: E402
 from model import fit as fitting  # noqa: E402
-from model import noise, stepmetrics, timedomain, zdomain  # noqa: E402
+from model import coldstart, noise, stepmetrics, timedomain, zdomain  # noqa: E402
 from model.params import CornerFit  # noqa: E402
 
 RATIOS = (16, 20, 24)
@@ -33,24 +33,12 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
-def coldstart_module():
-    try:
-        from model import coldstart
-    except ImportError:
-        return None
-    return coldstart
-
-
 # LOOP COEFFICIENTS AT EACH N
 
-def coefficients(fit, folder, coldstart):
-    """Operating point at each N: codes and coefficients from the RTL's cold start when it can run,
-    else the presets and the RTL's scaling of the fitted K."""
+def coefficients(fit, folder):
+    """Operating point at each N: codes and coefficients from the RTL's cold start."""
     points, starts = {}, {}
     for n in RATIOS:
-        if coldstart is None:
-            points[n] = timedomain.operating_point(fit, n)
-            continue
         result = coldstart.cold_start(dataclasses.replace(fit, n=n), folder / f"cold_start_{n}")
         starts[n] = result
         points[n] = timedomain.operating_point(fit, n, coarse=int(result["coarse"]), fine=int(result["fine_code"]),
@@ -113,9 +101,7 @@ def main():
     start = cpu_seconds()
 
     # FIT
-    coldstart = coldstart_module()
-    parts = COLD_START_PARTS if coldstart is not None else ("dco", "tdc")
-    fit = fitting.fit_corner(folder / "fit", n=JITTER_RATIO, parts=parts)
+    fit = fitting.fit_corner(folder / "fit", n=JITTER_RATIO, parts=COLD_START_PARTS)
     fit.save(folder / "fit.json")
     print(f"tdc_lsb_ps = {fit.tdc_lsb_s * 1e12:.2f}")
     print(f"fine_step_pct = {100 * fit.notes['fine_step']:.4f}")
@@ -123,7 +109,7 @@ def main():
     print(f"fit_fine_step_tolerance_pct = {100 * fitting.fine_step_tolerance(fit):.2f}")
 
     # BANDWIDTH AND PEAKING
-    points, starts = coefficients(fit, folder, coldstart)
+    points, starts = coefficients(fit, folder)
     bandwidths, peaks = [], []
     for n, point in points.items():
         bandwidth, peaking = zdomain.closed_loop_figures(point.k_true, point.kp / 65536, point.ki / 65536)
@@ -163,13 +149,11 @@ def main():
 
     # COLD START
     missing = COLD_START_INPUTS & set(fit.notes["placeholders"])
-    if starts and not missing:
-        print(f"cold_start_us = {max(result['time_to_lock_s'] for result in starts.values()) * 1e6:.3f}")
-    elif starts:
-        worst = max(result["time_to_lock_s"] for result in starts.values())
+    worst = max(result["time_to_lock_s"] for result in starts.values())
+    if missing:
         print(f"# cold start on placeholder inputs ({', '.join(sorted(missing))}): {worst * 1e6:.2f} us, not judged")
     else:
-        print("# no cold start: model/coldstart.py is not available")
+        print(f"cold_start_us = {worst * 1e6:.3f}")
     if fit.notes["placeholders"]:
         print(f"# placeholders: {', '.join(fit.notes['placeholders'])}")
 
