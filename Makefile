@@ -40,11 +40,12 @@ loop: $(REQUIREMENTS) netlists rtl
 
 # MODEL AGAINST THE SETTLING RUN
 model: $(REQUIREMENTS) netlists rtl
-	signoff sim signoff/thiquad.toml model --corner $(CORNER) --out build/model-$(CORNER)
-	@# beside the transistors' settling runs of the last sign-off run at this corner, where there is one
-	@runs="$$(ls build/signoff/thiquad/spec/loop/$(CORNER)/settling_0.*.txt 2>/dev/null)"; \
+	@# the step table is printed whether or not every row is met; the target fails as the rows do
+	@status=0; signoff sim signoff/thiquad.toml model --corner $(CORNER) --out build/model-$(CORNER) || status=$$?; \
+	runs="$$(ls build/signoff/thiquad/spec/loop/$(CORNER)/settling_0.*.txt 2>/dev/null)"; \
 	if [ -z "$$runs" ]; then echo "no settling runs at $(CORNER) in build/signoff/thiquad: run make signoff first to see them beside the model"; fi; \
-	$(PYTHON) benches/model_bench.py --step build/model-$(CORNER)/spec/model/$(CORNER) --transistor $$runs
+	$(PYTHON) benches/model_bench.py --step build/model-$(CORNER)/spec/model/$(CORNER) --transistor $$runs || status=1; \
+	exit $$status
 
 # PLOTS FROM THE WHOLE TT LOOP RUN (make loop first)
 plots: $(REQUIREMENTS)

@@ -37,21 +37,22 @@ First review
      - Unwrapped detector (the accumulated feedback-minus-reference count signs a saturated
        sample), acquisition gear with slip kicks, a FREQ exit after 64 cycles without a slip and
        16 unsaturated samples, TRACK time-out back to FREQ and ``acq_fail`` after three tries.
-     - The logic bench's ``acquisition`` cases (row ``logic_bench``) run 160 cold starts from
-       ±6 % at 16 start phases on five typed-in plants with K of 0.10 to 0.67. Each must lock
+     - The logic bench's ``acquisition`` cases (row ``logic_bench``) run 192 cold starts from
+       ±6 % at 16 start phases on six typed-in plants with K of 0.10 to 1.11. Each must lock
        within 40 µs with K within 15 % and no flag. ``tb_unwrap`` checks the sign of slipped
        cycles, and the fault ``logic_saturated_sign`` must fail ``logic_bench``. ``cold_start``
        comes from the model bench, which runs the RTL's cold start around each corner's fitted
        plant (``model/coldstart.py``). A model bench run at tt gave 18.6 µs. The fitted K at ff
-       for N = 16 and 20 lies above the typed-in plants (the loop model notes, Results). There only
-       the model bench's cold start covers acquisition.
+       is 1.11 for N = 16; with the first acquisition gains that start locked only after the
+       third FREQ time-out (77 µs, ``acq_fail`` set, ``make model CORNER=ff``), and the gains
+       were halved for it (design failure notes); the plant ``k111`` now carries that gain.
    * - DR2
      - GAIN ran on saturated codes after FREQ, K spreads 6×, a short fit was off by −41 to +18 %,
        and the loop deck could not preset K.
      - blocks bandwidth and cold start
      - FREQ, TRACK at preset gains, GAIN around the locked point with the integrator frozen,
        TRACK again. K is a writable register.
-     - The ``acquisition`` cases on the plants ``k010`` and ``k062`` (K = 0.10 and 0.62) require
+     - The ``acquisition`` cases on the plants ``k010``, ``k062`` and ``k111`` (K = 0.10, 0.62 and 1.11) require
        the K that GAIN writes to lie within 15 % of the plant's. ``loop_bandwidth`` is taken from
        the K and coefficients that the RTL's GAIN produces around each corner's fitted plant. A
        model bench run at tt gave 1.19 MHz. The ss and ff runs are in the loop model notes,
@@ -110,9 +111,11 @@ First review
      - One search in each chop state, the mean of the two codes applied (``trim_search``).
      - ``tests/test_quad.py`` (``test_chopped_searches_cancel_the_comparator_offset``) and the
        quad bench, which runs the detector and comparator on replicas of the corner's pins in
-       both chop states and then the two searches as the logic runs them. The fault
-       ``quad_chop_polarity`` must fail ``quad_trimmed``. A quad bench run at tt gave 0.43° after
-       trim. ``quad_trimmed_mismatch`` has no recorded result yet.
+       both chop states and then the two searches as the logic runs them. No circuit fault runs
+       on the chopper: one that swapped its polarity was written, but at five corners it cost
+       about 18 CPU-minutes, which CI's time on two cores cannot hold, and it was removed before
+       it was run in CI. A quad bench run at tt gave 0.43° after trim; the mismatch run's figures
+       are in the README.
    * - DR8
      - The XOR nulls at T/4 + (d_I − d_Q)·T/2, so rising-edge quadrature moves 1.8° with 1 %
        of duty difference.

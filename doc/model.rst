@@ -94,7 +94,7 @@ The bench prints ``cold_start_us`` only when none of the cold start's inputs is 
 The skew step, untrimmed skew and detector offset are not fitted, because the cold start's trim
 search takes the same number of cycles whatever they are.
 
-We state the fit's uncertainty as:
+The fit's uncertainty is stated as:
 
 - the fine step to 5 %, or to its difference from the step the DCO bench reads over 32 codes
   around 1.2 GHz where that is larger (the model uses the band table's average slope);
@@ -221,7 +221,7 @@ sources.
 Left out of the estimate: the reference buffer, the TDC's own noise, the feedback divider, and
 N = 16 and 20.
 
-We checked the ISF once at tt, in a development run on the first bias: 2 µA of DC current into
+The ISF was checked once at tt, in a development run on the first bias: 2 µA of DC current into
 ``vtop`` raised the DCO by 0.153 %, or 763 A⁻¹ as a share of its frequency, where the mean
 ``vtop`` ISF of the kicks predicts 820 A⁻¹. The kicks therefore read about 7 % high there. At tt
 on the schematics of the results below, kicks of 4 fC gave each node's mean and rms ISF within

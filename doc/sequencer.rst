@@ -33,8 +33,8 @@ GAIN, TRACK, TRIM and LOCK. The modules are:
 States
 ------
 
-The cycle counts are reference cycles. The measured figures come from the logic bench: 160 cold
-starts over five typed-in plants (K = 0.10 to 0.67), each from ±6 % frequency error at 16 start
+The cycle counts are reference cycles. The measured figures come from ``make cocotb`` on the logic as committed: 192 cold
+starts over six typed-in plants (K = 0.10 to 1.11), each from ±6 % frequency error at 16 start
 phases.
 
 .. list-table::
@@ -57,16 +57,16 @@ phases.
    * - FREQ
      - Acquisition gear: slip kicks, steering and gear PI gains
      - 64 cycles without a slip and 16 unsaturated samples in a row
-     - 135, 364
+     - 182, 551
    * - TRACK
      - Unwrapped detector at the preset or scaled gains
      - 16 samples in a row with \|e\| ≤ 2 LSB, no slip, no cycle difference
-     - 17, 190
+     - 17, 128
    * - GAIN
      - Measures K and the coarse step around the locked point; followed by TRACK at the scaled
        gains
      - Both measured, or given up
-     - 232, 593 (with the second TRACK)
+     - 230, 570 (with the second TRACK)
    * - TRIM
      - Two 7-bit searches of the skew code, one in each chop state, loop tracking
      - Both searches done
@@ -76,9 +76,10 @@ phases.
      - Lock lost for the TRACK time-out: back to FREQ
      - 0 to 32 to qualify
 
-Cold starts from en to lock, trim done, took 15.7 to 32.9 µs in those cases (27.2 µs at most
+Cold starts from en to lock, trim done, took 16.0 to 35.5 µs in those cases (25.1 µs at most
 with K of 0.15 or more), against the specification's 40 µs. The worst is K = 0.10, where GAIN's
-ramps are slowest.
+ramps and the halved acquisition gains are slowest; with the first gains (1.5 and 2.5) the worst
+was 32.9 µs there, but the loop did not settle in FREQ at K = 1.11.
 
 Detector
 --------
@@ -115,11 +116,11 @@ coefficients are in fine codes per TDC LSB with 16 fractional bits.
      - α/K, β/(16 K)
      - TRACK, TRIM, LOCK; α = ALPHA/256, β = BETA/4096, K = K register/256
    * - Gear, unsaturated sample
-     - 1.5, 0.375
-     - FREQ, GAIN settling and probe; stable up to K = 0.7
+     - 0.75, 0.1875
+     - FREQ, GAIN settling and probe; for K of 0.10 to 1.11 (the cocotb plants)
    * - Gear, saturated sample
-     - 2.5, 1/16
-     - FREQ, GAIN settling and probe; a 20-code steering offset
+     - 1.25, 1/16
+     - FREQ, GAIN settling and probe; a 10-code steering offset
 
 The defaults ALPHA = 28 and BETA = 13 give ζ ≈ 1 in normalised units. The ΣΔ dithers the fine
 code with the integrator's fraction at the reference rate.
@@ -386,5 +387,6 @@ cases and the reset test and prints ``failures`` and ``reset_unknowns``. The pla
    * - divide_write_restarts_band
      - A DIVIDE write in lock starts BAND and locks again at 1.0 GHz with M = 10.
 
-All 171 cases passed in the last run of the logic bench (about 45 CPU-seconds). The transistor
-loop has not been run with this RTL.
+All 203 cases passed in a run of ``make cocotb`` on the logic as committed (93 CPU-seconds on
+this machine, outside CI); the logic bench repeats them in CI. The transistor loop runs start in
+TRACK from presets, so they do not use the acquisition gear.

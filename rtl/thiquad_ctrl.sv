@@ -47,12 +47,14 @@ module thiquad_ctrl (
   localparam logic [6:0]  KICK_FIRST    = 7'd64;
   localparam logic [6:0]  KICK_LAST     = 7'd4;
 
-  // Acquisition gains in fine codes per TDC LSB (16 fractional bits). Inside
-  // the TDC window the loop is stable up to K = 0.7; a saturated sample steers
-  // the phase towards the nearest reference edge with a fixed 20-code offset.
-  localparam logic [23:0] KP_GEAR       = 24'h01_8000;   // 1.5
-  localparam logic [23:0] KI_GEAR       = 24'h00_6000;   // 0.375
-  localparam logic [23:0] KP_STEER      = 24'h02_8000;   // 2.5
+  // Acquisition gains in fine codes per TDC LSB (16 fractional bits), set before
+  // K is known, for the K of 0.15 to 1.11 that the corner benches give (1.11 at
+  // ff and N = 16, in the lowest band). A saturated sample steers the phase
+  // towards the nearest reference edge with a 10-code offset, about 11 LSB at
+  // K = 1.11, inside the 16-LSB window; the cocotb cases run K = 0.10 to 1.11.
+  localparam logic [23:0] KP_GEAR       = 24'h00_C000;   // 0.75
+  localparam logic [23:0] KI_GEAR       = 24'h00_3000;   // 0.1875
+  localparam logic [23:0] KP_STEER      = 24'h01_4000;   // 1.25
   localparam logic [23:0] KI_STEER      = 24'h00_1000;   // 1/16
 
   localparam logic [7:0]  K_DEFAULT     = 8'd84;    // 0.328

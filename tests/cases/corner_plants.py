@@ -29,6 +29,9 @@ CORNERS = {
                  jitter=0.3e-12, skew=(1.0e-12, 5e-12, 1e-12)),
     "k062": dict(share=5.58e-4, lsb=18e-12, coarse=110, divider_high=1.5e9, bias=(100e-9, 100e-9),
                  jitter=0.3e-12, skew=(1.0e-12, -5e-12, 1e-12)),
+    # the largest gain the benches measured: ff at N = 16, where the lowest band's fine step is largest
+    "k111": dict(share=1.332e-3, lsb=24e-12, coarse=112, divider_high=1.5e9, bias=(80e-9, 80e-9),
+                 jitter=0.25e-12, skew=(0.8e-12, 35e-12, 1.5e-12)),
 }
 
 

@@ -1,6 +1,6 @@
 """The case list of the cocotb logic bench, shared by its test module and its runner."""
 
-ACQUISITION_PLANTS = ["tt", "ss", "ff", "k010", "k062"]
+ACQUISITION_PLANTS = ["tt", "ss", "ff", "k010", "k062", "k111"]
 ACQUISITION_ERRORS_PCT = [6, -6]
 START_PHASES = 16
 

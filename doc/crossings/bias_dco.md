@@ -1,6 +1,6 @@
 # Bias and DCO at the crossings
 
-We ran the `dco` and `bias` benches once at each crossing of benches/crossings.toml with `signoff sim`, on the schematic netlists. Every row held, so nothing was mended for the crossings. The rows are those of the five corners: dco_low (at most 800 MHz), dco_high (at least 1200 MHz), dco_overlap (at least 30 %), bias_settle (at most 640 ns) and bias_starts.
+The `dco` and `bias` benches were run once at each crossing of benches/crossings.toml with `signoff sim`, on the schematic netlists. Every row held, so nothing was mended for the crossings. The rows are those of the five corners: dco_low (at most 800 MHz), dco_high (at least 1200 MHz), dco_overlap (at least 30 %), bias_settle (at most 640 ns) and bias_starts.
 
 | Bench | Crossing | Figures | Met |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Divider at the crossings
 
-We ran the divider bench once at each crossing of `benches/crossings.toml` (`signoff sim benches/crossings.toml divider --corner NAME`). The runs used the schematic netlists with their estimated wire loads, with the divider loaded by outbuf as it stands and by inv_2 copies on ib and qb. The lock rule and the stimulus are those of `benches/divider.py` (0.6 Vpp differential sine around vdd/2 through 50 ohm, every point started from the symmetric operating point).
+The divider bench was run once at each crossing of `benches/crossings.toml` (`signoff sim benches/crossings.toml divider --corner NAME`). The runs used the schematic netlists with their estimated wire loads, with the divider loaded by outbuf as it stands and by inv_2 copies on ib and qb. The lock rule and the stimulus are those of `benches/divider.py` (0.6 Vpp differential sine around vdd/2 through 50 ohm, every point started from the symmetric operating point).
 
 | Crossing | Lowest locked input | Highest locked input | Held-clock edges | Symmetric start | Rail-to-rail clocks | Power at 1.2 GHz, rail-to-rail | CPU |
 |---|---|---|---|---|---|---|---|

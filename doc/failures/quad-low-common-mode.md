@@ -4,4 +4,4 @@ In the first quad_det the stacked pMOS of the XOR and XNOR gates were twice the 
 
 The two-high pMOS stacks pulled up more slowly than the nMOS stacks pulled down, so every high pulse of the 1.2 GHz XOR output lost about 50 ps. That is about 6 % of the duty cycle and shows up directly in the filtered average.
 
-We widened the pMOS to three times the nMOS (2.0 µm against 0.65 µm). In the same run x and xb now settle at 0.883 V.
+The pMOS was widened to three times the nMOS (2.0 µm against 0.65 µm). In the same run x and xb now settle at 0.883 V.
