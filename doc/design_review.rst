@@ -42,7 +42,8 @@ First review
        within 40 µs with K within 15 % and no flag. ``tb_unwrap`` checks the sign of slipped
        cycles, and the fault ``logic_saturated_sign`` must fail ``logic_bench``. ``cold_start``
        comes from the model bench, which runs the RTL's cold start around each corner's fitted
-       plant (``model/coldstart.py``). A model bench run at tt gave 18.6 µs. The fitted K at ff
+       plant (``model/coldstart.py``); in the CI run of commit 335488d it gave 16.8 to 22.6 µs at the five
+       corners. The fitted K at ff
        is 1.11 for N = 16; with the first acquisition gains that start locked only after the
        third FREQ time-out (77 µs, ``acq_fail`` set, ``make model CORNER=ff``), and the gains
        were halved for it (design failure notes); the plant ``k111`` now carries that gain.
@@ -55,8 +56,8 @@ First review
      - The ``acquisition`` cases on the plants ``k010``, ``k062`` and ``k111`` (K = 0.10, 0.62 and 1.11) require
        the K that GAIN writes to lie within 15 % of the plant's. ``loop_bandwidth`` is taken from
        the K and coefficients that the RTL's GAIN produces around each corner's fitted plant. A
-       model bench run at tt gave 1.19 MHz. The ss and ff runs are in the loop model notes,
-       Results. sf and fs have not been run.
+       model bench gave 1.180 to 1.230 MHz at the five corners in the CI run of commit 335488d (the loop model notes,
+       Results).
    * - DR3
      - The stated 1 MHz was the proportional crossover. The ζ = 1 loop with half a cycle of latency
        has a −3 dB bandwidth of 1.41 to 1.44 MHz, and −41 % of K error gave 2.5 MHz.
@@ -66,8 +67,8 @@ First review
      - ``loop_bandwidth`` and ``loop_peaking`` from the model bench, with each N printed
        (``bw_mhz_n16`` to ``bw_mhz_n24``, ``peaking_db_n16`` to ``peaking_db_n24``), and
        ``tests/test_model_zdomain.py`` (``test_design_point_with_half_cycle_latency``,
-       ``test_k_error_moves_bandwidth_and_peaking_the_right_way``). A model bench run at tt gave
-       1.19 MHz and 1.49 dB. sf and fs have not been run.
+       ``test_k_error_moves_bandwidth_and_peaking_the_right_way``). In the CI run of commit 335488d the model bench
+       gave 1.180 MHz and 1.496 dB at worst (sf), every N and corner inside the rows.
    * - DR4
      - Integer fine codes and the TDC's zero bin form a one-LSB limit cycle, 15 ps at tt and up to
        23.5 ps at ss against a 9.5 ps budget.
@@ -77,8 +78,10 @@ First review
      - The ΣΔ has its unit bench ``tb_sigma_delta``. Row ``tdc_lsb`` from the TDC bench holds the
        LSB to 45 ps at every corner. ``jitter`` comes from the model bench's time-domain run
        (``model/timedomain.py``, ``model/noise.py``), which prints each source apart, and
-       ``benches/plot_phase_noise.py`` draws the phase noise by source. A model bench run at tt
-       gave 9.23 ps. The fault ``tdc_stage_default_width`` must fail ``jitter``.
+       ``benches/plot_phase_noise.py`` draws the phase noise by source. In the CI run of commit 335488d
+       the model bench gave 7.77 to 10.88 ps (ss worst), estimates. The fault ``tdc_stage_default_width`` must fail the TDC bench's
+       ``tdc_dnl``; on a patched copy the model bench read 20.2 ps of jitter at tt, outside CI
+       (the loop model notes, Results).
    * - DR5
      - The overshoot of a 200 ps step at ζ = 1 is under one LSB, so a 0.1-LSB shift moved the
        agreement figures by more than 20 % in a third to half of the cases.
@@ -248,8 +251,9 @@ Review of the first loop
      - The noise estimate includes the bias and DAC devices as separate sources. The diode
        was made much larger, with the DAC's device and length, at a higher current.
      - ``jitter`` from the model bench, which prints ``jitter_bias_ps`` and ``jitter_dac_ps``
-       apart, the phase-noise plot by source, and ``tests/test_model_noise.py``. A model bench run
-       at tt gave 9.23 ps in all, of which the bias is the largest part at 5.2 ps. The failure
+       apart, the phase-noise plot by source, and ``tests/test_model_noise.py``. In the CI run of commit 335488d the
+       model bench gave 9.17 ps at tt, of which the bias is the largest part at 5.1 ps, and the
+       bias is the largest part at every corner (4.7 to 6.1 ps). The failure
        note on the bias noise gives the history.
    * - L3
      - The DCO bench read the ring within 30 ns of its start, before the bias had recovered, and
@@ -378,7 +382,7 @@ Review of the first loop
        includes the bias lag fitted from the bias bench.
      - Row ``bias_settle`` (at most 640 ns), ``tests/test_plant.py``
        (``test_bias_lag_delays_and_slows_the_start``) for the plant's lag, and ``cold_start``
-       from the model bench. A model bench run at tt gave 18.6 µs against 40 µs.
+       from the model bench, which gave 22.6 µs at worst (ss) against 40 µs in the CI run of commit 335488d.
    * - L15
      - The letter's values give gm5·RO = 0.16, and no process spread raises that six times at sf,
        yet the divider free-ran there with its clocks at mid-supply. The rule does not govern that

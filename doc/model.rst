@@ -234,9 +234,9 @@ from a model run's ``phase_noise.npz``, the free-running DCO dotted and the loop
 Results
 -------
 
-Runs of the ``model`` bench (``signoff sim signoff/thiquad.toml model --corner C``) on the
-schematic netlists with estimated wire loads. The tt and ss runs are one pair made together and
-the ff run is about 15 minutes older, on the same DCO, bias and TDC schematics.
+The model bench's runs in the CI run of commit 335488d (``signoff run signoff/thiquad.toml`` on a
+clean clone, two cores), on the schematic netlists with estimated wire loads. The jitter is an
+estimate from simulated device noise and sensitivities, as the method above says.
 
 .. list-table::
    :header-rows: 1
@@ -245,72 +245,109 @@ the ff run is about 15 minutes older, on the same DCO, bias and TDC schematics.
      - tt
      - ss
      - ff
+     - sf
+     - fs
    * - TDC LSB (ps)
      - 31.07
      - 39.02
      - 23.75
+     - 31.80
+     - 30.72
    * - K at N = 16, 20, 24
-     - 0.662, 0.458, 0.329
+     - 0.661, 0.457, 0.329
      - 0.414, 0.258, 0.154
      - 1.109, 0.770, 0.600
+     - 0.573, 0.400, 0.287
+     - 0.694, 0.477, 0.340
    * - K register from GAIN (× 1/256) at N = 16, 20, 24
-     - 183, 116, 83
-     - 108, 65, 39
-     - 255, 191, 160
+     - 171, 116, 83
+     - 106, 65, 39
+     - 255, 201, 146
+     - 151, 102, 73
+     - 177, 121, 87
    * - Bandwidth at N = 16, 20, 24 (MHz)
-     - 1.129, 1.225, 1.230
-     - 1.192, 1.229, 1.227
-     - 1.342, 1.249, 1.167
+     - 1.201, 1.223, 1.230
+     - 1.212, 1.229, 1.227
+     - 1.342, 1.190, 1.271
+     - 1.180, 1.216, 1.222
+     - 1.217, 1.223, 1.212
    * - Peaking at N = 16, 20, 24 (dB)
-     - 1.546, 1.456, 1.450
-     - 1.487, 1.453, 1.454
-     - 1.354, 1.431, 1.508
+     - 1.477, 1.458, 1.451
+     - 1.467, 1.452, 1.454
+     - 1.354, 1.484, 1.413
+     - 1.496, 1.464, 1.458
+     - 1.460, 1.458, 1.468
    * - Jitter, total (ps rms)
-     - 9.23
-     - 10.95
-     - 8.05
+     - 9.17
+     - 10.88
+     - 7.76
+     - 9.75
+     - 8.90
    * - Ring thermal, ring flicker (ps)
-     - 1.41, 0.83
-     - 1.39, 1.18
-     - 1.47, 0.49
+     - 1.36, 0.75
+     - 1.39, 1.20
+     - 1.42, 0.48
+     - 1.51, 0.68
+     - 1.34, 0.79
    * - Bias, DAC (ps)
-     - 5.23, 1.94
-     - 4.69, 1.65
-     - 5.43, 2.29
+     - 5.11, 1.90
+     - 4.68, 1.64
+     - 5.13, 2.17
+     - 6.08, 2.08
+     - 4.73, 1.98
    * - TDC, sigma-delta alone (ps)
-     - 0.74, 2.50
-     - 1.13, 0.91
-     - 0.90, 3.83
-   * - Cold start (µs)
-     - 17.56
-     - 21.60
-     - 18.34
+     - 1.19, 1.60
+     - 0.41, 0.97
+     - 0.45, 3.89
+     - 1.11, 2.33
+     - 0.87, 2.84
+   * - Cold start, worst N (µs)
+     - 20.12
+     - 22.58
+     - 16.84
+     - 18.90
+     - 18.14
    * - Step settling (ns) / overshoot (ps)
-     - 188 / 47.6
-     - 234 / 23.1
-     - 206 / 42.5
+     - 655 / 55.3
+     - 355 / 46.8
+     - 222 / 38.9
+     - 192 / 44.1
+     - 203 / 31.4
    * - Largest move by the fit's uncertainty, settling / overshoot (%)
-     - 258 / 30.8
-     - 5.2 / 12.7
-     - 9.1 / 12.6
+     - 43.1 / 7.6
+     - 112.9 / 21.9
+     - 9.0 / 30.7
+     - 127.6 / 30.6
+     - 8.5 / 35.9
    * - CPU (s)
-     - 434
-     - 569
-     - 511
+     - 416
+     - 388
+     - 445
+     - 392
+     - 427
 
-Every bandwidth, peaking, jitter and cold-start figure meets its limit at these three corners,
-and the jitter meets the 12 ps stretch goal too. The sf and fs corners were not run. At ff and
-N = 16, K is 1.11, more than the 8-bit register holds, so GAIN leaves it at 255/256 and the loop
-runs 11 % above its design gain. The fit's uncertainty moves the step figures by more than 20 %
-at tt, for the reason given above.
+Every bandwidth, peaking, jitter and cold-start figure meets its limit at the five corners, and
+the jitter meets the 12 ps stretch goal too; the worst are 1.180 MHz (sf), 1.496 dB (sf),
+10.88 ps (ss) and 22.6 µs (ss). At ff and N = 16, K is 1.11, more than the 8-bit register holds,
+so GAIN leaves it at 255/256 and the loop runs 11 % above its design gain; the acquisition gear
+was halved for that gain (design failure notes), and before that the ff cold start took 77 µs
+(``make model CORNER=ff`` on commit f49ca4c). The fit's uncertainty moves the step figures by more
+than 20 % at tt, ss and sf, for the reason given above.
 
 The feedback and reference delays stay at their stand-ins (200 and 0 ps) in these runs, and so do
-the skew step, the untrimmed skew and the detector offset. Most of the CPU time is the DCO bench
-(124 to 261 s) and the TDC bench (87 to 112 s). The ISF transient and the frozen-point noise take
-about 100 s, and the divider and bias benches about 90 s together.
+the skew step, the untrimmed skew and the detector offset, and the fitted period jitter. In the
+``make model CORNER=ff`` run on commit f49ca4c (583 CPU-seconds, with other runs on the machine),
+read from the times of its logs, the DCO fit took about 110 s, the TDC walk about 205 s, the ISF
+transient about 180 s, and the divider, bias, cold-start and frozen-point runs the rest.
 
 The circuit fault ``tdc_stage_default_width`` leaves the two inverters of TDC stage 11 at W = 1 µm.
-The code-8 bin then grows to 91 ps and the next one to 56 ps, and on a patched copy at tt the
-model bench gave a jitter of 19.8 ps, which fails the jitter row.
+The code-8 bin then grows to 91 ps and the next one to 56 ps. On a patched copy of commit
+f49ca4c (the same DCO, bias and TDC schematics as now) the model bench at tt gave a jitter of
+20.2 ps, which fails the jitter row. Its sources taken one at a time add to about 6 ps in
+quadrature (bias 5.0 ps, quantisation 1.7 ps), so most of the total comes from the time-domain
+run with the wide bin and all sources together; that part was not broken down further; the fitted LSB read 36.3 ps.
+That run took 513 CPU-seconds and was made outside CI. In CI the fault is aimed at the TDC
+bench's own row, ``tdc_dnl``, which it fails with a largest bin error of 1.5 LSB at tt, at a
+fifth of the model bench's cost.
 
 .. image:: plots/phase_noise_ss.png
