@@ -32,6 +32,8 @@ WHOLE_RUN_CYCLES = 150
 STEPS_PER_CYCLE = 50
 PRESET_SLOW = 0.125  # fine codes
 PLACE_AT = 66e-9  # feedback edges 2 and 3 are measured by then
+FINE_TOP = 255
+PROBE_SPAN = 16  # fine codes either side of the DCO bench's probe near 1.2 GHz
 
 
 # PRESETS
@@ -54,20 +56,45 @@ def choose_codes(frequency, target, bands=range(32), slow=PRESET_SLOW):
     return coarse, eighths // 8, eighths % 8
 
 
+def probed_line(table):
+    """The band probed near 1.2 GHz as the straight line through its settled probes there.
+
+    The fine DAC bows: the probes at fine - 16, fine and fine + 16 ran 0.24 % (about five fine codes)
+    above the line between the band's ends at tt, 0.21 % at ss and 0.15 % at ff, so presets from the
+    ends left the transistor DCO that much fast (design failure notes). The loop works inside this
+    band, so the line through the probes, with their local step, stands for it. Returns
+    (coarse, low_hz, high_hz), the line's values at fine 0 and 255."""
+    coarse, fine, f_hz, step = table["coarse"], table["fine"], table["f_hz"], table["fine_step"]
+    if not (f_hz > 0 and step > 0):
+        raise ValueError("the DCO bench gave no frequency or fine step near 1.2 GHz")
+    step_hz = step * f_hz
+    return coarse, f_hz - fine * step_hz, f_hz + (FINE_TOP - fine) * step_hz
+
+
 def corner_fit(folder, n):
-    """The corner's settled DCO band table and TDC thresholds, measured afresh."""
+    """The corner's settled DCO band table and TDC thresholds, measured afresh, with the band that
+    holds 1.2 GHz replaced by the line through its probes there."""
     import dco
     import tdc
     table = dco.band_table(folder / "dco")
     timing = tdc.characterise(folder / "tdc")
-    return CornerFit(corner=spicerun.corner()["name"], n=n, band_low_hz=list(table["low_hz"]),
-                     band_high_hz=list(table["high_hz"]), tdc_thresholds_s=list(timing["thresholds_s"]),
-                     notes={"nodesets": table.get("nodesets", {})})
+    low, high = list(table["low_hz"]), list(table["high_hz"])
+    coarse, low[coarse], high[coarse] = probed_line(table)
+    notes = {"nodesets": table.get("nodesets", {}), "probed_coarse": coarse,
+             "probed_span_hz": [table["f_hz"] * (1 - PROBE_SPAN * table["fine_step"]),
+                                table["f_hz"] * (1 + PROBE_SPAN * table["fine_step"])],
+             "band_ends_hz": [table["low_hz"][coarse], table["high_hz"][coarse]]}
+    return CornerFit(corner=spicerun.corner()["name"], n=n, band_low_hz=low, band_high_hz=high,
+                     tdc_thresholds_s=list(timing["thresholds_s"]), notes=notes)
 
 
 def presets(fit):
     target = fit.n * F_REF
-    coarse, fine, fraction = choose_codes(fit.dco_hz, target)
+    # Inside the probed span the preset comes from the probed band's line; elsewhere (N = 16 or 20)
+    # from the band ends, which the bow leaves up to about 0.25 % fast
+    span = fit.notes.get("probed_span_hz")
+    bands = [fit.notes["probed_coarse"]] if span and span[0] <= target <= span[1] else range(32)
+    coarse, fine, fraction = choose_codes(fit.dco_hz, target, bands)
     return {
         "n": fit.n, "m": fit.n // 2, "coarse": coarse, "fine": fine, "fraction": fraction, "trim": 64,
         "k": fit.loop_gain(coarse), "fine_step": fit.fine_step(coarse),

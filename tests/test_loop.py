@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
 import spicerun  # noqa: E402
+from model.params import CornerFit  # noqa: E402
 
 T_REF = 20e-9
 LSB = 30e-12
@@ -103,6 +104,34 @@ def test_choose_codes_sets_the_preset_below_the_target():
         coarse, fine, fraction = loop.choose_codes(frequency, target)
         below = (target - frequency(coarse, fine)) / 1e6 - fraction / 8
         assert 0.125 <= below < 0.25
+
+
+def test_probed_line_passes_through_the_probe_with_its_step():
+    table = {"coarse": 6, "fine": 158, "f_hz": 1203.11e6, "fine_step": 4.973e-4}
+    coarse, low, high = loop.probed_line(table)
+    step_hz = 4.973e-4 * 1203.11e6
+    assert coarse == 6
+    assert low + 158 * step_hz == pytest.approx(1203.11e6)
+    assert (high - low) / 255 == pytest.approx(step_hz)
+
+
+def test_presets_come_from_the_probed_line_inside_its_span():
+    # a band whose ends sit five codes below its probes, as at tt: the preset follows the probes
+    fit = CornerFit(corner="tt", n=24, band_low_hz=[1103.38e6] * 32, band_high_hz=[1259.70e6] * 32,
+                    tdc_thresholds_s=list(np.arange(16) * 31e-12 - 250e-12))
+    table = {"coarse": 6, "fine": 158, "f_hz": 1203.11e6, "fine_step": 4.973e-4,
+             "low_hz": fit.band_low_hz, "high_hz": fit.band_high_hz}
+    coarse, fit.band_low_hz[6], fit.band_high_hz[6] = loop.probed_line(table)
+    fit.notes = {"probed_coarse": 6, "probed_span_hz": [1193.5e6, 1212.7e6]}
+    setup = loop.presets(fit)
+    assert setup["coarse"] == 6
+    line = 1203.11e6 + (setup["fine"] + setup["fraction"] / 8 - 158) * 4.973e-4 * 1203.11e6
+    assert 1200e6 * (1 - 0.25 * 4.973e-4) < line <= 1200e6 * (1 - 0.125 * 4.973e-4) + 1
+
+
+def test_probed_line_needs_a_frequency_and_a_step():
+    with pytest.raises(ValueError):
+        loop.probed_line({"coarse": 6, "fine": 158, "f_hz": 0.0, "fine_step": 5e-4})
 
 
 def test_choose_codes_fails_out_of_range():
