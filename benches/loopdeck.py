@@ -190,10 +190,12 @@ def transistor_deck(setup, vdd, stop, record, placement):
         "* The code nets hold the preset codes at the operating point. The logic drives the same codes",
         "* from its first event, so the release at the start of the run is a short glitch at most.",
         ".ic " + " ".join(f"v({name})={level:g}" for name, level in levels.items()),
-        "* One ring node is held low at the operating point, so the ring starts at once. The feedback",
-        "* divider's input is held low too: the divider's outputs rest at their symmetric point there, and",
-        "* the TSPC cells have no DC solution with their clock at the output buffer's trip point.",
-        ".ic v(xtop.ring)=0 v(xtop.fbtap)=0",
+        "* One ring node is held at the supply at the operating point, so the ring starts at once; held",
+        "* low instead, gmin and source stepping failed at ss and the transient operating point ran on",
+        "* for over an hour. The feedback divider's input is held low: the divider's outputs rest at their",
+        "* symmetric point there, and the TSPC cells have no DC solution with their clock at the output",
+        "* buffer's trip point.",
+        f".ic v(xtop.ring)={vdd:g} v(xtop.fbtap)=0",
     ]
     for node, value in setup.get("nodesets", {}).items():
         lines.append(f".nodeset v({node})={value:g}")

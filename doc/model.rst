@@ -47,8 +47,12 @@ TRACK and LOCK:
   saturation at 0 and 16, and a saturated sample takes the sign of the cycle difference from two
   samples earlier (the synchroniser);
 - the PI filter and the sigma-delta use the RTL's integer arithmetic, clamps included;
-- the DCO frequency of a fine code is the band table's, linear inside the band, the same plant
-  that the loop bench's presets and the cold start use.
+- the DCO frequency of a fine code is the band table's, linear inside the band. The model bench
+  and the cold start take the line between each band's ends. The loop bench replaces the band
+  that holds 1.2 GHz by the line through the DCO bench's three probes there, because the fine
+  DAC bows 0.15 to 0.24 % above the band-end line near 1.2 GHz (the design failure note on the
+  loop presets); its presets, its settling run and the model side of its agreement rows all use
+  that line.
 
 A run starts as ``start_at_track`` does, with the integrator at the preset fine code and the
 sigma-delta's residue cleared. BAND, FREQ, GAIN and TRIM are not modelled here. The cold start
