@@ -35,8 +35,15 @@ build/netlist/%.spice: cells/%.sch
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/xschem/$*.spice > $@
 
 # WHOLE TRANSISTOR LOOP
+# signoff sim prints every row of the loop bench. The whole run has no settling runs, so it leaves
+# the two agreement rows unmeasured, and signoff sim then exits non-zero; the target's verdict is the
+# run's own: it fails unless the run printed locked = 1.
 loop: $(REQUIREMENTS) netlists rtl
-	signoff sim signoff/thiquad.toml loop --corner $(CORNER) --at n=$(N) --at whole=1 --out build/loop-$(CORNER)
+	@signoff sim signoff/thiquad.toml loop --corner $(CORNER) --at n=$(N) --at whole=1 --out build/loop-$(CORNER) || true
+	@logs="$$(ls build/loop-$(CORNER)/spec/loop/$(CORNER)_n_*_whole_*/command.log 2>/dev/null)"; \
+	if [ "$$(echo "$$logs" | grep -c .)" != 1 ]; then echo "make loop: expected one run log in build/loop-$(CORNER), found: $$logs"; exit 1; fi; \
+	if grep -q '^locked = 1$$' $$logs; then echo "make loop: locked at $(CORNER), N = $(N)"; \
+	else echo "make loop: not locked at $(CORNER), N = $(N) (or the run stopped; see $$logs)"; exit 1; fi
 
 # MODEL AGAINST THE SETTLING RUN
 model: $(REQUIREMENTS) netlists rtl
