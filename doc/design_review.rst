@@ -91,10 +91,10 @@ First review
      - Built in the loop bench, whose settling run on the corner's fitted bench models starts at
        the four offsets, and in ``model/stepmetrics.py`` (``tests/test_model_stepmetrics.py``).
        The model bench prints the fit's uncertainty as ``fit_settle_move_pct`` and
-       ``fit_overshoot_move_pct``. Not met yet. No agreement figure has been recorded, and at tt
-       the fit's uncertainty moves the settling time by more than 20 % (the loop model notes, The
-       preset's residual frequency error). ``model_settling`` and ``model_overshoot`` are on the
-       pending list.
+       ``fit_overshoot_move_pct``. In the CI run of commit 03dac22 ``model_settling`` is met at tt,
+       ss and ff (0.6, 3.1 and 1.4 %), and ``model_overshoot`` at tt and ff (6.6 and 3.0 %) but
+       not at ss (25.3 %), where the undershoot stays inside one LSB; that row is on the pending
+       list (design failure notes).
    * - DR6
      - A 6-bit trim at 1.2 ps reaches only −38.4 to +37.2 ps against the ±55 ps the splitter's
        own 4 % needs at 800 MHz.
@@ -146,16 +146,18 @@ First review
        ±3 LSB. The mean frequency error is printed, not judged.
      - ``lock_verdict`` in the loop bench, with ``tests/test_loop.py``
        (``test_lock_verdict_flag_and_band``, ``test_lock_verdict_looks_only_at_the_last_cycles``).
-       Not met yet. The settling run at tt locked with a worst error of 0.63 LSB over its last 64
-       cycles, but the ten-cycle transistor run that ``loop.locked`` also needs (L12) has no
-       recorded result, and ss and ff have not been run. ``lock_typical`` and ``lock_corners``
-       are on the pending list.
+       In the CI run of commit 03dac22 the settling runs locked with worst errors of 0.64, 0.63 and
+       0.65 LSB over their last 64 cycles at tt, ss and ff, with mean frequency errors of −7.0, +3.9
+       and −8.8 ppm, and the ten-cycle transistor runs counted and corrected rightly, so
+       ``lock_typical`` and ``lock_corners`` are met. The whole transistor loop of ``make loop``
+       locked at tt and ff (README).
    * - DR11
      - Two 1 pF outputs at 600 MHz and their chains draw 6.7 to 7 mW, not 5.5.
      - margin only
      - Budget raised to 7 mW, total about 14.5 mW.
      - ``power`` at tt and N = 24, read in the loop bench's ten-cycle transistor run
-       (``transistor_power_mw``). Not measured yet, and on the pending list.
+       (``transistor_power_mw``). 10.89 mW at tt in the CI run of commit 03dac22 (9.65 mW at ss,
+       12.33 mW at ff), and 10.89 mW over the last 64 cycles of the whole transistor loop at tt.
 
 Second review
 -------------
@@ -242,7 +244,7 @@ Review of the first loop
        the three to 640 ns, to within one fine step of the final frequency, and ``bias_starts``
        requires every run to reach the same operating point with the kick released.
        ``tests/test_bias.py`` checks the settling and lag measurements. The crossing runs are in
-       the bias and DCO crossing notes. The lock rows stay open (DR10).
+       the bias and DCO crossing notes. The lock rows are met in the CI run of commit 03dac22 (DR10).
    * - L2
      - The first bias diode (8 × 0.5 µm) was small and noisy, flicker included, and its noise
        reached the ring multiplied by a mirror ratio of about 127. The pbias pole passed most
@@ -301,9 +303,10 @@ Review of the first loop
        A settling run on bench models fitted to the corner starts at four offsets, and ten cycles
        on transistors, started in lock, give the count, the correction and the power.
        ``make loop`` runs the whole transistor loop outside CI.
-     - Not met yet. The CPU time of a whole sign-off run with the fallback has not been recorded,
-       and ``make loop`` has not been run with the present logic. The loop rows are on the
-       pending list.
+     - The CI run of commit 03dac22 took 31.9 minutes on 8 cores (145 CPU-minutes; about 73
+       minutes on two cores by that count, not run), with the loop bench at 16 to 20 CPU-minutes a
+       corner. The whole transistor loop took 112 CPU-minutes at tt and 131 at ff (README); the
+       ss whole run is recorded there too.
    * - L7
      - The loop bench corrected its presets with three pre-runs of 520 ns, which cost 1.5 µs of
        transistor time a run and still left the DCO drifting.
@@ -343,8 +346,8 @@ Review of the first loop
        three offset runs stop once settled, and every run prints its CPU time.
      - The logic bench's ``start_at_track_from_presets`` case (RESET, TRACK and LOCK only, lock
        within 150 cycles). The loop bench prints ``settling_run0_cpu_s`` to
-       ``settling_run3_cpu_s`` and ``transistor_cpu_s``. Not shown yet, since no complete loop
-       bench run has a recorded CPU time.
+       ``settling_run3_cpu_s`` and ``transistor_cpu_s``; the README gives them for the CI run of
+       commit 03dac22.
    * - L12
      - Under the fallback only the transistor run's power was a figure, so a deck that drops a
        DCO edge every reference cycle would still pass both lock rows on the behavioural run.
@@ -355,10 +358,13 @@ Review of the first loop
      - ``transistor_count_ok`` and ``transistor_correction_ok`` in ``lock_typical`` and
        ``lock_corners``, with ``tests/test_loop.py``
        (``test_periods_per_feedback_sees_a_dropped_edge``,
-       ``test_correction_sign_late_edge_speeds_the_dco``). Not met yet. The ten-cycle run has no
-       recorded result at any corner. The sign check compares the mean fine code with the integer
-       preset, so with a preset fraction the ΣΔ alone moves the mean up, as a correction of a late
-       edge would, and a loop that does not correct can pass. This is open.
+       ``test_correction_sign_late_edge_speeds_the_dco``). The sign check compares the mean fine code
+       with the preset including its fraction, and a move within 1/n of it over n cycles counts as
+       none (``test_correction_sign_fraction_dither_is_no_correction``). In the CI run of commit
+       10c7966 the check failed at tt: the presets left the transistor DCO 0.15 % fast, the edge
+       crossed zero and the loop rightly slowed it. With presets from the DCO's probes near
+       1.2 GHz, the CI run of commit 03dac22 counted 24 periods a feedback period and moved the
+       fine code up by 1.68, 2.15 and 0.68 at tt, ss and ff (design failure notes).
    * - L13
      - The ζ = 1 response undershoots a 200 ps step by 27 to 33 ps, against a ±1 LSB band of
        ±30 ps at tt, so 2 ps decided whether a run settled at about 12 cycles or 41.
@@ -368,10 +374,8 @@ Review of the first loop
      - ``tests/test_loop.py`` (``test_settled_cycle_last_entry_into_the_band``) and
        ``tests/test_model_stepmetrics.py``
        (``test_settling_on_the_undershoot_counts_the_last_entry``), and rows ``model_settling``
-       and ``model_overshoot``. Not met yet. A preset that leaves the DCO slightly fast still
-       brings the undershoot close to the band at tt, and the fit's uncertainty moves the settling
-       time by more than 20 % there (the loop model notes, The preset's residual frequency
-       error). No agreement figure has been recorded. Both rows are on the pending list.
+       and ``model_overshoot``. In the CI run of commit 03dac22 the settling agreement is 0.6 to
+       3.1 % at tt, ss and ff, and the overshoot agreement misses at ss only (25.3 %, pending).
    * - L14
      - pbias had to fall about 1 V at about 30 µA into 18 pF, about 1.2 µs in all, three times
        RESET's 400 ns, so BAND's first window counted a slow DCO. BAND's worst case is 11 windows,

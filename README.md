@@ -16,11 +16,86 @@ Leaf cells are xschem schematics in `cells/`; the feedback divider and the analo
 
 ## Results
 
-@RESULTS@
+The figures below come from the CI run of commit 03dac22 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/thiquad.toml`), on the schematic netlists with estimated wire loads and no layout extracted. The jitter and the other model rows come from the model fitted to that run's block benches; every other figure is a simulation of the schematic. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell.
+
+| Row | Limit | Worst figure | Bench | Verdict |
+|---|---|---|---|---|
+| `dco_low` | at most 800 MHz | 467.3 MHz (ff) | `dco` | met |
+| `dco_high` | at least 1200 MHz | 1624.7 MHz (ss) | `dco` | met |
+| `dco_overlap` | at least 30 % | 40.5 % (ss) | `dco` | met |
+| `bias_settle` | at most 640 ns | 188.3 ns (ss) | `bias` | met |
+| `bias_starts` | 1 | 1 at every corner | `bias` | met |
+| `divider_low` | at most 0.6 GHz | 0.2 GHz, the search's lower end, at every corner | `divider` | met |
+| `divider_high` | at least 1.5 GHz | 2.55 GHz (ss) | `divider` | met |
+| `divider_quiet` | 0 edges | 0 at every corner | `divider` | met |
+| `divider_symmetric_start`, `divider_full_swing` | 1 | 1 at every corner | `divider` | met |
+| `tdc_lsb` | at most 45 ps | 39.02 ps (ss) | `tdc` | met |
+| `tdc_read` | 0 cycles | 0 | `tdc` | met |
+| `tdc_dnl` | at most 0.5 LSB | 0.031 LSB (ss, ff) | `tdc` | met |
+| `fbdiv_count` | 1 | 1 at every corner | `fbdiv` | met |
+| `refbuf_power` | at most 100 µW | 17.7 µW (ff) | `fbdiv` | met |
+| `splitter_spacing` | 46 to 54 % | 49.26 % (ss) to 51.28 % (ff) | `quad` | met |
+| `quad_trimmed` | at most 2° | 0.425° (tt) | `quad` | met |
+| `quad_trimmed_stretch` | at most 1° (stretch) | 0.425° (tt) | `quad` | met |
+| `quad_trimmed_mismatch` | at most 2°, ten samples at tt | 0.933° (sample 4) | `quad` | met |
+| `quad_untrimmed` | reported | 2.10° (sf) to 4.05° (fs) | `quad` | reported |
+| `duty` | 48 to 52 % | 52.71 % (sf), 52.10 % (tt) | `quad` | **not met** |
+| `duty_mismatch` | 48 to 52 %, ten samples at tt | 52.84 % (sample 3) | `quad` | **not met** |
+| `skew_step` | at most 1.2 ps | 1.591 ps (ss), 1.243 ps (tt) | `quad` | **not met** |
+| `skew_range` | at least 55 ps | 59.5 ps (ff) | `quad` | met |
+| `outbuf_delays` | at most 15 ps | 48.2 ps (ss), 21.9 ps (tt) | `quad` | **not met** |
+| `loop_bandwidth` | 0.7 to 2.0 MHz | 1.180 MHz (sf) to 1.213 MHz (fs), worst of N = 16, 20, 24 | `model` | met (model) |
+| `loop_peaking` | at most 2 dB | 1.496 dB (sf) | `model` | met (model) |
+| `jitter` | at most 15 ps rms | 10.88 ps (ss), an estimate | `model` | met (model) |
+| `jitter_stretch` | at most 12 ps (stretch) | 10.88 ps (ss) | `model` | met (model) |
+| `cold_start` | at most 40 µs | 22.58 µs (ss) | `model` | met (model, the RTL itself around the fitted plant) |
+| `lock_typical` | 1 at tt | 1 | `loop` | met |
+| `lock_corners` | 1 at tt, ss, ff | 1 at each | `loop` | met |
+| `model_settling` | at most 20 %, tt, ss, ff | 3.11 % (ss) | `loop` | met |
+| `model_overshoot` | at most 20 %, tt, ss, ff | 25.3 % (ss); 6.6 % tt, 3.0 % ff | `loop` | **not met** |
+| `power` | at most 20 mW at tt, N = 24 | 10.89 mW | `loop` | met |
+| `logic_bench` | 0 cases | 0 failures of 203 | `logic` | met |
+| `logic_reset` | 0 outputs | 0 | `logic` | met |
+| `flow_setup`, `flow_hold`, `flow_routed` | | not built | | **pending** |
+
+What stands open, with its reason, is in `signoff/pending`: the duty cycle (the divider's own outputs run at 53 to 55 % and the output buffer takes only 1 to 3.5 % off), the skew adjuster's step (the 7-bit step spreads 1.7 times over the corners; the 8-bit adjuster that the plan provides for this is not built), the output buffer's rise against fall delay (the divider's slower rising edges), the logic's OpenROAD flow, the divider's layout and its layout fault, the datasheet, the long mismatch sweep, the overshoot agreement at ss (above), the fine step and the DAC's bow, the trim range's ends and the ss, 1.71 V, −40 °C crossing of the quad bench.
 
 ## The closed loop
 
-@LOOP@
+Under sign-off the `loop` bench (`benches/loop.py`) runs the specification's two-run fallback at tt, ss and ff, N = 24:
+
+1. **Presets.** The corner's settled DCO band table and TDC thresholds are measured afresh with the `dco` and `tdc` benches' own functions. The band that holds 1.2 GHz is taken as the line through the DCO bench's three probes there, because the fine DAC bows 0.15 to 0.24 % above the line between the band's ends (design failure notes). The preset fine code is an eighth of a code below 1.2 GHz, with its fraction loaded into the integrator, and K comes from that line's step and the TDC LSB. No pre-run corrects them.
+2. **Settling run.** The DCO, the divider and the feedback divider's first cells are event-driven bench models fitted to that table (`benches/models/bench_models.spice`); the reference buffer, the TDC and the feedback divider's last cell are transistors, and the RTL runs through d_cosim. Four runs start 200 ps late plus 0, ¼, ½ and ¾ LSB. The first runs 112 reference cycles and gives the lock verdict (lock flag high and every continuous phase error within ±3 LSB over the last 64 cycles); the others stop once settled. The model, run from the same presets and offsets, gives the two agreement figures.
+3. **Ten cycles on transistors.** The whole deck (analog top with both spine loads, the RTL through d_cosim with bridge delays into kit inverters, the reference through 50 Ω with 1 ns edges and 2 pF of pad, trap at 50 steps a DCO cycle) starts from its operating point with en high, the bias settled and the presets loaded, with the reference placed about 4 LSB early of the feedback. Every feedback period must be N DCO periods, the fine code must move the way that cancels the error, and the supply power is read over the ten cycles.
+
+`loop.locked` is 1 only when the settling run locks and the ten-cycle run counts and corrects rightly. In the CI run of commit 03dac22, on the schematic:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| Presets: coarse, fine + eighths, K, TDC LSB | 6, 152 + 5/8, 0.325, 31.07 ps | 9, 81 + 6/8, 0.156, 39.02 ps | 4, 174 + 5/8, 0.599, 23.75 ps |
+| Settling run from 200 ps: final error, worst over the last 64 cycles, mean frequency error | −9.2 ps, 0.64 LSB, −7.0 ppm | −13.8 ps, 0.63 LSB, +3.9 ppm | −1.9 ps, 0.65 LSB, −8.8 ppm |
+| Settling time and overshoot, bench-model loop against the model | 228.5 / 230.0 ns, 24.3 / 22.7 ps | 206.6 / 213.0 ns, 32.0 / 23.9 ps | 268.3 / 264.6 ns, 19.6 / 20.2 ps |
+| Agreement, settling and overshoot | 0.6 %, 6.6 % | 3.1 %, **25.3 %** | 1.4 %, 3.0 % |
+| Ten transistor cycles: start, end, DCO periods a feedback period, fine code's mean move | 110.6 ps, 133.8 ps, 24 every time, +1.68 | 125.3 ps, 82.9 ps, 24 every time, +2.15 | 94.7 ps, 56.6 ps, 24 every time, +0.68 |
+| Supply power over the ten cycles (spine buffers and load included) | 10.89 mW | 9.65 mW | 12.33 mW |
+| `loop.locked` | 1 | 1 | 1 |
+| CPU: presets, first settling run, three offset runs, ten cycles, whole bench | 122, 314, 239, 429, 1115 s | 116, 293, 211, 346, 979 s | 139, 316, 262, 493, 1224 s |
+
+At tt the ten transistor cycles start 3.6 LSB late and the error still grows to 134 ps although the fine code rises by 1.7: the DCO in the whole deck runs about 0.09 % (1.5 to 2 fine codes) slower at the preset than the probes of the DCO bench say. The loop corrects the right way, but ten cycles are too few to pull it in; the whole run below shows the same loop pulling in a larger preset error.
+
+### The whole transistor loop (`make loop`)
+
+`make loop` runs the whole deck from a 200 ps phase error for 150 reference cycles, outside CI. Each run below was made once on this machine, side by side with other runs, with `make loop CORNER=… N=24`, on the schematic:
+
+| Corner | Commit | Start error | Final error | Worst over the last 64 cycles | Mean frequency error | Power in lock | Verdict | CPU (whole run, bench) | Wall |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10c7966 | 162.1 ps | −9.4 ps | 1.02 LSB | −17.5 ppm | 10.89 mW | locked | 6714 s, 6843 s | 133 min |
+| ff | 10c7966 | 182.2 ps | −1.4 ps | 0.77 LSB | −4.1 ppm | 12.33 mW | locked | 7858 s, 8011 s | 152 min |
+| ss | @SSCOMMIT@ | @SSROW@ |
+
+The tt and ff runs predate the two loop repairs of this version: their presets came from the band ends, about 0.15 to 0.24 % fast, so the error ran down to −245 ps at tt before the loop pulled it back (the lock plot). The ss run at that commit never started: its operating point failed and ngspice's transient operating point ran on for over 80 CPU-minutes, so it was stopped; the deck's node shunt mends that (design failure notes). The runs' signoff sim step exits non-zero because the whole run has no settling runs and so leaves the two agreement rows unmeasured; `make loop` now takes its verdict from the run's own `locked` line.
+
+The whole run costs 112 to 131 CPU-minutes a corner, far over the 30 minutes a corner that the specification allows CI; that is why CI runs the two-run fallback above, which is not shortened below settling.
 
 ## Plots
 
@@ -30,7 +105,7 @@ Leaf cells are xschem schematics in `cells/`; the feedback divider and the analo
 
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
-@PLOTS@
+The tuning plot is the settled band table (each band's ends) that `make loop CORNER=tt` measured at commit 10c7966, drawn by `benches/plot_dco.py`. The lock plot is the phase error of the same whole transistor run at tt, drawn by `benches/plot_lock.py`; its presets came from the band ends, so it shows the −245 ps excursion that the DCO's bow caused, and then lock. The phase noise plot is the ss model bench's estimate by source (`benches/plot_phase_noise.py`, from the CI run of commit 335488d, whose model bench gave the same figures as the run in the table above); it is a model estimate from the schematic's simulated device noise. `make plots` remakes the first two from `make loop` at tt.
 
 ## Tools
 
@@ -56,7 +131,9 @@ Other targets:
 | `make plots` | the tuning and lock plots, from the waveforms of `make loop` at tt |
 | `make clean` | removes `build/` |
 
-@CPU@
+## CI time
+
+`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test` and every configuration in `signoff/`, prints `signoff/pending` and its own wall time. The CI run of commit 03dac22 took 1912 s (31.9 minutes) of wall time on this 8-core machine, with one `make loop` run beside it, and 145 CPU-minutes in all (143.5 user, 1.5 system). Spread over two cores that is about 73 minutes, inside the 120-minute limit, but the two-core run itself has not been made. The longest single benches are the loop corners, 16 to 20 CPU-minutes each; the model bench takes about 4 minutes a corner, the quad bench 1.5 to 3 minutes a corner or sample, and the ten mismatch samples about 19 minutes together. CPU seconds measured on this machine rose about two-fold when four long simulations shared it (an earlier CI run), so the two-core figure is an estimate.
 
 ## Files
 
