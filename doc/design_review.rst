@@ -150,7 +150,7 @@ First review
        0.65 LSB over their last 64 cycles at tt, ss and ff, with mean frequency errors of −7.0, +3.9
        and −8.8 ppm, and the ten-cycle transistor runs counted and corrected rightly, so
        ``lock_typical`` and ``lock_corners`` are met. The whole transistor loop of ``make loop``
-       locked at tt and ff (README).
+       locked at tt, ff and ss (README).
    * - DR11
      - Two 1 pF outputs at 600 MHz and their chains draw 6.7 to 7 mW, not 5.5.
      - margin only
@@ -305,8 +305,8 @@ Review of the first loop
        ``make loop`` runs the whole transistor loop outside CI.
      - The CI run of commit 03dac22 took 31.9 minutes on 8 cores (145 CPU-minutes; about 73
        minutes on two cores by that count, not run), with the loop bench at 16 to 20 CPU-minutes a
-       corner. The whole transistor loop took 112 CPU-minutes at tt and 131 at ff (README); the
-       ss whole run is recorded there too.
+       corner. The whole transistor loop took 112 CPU-minutes at tt and 131 at ff beside other runs,
+       and 58 at ss mostly alone (README), so it stays outside CI.
    * - L7
      - The loop bench corrected its presets with three pre-runs of 520 ns, which cost 1.5 µs of
        transistor time a run and still left the DCO drifting.

@@ -66,7 +66,7 @@ Under sign-off the `loop` bench (`benches/loop.py`) runs the specification's two
 
 1. **Presets.** The corner's settled DCO band table and TDC thresholds are measured afresh with the `dco` and `tdc` benches' own functions. The band that holds 1.2 GHz is taken as the line through the DCO bench's three probes there, because the fine DAC bows 0.15 to 0.24 % above the line between the band's ends (design failure notes). The preset fine code is an eighth of a code below 1.2 GHz, with its fraction loaded into the integrator, and K comes from that line's step and the TDC LSB. No pre-run corrects them.
 2. **Settling run.** The DCO, the divider and the feedback divider's first cells are event-driven bench models fitted to that table (`benches/models/bench_models.spice`); the reference buffer, the TDC and the feedback divider's last cell are transistors, and the RTL runs through d_cosim. Four runs start 200 ps late plus 0, ¼, ½ and ¾ LSB. The first runs 112 reference cycles and gives the lock verdict (lock flag high and every continuous phase error within ±3 LSB over the last 64 cycles); the others stop once settled. The model, run from the same presets and offsets, gives the two agreement figures.
-3. **Ten cycles on transistors.** The whole deck (analog top with both spine loads, the RTL through d_cosim with bridge delays into kit inverters, the reference through 50 Ω with 1 ns edges and 2 pF of pad, trap at 50 steps a DCO cycle) starts from its operating point with en high, the bias settled and the presets loaded, with the reference placed about 4 LSB early of the feedback. Every feedback period must be N DCO periods, the fine code must move the way that cancels the error, and the supply power is read over the ten cycles.
+3. **Ten cycles on transistors.** The whole deck (analog top with both spine loads, the RTL through d_cosim with bridge delays into kit inverters, the reference through 50 Ω with 1 ns edges and 2 pF of pad, trap at 50 steps a DCO cycle) starts from its operating point with en high, the bias settled and the presets loaded, with the reference placed so that the feedback edge comes 4 LSB late. Every feedback period must be N DCO periods, the fine code must move the way that cancels the error, and the supply power is read over the ten cycles.
 
 `loop.locked` is 1 only when the settling run locks and the ten-cycle run counts and corrects rightly. In the CI run of commit 03dac22, on the schematic:
 
@@ -91,11 +91,11 @@ At tt the ten transistor cycles start 3.6 LSB late and the error still grows to 
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 10c7966 | 162.1 ps | −9.4 ps | 1.02 LSB | −17.5 ppm | 10.89 mW | locked | 6714 s, 6843 s | 133 min |
 | ff | 10c7966 | 182.2 ps | −1.4 ps | 0.77 LSB | −4.1 ppm | 12.33 mW | locked | 7858 s, 8011 s | 152 min |
-| ss | @SSCOMMIT@ | @SSROW@ |
+| ss | 03dac22 | 169.3 ps | +1.2 ps | 0.62 LSB | +11.6 ppm | 9.65 mW | locked | 3468 s, 3584 s | 61 min |
 
-The tt and ff runs predate the two loop repairs of this version: their presets came from the band ends, about 0.15 to 0.24 % fast, so the error ran down to −245 ps at tt before the loop pulled it back (the lock plot). The ss run at that commit never started: its operating point failed and ngspice's transient operating point ran on for over 80 CPU-minutes, so it was stopped; the deck's node shunt mends that (design failure notes). The runs' signoff sim step exits non-zero because the whole run has no settling runs and so leaves the two agreement rows unmeasured; `make loop` now takes its verdict from the run's own `locked` line.
+The tt and ff runs predate the two loop repairs of this version: their presets came from the band ends, about 0.15 to 0.24 % fast, so the error ran down to −245 ps at tt before the loop pulled it back (the lock plot). The ss runs at that commit and at 17609f4 never started: their operating point failed and ngspice's transient operating point ran on (over 80 CPU-minutes at 10c7966), so they were stopped. The ss run in the table is of commit 03dac22, with the deck's node shunt (design failure notes) and the presets from the DCO's probes, and it shared the machine with the CI run for its first half hour only. The tt and ff runs' signoff sim step exited non-zero because the whole run has no settling runs and so leaves the two agreement rows unmeasured; `make loop` now takes its verdict from the run's own `locked` line.
 
-The whole run costs 112 to 131 CPU-minutes a corner, far over the 30 minutes a corner that the specification allows CI; that is why CI runs the two-run fallback above, which is not shortened below settling.
+The whole run cost 58 CPU-minutes at ss, mostly alone on the machine, and 112 and 131 at tt and ff beside other runs, far over the 30 minutes a corner that the specification allows CI; that is why CI runs the two-run fallback above, which is not shortened below settling.
 
 ## Plots
 
