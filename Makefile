@@ -37,8 +37,10 @@ build/netlist/%.spice: cells/%.sch
 # WHOLE TRANSISTOR LOOP
 # signoff sim prints every row of the loop bench. The whole run has no settling runs, so it leaves
 # the two agreement rows unmeasured, and signoff sim then exits non-zero; the target's verdict is the
-# run's own: it fails unless the run printed locked = 1.
+# run's own: it fails unless the run printed locked = 1. The folder is emptied first, so no earlier
+# run's log can stand in for this one.
 loop: $(REQUIREMENTS) netlists rtl
+	@rm -rf build/loop-$(CORNER)
 	@signoff sim signoff/thiquad.toml loop --corner $(CORNER) --at n=$(N) --at whole=1 --out build/loop-$(CORNER) || true
 	@logs="$$(ls build/loop-$(CORNER)/spec/loop/$(CORNER)_n_*_whole_*/command.log 2>/dev/null)"; \
 	if [ "$$(echo "$$logs" | grep -c .)" != 1 ]; then echo "make loop: expected one run log in build/loop-$(CORNER), found: $$logs"; exit 1; fi; \

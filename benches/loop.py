@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loopdeck  # noqa: E402
 import spicerun  # noqa: E402
-from model.params import CornerFit  # noqa: E402
+from model.params import FINE_CODES, CornerFit  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -32,8 +32,6 @@ WHOLE_RUN_CYCLES = 150
 STEPS_PER_CYCLE = 50
 PRESET_SLOW = 0.125  # fine codes
 PLACE_AT = 66e-9  # feedback edges 2 and 3 are measured by then
-FINE_TOP = 255
-PROBE_SPAN = 16  # fine codes either side of the DCO bench's probe near 1.2 GHz
 
 
 # PRESETS
@@ -68,7 +66,7 @@ def probed_line(table):
     if not (f_hz > 0 and step > 0):
         raise ValueError("the DCO bench gave no frequency or fine step near 1.2 GHz")
     step_hz = step * f_hz
-    return coarse, f_hz - fine * step_hz, f_hz + (FINE_TOP - fine) * step_hz
+    return coarse, f_hz - fine * step_hz, f_hz + (FINE_CODES - 1 - fine) * step_hz
 
 
 def corner_fit(folder, n):
@@ -80,9 +78,10 @@ def corner_fit(folder, n):
     timing = tdc.characterise(folder / "tdc")
     low, high = list(table["low_hz"]), list(table["high_hz"])
     coarse, low[coarse], high[coarse] = probed_line(table)
+    # the DCO bench probes dco.STEP_SPAN fine codes either side of its code nearest 1.2 GHz
     notes = {"nodesets": table.get("nodesets", {}), "probed_coarse": coarse,
-             "probed_span_hz": [table["f_hz"] * (1 - PROBE_SPAN * table["fine_step"]),
-                                table["f_hz"] * (1 + PROBE_SPAN * table["fine_step"])],
+             "probed_span_hz": [table["f_hz"] * (1 - dco.STEP_SPAN * table["fine_step"]),
+                                table["f_hz"] * (1 + dco.STEP_SPAN * table["fine_step"])],
              "band_ends_hz": [table["low_hz"][coarse], table["high_hz"][coarse]]}
     return CornerFit(corner=spicerun.corner()["name"], n=n, band_low_hz=low, band_high_hz=high,
                      tdc_thresholds_s=list(timing["thresholds_s"]), notes=notes)
