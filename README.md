@@ -133,7 +133,7 @@ Other targets:
 
 ## CI time
 
-`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test` and every configuration in `signoff/`, prints `signoff/pending` and its own wall time. The CI run of commit 03dac22 took 1912 s (31.9 minutes) of wall time on this 8-core machine, with one `make loop` run beside it, and 145 CPU-minutes in all (143.5 user, 1.5 system). Spread over two cores that is about 73 minutes, inside the 120-minute limit, but the two-core run itself has not been made. The longest single benches are the loop corners, 16 to 20 CPU-minutes each; the model bench takes about 4 minutes a corner, the quad bench 1.5 to 3 minutes a corner or sample, and the ten mismatch samples about 19 minutes together. CPU seconds measured on this machine rose about two-fold when four long simulations shared it (an earlier CI run), so the two-core figure is an estimate.
+`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test` and every configuration in `signoff/`, prints `signoff/pending` and its own wall time. The CI run of commit 03dac22 took 1912 s (31.9 minutes) of wall time on this 8-core machine, with one `make loop` run beside it, and 145 CPU-minutes in all (143.5 user, 1.5 system). Spread over two cores that is about 73 minutes, inside the 120-minute limit, but the two-core run itself has not been made. The longest single benches are the loop corners, 16 to 20 CPU-minutes each; the model bench takes about 4 minutes a corner, the quad bench 1.5 to 3 minutes a corner or sample, and the ten mismatch samples about 19 minutes together. CPU seconds measured on this machine rose about two-fold when four long simulations shared it (an earlier CI run), so the two-core figure is an estimate. A second CI run, of commit 1353ed5 (the same benches, with two constants of the loop bench reused from where they are defined and `make loop` emptying its folder first), with nothing else on the machine, gave the same figures, ended `SIGNOFF OPEN` and took 1930 s (32.2 minutes) and 146 CPU-minutes: over the 30-minute aim on 8 cores by about two minutes, which `signoff/pending` lists as `ci_time`.
 
 ## Files
 
