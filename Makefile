@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 REQUIREMENTS := build/requirements.stamp
 
-.PHONY: all netlists requirements loop model test test-python signoff crossings plots clean
+.PHONY: all netlists requirements loop model test test-python signoff crossings plots clean layout extract layout-plot
 
 all: netlists rtl
 
@@ -34,12 +34,33 @@ build/netlist/%.spice: cells/%.sch
 	# xschem comments out a top cell's .subckt and .ends; restore them and drop .end so the file can be included
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/xschem/$*.spice > $@
 
+# DRAWN DIVIDER
+# Magic goes on after a script error, so the GDS is removed first and the log is searched.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/divider.gds
+
+build/layout/divider.gds: layout/divider.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/divider.tcl < /dev/null > magic.log 2>&1 || true
+	@if grep -q -i '^error' build/layout/magic.log || [ ! -s $@ ]; then grep -i -A3 '^error' build/layout/magic.log; echo "layout/divider.tcl failed (build/layout/magic.log)"; rm -f $@; exit 1; fi
+
+# signoff extracts the divider itself for every bench that includes it; this copy is for make divider-lr
+extract: build/extracted/divider.spice
+
+build/extracted/divider.spice: build/layout/divider.gds build/netlist/divider.spice
+	signoff extract signoff/divider.toml divider
+	@test -s $@
+
+layout-plot: $(REQUIREMENTS) build/layout/divider.gds
+	$(PYTHON) layout/plot_layout.py build/layout/divider.gds doc/plots/divider_layout.png --title "divider, layout/divider.tcl (make layout)"
+
 # WHOLE TRANSISTOR LOOP
 # signoff sim prints every row of the loop bench. The whole run has no settling runs, so it leaves
 # the two agreement rows unmeasured, and signoff sim then exits non-zero; the target's verdict is the
 # run's own: it fails unless the run printed locked = 1. The folder is emptied first, so no earlier
 # run's log can stand in for this one.
-loop: $(REQUIREMENTS) netlists rtl
+loop: $(REQUIREMENTS) netlists rtl layout
 	@rm -rf build/loop-$(CORNER)
 	@signoff sim signoff/thiquad.toml loop --corner $(CORNER) --at n=$(N) --at whole=1 --out build/loop-$(CORNER) || true
 	@logs="$$(ls build/loop-$(CORNER)/spec/loop/$(CORNER)_n_*_whole_*/command.log 2>/dev/null)"; \
@@ -48,7 +69,7 @@ loop: $(REQUIREMENTS) netlists rtl
 	else echo "make loop: not locked at $(CORNER), N = $(N) (or the run stopped; see $$logs)"; exit 1; fi
 
 # MODEL AGAINST THE SETTLING RUN
-model: $(REQUIREMENTS) netlists rtl
+model: $(REQUIREMENTS) netlists rtl layout
 	@# the step table is printed whether or not every row is met; the target fails as the rows do
 	@status=0; signoff sim signoff/thiquad.toml model --corner $(CORNER) --out build/model-$(CORNER) || status=$$?; \
 	runs="$$(ls build/signoff/thiquad/spec/loop/$(CORNER)/settling_0.*.txt 2>/dev/null)"; \
@@ -61,17 +82,23 @@ plots: $(REQUIREMENTS)
 	$(PYTHON) benches/plot_dco.py build/loop-tt/spec/loop/tt_n_24.0_whole_1.0/dco/dco_table_tt.csv --run "band table of make loop CORNER=tt"
 	$(PYTHON) benches/plot_lock.py build/loop-tt/spec/loop/tt_n_24.0_whole_1.0 doc/plots/lock_tt.png --title "make loop CORNER=tt N=24, schematic"
 
+# DIVIDER SENSITIVITY, EXTRACTED LAYOUT AT TT AND SS
+# The phasor prediction probes the schematic's devices by name, so the schematic netlists are built too.
+.PHONY: divider-lr
+divider-lr: $(REQUIREMENTS) netlists build/extracted/divider.spice
+	$(PYTHON) benches/divider_lr.py build/extracted/divider.spice --run "make divider-lr"
+
 # TESTS
 test: $(REQUIREMENTS) netlists rtl test-rtl test-python
 
 test-python: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(REQUIREMENTS) netlists rtl
+signoff: $(REQUIREMENTS) netlists rtl layout
 	signoff run signoff/thiquad.toml
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
-crossings: $(REQUIREMENTS) netlists rtl
+crossings: $(REQUIREMENTS) netlists rtl layout
 	signoff sim benches/crossings.toml $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml | grep -v crossings)
 
 clean:

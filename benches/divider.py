@@ -251,18 +251,21 @@ def inward_edge(locks, end, start=START_GHZ, step=STEP_GHZ, bisections=BISECTION
 class Bench:
     """One corner of the divider bench, working only in its own folder."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, swing_pp=SWING_DIFF_PP, netlist=None):
+        if not swing_pp > 0:
+            raise ValueError(f"the differential swing must be positive, not {swing_pp}")
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.corner = spicerun.corner()
         self.vdd = self.corner["vdd"]
-        self.amplitude = SWING_DIFF_PP / 4
+        self.amplitude = swing_pp / 4     # each side's peak
+        self.netlists = {"divider": netlist} if netlist else None
         self.results = {}
         self.power = {}
 
     def deck(self, sources, analysis, record, saves=(), op_prints=()):
         vdd = self.vdd
-        lines = [f"* divider bench at {self.corner['name']}"] + spicerun.header_lines(["divider", "outbuf"]) + [
+        lines = [f"* divider bench at {self.corner['name']}"] + spicerun.header_lines(["divider", "outbuf"], self.netlists) + [
             f".include {SPINE}", INV2_LOAD,
             f"vsupply vdd 0 {vdd}",
             f"vdivider vdd_divider 0 {vdd}",

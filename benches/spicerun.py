@@ -27,15 +27,27 @@ def corner():
     }
 
 
-def header_lines(cells=None):
-    """Models and cells: signoff's files when it runs the bench, else the kit's library and the named cells' netlists."""
+def header_lines(cells=None, netlists=None):
+    """Models and cells: signoff's files when it runs the bench, else the kit's library and the named cells' netlists.
+
+    netlists maps a cell to a netlist that stands in for its schematic one, such as an extracted layout."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
-        return [f".include {header}", f".include {netlist}"]
+        if netlists:
+            raise SimulationError(f"signoff gives the netlists, so {', '.join(netlists)} cannot be swapped in")
+        # A configuration of one drawn block lists that block alone, so the bench's loads come from their schematics
+        defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+        loads = [ROOT / f"build/netlist/{cell}.spice" for cell in cells or () if cell.lower() not in defined]
+        return [f".include {header}", f".include {netlist}", *[f".include {path}" for path in loads]]
     here = corner()
     lines = [f".lib {KIT_LIB} {here['process']}", f".temp {here['temp']}", f".param vdd={here['vdd']}"]
     paths = sorted((ROOT / "build/netlist").glob("*.spice")) if cells is None else [ROOT / f"build/netlist/{cell}.spice" for cell in cells]
+    if netlists:
+        unknown = set(netlists) - {path.stem for path in paths}
+        if unknown:
+            raise SimulationError(f"no schematic netlist of {', '.join(sorted(unknown))} to swap for")
+        paths = [Path(netlists.get(path.stem, path)).resolve() for path in paths]
     lines += [f".include {path}" for path in paths]
     return lines
 

@@ -179,35 +179,3 @@ C {devices/lab_pin.sym} 1580 600 0 0 {name=l105 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l107 sig_type=std_logic lab=vdd}
 T {XCPP, off with the clocks held; 5 um holds the common mode up while the tail senses a rail-to-rail clock, down to ss and -40 C} 1640 640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1920 600 0 0 {name=Ci value=2f m=1}
-C {devices/lab_pin.sym} 1920 570 0 0 {name=l108 sig_type=std_logic lab=i}
-C {devices/lab_pin.sym} 1920 630 0 0 {name=l109 sig_type=std_logic lab=vss}
-T {wire estimate} 1960 640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2240 600 0 0 {name=Cib value=2f m=1}
-C {devices/lab_pin.sym} 2240 570 0 0 {name=l110 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 2240 630 0 0 {name=l111 sig_type=std_logic lab=vss}
-T {wire estimate} 2280 640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 800 0 0 {name=Cq value=2f m=1}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l112 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 0 830 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {wire estimate} 40 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 320 800 0 0 {name=Cqb value=2f m=1}
-C {devices/lab_pin.sym} 320 770 0 0 {name=l114 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 320 830 0 0 {name=l115 sig_type=std_logic lab=vss}
-T {wire estimate} 360 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 640 800 0 0 {name=Cgt1 value=1f m=1}
-C {devices/lab_pin.sym} 640 770 0 0 {name=l116 sig_type=std_logic lab=gt1}
-C {devices/lab_pin.sym} 640 830 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {wire estimate} 680 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 960 800 0 0 {name=Cgt2 value=1f m=1}
-C {devices/lab_pin.sym} 960 770 0 0 {name=l118 sig_type=std_logic lab=gt2}
-C {devices/lab_pin.sym} 960 830 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {wire estimate} 1000 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1280 800 0 0 {name=Cgl1 value=1f m=1}
-C {devices/lab_pin.sym} 1280 770 0 0 {name=l120 sig_type=std_logic lab=gl1}
-C {devices/lab_pin.sym} 1280 830 0 0 {name=l121 sig_type=std_logic lab=vss}
-T {wire estimate} 1320 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 800 0 0 {name=Cgl2 value=1f m=1}
-C {devices/lab_pin.sym} 1600 770 0 0 {name=l122 sig_type=std_logic lab=gl2}
-C {devices/lab_pin.sym} 1600 830 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {wire estimate} 1640 840 0 0 0.2 0.2 {}

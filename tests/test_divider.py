@@ -225,3 +225,31 @@ def test_device_values_are_read_by_name():
 def test_missing_device_value_fails():
     with pytest.raises(divider.MeasurementError):
         divider.device_values("no operating point here\n", ["@m.xdiv.xm2_1.msky130_fd_pr__nfet_01v8[gm]"])
+
+
+# NETLISTS UNDER SIGNOFF
+def test_loads_missing_from_signoffs_netlist_come_from_their_schematics(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* models\n")
+    netlist.write_text(".subckt divider vdd vss ck ckb i ib q qb\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    lines = divider.spicerun.header_lines(["divider", "outbuf"])
+    assert lines[:2] == [f".include {header}", f".include {netlist}"]
+    assert lines[2:] == [f".include {divider.spicerun.ROOT / 'build/netlist/outbuf.spice'}"]
+
+
+def test_a_cell_in_signoffs_netlist_is_not_included_twice(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* models\n")
+    netlist.write_text(".SUBCKT Divider vdd vss ck ckb i ib q qb\n.ends\n.subckt outbuf vdd vss i q oi oq fb\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert divider.spicerun.header_lines(["divider", "outbuf"]) == [f".include {header}", f".include {netlist}"]
+
+
+def test_a_missing_signoff_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(OSError):
+        divider.spicerun.header_lines(["divider", "outbuf"])

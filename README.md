@@ -129,6 +129,7 @@ Other targets:
 | `make model CORNER=tt` | the model bench at one corner, with its phase-step table beside the settling runs of the last `make signoff` |
 | `make crossings` | the block benches at the crossings of the specification's ranges (about 40 CPU-minutes) |
 | `make plots` | the tuning and lock plots, from the waveforms of `make loop` at tt |
+| `make divider-lr` | the extracted divider's sensitivity (least differential sine that divides, 0.2 to 3 GHz) at tt and ss over the phasor model's locking range, in `doc/plots/divider_lr.png` (about 14 CPU-minutes on the schematic) |
 | `make clean` | removes `build/` |
 
 ## CI time
