@@ -60,6 +60,35 @@ The figures below come from the CI run of commit 03dac22 (`bash .ci/run` on a cl
 
 What stands open, with its reason, is in `signoff/pending`: the duty cycle (the divider's own outputs run at 53 to 55 % and the output buffer takes only 1 to 3.5 % off), the skew adjuster's step (the 7-bit step spreads 1.7 times over the corners; the 8-bit adjuster that the plan provides for this is not built), the output buffer's rise against fall delay (the divider's slower rising edges), the logic's OpenROAD flow, the divider's layout and its layout fault, the datasheet, the long mismatch sweep, the overshoot agreement at ss (above), the fine step and the DAC's bow, the trim range's ends and the ss, 1.71 V, −40 °C crossing of the quad bench.
 
+## The drawn divider
+
+The divider is the one drawn block of Thiquad. `layout/divider.tcl` draws it in Magic from its schematic with the kit's device generators (`make layout` writes `build/layout/divider.gds`), and `signoff/divider.toml` judges it alone: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the three divider rows on its extracted netlist at all five corners. In `signoff/thiquad.toml` the divider has its layout key, so every bench that includes it (divider, quad, model and loop) simulates the extracted netlist, capacitance only, and its schematic no longer carries estimated wire loads.
+
+- Each transistor is one finger of the schematic's width in its own guard ring, drawn by the kit's generator with a single gate contact, so every instance carries its own substrate or well tap and the pMOS row shares one n-well.
+- The two latches sit back to back on the centre line, each finger mirrored from the other latch's finger in the same slot. The input pairs and the cross-coupled pairs are next to the centre, and a dummy closes each latch on its outer side. The bias mirror, the gate clamps, the bias resistors and the coupling capacitors are at the outer ends and in the rows above and below.
+- Sources and drains are strapped by met2 tracks laid over the rows, the gates by one channel between the rows, and a met3 vertical joins each net's tracks, so no output strap leaves the centre 10 um. ck and ckb come in on met4 at the bottom edge, and every port is labelled on metal in the top cell.
+
+In the CI run of commit 2ec77ad, `signoff run signoff/divider.toml` ended `SIGNOFF PASS`:
+
+| Figure | Extracted layout | Schematic (CI run of commit 03dac22) |
+|---|---|---|
+| Area | 1732.5 um2 (about 40 by 43 um) | |
+| DRC, LVS | no violation; 30 devices and 8 ports match | |
+| Wiring capacitance | 185.9 fF in all, 11.6 to 12.8 fF on each output (1.4 to 1.6 fF of it to the other outputs' nearest track) | 2 fF a output, estimated |
+| `divider_low` | 0.2 GHz, the search's lower end, at every corner | the same |
+| `divider_high` | 1.9 GHz (ss); 2.475 to 3.0 GHz at the others | 2.55 GHz (ss) |
+| `divider_quiet` | 0 edges at every corner | the same |
+| `divider_symmetric_start`, `divider_full_swing` | 1 at every corner | the same |
+| Layout fault `divider_layout_swapped_gate` | caught by LVS | |
+
+The wiring figures are Magic's extraction of that layout (`signoff extract`, `make extract`). The first drawing, with tracks across the whole block, put 27 fF on each output, and the extracted divider then locked only up to 1.1 GHz at ss (design failure notes). The divider bench's phasor estimate probes the schematic's devices by name, so on the extracted netlist it is not made; `make divider-lr` makes it from the schematic.
+
+![Divider layout](doc/plots/divider_layout.png)
+
+![Divider sensitivity](doc/plots/divider_lr.png)
+
+The layout plot is `build/layout/divider.gds` drawn by `layout/plot_layout.py` (`make layout-plot`). The sensitivity plot is `make divider-lr` at commit 2ec77ad: the least differential sine that still divides by the bench's lock rule, at ten input frequencies, on the extracted netlist at tt and at ss (process, supply and temperature only; the resistor and capacitor corners are not applied outside signoff), over the phasor model's locking range from the schematic's small-signal values. The extracted divider needs at most 0.41 Vpp across 0.6 to 1.5 GHz at both corners, against the bench's 0.6 Vpp, and stops dividing at 3 GHz at ss even at 1.2 Vpp. The phasor model's least swing (0.27 Vpp at tt, 0.35 Vpp at ss) is close to the simulated one (0.30 and 0.32 Vpp), but it falls at 9.3 to 9.6 GHz at tt and 6.9 GHz at ss, where the simulation has it at 1.2 to 1.5 GHz and at 0.6 to 1.2 GHz. The model is fed the schematic's node capacitance and knows nothing of the outputs' wiring or of outbuf's load.
+
 ## The closed loop
 
 Under sign-off the `loop` bench (`benches/loop.py`) runs the specification's two-run fallback at tt, ss and ff, N = 24:
