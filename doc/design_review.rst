@@ -15,7 +15,9 @@ plant (``tests/cocotb/sequencer_cases.py``) run with ``make cocotb`` and again i
 benches, the model bench (``benches/model_bench.py``) and the loop bench (``benches/loop.py``)
 give the specification rows under sign-off at each corner. A row that is built but not yet met,
 or that has no test yet, says so, and the open item is on the pending list. The run figures in
-the last column come from bench runs on the schematic netlists with estimated wire loads.
+the last column come from bench runs on the schematic netlists with estimated wire loads, up to
+the CI run of commit 1353ed5. From commit 2ec77ad the divider is drawn, and every bench that
+includes it simulates its extracted layout; the README gives the rows that moved.
 
 First review
 ------------

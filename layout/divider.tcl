@@ -1,4 +1,3 @@
-# Magic script for the NSOM divider; run from the output folder, writes divider.mag and divider.gds
 drc off
 
 # FLOORPLAN (um)
@@ -319,6 +318,7 @@ port_label q metal3 1.8 9.0 7
 port_label qb metal3 4.2 9.0 8
 
 # OUTPUT
+# divider.mag and divider.gds go to the folder that Magic was started in
 select top cell
 save divider
 gds write divider

@@ -16,7 +16,7 @@ Leaf cells are xschem schematics in `cells/`; the feedback divider and the analo
 
 ## Results
 
-The figures below come from the CI run of commit 03dac22 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/thiquad.toml`), on the schematic netlists with estimated wire loads and no layout extracted. The jitter and the other model rows come from the model fitted to that run's block benches; every other figure is a simulation of the schematic. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell.
+The figures below come from the CI run of commit e6e881f (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`). The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell.
 
 | Row | Limit | Worst figure | Bench | Verdict |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ The figures below come from the CI run of commit 03dac22 (`bash .ci/run` on a cl
 | `bias_settle` | at most 640 ns | 188.3 ns (ss) | `bias` | met |
 | `bias_starts` | 1 | 1 at every corner | `bias` | met |
 | `divider_low` | at most 0.6 GHz | 0.2 GHz, the search's lower end, at every corner | `divider` | met |
-| `divider_high` | at least 1.5 GHz | 2.55 GHz (ss) | `divider` | met |
+| `divider_high` | at least 1.5 GHz | 1.9 GHz (ss), extracted layout | `divider` | met |
 | `divider_quiet` | 0 edges | 0 at every corner | `divider` | met |
 | `divider_symmetric_start`, `divider_full_swing` | 1 | 1 at every corner | `divider` | met |
 | `tdc_lsb` | at most 45 ps | 39.02 ps (ss) | `tdc` | met |
@@ -34,16 +34,16 @@ The figures below come from the CI run of commit 03dac22 (`bash .ci/run` on a cl
 | `tdc_dnl` | at most 0.5 LSB | 0.031 LSB (ss, ff) | `tdc` | met |
 | `fbdiv_count` | 1 | 1 at every corner | `fbdiv` | met |
 | `refbuf_power` | at most 100 µW | 17.7 µW (ff) | `fbdiv` | met |
-| `splitter_spacing` | 46 to 54 % | 49.26 % (ss) to 51.28 % (ff) | `quad` | met |
-| `quad_trimmed` | at most 2° | 0.425° (tt) | `quad` | met |
-| `quad_trimmed_stretch` | at most 1° (stretch) | 0.425° (tt) | `quad` | met |
-| `quad_trimmed_mismatch` | at most 2°, ten samples at tt | 0.933° (sample 4) | `quad` | met |
-| `quad_untrimmed` | reported | 2.10° (sf) to 4.05° (fs) | `quad` | reported |
-| `duty` | 48 to 52 % | 52.71 % (sf), 52.10 % (tt) | `quad` | **not met** |
-| `duty_mismatch` | 48 to 52 %, ten samples at tt | 52.84 % (sample 3) | `quad` | **not met** |
-| `skew_step` | at most 1.2 ps | 1.591 ps (ss), 1.243 ps (tt) | `quad` | **not met** |
-| `skew_range` | at least 55 ps | 59.5 ps (ff) | `quad` | met |
-| `outbuf_delays` | at most 15 ps | 48.2 ps (ss), 21.9 ps (tt) | `quad` | **not met** |
+| `splitter_spacing` | 46 to 54 % | 49.26 % (ss) to 51.29 % (ff) | `quad` | met |
+| `quad_trimmed` | at most 2° | 0.415° (fs) | `quad` | met |
+| `quad_trimmed_stretch` | at most 1° (stretch) | 0.415° (fs) | `quad` | met |
+| `quad_trimmed_mismatch` | at most 2°, ten samples at tt | 0.636° (sample 9) | `quad` | met |
+| `quad_untrimmed` | reported | 2.57° (sf) to 5.78° (ss) | `quad` | reported |
+| `duty` | 48 to 52 % | 52.38 % (sf); 51.70 % (tt) | `quad` | **not met** |
+| `duty_mismatch` | 48 to 52 %, ten samples at tt | 52.44 % (sample 9) | `quad` | **not met** |
+| `skew_step` | at most 1.2 ps | 1.622 ps (ss), 1.266 ps (tt) | `quad` | **not met** |
+| `skew_range` | at least 55 ps | 60.31 ps (ff) | `quad` | met |
+| `outbuf_delays` | at most 15 ps | 48.61 ps (ss), 27.64 ps (tt), 15.92 ps (ff) | `quad` | **not met** |
 | `loop_bandwidth` | 0.7 to 2.0 MHz | 1.180 MHz (sf) to 1.213 MHz (fs), worst of N = 16, 20, 24 | `model` | met (model) |
 | `loop_peaking` | at most 2 dB | 1.496 dB (sf) | `model` | met (model) |
 | `jitter` | at most 15 ps rms | 10.88 ps (ss), an estimate | `model` | met (model) |
@@ -53,12 +53,12 @@ The figures below come from the CI run of commit 03dac22 (`bash .ci/run` on a cl
 | `lock_corners` | 1 at tt, ss, ff | 1 at each | `loop` | met |
 | `model_settling` | at most 20 %, tt, ss, ff | 3.11 % (ss) | `loop` | met |
 | `model_overshoot` | at most 20 %, tt, ss, ff | 25.3 % (ss); 6.6 % tt, 3.0 % ff | `loop` | **not met** |
-| `power` | at most 20 mW at tt, N = 24 | 10.89 mW | `loop` | met |
+| `power` | at most 20 mW at tt, N = 24 | 11.04 mW | `loop` | met |
 | `logic_bench` | 0 cases | 0 failures of 203 | `logic` | met |
 | `logic_reset` | 0 outputs | 0 | `logic` | met |
 | `flow_setup`, `flow_hold`, `flow_routed` | | not built | | **pending** |
 
-What stands open, with its reason, is in `signoff/pending`: the duty cycle (the divider's own outputs run at 53 to 55 % and the output buffer takes only 1 to 3.5 % off), the skew adjuster's step (the 7-bit step spreads 1.7 times over the corners; the 8-bit adjuster that the plan provides for this is not built), the output buffer's rise against fall delay (the divider's slower rising edges), the logic's OpenROAD flow, the divider's layout and its layout fault, the datasheet, the long mismatch sweep, the overshoot agreement at ss (above), the fine step and the DAC's bow, the trim range's ends and the ss, 1.71 V, −40 °C crossing of the quad bench.
+What stands open, with its reason, is in `signoff/pending`: the duty cycle (the divider's own outputs run at 53 to 55 % and the output buffer takes only 1 to 3.5 % off), the skew adjuster's step (the 7-bit step spreads 1.7 times over the corners; the 8-bit adjuster that the plan provides for this is not built), the output buffer's rise against fall delay (the divider's slower rising edges), the logic's OpenROAD flow, the datasheet, the long mismatch sweep, the overshoot agreement at ss (above), the fine step and the DAC's bow, the trim range's ends and the ss, 1.71 V, −40 °C crossing of the quad bench.
 
 ## The drawn divider
 
@@ -83,6 +83,24 @@ In the CI run of commit 2ec77ad, `signoff run signoff/divider.toml` ended `SIGNO
 
 The wiring figures are Magic's extraction of that layout (`signoff extract`, `make extract`). The first drawing, with tracks across the whole block, put 27 fF on each output, and the extracted divider then locked only up to 1.1 GHz at ss (design failure notes). The divider bench's phasor estimate probes the schematic's devices by name, so on the extracted netlist it is not made; `make divider-lr` makes it from the schematic.
 
+With the extracted divider in place of its schematic, the rows of the CI run of commit e6e881f moved as follows against the CI run of commit 03dac22 (worst corner in brackets):
+
+| Row | Schematic divider (03dac22) | Extracted divider (e6e881f) |
+|---|---|---|
+| `divider_high` | 2.55 GHz (ss) | 1.9 GHz (ss) |
+| `quad_trimmed` | 0.425° (tt) | 0.415° (fs); 0.252° at tt |
+| `quad_trimmed_mismatch` | 0.933° | 0.636° |
+| `quad_untrimmed` | 2.10° to 4.05° | 2.57° to 5.78° |
+| `duty` | 52.71 % (sf), 52.10 % at tt | 52.38 % (sf), 51.70 % at tt, so tt now meets it |
+| `duty_mismatch` | 52.84 % | 52.44 % |
+| `skew_step` | 1.591 ps (ss) | 1.622 ps (ss) |
+| `skew_range` | 59.5 ps (ff) | 60.31 ps (ff) |
+| `outbuf_delays` | 48.2 ps (ss), ff met at 6.9 ps | 48.61 ps (ss), ff now misses at 15.92 ps |
+| `power` | 10.89 mW | 11.04 mW |
+| `lock_typical`, `lock_corners` | locked at tt, ss, ff | locked at tt, ss, ff |
+
+The settling runs use bench models and did not move. The ten transistor cycles cost 44 to 74 % more CPU than on the schematic divider, and at ss their operating point needed a stronger node shunt under signoff's spice settings (design failure notes).
+
 ![Divider layout](doc/plots/divider_layout.png)
 
 ![Divider sensitivity](doc/plots/divider_lr.png)
@@ -97,7 +115,7 @@ Under sign-off the `loop` bench (`benches/loop.py`) runs the specification's two
 2. **Settling run.** The DCO, the divider and the feedback divider's first cells are event-driven bench models fitted to that table (`benches/models/bench_models.spice`); the reference buffer, the TDC and the feedback divider's last cell are transistors, and the RTL runs through d_cosim. Four runs start 200 ps late plus 0, ¼, ½ and ¾ LSB. The first runs 112 reference cycles and gives the lock verdict (lock flag high and every continuous phase error within ±3 LSB over the last 64 cycles); the others stop once settled. The model, run from the same presets and offsets, gives the two agreement figures.
 3. **Ten cycles on transistors.** The whole deck (analog top with both spine loads, the RTL through d_cosim with bridge delays into kit inverters, the reference through 50 Ω with 1 ns edges and 2 pF of pad, trap at 50 steps a DCO cycle) starts from its operating point with en high, the bias settled and the presets loaded, with the reference placed so that the feedback edge comes 4 LSB late. Every feedback period must be N DCO periods, the fine code must move the way that cancels the error, and the supply power is read over the ten cycles.
 
-`loop.locked` is 1 only when the settling run locks and the ten-cycle run counts and corrects rightly. In the CI run of commit 03dac22, on the schematic:
+`loop.locked` is 1 only when the settling run locks and the ten-cycle run counts and corrects rightly. In the CI run of commit e6e881f, with the divider's extracted layout in the ten-cycle deck and every other block's schematic:
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -105,12 +123,12 @@ Under sign-off the `loop` bench (`benches/loop.py`) runs the specification's two
 | Settling run from 200 ps: final error, worst over the last 64 cycles, mean frequency error | −9.2 ps, 0.64 LSB, −7.0 ppm | −13.8 ps, 0.63 LSB, +3.9 ppm | −1.9 ps, 0.65 LSB, −8.8 ppm |
 | Settling time and overshoot, bench-model loop against the model | 228.5 / 230.0 ns, 24.3 / 22.7 ps | 206.6 / 213.0 ns, 32.0 / 23.9 ps | 268.3 / 264.6 ns, 19.6 / 20.2 ps |
 | Agreement, settling and overshoot | 0.6 %, 6.6 % | 3.1 %, **25.3 %** | 1.4 %, 3.0 % |
-| Ten transistor cycles: start, end, DCO periods a feedback period, fine code's mean move | 110.6 ps, 133.8 ps, 24 every time, +1.68 | 125.3 ps, 82.9 ps, 24 every time, +2.15 | 94.7 ps, 56.6 ps, 24 every time, +0.68 |
-| Supply power over the ten cycles (spine buffers and load included) | 10.89 mW | 9.65 mW | 12.33 mW |
+| Ten transistor cycles: start, end, DCO periods a feedback period, fine code's mean move | 92.2 ps, 150.8 ps, 24 every time, +1.68 | 126.7 ps, 111.4 ps, 24 every time, +2.35 | 79.7 ps, −18.0 ps, 24 every time, +0.18 |
+| Supply power over the ten cycles (spine buffers and load included) | 11.04 mW | 9.82 mW | 12.53 mW |
 | `loop.locked` | 1 | 1 | 1 |
-| CPU: presets, first settling run, three offset runs, ten cycles, whole bench | 122, 314, 239, 429, 1115 s | 116, 293, 211, 346, 979 s | 139, 316, 262, 493, 1224 s |
+| CPU: presets, first settling run, three offset runs, ten cycles, whole bench | 154, 435, 341, 684, 1630 s | 140, 421, 281, 499, 1359 s | 171, 454, 359, 858, 1860 s |
 
-At tt the ten transistor cycles start 3.6 LSB late and the error still grows to 134 ps although the fine code rises by 1.7: the DCO in the whole deck runs about 0.09 % (1.5 to 2 fine codes) slower at the preset than the probes of the DCO bench say. The loop corrects the right way, but ten cycles are too few to pull it in; the whole run below shows the same loop pulling in a larger preset error.
+At tt the ten transistor cycles start 3.0 LSB late and the error still grows to 151 ps although the fine code rises by 1.7: the DCO in the whole deck runs about 0.09 % (1.5 to 2 fine codes) slower at the preset than the probes of the DCO bench say. The loop corrects the right way, but ten cycles are too few to pull it in; the whole run below shows the same loop pulling in a larger preset error.
 
 ### The whole transistor loop (`make loop`)
 
@@ -158,12 +176,15 @@ Other targets:
 | `make model CORNER=tt` | the model bench at one corner, with its phase-step table beside the settling runs of the last `make signoff` |
 | `make crossings` | the block benches at the crossings of the specification's ranges (about 40 CPU-minutes) |
 | `make plots` | the tuning and lock plots, from the waveforms of `make loop` at tt |
-| `make divider-lr` | the extracted divider's sensitivity (least differential sine that divides, 0.2 to 3 GHz) at tt and ss over the phasor model's locking range, in `doc/plots/divider_lr.png` (about 14 CPU-minutes on the schematic) |
+| `make layout` | draws the divider with `layout/divider.tcl` in Magic (`build/layout/divider.gds`, about a second) |
+| `make extract` | the divider's extracted netlist, `build/extracted/divider.spice`, by `signoff extract` (seconds) |
+| `make layout-plot` | the layout plot, `doc/plots/divider_layout.png` |
+| `make divider-lr` | the extracted divider's sensitivity (least differential sine that divides, 0.2 to 3 GHz) at tt and ss over the phasor model's locking range, in `doc/plots/divider_lr.png` (826 CPU-seconds, 101 runs, four at a time) |
 | `make clean` | removes `build/` |
 
 ## CI time
 
-`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test` and every configuration in `signoff/`, prints `signoff/pending` and its own wall time. The CI run of commit 03dac22 took 1912 s (31.9 minutes) of wall time on this 8-core machine, with one `make loop` run beside it, and 145 CPU-minutes in all (143.5 user, 1.5 system). Spread over two cores that is about 73 minutes, inside the 120-minute limit, but the two-core run itself has not been made. The longest single benches are the loop corners, 16 to 20 CPU-minutes each; the model bench takes about 4 minutes a corner, the quad bench 1.5 to 3 minutes a corner or sample, and the ten mismatch samples about 19 minutes together. CPU seconds measured on this machine rose about two-fold when four long simulations shared it (an earlier CI run), so the two-core figure is an estimate. A second CI run, of commit 1353ed5 (the same benches, with two constants of the loop bench reused from where they are defined and `make loop` emptying its folder first), with nothing else on the machine, gave the same figures, ended `SIGNOFF OPEN` and took 1930 s (32.2 minutes) and 146 CPU-minutes: over the 30-minute aim on 8 cores by about two minutes, which `signoff/pending` lists as `ci_time`.
+`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test`, draws the divider (`make layout`), runs every configuration in `signoff/`, and prints `signoff/pending` and its own wall time. The CI run of commit e6e881f took 2890 s (48.2 minutes) of wall time on this 8-core machine, with one `make loop` run beside it, and 206 CPU-minutes in all (203.4 user, 2.3 system). Spread over two cores that is about 103 minutes by count, inside the 120-minute limit with little to spare; the two-core run itself has not been made. The divider's own configuration took about 2 minutes of it. The longest single benches are the loop corners, 23 to 31 CPU-minutes each, whose ten transistor cycles grew by 44 to 74 % with the extracted divider; the model bench takes about 4 minutes a corner and the quad bench about 2 minutes a corner or sample. The CI runs of commits 03dac22 and 1353ed5, before the divider was drawn, took 1912 s and 1930 s and 145 and 146 CPU-minutes. Both the 30-minute aim on 8 cores and the margin on two cores are open, as `ci_time` in `signoff/pending`.
 
 ## Files
 
