@@ -88,6 +88,37 @@ plots: $(REQUIREMENTS)
 divider-lr: $(REQUIREMENTS) netlists build/extracted/divider.spice
 	$(PYTHON) benches/divider_lr.py build/extracted/divider.spice --run "make divider-lr"
 
+# QUAD BENCH OVER MISMATCH SAMPLES, OUTSIDE CI
+# sf is the corner nearest a limit in the CI run of commit e6e881f: duty reads 52.38 % there with no
+# mismatch, over its 52 % bar, while the trimmed quadrature, worst at fs with 0.415 deg, keeps 1.6 deg
+# of its 2 deg since the trim takes out the process. signoff sim adds the nominal sf run, which fails
+# its own duty, skew_step and outbuf_delays rows, so the verdict is the summary's, over the samples.
+# CORNER=fs sweeps the quadrature's worst corner instead. A sample takes 100 to 120 CPU-seconds at sf
+# (99 to 224 at tt in CI), so 100 samples take 3 to 4 CPU-hours; SWEEP_CORES leaves the rest to CI.
+.PHONY: mismatch-sweep
+SAMPLES ?= 100
+SWEEP_CORES ?= 3
+SWEEP_PLOT ?= doc/plots/mismatch_sweep.png
+mismatch-sweep: CORNER = sf
+mismatch-sweep: $(REQUIREMENTS) netlists layout
+	@signoff sim signoff/thiquad.toml quad --corner $(CORNER) --samples $(SAMPLES) -j $(SWEEP_CORES) --out build/mismatch-sweep || true
+	$(PYTHON) benches/mismatch_sweep.py build/mismatch-sweep --corner $(CORNER) --samples $(SAMPLES) --plot $(SWEEP_PLOT) --run "make mismatch-sweep"
+
+# DATASHEET FROM THE LAST SIGN-OFF REPORTS
+# Another run's reports can be given with the name of that run, e.g.
+#   make datasheet THIQUAD_REPORT=... DIVIDER_REPORT=... DATASHEET_RUN="CI run of commit e6e881f"
+THIQUAD_REPORT ?= build/signoff/thiquad/report.json
+DIVIDER_REPORT ?= build/signoff/divider/report.json
+DATASHEET_RUN ?= last make signoff in this working tree
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) doc/datasheet.py --thiquad $(THIQUAD_REPORT) --divider $(DIVIDER_REPORT) --run "$(DATASHEET_RUN)"
+
+# LOGIC THROUGH THE STOCK OPENROAD FLOW (build/flow)
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 # TESTS
 test: $(REQUIREMENTS) netlists rtl test-rtl test-python
 

@@ -1,0 +1,38 @@
+export DESIGN_NAME = thiquad_ctrl
+export DESIGN_NICKNAME = thiquad
+export PLATFORM = sky130hd
+
+# SOURCES
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_ROOT := $(abspath $(FLOW_DIR)/..)
+include $(PROJECT_ROOT)/rtl/rtl.mk
+
+export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/,$(RTL_SOURCES))
+export SYNTH_HDL_FRONTEND = slang
+export YOSYS_FLAGS = -v 3 -m slang
+
+# CONSTRAINTS
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+# The flow unsets SDC_FILE after synthesis, and flow/post_cts.tcl reads the SDC again
+export THIQUAD_SDC = $(SDC_FILE)
+# The flow reads the first -period of the SDC as picoseconds, and sky130hd times in ns
+export ABC_CLOCK_PERIOD_IN_PS = 20000
+
+# CORNERS
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+# The PI update from tdc_q misses the slow corner by far more than sizing recovers, and repairing
+# every failing endpoint after global routing ran past 10 minutes; the worst 5 % are repaired
+export TNS_END_PERCENT = 5
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.50
+
+# CLOCK TREE
+# Port budgets count from the tree's mean arrival, so timing is repaired once the SDC is read again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl

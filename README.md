@@ -132,13 +132,14 @@ At tt the ten transistor cycles start 3.0 LSB late and the error still grows to 
 
 ### The whole transistor loop (`make loop`)
 
-`make loop` runs the whole deck from a 200 ps phase error for 150 reference cycles, outside CI. Each run below was made once on this machine, side by side with other runs, with `make loop CORNER=… N=24`, on the schematic:
+`make loop` runs the whole deck from a 200 ps phase error for 150 reference cycles, outside CI. Each run below was made once on this machine, side by side with other runs, with `make loop CORNER=… N=24`, on the schematic, and the last one with the divider's extracted layout:
 
 | Corner | Commit | Start error | Final error | Worst over the last 64 cycles | Mean frequency error | Power in lock | Verdict | CPU (whole run, bench) | Wall |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 10c7966 | 162.1 ps | −9.4 ps | 1.02 LSB | −17.5 ppm | 10.89 mW | locked | 6714 s, 6843 s | 133 min |
 | ff | 10c7966 | 182.2 ps | −1.4 ps | 0.77 LSB | −4.1 ppm | 12.33 mW | locked | 7858 s, 8011 s | 152 min |
 | ss | 03dac22 | 169.3 ps | +1.2 ps | 0.62 LSB | +11.6 ppm | 9.65 mW | locked | 3468 s, 3584 s | 61 min |
+| ss, extracted divider | e6e881f | 170.5 ps | +5.2 ps | 0.66 LSB | +8.7 ppm | 9.82 mW | locked | 4990 s, 5111 s | 86 min |
 
 The tt and ff runs predate the two loop repairs of this version: their presets came from the band ends, about 0.15 to 0.24 % fast, so the error ran down to −245 ps at tt before the loop pulled it back (the lock plot). The ss runs at that commit and at 17609f4 never started: their operating point failed and ngspice's transient operating point ran on (over 80 CPU-minutes at 10c7966), so they were stopped. The ss run in the table is of commit 03dac22, with the deck's node shunt (design failure notes) and the presets from the DCO's probes, and it shared the machine with the CI run for its first half hour only. The tt and ff runs' signoff sim step exited non-zero because the whole run has no settling runs and so leaves the two agreement rows unmeasured; `make loop` now takes its verdict from the run's own `locked` line.
 
@@ -164,22 +165,24 @@ On a fresh machine two commands do all the set-up; each installs the Python pack
 
 | Command | What it does |
 |---|---|
-| `make loop` | the whole transistor loop from a 200 ps phase error at `CORNER=tt` with `N=24` (both can be given), with its verdict, power and CPU time in `build/loop-CORNER/` |
-| `make test` | the logic's unit benches in Icarus and the Python unit tests of the benches and the model |
+| `make loop` | the whole transistor loop from a 200 ps phase error at `CORNER=tt` with `N=24` (both can be given), with its verdict, power and CPU time in `build/loop-CORNER/` (58 to 131 CPU-minutes on the schematic divider; the table above) |
+| `make test` | the logic's unit benches in Icarus and the Python unit tests of the benches, the model and the scripts (about a minute) |
 
 Other targets:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the whole sign-off, as CI runs it |
+| `make signoff` | the whole sign-off of `signoff/thiquad.toml`, as CI runs it (about 200 CPU-minutes; the CI time section) |
 | `make cocotb` | the logic's 203 cocotb cases against the plant model (about 95 CPU-seconds) |
-| `make model CORNER=tt` | the model bench at one corner, with its phase-step table beside the settling runs of the last `make signoff` |
+| `make model CORNER=tt` | the model bench at one corner, with its phase-step table beside the settling runs of the last `make signoff` (about 4 CPU-minutes) |
 | `make crossings` | the block benches at the crossings of the specification's ranges (about 40 CPU-minutes) |
-| `make plots` | the tuning and lock plots, from the waveforms of `make loop` at tt |
+| `make plots` | the tuning and lock plots, from the waveforms of `make loop` at tt (seconds) |
 | `make layout` | draws the divider with `layout/divider.tcl` in Magic (`build/layout/divider.gds`, about a second) |
 | `make extract` | the divider's extracted netlist, `build/extracted/divider.spice`, by `signoff extract` (seconds) |
-| `make layout-plot` | the layout plot, `doc/plots/divider_layout.png` |
+| `make layout-plot` | the layout plot, `doc/plots/divider_layout.png` (seconds) |
 | `make divider-lr` | the extracted divider's sensitivity (least differential sine that divides, 0.2 to 3 GHz) at tt and ss over the phasor model's locking range, in `doc/plots/divider_lr.png` (826 CPU-seconds, 101 runs, four at a time) |
+| `make datasheet` | writes `doc/datasheet.md` from the last sign-off reports (`build/signoff/*/report.json`, or `THIQUAD_REPORT`, `DIVIDER_REPORT` and `DATASHEET_RUN` for another run's) and the long runs recorded in `doc/records/long_runs.toml` (a second) |
+| `make mismatch-sweep` | the quad bench with its trim over `SAMPLES` (100) fixed-seed mismatch samples at sf, the corner nearest the duty limit: count, mean, sigma, worst and misses of the trimmed quadrature and the I and Q duty, `build/mismatch-sweep/mismatch_sweep.csv` and `doc/plots/mismatch_sweep.png`; fails unless every sample meets the limits; about 110 CPU-seconds a sample, three at a time; not run yet at 100 samples (`SAMPLES=2`, with the nominal sf run that signoff adds, took 323 CPU-seconds) |
 | `make clean` | removes `build/` |
 
 ## CI time
