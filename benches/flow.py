@@ -175,7 +175,7 @@ def time_corner(folder, variables, corner):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = os.times()
     try:

@@ -686,8 +686,9 @@ def power_rows(report_path, report, run):
     flow_logs = sorted((Path(report_path).parent / "spec" / "flow").glob("*/command.log"))
     flow = bench_log(report_path, "flow", flow_logs[0].parent.name) if flow_logs else None
     if flow and "power_mw" in flow:
-        rows.append(("Logic, routed", f"{flow['power_mw']:.3f} mW", flow_logs[0].parent.name,
-                     "routed logic", run))
+        rows.append(("Logic, routed, 50 MHz, worse of the slow and fast Liberty corners",
+                     f"{flow['power_mw']:.3f} mW", "slow and fast",
+                     "the flow's power report at its default switching activity, an estimate", run))
     else:
         rows.append(("Logic", "no figure: the run has no flow bench that prints power_mw", "", "none", run))
     return rows

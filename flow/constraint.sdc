@@ -2,7 +2,7 @@ source /opt/signoff/sdc.tcl
 
 # CLOCKS
 create_clock -name clk -period 20.0 [get_ports clk]
-# fb is fbtap divided by M (8 to 12): 50 MHz in lock, and below 94 MHz with fbtap at its 750 MHz limit
+# fb is fbtap divided by M (8 to 12): 50 MHz in lock, and below 94 MHz at the fbdiv bench's 750 MHz
 create_clock -name fb -period 10.0 [get_ports fb]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
@@ -17,12 +17,14 @@ set_load 0.01 [all_outputs]
 
 # PORT BUDGETS
 set outside [at_mean_arrival clk]
+# The logic has no reset synchroniser, so rst_n is released on clk like the bus
 set bus_inputs [get_ports {rst_n psel penable pwrite paddr[*] pwdata[*]}]
 set_input_delay {*}$outside -max 4.0 $bus_inputs
 set_input_delay {*}$outside -min 0.5 $bus_inputs
 
 # The TDC and the quadrature comparator decide on the reference's rising edge, which is clk's
-# falling edge, and their latches hold the result until the next one
+# falling edge, and their latches hold the result until the next one; 3 ns covers the TDC's
+# 16-LSB window (0.62 ns at ss) and the samplers' latches
 set decided_inputs [get_ports {tdc_q[*] qdec}]
 set_input_delay {*}$outside -clock_fall -max 3.0 $decided_inputs
 set_input_delay {*}$outside -clock_fall -min 0.0 $decided_inputs

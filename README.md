@@ -16,7 +16,7 @@ Leaf cells are xschem schematics in `cells/`; the feedback divider and the analo
 
 ## Results
 
-The figures below come from the CI run of commit e6e881f (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`). The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell.
+The figures below come from the CI run of commit e6e881f, and the flow rows from that of commit 8259fad, which gave the same figures for every other row (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`). The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell.
 
 | Row | Limit | Worst figure | Bench | Verdict |
 |---|---|---|---|---|
@@ -56,9 +56,11 @@ The figures below come from the CI run of commit e6e881f (`bash .ci/run` on a cl
 | `power` | at most 20 mW at tt, N = 24 | 11.04 mW | `loop` | met |
 | `logic_bench` | 0 cases | 0 failures of 203 | `logic` | met |
 | `logic_reset` | 0 outputs | 0 | `logic` | met |
-| `flow_setup`, `flow_hold`, `flow_routed` | | not built | | **pending** |
+| `flow_setup` | at least 0 ns, slow and fast, 5 % derate | −29.61 ns (slow), −4.63 ns (fast) | `flow` | **not met** |
+| `flow_hold` | at least 0 ns, slow and fast, 5 % derate | +0.149 ns (fast) | `flow` | met |
+| `flow_routed` | 0 violations | 0 | `flow` | met |
 
-What stands open, with its reason, is in `signoff/pending`: the duty cycle (the divider's own outputs run at 53 to 55 % and the output buffer takes only 1 to 3.5 % off), the skew adjuster's step (the 7-bit step spreads 1.7 times over the corners; the 8-bit adjuster that the plan provides for this is not built), the output buffer's rise against fall delay (the divider's slower rising edges), the logic's OpenROAD flow, the datasheet, the long mismatch sweep, the overshoot agreement at ss (above), the fine step and the DAC's bow, the trim range's ends and the ss, 1.71 V, −40 °C crossing of the quad bench.
+What stands open, with its reason, is in `signoff/pending`: the duty cycle (the divider's own outputs run at 53 to 55 % and the output buffer takes only 1 to 3.5 % off), the skew adjuster's step (the 7-bit step spreads 1.7 times over the corners; the 8-bit adjuster that the plan provides for this is not built), the output buffer's rise against fall delay (the divider's slower rising edges), the logic's setup slack in the OpenROAD flow (at the slow corner the path from the TDC code through the detector, the PI filter and the sigma-delta to the fine code takes about 36 ns, in a window of about 7 ns after the TDC result), the logic's power, which the `power` row does not hold, the long mismatch sweep, the overshoot agreement at ss (above), the fine step and the DAC's bow, the trim range's ends and the ss, 1.71 V, −40 °C crossing of the quad bench.
 
 ## The drawn divider
 
@@ -181,13 +183,14 @@ Other targets:
 | `make extract` | the divider's extracted netlist, `build/extracted/divider.spice`, by `signoff extract` (seconds) |
 | `make layout-plot` | the layout plot, `doc/plots/divider_layout.png` (seconds) |
 | `make divider-lr` | the extracted divider's sensitivity (least differential sine that divides, 0.2 to 3 GHz) at tt and ss over the phasor model's locking range, in `doc/plots/divider_lr.png` (826 CPU-seconds, 101 runs, four at a time) |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd (`benches/flow.py`, `flow/`): worst setup and hold slack over the slow and fast corners with a 5 % derate, routing violations and the flow's power estimate, in `build/flow` (about 21 CPU-minutes, three threads) |
 | `make datasheet` | writes `doc/datasheet.md` from the last sign-off reports (`build/signoff/*/report.json`, or `THIQUAD_REPORT`, `DIVIDER_REPORT` and `DATASHEET_RUN` for another run's) and the long runs recorded in `doc/records/long_runs.toml` (a second) |
 | `make mismatch-sweep` | the quad bench with its trim over `SAMPLES` (100) fixed-seed mismatch samples at sf, the corner nearest the duty limit: count, mean, sigma, worst and misses of the trimmed quadrature and the I and Q duty, `build/mismatch-sweep/mismatch_sweep.csv` and `doc/plots/mismatch_sweep.png`; fails unless every sample meets the limits; about 110 CPU-seconds a sample, three at a time; not run yet at 100 samples (`SAMPLES=2`, with the nominal sf run that signoff adds, took 323 CPU-seconds) |
 | `make clean` | removes `build/` |
 
 ## CI time
 
-`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test`, draws the divider (`make layout`), runs every configuration in `signoff/`, and prints `signoff/pending` and its own wall time. The CI run of commit e6e881f took 2890 s (48.2 minutes) of wall time on this 8-core machine, with one `make loop` run beside it, and 206 CPU-minutes in all (203.4 user, 2.3 system). Spread over two cores that is about 103 minutes by count, inside the 120-minute limit with little to spare; the two-core run itself has not been made. The divider's own configuration took about 2 minutes of it. The longest single benches are the loop corners, 23 to 31 CPU-minutes each, whose ten transistor cycles grew by 44 to 74 % with the extracted divider; the model bench takes about 4 minutes a corner and the quad bench about 2 minutes a corner or sample. The CI runs of commits 03dac22 and 1353ed5, before the divider was drawn, took 1912 s and 1930 s and 145 and 146 CPU-minutes. Both the 30-minute aim on 8 cores and the margin on two cores are open, as `ci_time` in `signoff/pending`.
+`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test`, draws the divider (`make layout`), runs every configuration in `signoff/`, and prints `signoff/pending` and its own wall time. The CI run of commit 8259fad, with nothing else on this 8-core machine, ended `SIGNOFF PASS` for the divider and `SIGNOFF OPEN` for `signoff/thiquad.toml`, with the same row figures as the run of e6e881f in the tables above and the flow bench added. It took 2005 s (33.4 minutes) of wall time and 172 CPU-minutes (168.7 user, 3.2 system); spread over two cores that is about 86 minutes by count, inside the 120-minute limit, but the two-core run itself has not been made. The run of e6e881f, with one `make loop` beside it and no flow bench, took 2890 s and 206 CPU-minutes. The longest single benches are the loop corners, 23 to 31 CPU-minutes each, whose ten transistor cycles grew by 44 to 74 % with the extracted divider; the flow bench takes about 21 CPU-minutes on three threads, the model bench about 4 minutes a corner and the quad bench about 2 minutes a corner or sample. The 30-minute aim on 8 cores is open, as `ci_time` in `signoff/pending`.
 
 ## Files
 
