@@ -37,7 +37,7 @@ module regs #(
     output logic [4:0]  manual_coarse,
     output logic [7:0]  manual_fine,
     output logic [2:0]  manual_fraction,
-    output logic [6:0]  manual_trim,
+    output logic [7:0]  manual_trim,
     output logic        lost,
 
     // STATUS AND READBACK
@@ -50,7 +50,7 @@ module regs #(
     input  logic        qdec,
     input  logic [4:0]  coarse,
     input  logic [7:0]  fine,
-    input  logic [6:0]  trim,
+    input  logic [7:0]  trim,
     input  logic [4:0]  tdc_count,
     input  logic [7:0]  k_used,
 
@@ -109,7 +109,7 @@ module regs #(
       manual_coarse  <= 5'd16;
       manual_fine    <= 8'd128;
       manual_fraction <= 3'd0;
-      manual_trim    <= 7'd64;
+      manual_trim    <= 8'd128;
     end else if (write) begin
       case (paddr)
         ADDR_CTRL: begin
@@ -146,7 +146,7 @@ module regs #(
           manual_coarse <= shadow_coarse;
           manual_fine   <= shadow_fine;
           manual_fraction <= shadow_fraction;
-          manual_trim   <= pwdata[6:0];
+          manual_trim   <= pwdata[7:0];
         end
         default: ;
       endcase
@@ -170,11 +170,11 @@ module regs #(
       ADDR_COEF:        prdata = {beta, alpha};
       ADDR_LOCKCFG:     prdata = {timeout_code, loss_count, lock_count, window};
       ADDR_MANUAL_DCO:  prdata = {shadow_fraction, shadow_fine, shadow_coarse};
-      ADDR_MANUAL_TRIM: prdata = {9'd0, manual_trim};
+      ADDR_MANUAL_TRIM: prdata = {8'd0, manual_trim};
       ADDR_STATUS:      prdata = {5'd0, qdec, k == 8'd0, trim_fail, acq_fail, band_fail,
                                   lost, lock, state};
       ADDR_READBACK0:   prdata = {3'd0, fine, coarse};
-      ADDR_READBACK1:   prdata = {4'd0, tdc_count, trim};
+      ADDR_READBACK1:   prdata = {3'd0, tdc_count, trim};
       ADDR_READBACK2:   prdata = {coarse_step, k_used};
       default:          prdata = '0;
     endcase

@@ -2,7 +2,7 @@
 // Wrapper of thiquad_ctrl for ngspice d_cosim with Icarus.
 module thiquad_cosim (
     input  logic [19:0] din,    // {rst_n, clk, fb, qdec, tdc_q[15:0]}
-    output logic [26:0] dout    // {en, coarse, fine, trim, chop, m, lock}
+    output logic [27:0] dout    // {en, coarse, fine, trim, chop, m, lock}
 );
 
   logic        rst_n, ref_clk, fb, qdec;
@@ -44,7 +44,7 @@ module thiquad_cosim (
   logic        en, chop, lock;
   logic [4:0]  coarse;
   logic [7:0]  fine;
-  logic [6:0]  trim;
+  logic [7:0]  trim;
   logic [3:0]  m;
 
   thiquad_ctrl dut (
@@ -54,7 +54,7 @@ module thiquad_cosim (
   );
 
   // PRESETS
-  integer preset_coarse = 16, preset_fine = 128, preset_trim = 64, preset_m = 12;
+  integer preset_coarse = 16, preset_fine = 128, preset_trim = 128, preset_m = 12;
   integer preset_k = 84, preset_alpha = 28, preset_beta = 13, preset_fraction = 0;
 
   // OUTPUTS
@@ -64,11 +64,11 @@ module thiquad_cosim (
   // first input event. d_cosim reports only changes, and starts every output
   // at zero, so the outputs also start at zero until reset is released.
   logic started = 1'b0;
-  logic [26:0] preset_word;
+  logic [27:0] preset_word;
 
   always @(posedge rst_n) started = 1'b1;
 
-  assign preset_word = {1'b1, 5'(preset_coarse), 8'(preset_fine), 7'(preset_trim), 1'b0,
+  assign preset_word = {1'b1, 5'(preset_coarse), 8'(preset_fine), 8'(preset_trim), 1'b0,
                         4'(preset_m), 1'b0};
   assign dout = !started ? '0 : boot ? preset_word : {en, coarse, fine, trim, chop, m, lock};
 
@@ -109,7 +109,7 @@ module thiquad_cosim (
     apb_write(4'd3, {8'(preset_beta), 8'(preset_alpha)});
     apb_write(4'd4, {3'd5, 4'd8, 6'd32, 3'd2});
     apb_write(4'd5, {3'(preset_fraction), 8'(preset_fine), 5'(preset_coarse)});
-    apb_write(4'd6, 16'(7'(preset_trim)));
+    apb_write(4'd6, 16'(8'(preset_trim)));
     apb_write(4'd1, 16'(4'(preset_m)));
     while (dut.scale.busy) @(negedge boot_clk);
     apb_write(4'd0, 16'b10_0001);

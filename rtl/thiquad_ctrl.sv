@@ -18,7 +18,7 @@ module thiquad_ctrl (
     output logic        en,
     output logic [4:0]  coarse,
     output logic [7:0]  fine,
-    output logic [6:0]  trim,
+    output logic [7:0]  trim,
     output logic        chop,
     output logic [3:0]  m,
     output logic        lock
@@ -46,6 +46,7 @@ module thiquad_ctrl (
   localparam logic [7:0]  FINE_HIGH     = 8'd239;
   localparam logic [6:0]  KICK_FIRST    = 7'd64;
   localparam logic [6:0]  KICK_LAST     = 7'd4;
+  localparam logic [7:0]  TRIM_NEUTRAL  = 8'd128;
 
   // Acquisition gains in fine codes per TDC LSB (16 fractional bits), set before
   // K is known, for the K of 0.15 to 1.11 that the corner benches give (1.11 at
@@ -79,7 +80,7 @@ module thiquad_ctrl (
   logic [4:0] manual_coarse;
   logic [7:0] manual_fine;
   logic [2:0] manual_fraction;
-  logic [6:0] manual_trim;
+  logic [7:0] manual_trim;
   logic       lost, loss, qualify;
   logic       qdec_sampled;
   logic [4:0] count;
@@ -172,7 +173,7 @@ module thiquad_ctrl (
   logic        need_gain, need_trim;
   logic [4:0]  coarse_held;
   logic [7:0]  fine_held;
-  logic [6:0]  trim_held;
+  logic [7:0]  trim_held;
   logic [6:0]  kick, quiet;
   logic [4:0]  in_window;
   logic        kicked, kick_down;
@@ -188,7 +189,7 @@ module thiquad_ctrl (
   logic signed [9:0] gain_jump;
   logic signed [1:0] gain_coarse_move;
   logic        trim_start, trim_done, trim_failed, trim_chop;
-  logic [6:0]  trim_code;
+  logic [7:0]  trim_code;
   logic        good;
   logic [5:0]  good_run;
   logic [23:0] integ, y;
@@ -559,13 +560,13 @@ module thiquad_ctrl (
     if (!rst_n) begin
       coarse_held <= 5'd16;
       fine_held   <= 8'd128;
-      trim_held   <= 7'd64;
+      trim_held   <= TRIM_NEUTRAL;
     end else if (load_presets) begin
       coarse_held <= manual_coarse;
       fine_held   <= manual_fine;
       trim_held   <= manual_trim;
     end else if (start_band) begin
-      trim_held <= 7'd64;
+      trim_held <= TRIM_NEUTRAL;
     end else if (advance && state == BAND && band_done) begin
       coarse_held <= band_coarse;
       fine_held   <= 8'd128;
@@ -583,7 +584,7 @@ module thiquad_ctrl (
     end else if (state == RESET) begin
       coarse = 5'd16;
       fine   = 8'd128;
-      trim   = 7'd64;
+      trim   = TRIM_NEUTRAL;
     end else if (state == BAND) begin
       coarse = band_coarse;
       fine   = 8'd128;

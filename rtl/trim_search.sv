@@ -7,35 +7,44 @@ module trim_search (
     input  logic       restart_bit,      // settle the bit under test again
     input  logic       chop_en,          // search once in each chop state
     input  logic       qdec,             // 1: the skew needs a higher trim code
-    output logic [6:0] trim,
+    output logic [7:0] trim,
     output logic       chop,
     output logic       busy,
     output logic       done,             // one cycle, with trim and fail final
     output logic       fail
 );
 
-  localparam int SETTLE_CYCLES = 16;     // detector RC settling for each bit
+  localparam int         SETTLE_CYCLES = 16;     // detector RC settling for each bit
+  localparam logic [7:0] NEUTRAL       = 8'd128;
 
   logic [4:0] tick;
   logic [2:0] bit_index;
-  logic [6:0] result, first_result;
-  logic       first_fail, decide;
-  logic [6:0] trial, kept;
-  logic [7:0] sum;
+  logic [7:0] result, first_result;
+  logic       first_end, decide;
+  logic [7:0] trial, kept;
+  logic       kept_end, opposite_ends;
+  logic [8:0] sum;
 
-  assign trial  = result | (7'd1 << bit_index);
+  assign trial  = result | (8'd1 << bit_index);
   assign decide = busy && advance && (tick == 5'(SETTLE_CYCLES - 1));
   assign kept   = qdec ? trial : result;
-  assign sum    = {1'b0, first_result} + {1'b0, kept} + 8'd1;
+  assign sum    = {1'b0, first_result} + {1'b0, kept} + 9'd1;
+
+  // A search that clips was told at every bit that the null lies beyond its
+  // end, so its end code is kept in the mean. Only a pair that ends at
+  // opposite ends, as a stuck comparator gives through the chop, returns
+  // to neutral.
+  assign kept_end      = (kept == 8'd0) || (kept == 8'd255);
+  assign opposite_ends = first_end && kept_end && (first_result[7] != kept[7]);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       tick         <= '0;
-      bit_index    <= 3'd6;
+      bit_index    <= 3'd7;
       result       <= '0;
       first_result <= '0;
-      first_fail   <= 1'b0;
-      trim         <= 7'd64;
+      first_end    <= 1'b0;
+      trim         <= NEUTRAL;
       chop         <= 1'b0;
       busy         <= 1'b0;
       done         <= 1'b0;
@@ -44,12 +53,12 @@ module trim_search (
       done <= 1'b0;
       if (start) begin
         tick      <= '0;
-        bit_index <= 3'd6;
+        bit_index <= 3'd7;
         result    <= '0;
         chop      <= 1'b0;
         busy      <= 1'b1;
         fail      <= 1'b0;
-        trim      <= 7'd64;
+        trim      <= NEUTRAL;
       end else if (restart_bit) begin
         tick <= '0;
       end else if (decide) begin
@@ -57,32 +66,29 @@ module trim_search (
         if (bit_index != 3'd0) begin
           result    <= kept;
           bit_index <= bit_index - 3'd1;
-          trim      <= kept | (7'd1 << (bit_index - 3'd1));
+          trim      <= kept | (8'd1 << (bit_index - 3'd1));
         end else if (chop_en && !chop) begin
           // SECOND SEARCH, CHOPPED
           first_result <= kept;
-          first_fail   <= (kept == 7'd0) || (kept == 7'd127);
+          first_end    <= kept_end;
           result       <= '0;
-          bit_index    <= 3'd6;
+          bit_index    <= 3'd7;
           chop         <= 1'b1;
-          trim         <= 7'd64;
+          trim         <= NEUTRAL;
         end else begin
-          // A search that ends at either end keeps its end code.
+          // RESULT
           busy <= 1'b0;
           done <= 1'b1;
           chop <= 1'b0;
           if (!chop) begin
             trim <= kept;
-            fail <= (kept == 7'd0) || (kept == 7'd127);
-          end else if (first_fail) begin
-            trim <= first_result;
-            fail <= 1'b1;
-          end else if (kept == 7'd0 || kept == 7'd127) begin
-            trim <= kept;
+            fail <= kept_end;
+          end else if (opposite_ends) begin
+            trim <= NEUTRAL;
             fail <= 1'b1;
           end else begin
-            trim <= sum[7:1];
-            fail <= 1'b0;
+            trim <= sum[8:1];
+            fail <= first_end || kept_end;
           end
         end
       end else if (busy && advance) begin

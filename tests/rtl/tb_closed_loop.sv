@@ -28,7 +28,7 @@ module tb_closed_loop;
     lateness = 6.7;
     apb_write(4'd2, 16'(k_code));
     apb_write(4'd5, {3'd0, 8'd137, 5'd16});
-    apb_write(4'd6, 16'd64);
+    apb_write(4'd6, 16'd128);
     repeat (30) @(posedge clk);
     tdc_q = thermometer(14);
     apb_write(4'd0, 16'h0021);

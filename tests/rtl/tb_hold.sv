@@ -12,7 +12,7 @@ module tb_hold;
     #40 rst_n = 1'b1;
     apb_write(4'd2, 16'd84);
     apb_write(4'd5, {3'd0, 8'd128, 5'd16});
-    apb_write(4'd6, 16'd64);
+    apb_write(4'd6, 16'd128);
     tdc_q = thermometer(8);
     apb_write(4'd0, 16'h0021);
     repeat (10) @(posedge clk);

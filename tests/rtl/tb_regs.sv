@@ -32,6 +32,10 @@ module tb_regs;
     check(data == {3'd5, 4'd8, 6'd32, 3'd2}, "LOCKCFG defaults to window 2, lock 32, loss 8, time-out 600");
     apb_read(GAIN, data);
     check(data == {7'd64, 1'b1, 8'd84}, "GAIN defaults to K 84, calibration on, coarse step 128");
+    apb_read(MANUAL_TRIM, data);
+    check(data == 16'd128, "MANUAL_TRIM defaults to the neutral trim 128");
+    apb_read(READBACK1, data);
+    check(data[7:0] == 8'd128, "READBACK1 shows trim 128 after reset");
 
     // READ AND WRITE
     write_read(CTRL, 16'h0016, 16'h0016, "CTRL mode, chop_en");
@@ -45,6 +49,7 @@ module tb_regs;
     write_read(LOCKCFG, 16'h1FFF, 16'h1FFF, "LOCKCFG all ones");
     write_read(LOCKCFG, {3'd5, 4'd8, 6'd32, 3'd2}, {3'd5, 4'd8, 6'd32, 3'd2}, "LOCKCFG defaults");
     write_read(COEF, {8'd13, 8'd28}, {8'd13, 8'd28}, "COEF defaults");
+    write_read(MANUAL_TRIM, 16'hA5C3, 16'h00C3, "MANUAL_TRIM keeps bits 7:0 only");
 
     // K OF ZERO
     apb_write(GAIN, 16'h0000);
@@ -69,26 +74,28 @@ module tb_regs;
     check(coarse == 3 && fine == 200 && trim == 10, "a MANUAL_DCO write alone changes no code");
     apb_read(MANUAL_DCO, data);
     check(data == {3'd6, 8'd17, 5'd29}, "MANUAL_DCO shadow reads back with its fraction");
-    apb_write(MANUAL_TRIM, 16'd99);
+    apb_write(MANUAL_TRIM, 16'd199);
     #1;
-    check(coarse == 29 && fine == 17 && trim == 99, "MANUAL_TRIM applies shadow and trim together");
+    check(coarse == 29 && fine == 17 && trim == 199, "MANUAL_TRIM applies shadow and trim together");
     apb_read(READBACK0, data);
     check(data == {3'd0, 8'd17, 5'd29}, "READBACK0 shows coarse and fine");
     apb_read(READBACK1, data);
-    check(data == {4'd0, 5'd8, 7'd99}, "READBACK1 shows trim and TDC count");
+    check(data == {3'd0, 5'd8, 8'd199}, "READBACK1 shows trim and TDC count");
+    apb_read(MANUAL_TRIM, data);
+    check(data == 16'd199, "MANUAL_TRIM reads back all 8 bits");
 
     // START AT TRACK
     apb_write(CTRL, 16'h0000);
     apb_write(GAIN, 16'd60);
     apb_write(MANUAL_DCO, {3'd0, 8'd141, 5'd21});
-    apb_write(MANUAL_TRIM, 16'd70);
+    apb_write(MANUAL_TRIM, 16'd240);
     repeat (30) @(posedge clk);
     apb_write(CTRL, 16'h0021);
     @(posedge clk);
     #1;
     check(dut.state == 3, $sformatf("start_at_track enters TRACK (state %0d)", dut.state));
     check(dut.filter.integ == {8'd141, 16'd0}, "integrator starts at the preset fine code");
-    check(coarse == 21 && fine == 141 && trim == 70, "preset codes applied in TRACK");
+    check(coarse == 21 && fine == 141 && trim == 240, "preset codes applied in TRACK");
     check(dut.kp == (28 << 16) / 60 && dut.ki == (13 << 12) / 60, "kp and ki scaled by the preset K");
     apb_read(READBACK2, data);
     check(data == 60, "READBACK2 shows the K in use");
@@ -140,7 +147,7 @@ module tb_regs;
     apb_write(CTRL, 16'h0020);
     @(posedge clk);
     #1;
-    check(dut.state == 0 && coarse == 16 && fine == 128 && trim == 64, "disable returns to RESET codes");
+    check(dut.state == 0 && coarse == 16 && fine == 128 && trim == 128, "disable returns to RESET codes");
     apb_write(CTRL, 16'h0001);
     repeat (20) @(posedge clk);
     #1;

@@ -12,7 +12,7 @@ module tb_reset;
 
   // Every output bit still X or Z is counted, and the count is printed at the end
   task automatic outputs_known(input string when);
-    logic [46:0] all;
+    logic [45:0] all;
     int found;
     all = {prdata, pready, pslverr, en, coarse, fine, trim, chop, m, lock};
     found = 0;
@@ -32,8 +32,8 @@ module tb_reset;
     @(posedge clk);
     #1;
     outputs_known("after reset");
-    check(en && coarse == 16 && fine == 128 && trim == 64 && !chop && m == 12 && !lock,
-          "reset codes coarse 16, fine 128, trim 64, en 1, chop 0, M 12");
+    check(en && coarse == 16 && fine == 128 && trim == 128 && !chop && m == 12 && !lock,
+          "reset codes coarse 16, fine 128, trim 128, en 1, chop 0, M 12");
     check(pready && !pslverr, "pready high and pslverr low");
 
     // EVERY ADDRESS READS KNOWN

@@ -34,7 +34,7 @@ logic [15:0] prdata;
 logic        pready, pslverr, en, chop, lock;
 logic [4:0]  coarse;
 logic [7:0]  fine;
-logic [6:0]  trim;
+logic [7:0]  trim;
 logic [3:0]  m;
 
 thiquad_ctrl dut (
