@@ -7,6 +7,8 @@ from pathlib import Path
 F_REF = 50e6
 COARSE_CODES = 32
 FINE_CODES = 256
+TRIM_CODES = 256
+TRIM_NEUTRAL = 128
 TDC_STAGES = 16
 
 
@@ -23,8 +25,8 @@ class CornerFit:
     divider_high_hz: float = 1.5e9
     bias_delay_s: float = 0.0       # en to the start of the DCO's rise
     bias_tau_s: float = 0.0         # time constant of the DCO's approach to its final frequency
-    skew_step_s: float = 1e-12      # skew adjuster step, I against Q
-    skew_untrimmed_s: float = 0.0   # quadrature skew at trim code 64
+    skew_step_s: float = 0.5e-12    # skew adjuster step, I against Q
+    skew_untrimmed_s: float = 0.0   # quadrature skew at trim code 128
     detector_offset_s: float = 0.0  # comparator offset referred to skew
     period_jitter_s: float = 0.0    # white DCO period jitter, rms a cycle
     notes: dict = field(default_factory=dict)

@@ -4,7 +4,7 @@ import math
 import random
 from dataclasses import dataclass
 
-from model.params import COARSE_CODES, F_REF, FINE_CODES, TDC_STAGES, CornerFit
+from model.params import COARSE_CODES, F_REF, FINE_CODES, TDC_STAGES, TRIM_CODES, TRIM_NEUTRAL, CornerFit
 
 T_REF = 1 / F_REF
 TDC_CLOCK_TO_Q_S = 150e-12       # stop edge to a settled q[15:0]
@@ -61,8 +61,8 @@ class Plant:
         self.cycles = 0.0                # DCO cycles counted by the dividers since the last edge
         self.wander_s = 0.0              # accumulated period jitter
         self.en, self.en_time_s = False, None
-        self.coarse, self.fine, self.trim, self.chop = 16, 128, 64, 0
-        self.filtered_skew_s = self.skew_s(64)
+        self.coarse, self.fine, self.trim, self.chop = 16, 128, TRIM_NEUTRAL, 0
+        self.filtered_skew_s = self.skew_s(TRIM_NEUTRAL)
 
     # DCO
     def bias(self, time_s):
@@ -99,8 +99,8 @@ class Plant:
 
     # QUADRATURE
     def skew_s(self, trim):
-        """I-to-Q skew left by a trim code; code 64 is neutral, a higher code lowers the skew."""
-        return self.fit.skew_untrimmed_s + self.fit.skew_step_s * (64 - trim)
+        """I-to-Q skew left by a trim code; code 128 is neutral, a higher code lowers the skew."""
+        return self.fit.skew_untrimmed_s + self.fit.skew_step_s * (TRIM_NEUTRAL - trim)
 
     def decision(self, time_s):
         """Comparator output qdec: true when the filtered skew, offset included, is above zero. With chop
@@ -119,10 +119,10 @@ class Plant:
         self.filtered_skew_s = target + (self.filtered_skew_s - target) * decay
 
     # LOGIC INTERFACE
-    def apply(self, time_s, en, coarse, fine, trim=64, chop=0, m=None):
+    def apply(self, time_s, en, coarse, fine, trim=TRIM_NEUTRAL, chop=0, m=None):
         """Codes from the logic, in force from time_s on; returns the feedback edges before it."""
         edges = self.run_until(time_s)
-        for name, value, top in (("coarse", coarse, COARSE_CODES), ("fine", fine, FINE_CODES), ("trim", trim, 128)):
+        for name, value, top in (("coarse", coarse, COARSE_CODES), ("fine", fine, FINE_CODES), ("trim", trim, TRIM_CODES)):
             if not 0 <= value < top:
                 raise ValueError(f"{name} code {value} is out of range")
         if m is not None and not 8 <= m <= 12:

@@ -69,6 +69,8 @@ def test_cold_start_of_the_nominal_plant(tmp_path):
     assert result["kp_raw"] == pytest.approx(28 / 256 / result["k"] * 65536, rel=0.01)
     assert result["ki_raw"] == pytest.approx(13 / 4096 / result["k"] * 65536, rel=0.02)
     assert not (result["band_fail"] or result["acq_fail"] or result["trim_fail"])
+    # no skew and no offset: the null sits at the neutral code
+    assert abs(result["trim"] - 128) <= 1
 
 
 def test_cold_start_without_feedback_raises(tmp_path):

@@ -90,29 +90,40 @@ def test_disabled_plant_gives_nothing():
 
 
 def test_skew_falls_with_trim_and_chop_inverts_the_output_and_the_offset():
-    fit = replace(params.nominal(), skew_untrimmed_s=5e-12, skew_step_s=1e-12, detector_offset_s=2e-12)
+    fit = replace(params.nominal(), skew_untrimmed_s=5e-12, skew_step_s=0.5e-12, detector_offset_s=2e-12)
     plant = Plant(fit)
-    assert plant.skew_s(64) == pytest.approx(5e-12)
-    assert plant.skew_s(69) == pytest.approx(0.0)
-    assert plant.skew_s(74) == pytest.approx(-5e-12)
-    plant.apply(0.0, True, 16, 128, trim=66)                 # 3 ps left, offset +2 ps
+    assert plant.skew_s(128) == pytest.approx(5e-12)
+    assert plant.skew_s(138) == pytest.approx(0.0)
+    assert plant.skew_s(148) == pytest.approx(-5e-12)
+    plant.apply(0.0, True, 16, 128, trim=132)                # 3 ps left, offset +2 ps
     assert plant.decision(2e-6)
-    plant.apply(2e-6, True, 16, 128, trim=72)                # -3 ps + 2 ps
+    plant.apply(2e-6, True, 16, 128, trim=144)               # -3 ps + 2 ps
     assert not plant.decision(4e-6)
-    plant.apply(4e-6, True, 16, 128, trim=68, chop=0)        # 1 ps + 2 ps
+    plant.apply(4e-6, True, 16, 128, trim=136, chop=0)       # 1 ps + 2 ps
     assert plant.decision(6e-6)
-    plant.apply(6e-6, True, 16, 128, trim=68, chop=1)        # 1 ps - 2 ps, read inverted
+    plant.apply(6e-6, True, 16, 128, trim=136, chop=1)       # 1 ps - 2 ps, read inverted
     assert plant.decision(8e-6)
-    plant.apply(8e-6, True, 16, 128, trim=64, chop=1)        # 5 ps - 2 ps, read inverted
+    plant.apply(8e-6, True, 16, 128, trim=128, chop=1)       # 5 ps - 2 ps, read inverted
     assert not plant.decision(10e-6)
 
 
+def test_trim_codes_run_from_0_to_255_about_128():
+    plant = Plant(params.nominal())
+    assert plant.trim == 128 and plant.skew_s(128) == 0.0
+    assert plant.skew_s(0) == pytest.approx(64e-12) and plant.skew_s(255) == pytest.approx(-63.5e-12)
+    plant.apply(0.0, True, 16, 128, trim=255)
+    plant.apply(1e-6, True, 16, 128, trim=0)
+    for code in (256, -1):
+        with pytest.raises(ValueError, match="trim code"):
+            plant.apply(2e-6, True, 16, 128, trim=code)
+
+
 def test_detector_filter_lags_a_trim_step():
-    fit = replace(params.nominal(), skew_untrimmed_s=0.0, skew_step_s=1e-12)
+    fit = replace(params.nominal(), skew_untrimmed_s=0.0, skew_step_s=0.5e-12)
     plant = Plant(fit)
-    plant.apply(0.0, True, 16, 128, trim=54)                 # +10 ps
+    plant.apply(0.0, True, 16, 128, trim=108)                # +10 ps
     plant.decision(2e-6)
-    plant.apply(2e-6, True, 16, 128, trim=74)                # -10 ps
+    plant.apply(2e-6, True, 16, 128, trim=148)               # -10 ps
     assert plant.decision(2e-6 + 20e-9)                      # still above zero after 0.2 tau
     assert not plant.decision(2e-6 + 320e-9)
 

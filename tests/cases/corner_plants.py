@@ -19,19 +19,19 @@ F_OP = 1.2e9
 CORNERS = {
     #        s at F_OP  LSB      I_coarse  divider top  bias delay, tau   jitter   skew step, untrimmed, offset
     "tt":   dict(share=5.0e-4, lsb=30e-12, coarse=120, divider_high=1.5e9, bias=(100e-9, 100e-9),
-                 jitter=0.3e-12, skew=(1.0e-12, 12e-12, 2e-12)),
+                 jitter=0.3e-12, skew=(0.5e-12, 12e-12, 2e-12)),
     "ss":   dict(share=4.0e-4, lsb=45e-12, coarse=135, divider_high=1.3e9, bias=(150e-9, 140e-9),
-                 jitter=0.4e-12, skew=(1.2e-12, -20e-12, -3e-12)),
+                 jitter=0.4e-12, skew=(0.6e-12, -20e-12, -3e-12)),
     "ff":   dict(share=6.0e-4, lsb=18e-12, coarse=112, divider_high=1.5e9, bias=(80e-9, 80e-9),
-                 jitter=0.25e-12, skew=(0.8e-12, 35e-12, 1.5e-12)),
+                 jitter=0.25e-12, skew=(0.4e-12, 35e-12, 1.5e-12)),
     # loop gains at the ends that the design review used
     "k010": dict(share=2.25e-4, lsb=45e-12, coarse=128, divider_high=1.5e9, bias=(100e-9, 100e-9),
-                 jitter=0.3e-12, skew=(1.0e-12, 5e-12, 1e-12)),
+                 jitter=0.3e-12, skew=(0.5e-12, 5e-12, 1e-12)),
     "k062": dict(share=5.58e-4, lsb=18e-12, coarse=110, divider_high=1.5e9, bias=(100e-9, 100e-9),
-                 jitter=0.3e-12, skew=(1.0e-12, -5e-12, 1e-12)),
+                 jitter=0.3e-12, skew=(0.5e-12, -5e-12, 1e-12)),
     # the largest gain the benches measured: ff at N = 16, where the lowest band's fine step is largest
     "k111": dict(share=1.332e-3, lsb=24e-12, coarse=112, divider_high=1.5e9, bias=(80e-9, 80e-9),
-                 jitter=0.25e-12, skew=(0.8e-12, 35e-12, 1.5e-12)),
+                 jitter=0.25e-12, skew=(0.4e-12, 35e-12, 1.5e-12)),
 }
 
 

@@ -13,7 +13,7 @@ module cocotb_top;
   logic        pready, pslverr, en, chop, lock;
   logic [4:0]  coarse;
   logic [7:0]  fine;
-  logic [6:0]  trim;
+  logic [7:0]  trim;
   logic [3:0]  m;
 
   always #10000 clk = ~clk;

@@ -65,6 +65,7 @@ class Bench:
         self.tick = Event()
         self.feedback_s = []     # every feedback edge the plant gave
         self.edge_index = -1
+        self.qdec_stuck = None   # a broken comparator's constant output
 
     # PLANT LOOP
     def start(self):
@@ -97,6 +98,8 @@ class Bench:
             self.plant.apply(time_s, en, sample.coarse, sample.fine, sample.trim, sample.chop, m)
             edges = self.plant.run_until(time_s + T_REF / 2)
             decision = self.plant.decision(time_s + T_REF / 2)
+            if self.qdec_stuck is not None:
+                decision = self.qdec_stuck
             edges += self.plant.run_until(time_s + T_REF)
             events = self.pending + [(now_ps + T_REF_PS // 2, "qdec", int(decision))]
             for edge in edges:

@@ -1,5 +1,6 @@
 """Self-checking cases of the control logic, closed around the event-level plant."""
 
+import math
 from dataclasses import replace
 
 import cocotb
@@ -10,7 +11,7 @@ from harness import (BAND, BYPASS, CHOP_EN, CTRL, DIVIDE, ENABLE, FREQ, GAIN, GA
 from cases import (ACQUISITION_ERRORS_PCT, ACQUISITION_PLANTS, COLD_START_LIMIT_S, K_TOLERANCE,
                    START_PHASES, STEP_TOLERANCE_CODES)
 from corner_plants import corner_plant
-from model.params import F_REF
+from model.params import F_REF, TRIM_NEUTRAL
 from model.plant import T_REF
 
 CYCLES_40US = round(COLD_START_LIMIT_S / T_REF)
@@ -34,7 +35,20 @@ def coarse_step(fit, lower, scale=1.0):
 
 
 def ideal_trim(fit):
-    return 64 + fit.skew_untrimmed_s / fit.skew_step_s
+    return TRIM_NEUTRAL + fit.skew_untrimmed_s / fit.skew_step_s
+
+
+def search_code(fit, chop):
+    """Code that one search ends on with the filter settled: the highest code below the null seen
+    through the offset of that chop state, held to the range."""
+    offset = fit.detector_offset_s if chop == 0 else -fit.detector_offset_s
+    null = TRIM_NEUTRAL + (fit.skew_untrimmed_s + offset) / fit.skew_step_s
+    return min(max(math.ceil(null) - 1, 0), 255)
+
+
+def skew_for_null(fit, code):
+    """Untrimmed skew that puts the mean null at a code, which may lie outside the range."""
+    return fit.skew_step_s * (code - TRIM_NEUTRAL)
 
 
 def flags(status):
@@ -154,12 +168,12 @@ async def bypass_code_in_two_halves(top):
     start = len(bench.trace)
     await bench.write(MANUAL_DCO, (50 << 5) | 20)
     await bench.cycles(20)
-    await bench.write(MANUAL_TRIM, 90)
+    await bench.write(MANUAL_TRIM, 201)
     await bench.cycles(10)
     codes = [(s.coarse, s.fine, s.trim) for s in bench.trace[start:]]
     record("bypass code in two halves", codes=sorted(set(codes)))
-    assert set(codes) == {(3, 200, 10), (20, 50, 90)}, f"a mixed code reached the outputs: {sorted(set(codes))}"
-    assert codes.index((20, 50, 90)) > 20, "the MANUAL_DCO write alone changed the code"
+    assert set(codes) == {(3, 200, 10), (20, 50, 201)}, f"a mixed code reached the outputs: {sorted(set(codes))}"
+    assert codes.index((20, 50, 201)) > 20, "the MANUAL_DCO write alone changed the code"
     assert all(s.state == RESET for s in bench.trace[start:]), "the sequencer ran in bypass"
 
 
@@ -253,22 +267,97 @@ async def calibration_without_feedback(top):
     await failing_calibration(top, fit, "calibration with no feedback")
 
 
-# TRIM OUT OF RANGE
-@cocotb.test()
-async def trim_out_of_range(top):
-    """A skew beyond the adjuster's reach: trim_fail, the end code kept, and the PLL stays locked."""
-    fit = replace(corner_plant("tt"), skew_untrimmed_s=90e-12)
-    bench = Bench(top, fit, seed=13)
-    await enable(bench)
+# TRIM AT AND BEYOND THE ENDS
+async def trim_case(top, fit, name, seed, control=ENABLE | CHOP_EN, stuck=None):
+    """A cold start to lock and 300 cycles on; the trim applied, the flags, and whether lock held."""
+    bench = Bench(top, fit, seed=seed)
+    bench.qdec_stuck = stuck
+    await enable(bench, control)
     taken = await bench.until(locked, CYCLES_40US)
     await bench.cycles(300)
     status = await bench.read(STATUS)
     after = bench.trace[-300:]
-    record("trim out of range", trim=int(top.trim.value), **flags(status))
-    assert taken is not None, summary(bench)
-    assert flags(status)["trim_fail"] and not flags(status)["acq_fail"]
-    assert int(top.trim.value) == 127, "the end code was not kept"
-    assert all(s.lock for s in after), "lock dropped after the failed trim"
+    figures = dict(trim=int(top.trim.value), ideal=ideal_trim(fit),
+                   first_search=int(top.dut.quadrature.first_result.value),
+                   chopped=any(s.chop for s in bench.trace), states=summary(bench), **flags(status))
+    if taken is not None:
+        figures["time_to_lock_us"] = 1e6 * (bench.trace[-1].time_s - bench.en_time_s())
+    record(name, **figures)
+    assert taken is not None, f"no lock within 40 us: {figures}"
+    assert all(s.lock and s.state == LOCK for s in after), "lock dropped after the trim"
+    assert not (figures["band_fail"] or figures["acq_fail"]), figures
+    return figures
+
+
+@cocotb.test()
+async def trim_out_of_range(top):
+    """A skew far beyond the adjuster's reach: both searches clip, code 255 applied, trim_fail set."""
+    base = corner_plant("tt")
+    fit = replace(base, skew_untrimmed_s=90e-12)
+    figures = await trim_case(top, fit, "trim out of range", seed=13)
+    assert figures["ideal"] > 300, "the case no longer puts the null far beyond the range"
+    assert figures["trim_fail"], figures
+    assert figures["trim"] == 255, f"the end code was not applied: {figures}"
+
+
+@cocotb.test()
+async def trim_null_beyond_top(top):
+    """The null 2.5 codes above code 255 (2 and 3 in the two chop states): code 255 applied, trim_fail set."""
+    base = replace(corner_plant("tt"), detector_offset_s=0.25e-12)
+    fit = replace(base, skew_untrimmed_s=skew_for_null(base, 257.5))
+    assert search_code(fit, 0) == search_code(fit, 1) == 255
+    figures = await trim_case(top, fit, "trim null just beyond the top", seed=31)
+    assert figures["trim_fail"], figures
+    assert figures["trim"] == 255 and figures["first_search"] == 255, figures
+
+
+@cocotb.test()
+async def trim_null_beyond_bottom(top):
+    """The null 2.5 codes below code 0 (2 and 3 in the two chop states): code 0 applied, trim_fail set."""
+    base = replace(corner_plant("tt"), detector_offset_s=0.25e-12)
+    fit = replace(base, skew_untrimmed_s=skew_for_null(base, -2.5))
+    assert search_code(fit, 0) == search_code(fit, 1) == 0
+    figures = await trim_case(top, fit, "trim null just beyond the bottom", seed=37)
+    assert figures["trim_fail"], figures
+    assert figures["trim"] == 0 and figures["first_search"] == 0, figures
+
+
+@cocotb.test()
+async def trim_one_search_clips(top):
+    """The null 3 codes inside the top with a 4-code offset: the chop 0 search clips at 255, the
+    other ends inside, and their mean is applied with trim_fail set."""
+    base = corner_plant("tt")
+    fit = replace(base, skew_untrimmed_s=skew_for_null(base, 252))
+    codes = [search_code(fit, chop) for chop in (0, 1)]
+    assert codes[0] == 255 and codes[1] < 252, codes
+    expected = (codes[0] + codes[1] + 1) // 2
+    figures = await trim_case(top, fit, "trim with one search clipped", seed=41)
+    assert figures["trim_fail"], figures
+    assert figures["first_search"] == 255, figures
+    assert abs(figures["trim"] - expected) <= 1 and figures["trim"] < 255, (expected, figures)
+
+
+@cocotb.test()
+async def trim_searches_at_opposite_ends(top):
+    """A comparator stuck high: read through the chop, the two searches end at 255 and 0, so the
+    trim returns to 128 with trim_fail set."""
+    figures = await trim_case(top, corner_plant("tt"), "trim with a stuck comparator", seed=43, stuck=1)
+    assert figures["trim_fail"], figures
+    assert figures["first_search"] == 255, figures
+    assert figures["trim"] == TRIM_NEUTRAL, figures
+
+
+@cocotb.test()
+async def trim_one_search_beyond_end(top):
+    """chop_en low and the null below code 0: one search, no chop, code 0 applied, trim_fail set.
+    The offset is cut to half a code, since with chop_en low nothing cancels it."""
+    base = replace(corner_plant("tt"), detector_offset_s=0.25e-12)
+    fit = replace(base, skew_untrimmed_s=skew_for_null(base, -2.5))
+    assert search_code(fit, 0) == 0
+    figures = await trim_case(top, fit, "trim, one search beyond the bottom", seed=47, control=ENABLE)
+    assert not figures["chopped"], "chop rose with chop_en low"
+    assert figures["trim_fail"], figures
+    assert figures["trim"] == 0, figures
 
 
 # L17: A LATE SATURATED EDGE
@@ -284,7 +373,7 @@ async def late_saturated_edge_reads_late(top):
     await bench.power_up()
     await bench.cycles(80)                      # bias settled
     await bench.write(MANUAL_DCO, (fine << 5) | coarse)
-    await bench.write(MANUAL_TRIM, 64)
+    await bench.write(MANUAL_TRIM, TRIM_NEUTRAL)
     await bench.write(CTRL, ENABLE | START_AT_TRACK)
     await bench.until(lambda sample: sample.state == TRACK, 20)
     await bench.cycles(120)
@@ -324,14 +413,14 @@ async def start_at_track_from_presets(top):
     k = round(256 * loop_gain(fit, coarse))
     await bench.write(GAIN, (64 << 9) | k)
     await bench.write(MANUAL_DCO, (fine << 5) | coarse)
-    await bench.write(MANUAL_TRIM, 70)
+    await bench.write(MANUAL_TRIM, 170)
     await bench.write(CTRL, ENABLE | START_AT_TRACK)
     taken = await bench.until(locked, 150)
     states = bench.states_seen()
     record("start_at_track from presets", cycles_to_lock=taken, states=summary(bench))
     assert taken is not None, summary(bench)
     assert states == [RESET, TRACK, LOCK], summary(bench)
-    assert int(top.trim.value) == 70
+    assert int(top.trim.value) == 170
 
 
 # LOSS OF LOCK
