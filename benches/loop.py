@@ -95,7 +95,7 @@ def presets(fit):
     bands = [fit.notes["probed_coarse"]] if span and span[0] <= target <= span[1] else range(32)
     coarse, fine, fraction = choose_codes(fit.dco_hz, target, bands)
     return {
-        "n": fit.n, "m": fit.n // 2, "coarse": coarse, "fine": fine, "fraction": fraction, "trim": 64,
+        "n": fit.n, "m": fit.n // 2, "coarse": coarse, "fine": fine, "fraction": fraction, "trim": 128,
         "k": fit.loop_gain(coarse), "fine_step": fit.fine_step(coarse),
         "lsb": fit.tdc_lsb_s, "zero": fit.tdc_zero_s, "f_preset": fit.dco_hz(coarse, fine),
         "band_low_hz": fit.band_low_hz, "band_high_hz": fit.band_high_hz,

@@ -13,9 +13,9 @@ KIT_INVERTER = "sky130_fd_sc_hd__inv_1"
 # XSPICE reads brackets as vectors, so the deck's bus nodes are named without them
 LOGIC_IN = ["rst_n", "clk_logic", "fb", "qdec"] + [f"tdc_q{k}" for k in range(15, -1, -1)]
 LOGIC_OUT = (["en"] + [f"c{k}" for k in range(4, -1, -1)] + [f"f{k}" for k in range(7, -1, -1)]
-             + [f"t{k}" for k in range(6, -1, -1)] + ["chop"] + [f"m{k}" for k in range(3, -1, -1)] + ["lock"])
+             + [f"t{k}" for k in range(7, -1, -1)] + ["chop"] + [f"m{k}" for k in range(3, -1, -1)] + ["lock"])
 TOP_PORTS = (["vdd", "0", "ref_in", "out_i", "out_q", "en_tied"] + [f"c{k}" for k in range(4, -1, -1)]
-             + [f"f{k}" for k in range(7, -1, -1)] + [f"t{k}" for k in range(6, -1, -1)]
+             + [f"f{k}" for k in range(7, -1, -1)] + [f"t{k}" for k in range(7, -1, -1)]
              + [f"m{k}" for k in range(3, -1, -1)] + ["chop", "clk_logic", "fb"]
              + [f"tdc_q{k}" for k in range(15, -1, -1)] + ["qdec"])
 TDC_OUTPUTS = " ".join(f"tdc_q{k}" for k in range(15, -1, -1))
@@ -29,9 +29,11 @@ def preset_levels(setup, vdd):
     """Voltage of every code net at the preset codes, for the operating point. The modulus nets are left
     to the logic: with m[2] high the feedback divider's DC solution does not converge, so the operating
     point is taken at M = 8 and the logic sets M from its first event."""
-    words = {"c": (setup["coarse"], 5), "f": (setup["fine"], 8), "t": (setup["trim"], 7)}
+    words = {"c": (setup["coarse"], 5), "f": (setup["fine"], 8), "t": (setup["trim"], 8)}
     levels = {}
     for prefix, (value, width) in words.items():
+        if not 0 <= value < 1 << width:
+            raise ValueError(f"preset {prefix} code {value} does not fit {width} bits")
         for k, bit in zip(range(width - 1, -1, -1), bits(value, width)):
             levels[f"{prefix}{k}"] = vdd * bit
     levels["chop"] = 0.0

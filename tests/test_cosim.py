@@ -29,7 +29,7 @@ def test_presets_reach_the_outputs_in_order(outputs):
     assert outputs["en"] > 0.9
     assert word(outputs, "c", 5) == 20
     assert word(outputs, "f", 8) == 150
-    assert word(outputs, "r", 7) == 70
+    assert word(outputs, "r", 8) == 170
     assert word(outputs, "m", 4) == 10
     assert outputs["chop"] < 0.9
 

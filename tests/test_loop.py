@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -6,9 +7,11 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
+import loopdeck  # noqa: E402
 import spicerun  # noqa: E402
 from model.params import CornerFit  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 T_REF = 20e-9
 LSB = 30e-12
 
@@ -124,7 +127,7 @@ def test_presets_come_from_the_probed_line_inside_its_span():
     coarse, fit.band_low_hz[6], fit.band_high_hz[6] = loop.probed_line(table)
     fit.notes = {"probed_coarse": 6, "probed_span_hz": [1193.5e6, 1212.7e6]}
     setup = loop.presets(fit)
-    assert setup["coarse"] == 6
+    assert setup["coarse"] == 6 and setup["trim"] == 128
     line = 1203.11e6 + (setup["fine"] + setup["fraction"] / 8 - 158) * 4.973e-4 * 1203.11e6
     assert 1200e6 * (1 - 0.25 * 4.973e-4) < line <= 1200e6 * (1 - 0.125 * 4.973e-4) + 1
 
@@ -132,6 +135,25 @@ def test_presets_come_from_the_probed_line_inside_its_span():
 def test_probed_line_needs_a_frequency_and_a_step():
     with pytest.raises(ValueError):
         loop.probed_line({"coarse": 6, "fine": 158, "f_hz": 0.0, "fine_step": 5e-4})
+
+
+def test_code_nets_follow_the_cosim_vector_and_the_top_ports():
+    width = int(re.search(r"output logic \[(\d+):0\] dout", (ROOT / "rtl/thiquad_cosim.sv").read_text()).group(1)) + 1
+    assert len(loopdeck.LOGIC_OUT) == width == 28
+    words = " ".join(loopdeck.LOGIC_OUT)
+    assert words == ("en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 t7 t6 t5 t4 t3 t2 t1 t0 chop m3 m2 m1 m0 lock")
+    assert " f0 t7 t6 t5 t4 t3 t2 t1 t0 m3 " in " ".join(loopdeck.TOP_PORTS)
+
+
+def test_preset_levels_put_the_trim_on_eight_nets():
+    setup = {"coarse": 6, "fine": 158, "trim": 128}
+    levels = loopdeck.preset_levels(setup, 1.8)
+    assert [levels[f"t{k}"] for k in range(7, -1, -1)] == [1.8] + [0.0] * 7
+    levels = loopdeck.preset_levels(dict(setup, trim=1), 1.8)
+    assert [levels[f"t{k}"] for k in range(7, -1, -1)] == [0.0] * 7 + [1.8]
+    for trim in (256, -1):
+        with pytest.raises(ValueError, match="t code"):
+            loopdeck.preset_levels(dict(setup, trim=trim), 1.8)
 
 
 def test_choose_codes_fails_out_of_range():

@@ -50,7 +50,7 @@ def deck():
         ".model adc1 adc_bridge in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p",
         ".model dac1 dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=60p t_fall=60p",
         '.model vlog d_cosim simulation="ivlng" sim_args=["build/rtl/thiquad_cosim" "+coarse=9" "+fine=128"'
-        ' "+trim=64" "+m=12" "+k=84"]',
+        ' "+trim=128" "+m=12" "+k=84"]',
         "vrst rst_n 0 pwl(0 0 1n 0 1.1n 1.8)",
         "vclk clk 0 pulse(1.8 0 30n 100p 100p 9.9n 20n)",
         "vq qdec 0 0",
@@ -65,7 +65,7 @@ def deck():
     inputs = " ".join(["rst_n", "clk", "fb", "qdec"] + [f"t{k}" for k in range(15, -1, -1)])
     digital = " ".join(f"d_{name}" for name in inputs.split())
     outputs = " ".join(["o_en"] + [f"o_c{k}" for k in range(4, -1, -1)] + [f"o_f{k}" for k in range(7, -1, -1)]
-                       + [f"o_r{k}" for k in range(6, -1, -1)] + ["o_chop"] + [f"o_m{k}" for k in range(3, -1, -1)]
+                       + [f"o_r{k}" for k in range(7, -1, -1)] + ["o_chop"] + [f"o_m{k}" for k in range(3, -1, -1)]
                        + ["o_lock"])
     lines += [
         f"aadc [{inputs}] [{digital}] adc1",
