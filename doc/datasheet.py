@@ -365,7 +365,7 @@ CTRL_PORTS = {
     "en": ("en", "bias and DCO enable, high from the first clock after reset"),
     "coarse": ("c[4:0]", "coarse band code"),
     "fine": ("f[7:0]", "fine code, dithered by the ΣΔ"),
-    "trim": ("t[6:0]", "skew adjuster code"),
+    "trim": ("t[7:0]", "skew adjuster code, 128 neutral"),
     "chop": ("chop", "detector chop, high in the second trim search"),
     "m": ("m[3:0]", "feedback modulus M from DIVIDE"),
     "lock": ("", "lock flag"),
@@ -390,14 +390,14 @@ REGISTERS = [
     (4, "LOCKCFG", "15:13", "TRACK time-out t, 100 (t + 1) cycles", "5", "read-write"),
     (5, "MANUAL_DCO", "4:0, 12:5, 15:13", "coarse, fine and fine fraction in eighths, held in a shadow", "16, 128, 0",
      "read-write"),
-    (6, "MANUAL_TRIM", "6:0", "trim; the write also applies the MANUAL_DCO shadow", "64", "read-write"),
+    (6, "MANUAL_TRIM", "7:0", "trim; the write also applies the MANUAL_DCO shadow", "128", "read-write"),
     (7, "STATUS", "3:0", "state: RESET 0, BAND 1, FREQ 2, TRACK 3, GAIN 4, TRIM 5, LOCK 6", "0", "read-only"),
     (7, "STATUS", "4", "lock", "0", "read-only"),
     (7, "STATUS", "5", "lost, sticky", "0", "write 1 to clear"),
     (7, "STATUS", "6, 7, 8", "band_fail, acq_fail, trim_fail", "0", "read-only"),
     (7, "STATUS", "9, 10", "K register is 0, qdec", "0", "read-only"),
     (8, "READBACK0", "4:0, 12:5", "coarse, fine at the outputs", "16, 128", "read-only"),
-    (9, "READBACK1", "6:0, 11:7", "trim at the outputs, TDC count", "64, live", "read-only"),
+    (9, "READBACK1", "7:0, 12:8", "trim at the outputs, TDC count", "128, live", "read-only"),
     (10, "READBACK2", "7:0, 15:8", "K in use × 256, coarse step in fine codes", "84, 128", "read-only"),
 ]
 
@@ -518,7 +518,7 @@ def section_design(readme):
 Thiquad is a 400 to 600 MHz quadrature clock IP on SKY130 for 1.8 V ±5 % and −40 to 105 °C. It is an
 all-digital PLL: a 50 MHz reference and a 16-stage TDC close the loop around a three-stage current-starved
 ring DCO at 800 to 1200 MHz, and a non-self-oscillating divide-by-2 made of two load-modulated latches gives
-I and Q. A 7-bit skew adjuster ahead of the divider trims quadrature, and an XOR detector with a StrongARM
+I and Q. An 8-bit skew adjuster ahead of the divider trims quadrature, and an XOR detector with a StrongARM
 comparator reads it back at the output pins for the logic's trim search.
 
 ```
@@ -560,12 +560,12 @@ values until the sequencer leaves RESET.
 
 def section_sequence():
     states = [
-        ("RESET", "codes at mid-scale (coarse 16, fine 128, trim 64) while the bias settles", "64 reference cycles after enable"),
+        ("RESET", "codes at mid-scale (coarse 16, fine 128, trim 128) while the bias settles", "64 reference cycles after enable"),
         ("BAND", "counts feedback edges in 32-cycle windows, upward from coarse 0", "a band counts more than 32"),
         ("FREQ", "acquisition gear: slip kicks, steering and gear PI gains", "64 cycles without a slip and 16 unsaturated samples in a row"),
         ("TRACK", "unwrapped detector at the preset or scaled gains", "16 samples in a row within ±2 LSB, with no slip"),
         ("GAIN", "measures K and the coarse step around the locked point, then TRACK again", "both measured, or given up"),
-        ("TRIM", "two 7-bit searches of the skew code, one in each chop state", "both searches done"),
+        ("TRIM", "two 8-bit searches of the skew code, one in each chop state; the mean of the two codes is applied", "both searches done"),
         ("LOCK", "tracking with lock detection and coarse hand-over", "lock lost for the TRACK time-out, back to FREQ"),
     ]
     return f"""## Start-up and modes
@@ -580,6 +580,10 @@ GAIN, TRACK, TRIM and LOCK.
 Lock rises after 32 good samples in a row and drops after 8 bad ones, setting the sticky `lost`. In LOCK
 the coarse code steps by one, with the integrator jumping by the measured step, whenever the fine code
 comes within 16 codes of either end.
+
+A trim search that ends at code 0 or 255 sets `trim_fail`. The mean of the two codes is applied all the
+same, because such a search found the null beyond its end. When the two searches end at opposite ends, as
+a stuck comparator makes them, the trim returns to 128. The PLL stays locked in every case.
 
 - **Hold** (mode 1) freezes the filter, the ΣΔ, every code and every counter, and pauses the sequencer in
   its state.

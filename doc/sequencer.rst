@@ -46,7 +46,7 @@ phases.
      - Leaves when
      - Cycles (median, worst)
    * - RESET
-     - Codes at mid-scale (coarse 16, fine 128, trim 64), bias and DCO running
+     - Codes at mid-scale (coarse 16, fine 128, trim 128), bias and DCO running
      - ``RESET_CYCLES`` (64) after enable
      - 64
    * - BAND
@@ -68,9 +68,9 @@ phases.
      - Both measured, or given up
      - 230, 570 (with the second TRACK)
    * - TRIM
-     - Two 7-bit searches of the skew code, one in each chop state, loop tracking
+     - Two 8-bit searches of the skew code, one in each chop state, loop tracking
      - Both searches done
-     - 225
+     - 257
    * - LOCK
      - Tracking with lock detection and coarse hand-over
      - Lock lost for the TRACK time-out: back to FREQ
@@ -155,11 +155,25 @@ the step is measured.
 TRIM
 ----
 
-Each search is a 7-bit successive approximation: a bit is set, the detector's RC settles for 16
-cycles, and the bit is kept when ``qdec`` is 1, which means the skew needs a higher code. The
-first search runs with chop 0 and the second with chop 1 (only the first when ``chop_en`` is
-low), and the mean of the two codes is applied. A search that ends at code 0 or 127 sets
-``trim_fail`` and its end code is applied. The PLL stays locked either way.
+Each search is an 8-bit successive approximation that starts from code 128. A bit is set, the
+detector's RC settles for 16 cycles, and the bit is kept when ``qdec`` is 1, which means the skew
+needs a higher code. The first search runs with chop 0 and the second with chop 1, so the
+comparator's offset enters the two with opposite signs, and the mean of the two codes, rounded
+half up, is applied. With ``chop_en`` low only the first search runs and its code is applied. Both
+searches take 257 cycles, and the loop keeps tracking through them.
+
+A search that ends at code 0 or 255 was told at every bit that the null lies beyond that end, so
+its end code is the best one it can give. We keep it:
+
+- When one search ends at an end, or both end at the same end, the mean is still applied and
+  ``trim_fail`` is set. A null just beyond the range gets the end code, and a null a few codes
+  inside the range whose offset pushes one search to the end still gets the mean, close to the
+  null.
+- When the two searches end at opposite ends, the trim returns to 128 and ``trim_fail`` is set. A
+  comparator that is stuck, read through the chop, gives exactly this pair.
+- With ``chop_en`` low, a search that ends at either end is applied with ``trim_fail`` set.
+
+The PLL stays locked in every case, since the trim moves only the skew.
 
 LOCK
 ----
@@ -204,7 +218,7 @@ Modes and flags
      - Three tries fail (a FREQ or TRACK time-out each). The sequencer then stays in TRACK
        without time-out and goes on normally if lock ever qualifies.
    * - ``trim_fail``
-     - A trim search ends at code 0 or 127.
+     - A trim search ends at code 0 or 255. The applied code follows the rule under TRIM.
 
 Registers
 ---------
@@ -302,9 +316,9 @@ APB3, 16-bit data, 4-bit address, no wait states and no errors.
      - 16, 128
    * - 6
      - MANUAL_TRIM
-     - 6:0
+     - 7:0
      - trim; applies the MANUAL_DCO shadow
-     - 64
+     - 128
    * - 7
      - STATUS
      - 3:0
@@ -332,7 +346,7 @@ APB3, 16-bit data, 4-bit address, no wait states and no errors.
      -
    * - 9
      - READBACK1
-     - 6:0, 11:7
+     - 7:0, 12:8
      - trim, TDC count
      -
    * - 10
@@ -345,7 +359,9 @@ Verification
 ------------
 
 The unit benches in ``tests/rtl`` run with ``make test-rtl``; ``tb_reset`` counts output bits left
-X or Z after reset. ``make cocotb`` runs the cases below in Icarus under cocotb around the
+X or Z after reset, and ``tb_trim_search`` drives the trim search alone from a comparator model
+through every outcome of the rule under TRIM (nulls inside, one search clipped, both at one end,
+opposite ends, a stuck comparator, one search, a hold). ``make cocotb`` runs the cases below in Icarus under cocotb around the
 event-level plant of ``model/plant.py``, which holds the band table, the bias lag, the divider's
 range, the delays, the TDC thresholds with the half-period wrap, the quadrature detector with its
 RC and offset, and seeded DCO period jitter. The logic bench (``benches/logic.py``) runs the same
@@ -358,9 +374,10 @@ cases and the reset test and prints ``failures`` and ``reset_unknowns``. The pla
 
    * - Case
      - Pass condition
-   * - acquisition (160)
-     - Plants tt, ss, ff, K = 0.10 and K = 0.62; the DCO moved ±6 % when FREQ begins, at 16 start
-       phases. Lock within 40 µs of en, K within 15 %, trim within one code of ideal, no flag.
+   * - acquisition (192)
+     - Plants tt, ss, ff, K = 0.10, K = 0.62 and K = 1.11; the DCO moved ±6 % when FREQ begins, at
+       16 start phases. Lock within 40 µs of en, K within 15 %, trim within one code of ideal, no
+       flag.
    * - cold_start_every_state_held
      - Hold for 40 cycles in each of the seven states freezes state, codes and lock; the start
        then locks with K and trim right.
@@ -376,7 +393,18 @@ cases and the reset test and prints ``failures`` and ``reset_unknowns``. The pla
      - band_fail and acq_fail set, the sequencer parks in TRACK, lock never asserted, a restart
        reaches BAND and clears the flags.
    * - trim_out_of_range
-     - trim_fail set, code 127 kept, lock held.
+     - Null 180 codes above 128, far beyond the range: code 255 applied, trim_fail set, lock held.
+   * - trim_null_beyond_top, trim_null_beyond_bottom
+     - Null 2.5 codes beyond code 255 or code 0, offset half a code: both searches clip, the end
+       code is applied, trim_fail set, lock held.
+   * - trim_one_search_clips
+     - Null at 252 with a 4-code offset: the chop 0 search clips at 255, the mean of the two codes
+       is applied (within one code of its prediction, below 255), trim_fail set, lock held.
+   * - trim_searches_at_opposite_ends
+     - Comparator stuck high: the searches end at 255 and 0, trim 128 applied, trim_fail set, lock
+       held.
+   * - trim_one_search_beyond_end
+     - ``chop_en`` low and the null below code 0: chop never rises, code 0 applied, trim_fail set.
    * - late_saturated_edge_reads_late
      - DCO 12 % slow from presets: every saturated sample of a late edge reads +7, including edges
        past half a period (count 0).

@@ -144,11 +144,21 @@ def test_register_table_matches_the_register_block():
     datasheet.check_register_map(datasheet.REGS_RTL)
 
 
+def test_register_fields_fit_sixteen_bits():
+    for address, name, bits, *_ in datasheet.REGISTERS:
+        for field in bits.split(", "):
+            high = int(field.split(":")[0])
+            assert 0 <= high <= 15, (name, bits)
+    trim = [row for row in datasheet.REGISTERS if row[1] in ("MANUAL_TRIM", "READBACK1")]
+    assert [(row[2], row[4]) for row in trim] == [("7:0", "128"), ("7:0, 12:8", "128, live")]
+
+
 def test_ports_of_the_analog_top_and_the_logic():
     top = [port for port, *_ in datasheet.top_ports(datasheet.TOP_NETLIST)]
     assert top[:2] == ["vdd", "vss"] and "c[4:0]" in top and "tdc_q[15:0]" in top
     logic = {port: top_port for port, _, top_port, _ in datasheet.ctrl_ports(datasheet.CTRL_RTL)}
     assert logic["coarse[4:0]"] == "c[4:0]" and logic["tdc_q[15:0]"] in top
+    assert logic["trim[7:0]"] == "t[7:0]"
 
 
 # WHOLE DOCUMENT
