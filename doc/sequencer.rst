@@ -33,9 +33,10 @@ GAIN, TRACK, TRIM and LOCK. The modules are:
 States
 ------
 
-The cycle counts are reference cycles. The measured figures come from ``make cocotb`` on the logic as committed: 192 cold
-starts over six typed-in plants (K = 0.10 to 1.11), each from ±6 % frequency error at 16 start
-phases.
+The cycle counts are reference cycles. The measured figures come from the logic bench
+(``signoff sim signoff/thiquad.toml logic``, commit 4736588), that is from the event-level plant
+and not from transistors: 192 cold starts over six typed-in plants (K = 0.10 to 1.11), each from
+±6 % frequency error at 16 start phases.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +77,7 @@ phases.
      - Lock lost for the TRACK time-out: back to FREQ
      - 0 to 32 to qualify
 
-Cold starts from en to lock, trim done, took 16.0 to 35.5 µs in those cases (25.1 µs at most
+Cold starts from en to lock, trim done, took 16.6 to 36.1 µs in those cases (25.8 µs at most
 with K of 0.15 or more), against the specification's 40 µs. The worst is K = 0.10, where GAIN's
 ramps and the halved acquisition gains are slowest; with the first gains (1.5 and 2.5) the worst
 was 32.9 µs there, but the loop did not settle in FREQ at K = 1.11.
@@ -415,6 +416,6 @@ cases and the reset test and prints ``failures`` and ``reset_unknowns``. The pla
    * - divide_write_restarts_band
      - A DIVIDE write in lock starts BAND and locks again at 1.0 GHz with M = 10.
 
-All 203 cases passed in a run of ``make cocotb`` on the logic as committed (93 CPU-seconds on
-this machine, outside CI); the logic bench repeats them in CI. The transistor loop runs start in
+All 208 cases passed in the logic bench run named above (44 CPU-seconds), with
+``reset_unknowns`` 0; the logic bench repeats them in CI. The transistor loop runs start in
 TRACK from presets, so they do not use the acquisition gear.
