@@ -83,10 +83,13 @@ plots: $(REQUIREMENTS)
 	$(PYTHON) benches/plot_lock.py build/loop-tt/spec/loop/tt_n_24.0_whole_1.0 doc/plots/lock_tt.png --title "make loop CORNER=tt N=24, schematic"
 
 # DIVIDER SENSITIVITY, EXTRACTED LAYOUT AT TT AND SS
-# The phasor prediction probes the schematic's devices by name, so the schematic netlists are built too.
+# The bench loads the divider with the schematic netlists of its next stages, and the port check
+# reads the divider's schematic, so the netlists are built too. LR_WORKERS=2 leaves more of a
+# shared machine free.
 .PHONY: divider-lr
+LR_WORKERS ?= 4
 divider-lr: $(REQUIREMENTS) netlists build/extracted/divider.spice
-	$(PYTHON) benches/divider_lr.py build/extracted/divider.spice --run "make divider-lr"
+	$(PYTHON) benches/divider_lr.py build/extracted/divider.spice --workers $(LR_WORKERS) --run "make divider-lr"
 
 # QUAD BENCH OVER MISMATCH SAMPLES, OUTSIDE CI
 # sf is the corner nearest a limit in the CI run of commit e6e881f: duty reads 52.38 % there with no

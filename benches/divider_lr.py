@@ -21,6 +21,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import divider  # noqa: E402
+import latch_values  # noqa: E402
 import spicerun  # noqa: E402
 
 sys.path.insert(0, str(spicerun.ROOT))
@@ -43,6 +44,8 @@ WORKERS = 4                    # the machine's other half stays free
 PREDICTION_POINTS = 400
 PLOT_GHZ = (0.15, 20.0)
 STYLES = {"tt": ("tab:blue", "o"), "ss": ("tab:red", "s")}
+LARGE, SMALL = "large-signal", "small-signal"
+MODEL_LINES = {LARGE: {"ls": "-", "lw": 1.0}, SMALL: {"ls": "--", "lw": 0.8, "alpha": 0.7}}
 
 
 # CORNERS
@@ -156,37 +159,54 @@ def search_point(job):
 
 # PHASOR PREDICTION
 def phasor_values(job):
-    """Sensing point and eta from the schematic netlist, whose device names the probes use."""
-    settings, schematic, folder = job
+    """The loaded node's CL, the small-signal Point at the clocks' common mode and the running
+    divider's Effective values, all from the simulated netlist."""
+    settings, netlist, folder = job
     enter_corner(settings)
-    bench = divider.Bench(folder, netlist=schematic)
-    point, _ = bench.sensing_point()
-    return settings["name"], point, bench.measured_injection()
+    probe = latch_values.Probe(folder, netlist)
+    cl, _, point = probe.node_capacitance()
+    effective, _ = probe.running_values(cl)
+    return settings["name"], point, effective
 
 
-def predicted_edges(point, eta, reference_vpp, swings_vpp):
+def predicted_edges(point, eta, reference_vpp, swings_vpp, injection=None):
     """(swing, lowest input Hz, highest input Hz) where the phasor model has a range.
 
-    eta is taken in proportion to the swing from its value at reference_vpp, and swings whose eta
-    would pass phasor.ETA_MAX are left out."""
+    eta, and the injected current per volt of output where it is given (else the letter's
+    gm1 eta / 4), are taken in proportion to the swing from their values at reference_vpp, and
+    swings whose eta would pass phasor.ETA_MAX are left out."""
     values = {"gm1": point.gm1, "gm5": point.gm5, "ro": point.ro, "cl": point.cl, "eta": eta, "reference_vpp": reference_vpp}
+    if injection is not None:
+        values["injection"] = injection
     bad = [name for name, value in values.items() if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0)]
     if bad or eta > phasor.ETA_MAX:
         raise ValueError(f"the prediction needs positive finite values and eta up to {phasor.ETA_MAX}: {bad or eta}")
     swings_vpp = np.asarray(swings_vpp, float)
     if swings_vpp.ndim != 1 or not np.all(swings_vpp > 0):
         raise ValueError("the swings must be a flat list of positive numbers")
+    if injection is None:
+        injection = phasor.injection_radius(point.gm1, eta)
     rows = []
     for vpp in swings_vpp:
-        scaled = eta * vpp / reference_vpp
-        if scaled > phasor.ETA_MAX:
+        scale = vpp / reference_vpp
+        if eta * scale > phasor.ETA_MAX:
             continue
         try:
-            found = phasor.locking_range(point.gm1, point.gm5, point.ro, point.cl, scaled)
+            found = phasor.range_for_injection(point.gm1, point.gm5, point.ro, point.cl, injection * scale)
         except ValueError:  # inputs are checked above, so this is the NSOM case with too little injection
             continue
         rows.append((float(vpp), found.input_low_hz, found.input_high_hz))
     return rows
+
+
+def least_swing(point, injection, reference_vpp):
+    """(swing, input Hz) where the model's range opens, with the injection in proportion to the swing;
+    None when the latch is in SOM."""
+    tip = phasor.least_injection(point.gm1, point.gm5, point.ro, point.cl)
+    if tip is None:
+        return None
+    needed, output_hz = tip
+    return reference_vpp * needed / injection, 2 * output_hz
 
 
 # REPORT
@@ -210,6 +230,13 @@ def write_csv(path, results):
             writer.writerow([name, ghz, "" if vpp is None else f"{vpp:.4f}"])
 
 
+def write_model_csv(path, rows):
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["corner", "values", "gm1_s", "gm5_s", "ro_ohm", "cl_f", "eta", "injection_s", "least_vpp", "least_vpp_input_ghz"])
+        writer.writerows(rows)
+
+
 def draw(results, predictions, corners, source, run, band):
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
     axes.axvspan(*band, color="0.88", lw=0, label=f"locked range asked of the divider ({band[0]} to {band[1]} GHz)")
@@ -225,15 +252,16 @@ def draw(results, predictions, corners, source, run, band):
             axes.plot(failed, [HIGHEST_VPP * 1.04] * len(failed), ls="none", color=color, marker="x", ms=7,
                       label=f"{name}: no division at {HIGHEST_VPP} Vpp")
 
-        # predicted region, clipped to the plot
-        rows = predictions[name]
-        if rows:
+        # predicted regions, clipped to the plot
+        for model, rows in predictions[name].items():
+            if not rows:
+                continue
             swings, lows, highs = (np.array(column) for column in zip(*rows))
             lows, highs = np.clip(lows / 1e9, *PLOT_GHZ), np.clip(highs / 1e9, *PLOT_GHZ)
             outline = np.concatenate([lows[::-1], highs]), np.concatenate([swings[::-1], swings])
-            axes.fill(*outline, color=color, alpha=0.08, lw=0)
-            axes.plot(*outline, color=color, ls="--", lw=1.0,
-                      label=f"{name}: phasor model, schematic values, up to eta = {phasor.ETA_MAX:g}")
+            if model == LARGE:
+                axes.fill(*outline, color=color, alpha=0.08, lw=0)
+            axes.plot(*outline, color=color, **MODEL_LINES[model], label=f"{name}: phasor model, {model} values")
     axes.set_xscale("log")
     axes.set_xlim(*PLOT_GHZ)
     axes.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
@@ -245,8 +273,9 @@ def draw(results, predictions, corners, source, run, band):
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=7, loc="upper left")
     axes.set_title(f"Divider sensitivity, {run}: simulated on the {source} netlist\n"
-                   f"phasor prediction from schematic gm1, gm5, RO, CL and eta at {divider.SWING_DIFF_PP} Vpp,"
-                   f" eta in proportion to the swing", fontsize=9)
+                   f"phasor model with the loaded node's CL, large-signal values from the divider at"
+                   f" {latch_values.RUN_GHZ:g} GHz and {divider.SWING_DIFF_PP} Vpp\n"
+                   f"injection in proportion to the swing, eta up to {phasor.ETA_MAX:g}", fontsize=8)
     figure.tight_layout()
     return figure
 
@@ -267,7 +296,8 @@ def main():
     parser.add_argument("--out", default=str(PLOT))
     parser.add_argument("--folder", default=str(FOLDER))
     parser.add_argument("--run", default="benches/divider_lr.py", help="the run named in the plot's title")
-    parser.add_argument("--workers", type=int, default=WORKERS, choices=range(1, WORKERS + 1))
+    parser.add_argument("--workers", type=int, default=WORKERS, choices=range(1, WORKERS + 1),
+                        help=f"simulations at once, at most {WORKERS}")
     args = parser.parse_args()
     started = time.process_time()
 
@@ -293,32 +323,43 @@ def main():
 
     # SIMULATIONS
     searches = [(entry, simulated, ghz, folder / entry["name"] / f"{ghz:.3f}ghz") for entry in settings for ghz in INPUT_GHZ]
-    models = [(entry, schematic, folder / entry["name"] / "phasor") for entry in settings]
+    models = [(entry, simulated, folder / entry["name"] / "phasor") for entry in settings]
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
         try:
             modelled = [pool.submit(phasor_values, job) for job in models]
             searched = [pool.submit(search_point, job) for job in searches]
-            values = {name: (point, eta) for name, point, eta in (future.result() for future in modelled)}
+            values = {name: (point, effective) for name, point, effective in (future.result() for future in modelled)}
             found = [future.result() for future in searched]
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
     results = {(name, ghz): vpp for name, ghz, vpp, _ in found}
-    runs = sum(count for *_, count in found)
+    runs = sum(count for *_, count in found) + 2 * len(models)
 
     # PREDICTION
+    # Both models take the same CL and eta, so they differ only in gm1, gm5, RO and the injection.
     swings = np.geomspace(LOWEST_VPP, HIGHEST_VPP, PREDICTION_POINTS)
-    predictions = {}
+    reference = divider.SWING_DIFF_PP
+    predictions, rows = {}, []
     for name in corners:
-        point, eta = values[name]
-        predictions[name] = predicted_edges(point, eta, divider.SWING_DIFF_PP, swings)
-        print(f"{name}: gm1 = {point.gm1 * 1e6:.1f} uS, gm5 = {point.gm5 * 1e6:.2f} uS, RO = {point.ro / 1e3:.2f} kohm,"
-              f" CL = {point.cl * 1e15:.2f} fF, gm5 RO = {point.gm5_ro:.3f}, eta = {eta:.3f} at {divider.SWING_DIFF_PP} Vpp")
-        if predictions[name]:
-            vpp, low, high = predictions[name][0]
-            print(f"{name}: phasor model divides from {vpp:.3f} Vpp, at {low / 1e9:.2f} to {high / 1e9:.2f} GHz")
-        else:
-            print(f"{name}: phasor model has no locking range up to {HIGHEST_VPP} Vpp")
+        point, effective = values[name]
+        models = {LARGE: (effective, effective.injected), SMALL: (point, phasor.injection_radius(point.gm1, effective.eta))}
+        predictions[name] = {model: predicted_edges(values_, effective.eta, reference, swings, injection)
+                             for model, (values_, injection) in models.items()}
+        print(f"{name}: CL = {effective.cl * 1e15:.2f} fF (loaded node, AC at {latch_values.RUN_GHZ / 2:g} GHz), from the running"
+              f" divider's currents {effective.run_capacitance * 1e15:.2f} fF; eta = {effective.eta:.3f},"
+              f" Idc = {effective.idc * 1e6:.1f} uA, |V_O| = {effective.output_volts:.3f} V at {latch_values.RUN_GHZ:g} GHz, {reference} Vpp")
+        print(f"{name}: injection {effective.injected * 1e6:.1f} uS measured (I_Db), {effective.letter_injection * 1e6:.1f} uS"
+              f" as gm1 eta / 4, {effective.clock_driven * 1e6:.1f} uS with the load's clock-driven current")
+        for model, (values_, injection) in models.items():
+            tip = least_swing(values_, injection, reference)
+            text = "none (SOM)" if tip is None else f"{tip[0]:.3f} Vpp at {tip[1] / 1e9:.2f} GHz (eta {effective.eta * tip[0] / reference:.2f})"
+            print(f"{name}: {model}: gm1 = {values_.gm1 * 1e6:.1f} uS, gm5 = {values_.gm5 * 1e6:.2f} uS, RO = {values_.ro / 1e3:.2f} kohm,"
+                  f" gm5 RO = {values_.gm5_ro:.3f}, injection {injection * 1e6:.1f} uS; least swing {text}")
+            rows.append([name, model, values_.gm1, values_.gm5, values_.ro, values_.cl, effective.eta, injection,
+                         *(("", "") if tip is None else (f"{tip[0]:.4f}", f"{tip[1] / 1e9:.4f}"))])
+            if not predictions[name][model]:
+                print(f"{name}: {model}: no locking range up to {HIGHEST_VPP} Vpp and eta {phasor.ETA_MAX:g}")
 
     # REPORT
     print(f"divided from the {source} netlist {netlist}:")
@@ -327,6 +368,7 @@ def main():
         if vpp is None:
             print(f"{name}: no division at {ghz} GHz even at {HIGHEST_VPP} Vpp")
     write_csv(folder / "sensitivity.csv", results)
+    write_model_csv(folder / "phasor_values.csv", rows)
     print(f"wrote {plot(results, predictions, corners, source, args.run, args.out, band)}")
     children = os.times()
     cpu = time.process_time() - started + children.children_user + children.children_system

@@ -21,6 +21,20 @@ def _injection(eta):
         raise ValueError(f"eta = {eta} is above {ETA_MAX}, beyond any non-negative tail current")
 
 
+def injection_radius(gm1, eta):
+    """The letter's injected current I_Db per volt of output, gm1 eta / 4, the radius of its circle."""
+    _positive(gm1=gm1)
+    _injection(eta)
+    return gm1 * eta / 4
+
+
+def _radius(gm1, gm5, radius):
+    _positive(gm1=gm1, gm5=gm5, radius=radius)
+    if radius >= math.hypot(gm5, gm1):
+        raise ValueError(f"an injection of {radius:.4g} S/V reaches the origin, beyond the letter's analysis")
+    return radius
+
+
 # ANGLES AND FREE-RUNNING FREQUENCY
 def alpha0(gm1, gm5):
     """Phase of the latch current against its output with no injection, in radians."""
@@ -30,9 +44,11 @@ def alpha0(gm1, gm5):
 
 def theta_max(gm1, gm5, eta):
     """Largest extra phase that the injected current can add, in radians."""
-    _positive(gm1=gm1, gm5=gm5)
-    _injection(eta)
-    return math.asin((gm1 * eta / 4) / math.hypot(gm5, gm1))
+    return _theta(gm1, gm5, injection_radius(gm1, eta))
+
+
+def _theta(gm1, gm5, radius):
+    return math.asin(_radius(gm1, gm5, radius) / math.hypot(gm5, gm1))
 
 
 def f_osc(gm1, gm5, ro, cl):
@@ -50,8 +66,12 @@ def nsom(gm5, ro):
 # LOCKING EDGES
 def phase_limits(gm1, gm5, ro, cl, eta):
     """f_PL and f_PH of equation (2). f_PH is infinite once alpha0 + theta_max reaches 90 degrees."""
+    return _phase_limits(gm1, gm5, ro, cl, injection_radius(gm1, eta))
+
+
+def _phase_limits(gm1, gm5, ro, cl, radius):
     _positive(ro=ro, cl=cl)
-    alpha, theta = alpha0(gm1, gm5), theta_max(gm1, gm5, eta)
+    alpha, theta = alpha0(gm1, gm5), _theta(gm1, gm5, radius)
     scale = 2 * math.pi * ro * cl
     low = math.tan(alpha - theta) / scale
     high = math.inf if alpha + theta >= math.pi / 2 else math.tan(alpha + theta) / scale
@@ -63,9 +83,12 @@ def amplitude_limits(gm1, gm5, ro, cl, eta):
 
     The letter's text calls these the amplitude-limited edges, although its typeset equation (1)
     carries the subscripts PL and PH."""
-    _positive(gm1=gm1, gm5=gm5, ro=ro, cl=cl)
-    _injection(eta)
-    radius_squared = (gm1 * eta / 4) ** 2 - (gm5 - 1 / ro) ** 2
+    return _amplitude_limits(gm1, gm5, ro, cl, injection_radius(gm1, eta))
+
+
+def _amplitude_limits(gm1, gm5, ro, cl, radius):
+    _positive(gm1=gm1, gm5=gm5, ro=ro, cl=cl, radius=radius)
+    radius_squared = radius ** 2 - (gm5 - 1 / ro) ** 2
     if radius_squared < 0:
         return None
     half_width = math.sqrt(radius_squared)
@@ -74,8 +97,12 @@ def amplitude_limits(gm1, gm5, ro, cl, eta):
 
 def tangent_projections(gm1, gm5, eta):
     """I_a and I_b: real parts of the upper and lower tangent points P_H and P_L, per volt of output."""
-    alpha, theta = alpha0(gm1, gm5), theta_max(gm1, gm5, eta)
-    tangent = math.sqrt((gm5 ** 2 + gm1 ** 2) - (gm1 * eta / 4) ** 2)
+    return _tangent_projections(gm1, gm5, injection_radius(gm1, eta))
+
+
+def _tangent_projections(gm1, gm5, radius):
+    alpha, theta = alpha0(gm1, gm5), _theta(gm1, gm5, radius)
+    tangent = math.sqrt((gm5 ** 2 + gm1 ** 2) - radius ** 2)
     return tangent * math.cos(alpha + theta), tangent * math.cos(alpha - theta)
 
 
@@ -112,11 +139,17 @@ class LockingRange:
 
 def locking_range(gm1, gm5, ro, cl, eta):
     """The range that the tank's conductance 1/RO selects among the three cases of the letter."""
+    return range_for_injection(gm1, gm5, ro, cl, injection_radius(gm1, eta))
+
+
+def range_for_injection(gm1, gm5, ro, cl, radius):
+    """locking_range with the injected current per volt of output given as it is measured, in siemens,
+    in place of the letter's gm1 eta / 4."""
     _positive(ro=ro)
     conductance = 1 / ro
-    projection_high, projection_low = tangent_projections(gm1, gm5, eta)
-    f_pl, f_ph = phase_limits(gm1, gm5, ro, cl, eta)
-    amplitude = amplitude_limits(gm1, gm5, ro, cl, eta)
+    projection_high, projection_low = _tangent_projections(gm1, gm5, radius)
+    f_pl, f_ph = _phase_limits(gm1, gm5, ro, cl, radius)
+    amplitude = _amplitude_limits(gm1, gm5, ro, cl, radius)
     if conductance < projection_high:
         return LockingRange(f_pl, f_ph, "PL-PH")
     if amplitude is None:
@@ -125,6 +158,15 @@ def locking_range(gm1, gm5, ro, cl, eta):
     if conductance <= projection_low:
         return LockingRange(f_pl, f_ah, "PL-AH")
     return LockingRange(f_al, f_ah, "AL-AH")
+
+
+def least_injection(gm1, gm5, ro, cl):
+    """(injection in S/V, output Hz) where the amplitude window of an NSOM latch first opens: the
+    circle's radius reaches |gm5 - 1/RO| at omega CL = gm1. None in SOM, which has no such tip."""
+    _positive(gm1=gm1, cl=cl)
+    if not nsom(gm5, ro):
+        return None
+    return 1 / ro - gm5, gm1 / (2 * math.pi * cl)
 
 
 # KIT DEVICES AT A CORNER

@@ -125,6 +125,29 @@ def test_prediction_starts_at_the_letters_minimum_swing():
     assert rows[0][0] == pytest.approx(0.6 * phasor.injection_ratio(LETTER.gmb, LETTER.idc, tip), abs=1.5e-3)
 
 
+def test_prediction_takes_a_measured_injection():
+    letter = phasor.injection_radius(LETTER.gm1, 1.0)
+    assert divider_lr.predicted_edges(LETTER, 1.0, 0.6, [0.6], injection=letter) == divider_lr.predicted_edges(LETTER, 1.0, 0.6, [0.6])
+    doubled = divider_lr.predicted_edges(LETTER, 1.0, 0.3, [0.6], injection=letter)[0]
+    expected = phasor.range_for_injection(LETTER.gm1, LETTER.gm5, LETTER.ro, LETTER.cl, 2 * letter)
+    assert doubled[1:] == pytest.approx((expected.input_low_hz, expected.input_high_hz))
+    # eta still caps the swing where the injection is given
+    assert divider_lr.predicted_edges(LETTER, 1.0, 0.6, [1.19, 1.21], injection=letter / 4) == []
+    with pytest.raises(ValueError):
+        divider_lr.predicted_edges(LETTER, 1.0, 0.6, [0.6], injection=-letter)
+
+
+def test_least_swing_is_the_letters_tip():
+    vpp, input_hz = divider_lr.least_swing(LETTER, phasor.injection_radius(LETTER.gm1, 1.0), 0.6)
+    assert vpp == pytest.approx(0.4877, abs=5e-4)
+    # omega CL = gm1 at the output, 22.48 GHz
+    assert input_hz == pytest.approx(2 * 22.476e9, rel=1e-3)
+    half, _ = divider_lr.least_swing(LETTER, phasor.injection_radius(LETTER.gm1, 2.0), 0.6)
+    assert half == pytest.approx(vpp / 2)
+    som = phasor.SmallSignal(**{**vars(LETTER), "gm5": 2 / LETTER.ro})
+    assert divider_lr.least_swing(som, 1e-4, 0.6) is None
+
+
 def test_prediction_stops_at_the_largest_eta():
     rows = divider_lr.predicted_edges(LETTER, 1.0, 0.6, [1.19, 1.21])
     assert [row[0] for row in rows] == [1.19]
@@ -238,7 +261,7 @@ def test_a_frequency_that_never_divides_is_in_the_table():
 
 
 def test_a_frequency_that_never_divides_is_plotted():
-    figure = divider_lr.draw(RESULTS, {"tt": [], "ss": []}, ["tt", "ss"], "schematic", "test run", (0.6, 1.5))
+    figure = divider_lr.draw(RESULTS, {"tt": {}, "ss": {}}, ["tt", "ss"], "schematic", "test run", (0.6, 1.5))
     lines = {line.get_label(): line for line in figure.axes[0].get_lines()}
     pyplot.close(figure)
     assert list(lines["tt: no division at 1.2 Vpp"].get_xdata()) == [0.2]
@@ -247,8 +270,20 @@ def test_a_frequency_that_never_divides_is_plotted():
     assert "ss: no division at 1.2 Vpp" not in lines
 
 
+def test_both_models_are_drawn():
+    rows = divider_lr.predicted_edges(LETTER, 1.0, 0.6, np.linspace(0.5, 1.2, 20))
+    figure = divider_lr.draw(RESULTS, {"tt": {divider_lr.LARGE: rows, divider_lr.SMALL: rows[:4]}, "ss": {}},
+                             ["tt", "ss"], "schematic", "test run", (0.6, 1.5))
+    lines = {line.get_label(): line for line in figure.axes[0].get_lines()}
+    pyplot.close(figure)
+    assert len(lines["tt: phasor model, large-signal values"].get_xdata()) == 2 * len(rows)
+    assert len(lines["tt: phasor model, small-signal values"].get_xdata()) == 8
+    assert not any(label.startswith("ss: phasor") for label in lines)
+
+
 def test_plot_size(tmp_path):
-    predictions = {"tt": divider_lr.predicted_edges(LETTER, 1.0, 0.6, np.linspace(0.3, 1.2, 50)), "ss": []}
+    rows = divider_lr.predicted_edges(LETTER, 1.0, 0.6, np.linspace(0.3, 1.2, 50))
+    predictions = {"tt": {divider_lr.LARGE: rows, divider_lr.SMALL: rows[5:]}, "ss": {divider_lr.LARGE: [], divider_lr.SMALL: []}}
     out = divider_lr.plot(RESULTS, predictions, ["tt", "ss"], "schematic", "test run", tmp_path / "lr.png", (0.6, 1.5))
     assert image.imread(out).shape[:2] == (500, 800)
     assert out.stat().st_size < 100e3

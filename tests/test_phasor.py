@@ -98,6 +98,31 @@ def test_weak_injection_in_nsom_has_no_range():
         phasor.locking_range(GM1, GM5, RO, CL, 0.5)
 
 
+# MEASURED INJECTION
+def test_measured_injection_matches_eta():
+    radius = phasor.injection_radius(GM1, 1.0)
+    assert radius == pytest.approx(0.4925e-3)
+    assert phasor.range_for_injection(GM1, GM5, RO, CL, radius) == phasor.locking_range(GM1, GM5, RO, CL, 1.0)
+    # an injection above 2 Idc's worth is allowed when it is measured
+    wide = phasor.range_for_injection(GM1, GM5, RO, CL, 2 * phasor.injection_radius(GM1, 2.0))
+    assert wide.low_hz < phasor.locking_range(GM1, GM5, RO, CL, 2.0).low_hz
+
+
+def test_injection_that_reaches_the_origin_raises():
+    with pytest.raises(ValueError):
+        phasor.range_for_injection(GM1, GM5, RO, CL, 1.01 * math.hypot(GM1, GM5))
+    with pytest.raises(ValueError):
+        phasor.range_for_injection(GM1, GM5, RO, CL, 0.0)
+
+
+def test_least_injection_is_the_amplitude_tip():
+    needed, output_hz = phasor.least_injection(GM1, GM5, RO, CL)
+    assert needed == pytest.approx(1 / RO - GM5)
+    assert output_hz == pytest.approx(22.476e9, rel=1e-3)
+    assert phasor.amplitude_limits(GM1, GM5, RO, CL, 4 * needed / GM1 * 0.999) is None
+    assert phasor.least_injection(GM1, 2 / RO, RO, CL) is None
+
+
 # INVALID INPUT
 @pytest.mark.parametrize("value", [0.0, -1e-3, math.nan, math.inf, "1e-3", None])
 def test_bad_conductance_raises(value):
