@@ -199,6 +199,13 @@ def predicted_edges(point, eta, reference_vpp, swings_vpp, injection=None):
     return rows
 
 
+def needed_injection(point, input_hz):
+    """Injected current per volt of output that the model needs to divide at input_hz: the distance
+    from the circle's centre (gm5, gm1) to the tank's admittance 1/RO + j omega CL."""
+    omega = 2 * math.pi * input_hz / 2
+    return abs(complex(1 / point.ro - point.gm5, omega * point.cl - point.gm1))
+
+
 def least_swing(point, injection, reference_vpp):
     """(swing, input Hz) where the model's range opens, with the injection in proportion to the swing;
     None when the latch is in SOM."""
@@ -350,7 +357,9 @@ def main():
               f" divider's currents {effective.run_capacitance * 1e15:.2f} fF; eta = {effective.eta:.3f},"
               f" Idc = {effective.idc * 1e6:.1f} uA, |V_O| = {effective.output_volts:.3f} V at {latch_values.RUN_GHZ:g} GHz, {reference} Vpp")
         print(f"{name}: injection {effective.injected * 1e6:.1f} uS measured (I_Db), {effective.letter_injection * 1e6:.1f} uS"
-              f" as gm1 eta / 4, {effective.clock_driven * 1e6:.1f} uS with the load's clock-driven current")
+              f" as gm1 eta / 4, {effective.clock_driven * 1e6:.1f} uS with the load's clock-driven current;"
+              f" the model needs {needed_injection(effective, latch_values.RUN_GHZ * 1e9) * 1e6:.1f} uS to divide"
+              f" at {latch_values.RUN_GHZ:g} GHz")
         for model, (values_, injection) in models.items():
             tip = least_swing(values_, injection, reference)
             text = "none (SOM)" if tip is None else f"{tip[0]:.3f} Vpp at {tip[1] / 1e9:.2f} GHz (eta {effective.eta * tip[0] / reference:.2f})"

@@ -64,6 +64,8 @@ def elements(text, name="divider"):
             if "=" in word:
                 break
             words.append(word.lower())
+        if len(words) < 3:
+            raise RoleError(f"cannot read the element line {line[:60]!r}")
         kind = words[0][0]
         if kind == "x":
             nets, model = tuple(words[1:-1]), words[-1]
@@ -81,7 +83,7 @@ def elements(text, name="divider"):
 
 
 def is_capacitor(element):
-    name, _, model = element
+    _, _, model = element
     return model == "c" or "cap" in model
 
 
@@ -115,9 +117,8 @@ def latch_roles(text, node, opposite, other=OTHER, supply=SUPPLY):
     for device in devices:
         if node not in device.channel:
             continue
-        drain, gate, source, body = device.nets
-        far = (device.channel - {node}) or {node}
-        far = far.pop()
+        _, gate, _, body = device.nets
+        far = next(iter(device.channel - {node}), node)
         if device.kind == "p" and far == supply and body == supply and gate == opposite:
             xcpp.append(device)
         elif device.kind == "p" and far == supply and body == supply and gate not in ports:
@@ -289,3 +290,57 @@ def _port_responses(path):
         raise spicerun.SimulationError(f"{path}: expected {AC_POINTS} rows of 12 columns, found {data.shape}")
     voltage = [data[0, 3 * k + 1] + 1j * data[0, 3 * k + 2] for k in range(4)]
     return voltage[0] - voltage[1], voltage[2] - voltage[3]
+
+
+def main():
+    import argparse
+    import os
+    import time
+
+    import divider_lr
+
+    parser = argparse.ArgumentParser(description="The phasor model's values of the divider at one corner, swing and frequency")
+    parser.add_argument("netlist", help="divider netlist, schematic or extracted")
+    parser.add_argument("--corner", default="tt", help=f"corner of {divider_lr.LIMITS.name}")
+    parser.add_argument("--swing", type=float, default=divider.SWING_DIFF_PP, help="differential clock swing (Vpp)")
+    parser.add_argument("--ghz", type=float, default=RUN_GHZ, help="input frequency of the running divider")
+    parser.add_argument("--folder", default=str(spicerun.ROOT / "build/latch-values"))
+    args = parser.parse_args()
+    started = time.process_time()
+
+    settings = divider_lr.corner_settings(args.corner)
+    divider_lr.enter_corner(settings)
+    folder = Path(args.folder) / f"{args.corner}_{args.swing:.3f}vpp_{args.ghz:.3f}ghz"
+    probe = Probe(folder, Path(args.netlist).resolve(), swing_pp=args.swing, run_ghz=args.ghz)
+    cl, admittance, point = probe.node_capacitance()
+    values, _ = probe.running_values(cl)
+    print(f"netlist = {divider_lr.checked_netlist(args.netlist)}")
+    print(f"cl_ff = {cl * 1e15:.2f}")
+    print(f"node_conductance_us = {admittance.real * 1e6:.1f}")
+    print(f"run_cl_ff = {values.run_capacitance * 1e15:.2f}")
+    for name, found in (("large", values), ("small", point)):
+        print(f"{name}_gm1_us = {found.gm1 * 1e6:.1f}")
+        print(f"{name}_gm5_us = {found.gm5 * 1e6:.2f}")
+        print(f"{name}_ro_kohm = {found.ro / 1e3:.2f}")
+    print(f"eta = {values.eta:.3f}")
+    print(f"idc_ua = {values.idc * 1e6:.1f}")
+    print(f"output_v = {values.output_volts:.3f}")
+    print(f"injected_us = {values.injected * 1e6:.1f}")
+    print(f"clock_driven_us = {values.clock_driven * 1e6:.1f}")
+    print(f"needed_us = {divider_lr.needed_injection(values, args.ghz * 1e9) * 1e6:.1f}")
+    tip = divider_lr.least_swing(values, values.injected, args.swing)
+    if tip is None:
+        print("large-signal values are in SOM: no least swing")
+    else:
+        print(f"least_vpp = {tip[0]:.3f}")
+        print(f"least_vpp_input_ghz = {tip[1] / 1e9:.3f}")
+    children = os.times()
+    print(f"cpu_s = {time.process_time() - started + children.children_user + children.children_system:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, OSError, ValueError) as error:
+        print(f"latch values failed: {error}", file=sys.stderr)
+        sys.exit(1)

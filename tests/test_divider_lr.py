@@ -148,6 +148,15 @@ def test_least_swing_is_the_letters_tip():
     assert divider_lr.least_swing(som, 1e-4, 0.6) is None
 
 
+def test_needed_injection_meets_the_amplitude_edges():
+    # at the letter's f_AH for eta = 1 the tank's admittance lies on the circle of radius gm1 / 4
+    _, high = phasor.amplitude_limits(LETTER.gm1, LETTER.gm5, LETTER.ro, LETTER.cl, 1.0)
+    assert divider_lr.needed_injection(LETTER, 2 * high) == pytest.approx(phasor.injection_radius(LETTER.gm1, 1.0), rel=1e-9)
+    # at the circle's centre frequency only the loss is left
+    centre = LETTER.gm1 / (2 * math.pi * LETTER.cl)
+    assert divider_lr.needed_injection(LETTER, 2 * centre) == pytest.approx(1 / LETTER.ro - LETTER.gm5)
+
+
 def test_prediction_stops_at_the_largest_eta():
     rows = divider_lr.predicted_edges(LETTER, 1.0, 0.6, [1.19, 1.21])
     assert [row[0] for row in rows] == [1.19]
