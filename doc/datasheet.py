@@ -777,8 +777,9 @@ PLOTS = [
      "The model bench's estimate by source at ss from the CI run of commit 335488d, a model estimate from the "
      "schematic's simulated device noise, drawn by `benches/plot_phase_noise.py`."),
     ("divider_lr.png", "Divider sensitivity",
-     "`make divider-lr` at commit 2ec77ad on the extracted layout at tt and ss, over the phasor model's locking "
-     "range from the schematic's small-signal values."),
+     "`make divider-lr` at commit 527a40e on the extracted layout at tt and ss, over the phasor model's locking "
+     "range with the loaded node, from the running divider's large-signal values (solid) and from the devices' "
+     "small-signal values (dashed)."),
     ("divider_layout.png", "Divider layout",
      "The drawn divider, `build/layout/divider.gds` from `layout/divider.tcl`, drawn by `layout/plot_layout.py` "
      "(`make layout-plot`)."),

@@ -107,7 +107,22 @@ The settling runs use bench models and did not move. The ten transistor cycles c
 
 ![Divider sensitivity](doc/plots/divider_lr.png)
 
-The layout plot is `build/layout/divider.gds` drawn by `layout/plot_layout.py` (`make layout-plot`). The sensitivity plot is `make divider-lr` at commit 2ec77ad: the least differential sine that still divides by the bench's lock rule, at ten input frequencies, on the extracted netlist at tt and at ss (process, supply and temperature only; the resistor and capacitor corners are not applied outside signoff), over the phasor model's locking range from the schematic's small-signal values. The extracted divider needs at most 0.41 Vpp across 0.6 to 1.5 GHz at both corners, against the bench's 0.6 Vpp, and stops dividing at 3 GHz at ss even at 1.2 Vpp. The phasor model's least swing (0.27 Vpp at tt, 0.35 Vpp at ss) is close to the simulated one (0.30 and 0.32 Vpp), but it falls at 9.3 to 9.6 GHz at tt and 6.9 GHz at ss, where the simulation has it at 1.2 to 1.5 GHz and at 0.6 to 1.2 GHz. The model is fed the schematic's node capacitance and knows nothing of the outputs' wiring or of outbuf's load.
+The layout plot is `build/layout/divider.gds` drawn by `layout/plot_layout.py` (`make layout-plot`). The sensitivity plot is `make divider-lr LR_WORKERS=2` at commit 527a40e (728 CPU-seconds, 105 runs): the least differential sine that still divides by the bench's lock rule, at ten input frequencies, on the extracted netlist at tt and at ss (process, supply and temperature only; the resistor and capacitor corners are not applied outside signoff). The extracted divider needs at most 0.41 Vpp across 0.6 to 1.5 GHz at both corners, against the bench's 0.6 Vpp, and stops dividing at 3 GHz at ss even at 1.2 Vpp. Over it lies the phasor model of the reference letter (Section III), fed from the same extracted netlist. Its CL is the loaded output node, from an AC run of the divider in the divider bench with the other latch's outputs held: 36.8 fF at tt and 35.8 fF at ss with outbuf, the kit inverters, the other latch's gates and the wiring on it, where the earlier prediction had the devices' own capacitance alone, without the 11.6 to 12.8 fF of wiring or outbuf's input. The solid curves take gm1, gm5, RO and the injected current I_Db from the fundamentals of the device currents while the divider divides at 1 GHz and 0.6 Vpp (defined in `model/large_signal.py`); the dashed curves take the devices' small-signal values with both clocks at their common mode. Both take eta from the running divider, in proportion to the swing.
+
+| Least swing | tt | ss |
+|---|---|---|
+| Simulated, extracted layout | 0.30 Vpp at 1.2 and 1.5 GHz | 0.32 Vpp at 0.6 and 1.2 GHz |
+| Model, large-signal values of the extracted layout | 0.67 Vpp at 0.73 GHz | 0.34 Vpp at 0.75 GHz |
+| Model, small-signal values of the extracted layout | 0.27 Vpp at 1.30 GHz | 0.23 Vpp at 1.11 GHz |
+| Earlier model, schematic small-signal values and device capacitance (commit 2ec77ad) | 0.27 Vpp at 9.3 to 9.6 GHz | 0.35 Vpp at 6.9 GHz |
+
+With the loaded node the model's least swing moves from 6.9 to 9.6 GHz into the band asked of the divider. At ss the large-signal model meets the simulated least swing within 5 %. At tt it asks 2.2 times too much, and at both corners its range is far narrower than the simulated curve, which stays at or below 0.55 Vpp from 0.2 to 1.5 GHz. The gap that remains has three causes, none of which the letter's linear model carries:
+
+- The effective values depend on the swing. Measured in the same way at 0.4 and 0.8 Vpp (`python3 benches/latch_values.py build/extracted/divider.spice --corner tt --swing 0.4`, commit 527a40e, about 11 CPU-seconds a run), gm1 is 107 and 71 µS (84 µS at 0.6 Vpp) and 1/RO is 36 and 101 µS (61 µS) at tt, and the least swing predicted from those runs is 0.27 and 1.54 Vpp (0.17 and 0.63 Vpp at ss). Near the least swing the outputs swing less (0.12 V at 0.4 Vpp against 0.23 V at 0.6 Vpp, tt) and the values move towards their small-signal ones, which is why the dashed curve lands closer at tt.
+- The clock modulates the load as well as the tail. In the run at 1 GHz the model needs 55.8 µS of injected current per volt of output to divide at tt. The pair gives 41.4 µS, and the load's clock-driven current brings it to 53.4 µS, but the letter's model has no term for the load. At ss the pair alone gives 37.4 µS against 34.8 µS needed. The letter's own injection term, gm1 eta / 4 (26.8 µS at tt), is that of a square-law pair, and this pair switches fully.
+- Below about 0.6 GHz the latch holds its state between sensing phases, so the simulated curve stays flat down to 0.2 GHz, while the phasor model, a linear tank at one frequency, loses its range below its centre at omega CL = gm1.
+
+The running divider's device currents imply 31.2 fF (tt) and 30.6 fF (ss) on the node, 15 % below the AC figure.
 
 ## The closed loop
 
@@ -182,7 +197,7 @@ Other targets:
 | `make layout` | draws the divider with `layout/divider.tcl` in Magic (`build/layout/divider.gds`, about a second) |
 | `make extract` | the divider's extracted netlist, `build/extracted/divider.spice`, by `signoff extract` (seconds) |
 | `make layout-plot` | the layout plot, `doc/plots/divider_layout.png` (seconds) |
-| `make divider-lr` | the extracted divider's sensitivity (least differential sine that divides, 0.2 to 3 GHz) at tt and ss over the phasor model's locking range, in `doc/plots/divider_lr.png` (826 CPU-seconds, 101 runs, four at a time) |
+| `make divider-lr` | the extracted divider's sensitivity (least differential sine that divides, 0.2 to 3 GHz) at tt and ss, over the phasor model's locking range with the loaded node, from the running divider's large-signal values and from small-signal ones, in `doc/plots/divider_lr.png` and `build/divider-lr/phasor_values.csv` (728 CPU-seconds, 105 runs; `LR_WORKERS`, 4 by default, sets the simulations at once) |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd (`benches/flow.py`, `flow/`): worst setup and hold slack over the slow and fast corners with a 5 % derate, routing violations and the flow's power estimate, in `build/flow` (about 21 CPU-minutes, three threads) |
 | `make datasheet` | writes `doc/datasheet.md` from the last sign-off reports (`build/signoff/*/report.json`, or `THIQUAD_REPORT`, `DIVIDER_REPORT` and `DATASHEET_RUN` for another run's) and the long runs recorded in `doc/records/long_runs.toml` (a second) |
 | `make mismatch-sweep` | the quad bench with its trim over `SAMPLES` (100) fixed-seed mismatch samples at sf, the corner nearest the duty limit: count, mean, sigma, worst and misses of the trimmed quadrature and the I and Q duty, `build/mismatch-sweep/mismatch_sweep.csv` and `doc/plots/mismatch_sweep.png`; fails unless every sample meets the limits; about 110 CPU-seconds a sample, three at a time; not run yet at 100 samples (`SAMPLES=2`, with the nominal sf run that signoff adds, took 323 CPU-seconds) |
