@@ -63,7 +63,7 @@ SENSE_HOLD = 3e-9
 INJECTION_GHZ = 1.2
 INJECTION_CYCLES = 30
 
-# Transistor copy of sky130_fd_sc_hd__inv_2, the load on ib and qb in the analog top
+# Transistor copy of sky130_fd_sc_hd__inv_2, the stand-in for fbdiv's clock input on fbtap
 INV2_LOAD = """.subckt inv2_load a y vdd vss
 x0 y a vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 x1 vdd a y vdd sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
@@ -80,7 +80,7 @@ XCPP = f"@m.xdiv.xm6_1.{PFET}"     # drain on ib, gate on i
 XCPP_GATE = f"@m.xdiv.xm5_1.{PFET}"  # gate on ib
 NEXT_PAIR = f"@m.xdiv.xm2_2.{NFET}"  # gate on ib
 TAIL = f"@m.xdiv.xmb_1.{NFET}"
-INV2_GATES = [f"@m.xloadib.x0.{NFET}", f"@m.xloadib.x1.{PFET}_hvt", f"@m.xloadib.x2.{NFET}", f"@m.xloadib.x3.{PFET}_hvt"]
+BUFFER_GATES = [f"@m.xbuf.xmnib0.{NFET}", f"@m.xbuf.xmpib0.{PFET}"]  # outbuf's first stage behind its coupling capacitor on ib
 DEVICE_VALUE = re.compile(rf"^(@\S+\[\w+\])\s*=\s*({spicerun.NUMBER})", re.M)
 
 
@@ -273,9 +273,7 @@ class Bench:
             f"rck cks ck {SOURCE_OHMS}",
             f"rckb ckbs ckb {SOURCE_OHMS}",
             "xdiv vdd_divider 0 ck ckb i ib q qb divider",
-            "xbuf vdd 0 i q out_i out_q fbtap outbuf",
-            "xloadib ib ibl vdd 0 inv2_load",
-            "xloadqb qb qbl vdd 0 inv2_load",
+            "xbuf vdd 0 i ib q qb out_i out_q fbtap outbuf",
             "xfb fbtap fbl vdd 0 inv2_load",
             "xspinei out_i spine",
             "xspineq out_q spine",
@@ -386,7 +384,7 @@ class Bench:
                    f"vckb ckbs 0 pwl(0 {middle} {ramp} {middle} {2 * SENSE_RAMP:.3e} {middle - amplitude})"]
         quantities = {PAIR: ("gm", "gds", "cgdo", "capbd"), LOAD: ("gds", "cgdo", "capbd"),
                       XCPP: ("gm", "gds", "cgdo", "capbd"), XCPP_GATE: ("cgg",), NEXT_PAIR: ("cgg",),
-                      TAIL: ("gm", "id"), **{gate: ("cgg",) for gate in INV2_GATES}}
+                      TAIL: ("gm", "id"), **{gate: ("cgg",) for gate in BUFFER_GATES}}
         saves = [f"{device}[{quantity}]" for device, names in quantities.items() for quantity in names]
         text = self.deck(sources, f"tran 5p {SENSE_HOLD:.4e}", ["v(xdiv.gt1)"], saves=saves)
         time_, columns = self.simulate("sense", text, 1 + len(saves))

@@ -100,7 +100,7 @@ def _reference(lines, vdd):
 
 
 SUPPLIES = ("vdd_dco", "vdd_clk", "vdd_div", "vdd_buf", "vdd_det")
-CHAIN_VECTORS = ["v(ck)", "v(ckb)", "v(ckt)", "v(ckbt)", "v(i)", "v(q)", "v(xout.ai)", "v(xout.aq)", "v(out_i)", "v(out_q)"]
+CHAIN_VECTORS = ["v(ck)", "v(ckb)", "v(ckt)", "v(ckbt)", "v(i)", "v(ib)", "v(q)", "v(qb)", "v(out_i)", "v(out_q)"]
 DCO_NETS = [f"c{k}" for k in range(COARSE_BITS - 1, -1, -1)] + [f"f{k}" for k in range(FINE_BITS - 1, -1, -1)]
 TRIM_NETS = [f"t{k}" for k in range(TRIM_BITS - 1, -1, -1)]
 
@@ -133,9 +133,7 @@ def chain_deck(corner):
               "xsplit vdd_clk vss vtop ring ck ckb splitter",
               f"xskew vdd_clk vss ck ckb {' '.join(TRIM_NETS)} ckt ckbt skew_adj",
               "xdiv vdd_div vss ckt ckbt i ib q qb divider",
-              "xloadib ib vss vss vlogic vlogic ibload sky130_fd_sc_hd__inv_2",
-              "xloadqb qb vss vss vlogic vlogic qbload sky130_fd_sc_hd__inv_2",
-              "xout vdd_buf vss i q out_i out_q fbtap outbuf",
+              "xout vdd_buf vss i ib q qb out_i out_q fbtap outbuf",
               "xloadfb fbtap vss vss vlogic vlogic fbload sky130_fd_sc_hd__inv_2",
               "xspinei out_i spine",
               "xspineq out_q spine"]
@@ -263,7 +261,7 @@ class Chain:
         width = 1 + len(self.vectors)
         if data.ndim != 2 or data.shape[1] != width:
             raise BenchError(f"{self.folder / 'chain.txt'}: expected {width} columns, found {data.shape}")
-        names = [vector[2:-1].replace("xout.", "") for vector in CHAIN_VECTORS] + list(SUPPLIES)
+        names = [vector[2:-1] for vector in CHAIN_VECTORS] + list(SUPPLIES)
         return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
 
     def close(self):
@@ -412,25 +410,39 @@ def measure_windows(time, waves, windows, vdd, tolerant=False):
 
 
 def buffer_delays(time, waves, start, stop, vdd):
-    """Rise and fall delays of each buffer chain, and the duty of each divider output at its mid-swing.
+    """Rise and fall delays of each buffer chain, and the duty of each divider output.
 
-    The delays run from the chain's coupled input node, at its mean level where the first stage
-    switches, to the pin at vdd/2. Taken from the divider output instead, they would also hold the
-    coupling's pull of the duty towards 50 %.
+    The delays run from the divider's differential crossing (i - ib or q - qb through zero) to the
+    pin at vdd/2, in the same direction. The divider's duty is given at that crossing and at each
+    output's own mid-swing.
     """
+    missing = [name for name in ("i", "ib", "q", "qb", "out_i", "out_q") if name not in waves]
+    if missing:
+        raise BenchError(f"no waveform of {', '.join(missing)} for the buffer delays")
     window = (time >= start) & (time <= stop)
     period = 2 / TARGET_DCO_HZ
     found = {}
-    for source, coupled, pin in (("i", "ai", "out_i"), ("q", "aq", "out_q")):
-        middle = float(np.mean(waves[coupled][window]))
+    for source, complement, pin in (("i", "ib", "out_i"), ("q", "qb", "out_q")):
+        difference = waves[source] - waves[complement]
+        outputs = {rising: quadrature.crossings(time, waves[pin], vdd / 2, rising) for rising in (True, False)}
         for rising, name in ((True, "rise"), (False, "fall")):
-            inputs = _inside(quadrature.crossings(time, waves[coupled], middle, rising), start, stop)
-            outputs = quadrature.crossings(time, waves[pin], vdd / 2, rising)
-            found[f"{pin}_{name}"] = float(np.mean(quadrature.edge_delays(inputs, outputs, period)))
+            inputs = _inside(quadrature.crossings(time, difference, 0.0, rising), start, stop)
+            found[f"{pin}_{name}"] = float(np.mean(quadrature.edge_delays(inputs, outputs[rising], period)))
+
         level = 0.5 * (waves[source][window].min() + waves[source][window].max())
         rows = quadrature.waveform_pulses(time[window], waves[source][window], level)
         found[f"divider_duty_{source}"] = float(np.mean(quadrature.duty_cycles(rows)))
+        rows = quadrature.waveform_pulses(time[window], difference[window], 0.0)
+        found[f"divider_differential_duty_{source}"] = float(np.mean(quadrature.duty_cycles(rows)))
     return found
+
+
+def delay_difference(delays):
+    """Rise delay against fall delay of the worse chain (s)."""
+    try:
+        return max(abs(delays[f"{pin}_rise"] - delays[f"{pin}_fall"]) for pin in ("out_i", "out_q"))
+    except KeyError as error:
+        raise BenchError(f"no {error.args[0]} delay for the buffer's delay difference") from None
 
 
 def edge_shape(time, voltage, start, stop, rising, level):
@@ -889,8 +901,7 @@ def main():
     })
     figures.update({f"{name}_ps": value * 1e12 for name, value in delays.items() if name.startswith("out_")})
     figures.update({f"{name}_pct": 100 * value for name, value in delays.items() if name.startswith("divider_")})
-    figures["outbuf_delay_diff_ps"] = 1e12 * max(abs(delays["out_i_rise"] - delays["out_i_fall"]),
-                                                 abs(delays["out_q_rise"] - delays["out_q_fall"]))
+    figures["outbuf_delay_diff_ps"] = 1e12 * delay_difference(delays)
     figures.update({f"power_{name[4:]}_mw": value * 1e3 for name, value in neutral["power"].items()})
     figures["cpu_s"] = cpu_seconds() - start_cpu
     for name, value in figures.items():

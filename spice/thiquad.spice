@@ -22,10 +22,7 @@ xskew vdd vss ck ckb t6 t5 t4 t3 t2 t1 t0 ckt ckbt skew_adj
 
 * QUADRATURE DIVIDER AND OUTPUTS
 xdiv vdd vss ckt ckbt i ib q qb divider
-* ib and qb carry the same load as i and q see at the output buffer
-xloadib ib vss vss vdd vdd ibload sky130_fd_sc_hd__inv_2
-xloadqb qb vss vss vdd vdd qbload sky130_fd_sc_hd__inv_2
-xout vdd vss i q out_i out_q fbtap outbuf
+xout vdd vss i ib q qb out_i out_q fbtap outbuf
 
 * FEEDBACK AND PHASE DETECTION
 xfbdiv vdd vss fbtap m3 m2 m1 m0 fb fbdiv

@@ -242,7 +242,7 @@ def test_loads_missing_from_signoffs_netlist_come_from_their_schematics(tmp_path
 def test_a_cell_in_signoffs_netlist_is_not_included_twice(tmp_path, monkeypatch):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* models\n")
-    netlist.write_text(".SUBCKT Divider vdd vss ck ckb i ib q qb\n.ends\n.subckt outbuf vdd vss i q oi oq fb\n.ends\n")
+    netlist.write_text(".SUBCKT Divider vdd vss ck ckb i ib q qb\n.ends\n.subckt outbuf vdd vss i ib q qb oi oq fb\n.ends\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert divider.spicerun.header_lines(["divider", "outbuf"]) == [f".include {header}", f".include {netlist}"]

@@ -89,6 +89,77 @@ def test_division_check():
         quad.check_division(slow, dco, "out_i")
 
 
+# BUFFER DELAYS
+
+PERIOD = 1 / 600e6
+LOW, HIGH = 0.35, 1.85
+
+
+def periodic(time, knots, shift=0.0):
+    """A waveform that repeats every PERIOD, from (time, value) knots over one period."""
+    times, values = zip(*knots)
+    return np.interp((time - shift) % PERIOD, times, values)
+
+
+def divider_output(time, shift=0.0):
+    # 300 ps rising edge, 100 ps falling edge starting 150 ps after the half period: i - ib then
+    # crosses zero 187.5 ps into each half period, and i is high for 53 % at its mid-swing
+    knots = [(0.0, LOW), (300e-12, HIGH), (PERIOD / 2 + 150e-12, HIGH), (PERIOD / 2 + 250e-12, LOW), (PERIOD, LOW)]
+    return periodic(time, knots, shift)
+
+
+def pin(time, rise_delay, fall_delay, shift=0.0, vdd=1.8):
+    rise, fall = 187.5e-12 + rise_delay, PERIOD / 2 + 187.5e-12 + fall_delay
+    knots = [(0.0, 0.0), (rise - 10e-12, 0.0), (rise + 10e-12, vdd), (fall - 10e-12, vdd), (fall + 10e-12, 0.0), (PERIOD, 0.0)]
+    return periodic(time, knots, shift)
+
+
+def chain_waves(delays=(250e-12, 280e-12, 260e-12, 240e-12)):
+    time = np.arange(0, 10 * PERIOD, 1e-12)
+    quarter = PERIOD / 4
+    waves = {"i": divider_output(time), "ib": divider_output(time, PERIOD / 2),
+             "q": divider_output(time, quarter), "qb": divider_output(time, quarter + PERIOD / 2),
+             "out_i": pin(time, *delays[:2]), "out_q": pin(time, *delays[2:], shift=quarter)}
+    return time, waves
+
+
+def test_buffer_delays_run_from_the_differential_crossing():
+    time, waves = chain_waves()
+    found = quad.buffer_delays(time, waves, 2 * PERIOD, 8 * PERIOD, 1.8)
+    assert found["out_i_rise"] == pytest.approx(250e-12, abs=0.5e-12)
+    assert found["out_i_fall"] == pytest.approx(280e-12, abs=0.5e-12)
+    assert found["out_q_rise"] == pytest.approx(260e-12, abs=0.5e-12)
+    assert found["out_q_fall"] == pytest.approx(240e-12, abs=0.5e-12)
+    for name in ("i", "q"):
+        assert found[f"divider_differential_duty_{name}"] == pytest.approx(0.5, abs=1e-3)
+        assert found[f"divider_duty_{name}"] == pytest.approx(0.53, abs=1e-3)
+    assert quad.delay_difference(found) == pytest.approx(30e-12, abs=1e-12)
+
+
+def test_delay_difference_takes_the_worse_chain_in_either_order():
+    wide, narrow = {"rise": 300e-12, "fall": 250e-12}, {"rise": 260e-12, "fall": 270e-12}
+    for first, second in ((wide, narrow), (narrow, wide)):
+        delays = {f"out_i_{edge}": first[edge] for edge in first} | {f"out_q_{edge}": second[edge] for edge in second}
+        assert quad.delay_difference(delays) == pytest.approx(50e-12)
+    # a fall delay longer than the rise delay counts the same
+    assert quad.delay_difference({"out_i_rise": 250e-12, "out_i_fall": 300e-12,
+                                  "out_q_rise": 1e-10, "out_q_fall": 1e-10}) == pytest.approx(50e-12)
+
+
+def test_buffer_delays_of_missing_or_garbled_waveforms_fail():
+    time, waves = chain_waves()
+    with pytest.raises(quad.BenchError):
+        quad.buffer_delays(time, {name: wave for name, wave in waves.items() if name != "ib"}, 2 * PERIOD, 8 * PERIOD, 1.8)
+    garbled = dict(waves, out_q=np.where(time > 5 * PERIOD, np.nan, waves["out_q"]))
+    with pytest.raises(quadrature.MeasurementError):
+        quad.buffer_delays(time, garbled, 2 * PERIOD, 8 * PERIOD, 1.8)
+    stuck = dict(waves, out_i=np.full(time.size, 1.8))
+    with pytest.raises(quadrature.MeasurementError):
+        quad.buffer_delays(time, stuck, 2 * PERIOD, 8 * PERIOD, 1.8)
+    with pytest.raises(quad.BenchError):
+        quad.delay_difference({"out_i_rise": 1e-10, "out_i_fall": 1e-10, "out_q_rise": 1e-10})
+
+
 # DETECTOR FIT
 
 def first_order(gain, null, tau, span=2.0, rate=0.01, period=1 / 600e6):
