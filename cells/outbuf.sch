@@ -13,15 +13,15 @@ C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=qb}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=out_i}
 C {devices/opin.sym} -400 280 0 0 {name=p8 lab=out_q}
 C {devices/opin.sym} -400 320 0 0 {name=p9 lab=fbtap}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cini model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cini model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=i}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=ai}
-T {about 34 fF, several times the first gate, on each of the four divider outputs alike} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 320 0 0 0 {name=Rbiasi L=27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {about 20 fF, about three times the first gate, on each of the four divider outputs alike. 34 fF left the divider in its common-mode state with full-swing clocks at fs} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 320 0 0 0 {name=Rbiasi L=18 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l3 sig_type=std_logic lab=i1}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l4 sig_type=std_logic lab=ai}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {about 200 kOhm self-bias, so the stage switches at the mean of its input and settles in about 7 ns. At 66 kOhm the current fed back through it upset the divider at 0.4 to 1.0 GHz} 360 40 0 0 0.2 0.2 {}
+T {about 130 kOhm self-bias, so the stage switches at the mean of its input and settles in about 3 ns. At 66 kOhm the current fed back through it upset the divider at 0.4 to 1.0 GHz} 360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MNi0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l6 sig_type=std_logic lab=i1}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l7 sig_type=std_logic lab=ai}
@@ -46,27 +46,27 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 sig_type=std_logic lab=i1}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l20 sig_type=std_logic lab=i2}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l21 sig_type=std_logic lab=vdd}
 T {fanout of about 3} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=MNi2 W=9 L=0.15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=MNi2 W=6 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 -30 0 1 {name=l22 sig_type=std_logic lab=i3}
 C {devices/lab_pin.sym} 1900 0 0 0 {name=l23 sig_type=std_logic lab=i2}
 C {devices/lab_pin.sym} 1940 30 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 0 0 1 {name=l25 sig_type=std_logic lab=vss}
-T {pre-driver, fanout of about 3} 1960 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 0 0 0 {name=MPi2 W=26 L=0.15 nf=13 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pre-driver, fanout of about 4.5, so its own rise and fall difference offsets part of the driver's over the corners} 1960 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 0 0 0 {name=MPi2 W=17 L=0.15 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2260 -30 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l27 sig_type=std_logic lab=i2}
 C {devices/lab_pin.sym} 2260 30 0 1 {name=l28 sig_type=std_logic lab=i3}
 C {devices/lab_pin.sym} 2260 0 0 1 {name=l29 sig_type=std_logic lab=vdd}
-T {pre-driver, fanout of about 3} 2280 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=Cinib model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {pre-driver, fanout of about 4.5, so its own rise and fall difference offsets part of the driver's over the corners} 2280 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=Cinib model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l30 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l31 sig_type=std_logic lab=aib}
-T {about 34 fF, several times the first gate, on each of the four divider outputs alike} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 320 200 0 0 {name=Rbiasib L=27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {about 20 fF, about three times the first gate, on each of the four divider outputs alike. 34 fF left the divider in its common-mode state with full-swing clocks at fs} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 320 200 0 0 {name=Rbiasib L=18 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l32 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l33 sig_type=std_logic lab=aib}
 C {devices/lab_pin.sym} 300 200 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {about 200 kOhm self-bias, so the stage switches at the mean of its input and settles in about 7 ns. At 66 kOhm the current fed back through it upset the divider at 0.4 to 1.0 GHz} 360 240 0 0 0.2 0.2 {}
+T {about 130 kOhm self-bias, so the stage switches at the mean of its input and settles in about 3 ns. At 66 kOhm the current fed back through it upset the divider at 0.4 to 1.0 GHz} 360 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=MNib0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 170 0 1 {name=l35 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l36 sig_type=std_logic lab=aib}
@@ -91,27 +91,27 @@ C {devices/lab_pin.sym} 1580 200 0 0 {name=l48 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l49 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=l50 sig_type=std_logic lab=vdd}
 T {fanout of about 3} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 200 0 0 {name=MNib2 W=9 L=0.15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 200 0 0 {name=MNib2 W=6 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 170 0 1 {name=l51 sig_type=std_logic lab=ib3}
 C {devices/lab_pin.sym} 1900 200 0 0 {name=l52 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 1940 230 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 200 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {pre-driver, fanout of about 3} 1960 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 200 0 0 {name=MPib2 W=26 L=0.15 nf=13 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pre-driver, fanout of about 4.5, so its own rise and fall difference offsets part of the driver's over the corners} 1960 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 200 0 0 {name=MPib2 W=17 L=0.15 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2260 170 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 200 0 0 {name=l56 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 2260 230 0 1 {name=l57 sig_type=std_logic lab=ib3}
 C {devices/lab_pin.sym} 2260 200 0 1 {name=l58 sig_type=std_logic lab=vdd}
-T {pre-driver, fanout of about 3} 2280 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cinq model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {pre-driver, fanout of about 4.5, so its own rise and fall difference offsets part of the driver's over the corners} 2280 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cinq model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l59 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l60 sig_type=std_logic lab=aq}
-T {about 34 fF, several times the first gate, on each of the four divider outputs alike} 40 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 320 400 0 0 {name=Rbiasq L=27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {about 20 fF, about three times the first gate, on each of the four divider outputs alike. 34 fF left the divider in its common-mode state with full-swing clocks at fs} 40 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 320 400 0 0 {name=Rbiasq L=18 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l61 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l62 sig_type=std_logic lab=aq}
 C {devices/lab_pin.sym} 300 400 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {about 200 kOhm self-bias, so the stage switches at the mean of its input and settles in about 7 ns. At 66 kOhm the current fed back through it upset the divider at 0.4 to 1.0 GHz} 360 440 0 0 0.2 0.2 {}
+T {about 130 kOhm self-bias, so the stage switches at the mean of its input and settles in about 3 ns. At 66 kOhm the current fed back through it upset the divider at 0.4 to 1.0 GHz} 360 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 400 0 0 {name=MNq0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 370 0 1 {name=l64 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l65 sig_type=std_logic lab=aq}
@@ -136,27 +136,27 @@ C {devices/lab_pin.sym} 1580 400 0 0 {name=l77 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l78 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l79 sig_type=std_logic lab=vdd}
 T {fanout of about 3} 1640 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 400 0 0 {name=MNq2 W=9 L=0.15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 400 0 0 {name=MNq2 W=6 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 370 0 1 {name=l80 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 1900 400 0 0 {name=l81 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 1940 430 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 400 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {pre-driver, fanout of about 3} 1960 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 400 0 0 {name=MPq2 W=26 L=0.15 nf=13 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pre-driver, fanout of about 4.5, so its own rise and fall difference offsets part of the driver's over the corners} 1960 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 400 0 0 {name=MPq2 W=17 L=0.15 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2260 370 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 400 0 0 {name=l85 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 2260 430 0 1 {name=l86 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 2260 400 0 1 {name=l87 sig_type=std_logic lab=vdd}
-T {pre-driver, fanout of about 3} 2280 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=Cinqb model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {pre-driver, fanout of about 4.5, so its own rise and fall difference offsets part of the driver's over the corners} 2280 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=Cinqb model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l88 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l89 sig_type=std_logic lab=aqb}
-T {about 34 fF, several times the first gate, on each of the four divider outputs alike} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 320 600 0 0 {name=Rbiasqb L=27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {about 20 fF, about three times the first gate, on each of the four divider outputs alike. 34 fF left the divider in its common-mode state with full-swing clocks at fs} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 320 600 0 0 {name=Rbiasqb L=18 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l90 sig_type=std_logic lab=qb1}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l91 sig_type=std_logic lab=aqb}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {about 200 kOhm self-bias, so the stage switches at the mean of its input and settles in about 7 ns. At 66 kOhm the current fed back through it upset the divider at 0.4 to 1.0 GHz} 360 640 0 0 0.2 0.2 {}
+T {about 130 kOhm self-bias, so the stage switches at the mean of its input and settles in about 3 ns. At 66 kOhm the current fed back through it upset the divider at 0.4 to 1.0 GHz} 360 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=MNqb0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 570 0 1 {name=l93 sig_type=std_logic lab=qb1}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l94 sig_type=std_logic lab=aqb}
@@ -181,18 +181,18 @@ C {devices/lab_pin.sym} 1580 600 0 0 {name=l106 sig_type=std_logic lab=qb1}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l107 sig_type=std_logic lab=qb2}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {fanout of about 3} 1640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 600 0 0 {name=MNqb2 W=9 L=0.15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 600 0 0 {name=MNqb2 W=6 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 570 0 1 {name=l109 sig_type=std_logic lab=qb3}
 C {devices/lab_pin.sym} 1900 600 0 0 {name=l110 sig_type=std_logic lab=qb2}
 C {devices/lab_pin.sym} 1940 630 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 600 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {pre-driver, fanout of about 3} 1960 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 600 0 0 {name=MPqb2 W=26 L=0.15 nf=13 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pre-driver, fanout of about 4.5, so its own rise and fall difference offsets part of the driver's over the corners} 1960 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 600 0 0 {name=MPqb2 W=17 L=0.15 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2260 570 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 600 0 0 {name=l114 sig_type=std_logic lab=qb2}
 C {devices/lab_pin.sym} 2260 630 0 1 {name=l115 sig_type=std_logic lab=qb3}
 C {devices/lab_pin.sym} 2260 600 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {pre-driver, fanout of about 3} 2280 640 0 0 0.2 0.2 {}
+T {pre-driver, fanout of about 4.5, so its own rise and fall difference offsets part of the driver's over the corners} 2280 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNci2 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l117 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l118 sig_type=std_logic lab=i2}
@@ -241,7 +241,7 @@ C {devices/lab_pin.sym} 2220 800 0 0 {name=l146 sig_type=std_logic lab=qb2}
 C {devices/lab_pin.sym} 2260 830 0 1 {name=l147 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 2260 800 0 1 {name=l148 sig_type=std_logic lab=vdd}
 T {coupler of about 0.7 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 2280 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MNi3 W=28 L=0.15 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MNi3 W=30 L=0.15 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l149 sig_type=std_logic lab=out_i}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l150 sig_type=std_logic lab=i3}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l151 sig_type=std_logic lab=vss}
@@ -253,7 +253,7 @@ C {devices/lab_pin.sym} 300 1000 0 0 {name=l154 sig_type=std_logic lab=i3}
 C {devices/lab_pin.sym} 340 1030 0 1 {name=l155 sig_type=std_logic lab=out_i}
 C {devices/lab_pin.sym} 340 1000 0 1 {name=l156 sig_type=std_logic lab=vdd}
 T {drives 1 pF of spine, nMOS width set for equal rise and fall delays from the crossing to the pin} 360 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1000 0 0 {name=MNq3 W=28 L=0.15 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1000 0 0 {name=MNq3 W=30 L=0.15 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 970 0 1 {name=l157 sig_type=std_logic lab=out_q}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l158 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 660 1030 0 1 {name=l159 sig_type=std_logic lab=vss}
@@ -265,7 +265,7 @@ C {devices/lab_pin.sym} 940 1000 0 0 {name=l162 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 980 1030 0 1 {name=l163 sig_type=std_logic lab=out_q}
 C {devices/lab_pin.sym} 980 1000 0 1 {name=l164 sig_type=std_logic lab=vdd}
 T {drives 1 pF of spine, nMOS width set for equal rise and fall delays from the crossing to the pin} 1000 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1000 0 0 {name=MNdib W=28 L=0.15 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1000 0 0 {name=MNdib W=30 L=0.15 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 970 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1260 1000 0 0 {name=l166 sig_type=std_logic lab=ib3}
 C {devices/lab_pin.sym} 1300 1030 0 1 {name=l167 sig_type=std_logic lab=vss}
@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 1580 1000 0 0 {name=l170 sig_type=std_logic lab=ib3}
 C {devices/lab_pin.sym} 1620 1030 0 1 {name=l171 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 1000 0 1 {name=l172 sig_type=std_logic lab=vdd}
 T {dummy of the driver's pMOS gate, so the complementary pre-driver is loaded like the true one} 1640 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1000 0 0 {name=MNdqb W=28 L=0.15 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1000 0 0 {name=MNdqb W=30 L=0.15 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 970 0 1 {name=l173 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1900 1000 0 0 {name=l174 sig_type=std_logic lab=qb3}
 C {devices/lab_pin.sym} 1940 1030 0 1 {name=l175 sig_type=std_logic lab=vss}
@@ -373,4 +373,4 @@ C {devices/capa.sym} 0 1600 0 0 {name=Cwire_out_q value=5f m=1}
 C {devices/lab_pin.sym} 0 1570 0 0 {name=l229 sig_type=std_logic lab=out_q}
 C {devices/lab_pin.sym} 0 1630 0 0 {name=l230 sig_type=std_logic lab=vss}
 T {wire estimate} 40 1640 0 0 0.2 0.2 {}
-T {Each pin switches at the crossing of a divider output and its complement. All four outputs are AC coupled into self-biased inverters, and a pair of inverters couples each true chain to its complement after the second stage. A coupler on the first stage would hold the pair against the small swing that the divider gives at 1.5 GHz. Only I and Q drive the spine, and the complementary pre-drivers end in a dummy of the driver's gates. Finger widths keep clear of the kit's pfet_01v8 bins near 1.75 um (W=7 nf=4 and W=6 nf=3), which carry about a tenth of the current of their neighbours.} -400 -160 0 0 0.25 0.25 {}
+T {Each pin switches at the crossing of a divider output and its complement. All four outputs are AC coupled into self-biased inverters, and a pair of inverters couples each true chain to its complement after the second stage. A coupler on the first stage would hold the pair against the small swing that the divider gives at 1.5 GHz. Only I and Q drive the spine, and the complementary pre-drivers end in a dummy of the driver's gates.} -400 -160 0 0 0.25 0.25 {}
