@@ -56,7 +56,7 @@ The CI corners were run with `signoff sim signoff/thiquad.toml quad --corner NAM
 | tt, -40 C | 49.72, 49.63 % | 50.07, 54.08 % | 289.6, 283.8 ps | 295.0, 289.1 ps | 5.88 ps | 6.28 mW | 117 s |
 | tt, 105 C | 50.29, 50.12 % | 50.07, 53.19 % | 300.3, 304.0 ps | 305.0, 307.7 ps | 3.78 ps | 6.50 mW | 120 s |
 
-The duty column is the mean over the window. The `duty` row takes the worst cycle, which reads 49.56 % at sf and at most 0.14 % further from 50 % than the means elsewhere. CPU is the bench's own `cpu_s`.
+The duty column is the mean over the window. The `duty` row takes the worst cycle, which is within 0.02 % of the worse mean at every corner (49.56 % at sf). CPU is the bench's own `cpu_s`.
 
 ### Mismatch
 
@@ -78,6 +78,6 @@ The buffer's four equal input loads cost the divider some of its upper range: th
 
 What the runs show:
 
-- The pins follow the divider's differential crossing, whose duty is 49.95 to 50.08 % everywhere, while the divider's own outputs are high for 51.5 to 54.7 % at mid-swing.
+- The pins follow the divider's differential crossing, whose duty is 49.95 to 50.08 % everywhere, while the divider's own outputs are high for 51.6 to 54.7 % at mid-swing.
 - The rise and fall delays differ by at most 6.75 ps (sf), against 15 ps. The spread over the corners comes mostly from the driver into the spine, whose rise delay less its fall delay follows the n/p ratio of the corner.
 - The buffer with both spine loads takes 6.35 mW at tt, against the 7.0 mW budget of the output buffers and spine.
