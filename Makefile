@@ -130,7 +130,7 @@ signoff: $(REQUIREMENTS) netlists rtl layout
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
 crossings: $(REQUIREMENTS) netlists rtl layout
-	signoff sim benches/crossings.toml $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml | grep -v crossings)
+	signoff sim benches/crossings.toml $(shell awk '/^\[\[bench\]\]/ {b = 1; next} /^\[/ {b = 0} b && /^name =/ {gsub(/"/, "", $$3); print $$3}' benches/crossings.toml)
 
 clean:
 	rm -rf build

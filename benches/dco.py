@@ -13,9 +13,9 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 
-COARSE_BITS, FINE_BITS, TRIM_BITS = 5, 8, 7
+COARSE_BITS, FINE_BITS, TRIM_BITS = 5, 8, 8
 COARSE_TOP, FINE_TOP = 2 ** COARSE_BITS - 1, 2 ** FINE_BITS - 1
-TRIM_NEUTRAL = 64
+TRIM_NEUTRAL = 128
 TARGET_HZ = 1.2e9
 BAND_LOW_HZ, BAND_HIGH_HZ = 800e6, 1200e6
 

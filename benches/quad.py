@@ -24,9 +24,9 @@ SEARCH_STOP_S = 20e-9
 SEARCH_SETTLE_S = 14e-9  # the ring and bias settle from their preset state within about 15 ns at ss and -40 C
 FIRST_COARSE = 7  # 1.2 GHz lies in coarse bands 5 to 9 at the corners
 DAC_UNITS = (330, 140)  # the DAC's current in fine steps: its offset, and a coarse step
-COARSE_BITS, FINE_BITS, TRIM_BITS = 5, 8, 7
+COARSE_BITS, FINE_BITS, TRIM_BITS = 5, 8, 8
 FINE_TOP = 2 ** FINE_BITS - 1
-NEUTRAL = 64
+NEUTRAL = 128
 TOP_CODE = 2 ** TRIM_BITS - 1
 REF_HZ = 50e6
 
@@ -37,14 +37,24 @@ FIRST_PERIODS = 8  # periods measured at the neutral code
 HOLD_PERIODS = 6  # periods each further code is held
 MEASURE_PERIODS = 4  # the last periods of a hold that are measured
 CURVE_CODES = (NEUTRAL // 2, NEUTRAL + NEUTRAL // 2)
-END_CODES = (0, TOP_CODE)  # last in the run, since the divider may stop dividing there
+END_CODES = (0, TOP_CODE)
 CHAIN_STOP_S = 5e-6  # the chain's run is paused at every code change and never reaches its end
 TRIM_OHMS = 20e3  # with the inverter's gate, about 50 ps edges on a trim bit altered mid-run
 TRIM_ROUNDS = 16
-# After a jump of more than a few codes the error overshoots and decays over about two periods, so
-# such a code is held longer before its window.
-JUMP_CODES = 4
-SETTLE_PERIODS = 4
+# The adjuster spreads a change of its large bits over several nanoseconds, and the error overshoots
+# and decays after it, so a code reached by a jump of more than a few codes is held longer before its
+# window.
+JUMP_CODES = 8
+SETTLE_PERIODS = 8
+
+# END STEPS
+# From neutral to one end, to the other and back, every output period is checked. A code step moves
+# an output edge by at most the adjuster's range (about 8 % of an output period at ss), and a slip or an
+# extra edge by a whole input period (50 %), so a quarter period tells them apart.
+END_STEPS = (NEUTRAL, *END_CODES, NEUTRAL)
+END_LEAD_PERIODS = 4  # at neutral before the first step
+END_HOLD_PERIODS = 12
+DIVISION_TOLERANCE = 0.25
 
 # DETECTOR RUNS
 SETTLE_REF_CYCLES = 16  # RC settling of a trim bit in the logic's TRIM state
@@ -106,7 +116,7 @@ TRIM_NETS = [f"t{k}" for k in range(TRIM_BITS - 1, -1, -1)]
 
 
 def chain_deck(corner):
-    """DCO to the output pins with the detector on them, at trim code 64; the session sets the codes."""
+    """DCO to the output pins with the detector on them, at the neutral trim code; the session sets the codes."""
     vdd = corner["vdd"]
     lines = [f"* quad chain at {corner['name']}", *spicerun.header_lines(CELLS)]
     lines += spicerun.kit_cells(KIT_CELLS, lines)
@@ -361,6 +371,22 @@ def check_division(rows, dco_period, name):
     if rows.shape[0] < 2 or np.any(wrong):
         raise BenchError(f"{name} does not divide the clock by two: periods of {np.round(periods * 1e12).tolist()} ps "
                          f"against a clock period of {dco_period * 1e12:.0f} ps")
+
+
+def step_division(time, waves, start, stop, vdd):
+    """Wrong output periods of out_i and out_q from start to stop, against the clock's own period there."""
+    missing = [name for name in ("ck", "out_i", "out_q") if name not in waves]
+    if missing:
+        raise BenchError(f"no waveform of {', '.join(missing)} to check the division on")
+    clock = _inside(quadrature.crossings(time, waves["ck"], vdd / 2, True), start, stop)
+    if clock.size < 3:
+        raise BenchError(f"the clock has {clock.size} rising edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    period = float(np.mean(np.diff(clock)))
+    wrong = {}
+    for name in ("out_i", "out_q"):
+        rises, falls = (quadrature.crossings(time, waves[name], vdd / 2, rising) for rising in (True, False))
+        wrong[name] = quadrature.wrong_periods(rises, falls, period, start, stop, DIVISION_TOLERANCE)
+    return wrong
 
 
 def measure_windows(time, waves, windows, vdd, tolerant=False):
@@ -636,8 +662,9 @@ def search(curve, state, chop, level_before, decision_before, settle_s, bits_cou
 def trim(curve, states, start_code=NEUTRAL, settle_s=SETTLE_REF_CYCLES / REF_HZ):
     """Both chopped searches and the code the logic applies.
 
-    That is the mean of the two end codes, rounded half up, unless a search ended at either end of
-    the range, whose end code is then kept and the trim flagged as failed.
+    That is the mean of the two end codes, rounded half up. A search that ends at either end of the
+    range flags the trim as failed, and the mean is still applied, unless the two searches ended at
+    opposite ends, which returns the code to neutral.
     """
     first = states[0]
     level = first["gain"] * (curve(start_code) - first["null"])
@@ -647,9 +674,10 @@ def trim(curve, states, start_code=NEUTRAL, settle_s=SETTLE_REF_CYCLES / REF_HZ)
         code, level, decision, tried = search(curve, state, chop, level, decision, settle_s)
         codes.append(code)
         trials.append(tried)
-    ends = [code for code in codes if code in (0, TOP_CODE)]
-    applied = ends[0] if ends else (codes[0] + codes[1] + 1) // 2
-    return applied, codes, trials, bool(ends)
+    failed = any(code in (0, TOP_CODE) for code in codes)
+    opposite = sorted(codes) == [0, TOP_CODE]
+    applied = NEUTRAL if opposite else (codes[0] + codes[1] + 1) // 2
+    return applied, codes, trials, failed
 
 
 def unsettled_codes(measured, states, trials):
@@ -779,13 +807,13 @@ def main():
         (coarse, fine), first = operating_codes(chain)
 
         # UNTRIMMED AND THE CURVE'S FIRST CODES
-        # A sample needs only the second trial of the searches, on the side that the error at 64 points to.
+        # A sample needs only the second trial of the searches, on the side that the neutral error points to.
         curve_codes = CURVE_CODES
         if sample:
             time, waves = chain.read()
             lags = np.mean(measure_windows(time, waves, first, vdd)[0]["quadrature"]) > 0
             curve_codes = [code for code in CURVE_CODES if (code > NEUTRAL) == (lags == CODE_REDUCES_LAG)]
-        first += chain.hold([(code, HOLD_PERIODS, MEASURE_PERIODS) for code in curve_codes])
+        first += chain.hold(trim_holds(curve_codes, NEUTRAL))
         time, waves = chain.read()
         start = measure_windows(time, waves, first, vdd, tolerant=True)
         neutral = start[0]
@@ -823,10 +851,15 @@ def main():
             raise BenchError(f"codes {sorted(wanted)} are still not simulated after {TRIM_ROUNDS} rounds")
 
         # ENDS OF THE RANGE
-        # The divider may stop dividing this far out; the clock spacing still gives the step and range.
+        # Neutral, one end, the other and neutral again, with every output period checked from the
+        # first step; the windows at the ends give the clock spacing for the step and range.
         if not sample:
-            windows = chain.hold([(code, HOLD_PERIODS, MEASURE_PERIODS) for code in END_CODES])
+            chain.hold([(END_STEPS[0], END_LEAD_PERIODS, 0)])
+            first_step = chain.clock
+            holds = [(code, END_HOLD_PERIODS, MEASURE_PERIODS if code in END_CODES else 0) for code in END_STEPS[1:]]
+            windows = chain.hold(holds)
             time, waves = chain.read()
+            wrong = step_division(time, waves, first_step, chain.clock, vdd)
             for figures in measure_windows(time, waves, windows, vdd, tolerant=True):
                 divides[figures["code"]] = figures["divides"]
                 spacing[figures["code"]] = float(np.mean(figures["ckt_spacing"]))
@@ -879,7 +912,10 @@ def main():
             "skew_range_ps": min(abs(spacing_ps[0] - spacing_ps[NEUTRAL]), abs(spacing_ps[TOP_CODE] - spacing_ps[NEUTRAL])),
             "iq_step_ps": -float(np.polyfit(inner, [measured[code] for code in inner], 1)[0]) * to_ps,
             "divides_code0": int(divides[0]),
-            "divides_code127": int(divides[TOP_CODE]),
+            "divides_code255": int(divides[TOP_CODE]),
+            "trim_ends_divide": int(sum(wrong.values()) == 0),
+            "trim_ends_wrong_i": wrong["out_i"],
+            "trim_ends_wrong_q": wrong["out_q"],
         })
     figures.update({
         "skew_untrimmed_ps": untrimmed * to_ps,

@@ -57,6 +57,44 @@ def waveform_pulses(time, voltage, level, minimum=2):
     return pulses(crossings(time, voltage, level, True), crossings(time, voltage, level, False), minimum)
 
 
+def wrong_periods(rises, falls, input_period, start, stop, tolerance):
+    """Output periods from start to stop that are not two input periods.
+
+    A period runs from one edge to the next in the same direction, the last edge before start
+    included, and is wrong when it is off two input periods by more than the tolerance (a share of
+    that). Two edges in a row in the same direction count once, and an output that stops counts
+    every whole period missing before stop.
+    """
+    rises = _edge_times("rising edges", rises)
+    falls = _edge_times("falling edges", falls)
+    if not (np.isfinite(input_period) and input_period > 0):
+        raise MeasurementError("the input period must be positive")
+    if not (np.isfinite(start) and np.isfinite(stop) and stop > start):
+        raise MeasurementError("the window must end after it starts")
+    if not 0 < tolerance < 0.5:
+        raise MeasurementError("the tolerance must lie between 0 and one half")
+    expected = 2 * input_period
+    wrong = 0
+    chains = []
+    for edges in (rises, falls):
+        chain = np.concatenate([edges[edges < start][-1:], edges[(edges >= start) & (edges <= stop)]])
+        chains.append(chain)
+        if chain.size == 0:
+            wrong += max(1, int((stop - start) / expected - tolerance))
+            continue
+        wrong += int(np.count_nonzero(np.abs(np.diff(chain) / expected - 1) > tolerance))
+        if chain[0] > start + expected * (1 + tolerance):
+            wrong += 1
+        if stop - chain[-1] > expected * (1 + tolerance):
+            wrong += max(1, int((stop - chain[-1]) / expected - tolerance))
+
+    # alternation, from the later of the two first edges so that the lead-in pairs up
+    first = max(chain[0] for chain in chains if chain.size) if all(chain.size for chain in chains) else stop
+    order = sorted([(time, 1) for time in chains[0] if time >= first] + [(time, 0) for time in chains[1] if time >= first])
+    wrong += sum(1 for (_, a), (_, b) in zip(order[:-1], order[1:]) if a == b)
+    return wrong
+
+
 # DUTY CYCLE AND QUADRATURE
 
 def duty_cycles(rows):

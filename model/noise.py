@@ -127,11 +127,11 @@ def bits(value, width):
 
 
 def oscillator_lines(tag, coarse, fine, vdd, drivers=True):
-    """One DCO (bias, DAC, ring, splitter, skew adjuster at code 64) with its code drivers and divider-input load.
+    """One DCO (bias, DAC, ring, splitter, skew adjuster at code 128) with its code drivers and divider-input load.
     Without drivers the codes are ideal sources at the rails."""
     lines = []
     code_nets = []
-    for name, value, width in (("c", coarse, 5), ("f", fine, 8), ("t", 64, 7)):
+    for name, value, width in (("c", coarse, 5), ("f", fine, 8), ("t", 128, 8)):
         for position, level in zip(range(width - 1, -1, -1), bits(value, width)):
             net = f"{name}{position}{tag}"
             if drivers:

@@ -47,7 +47,7 @@ def test_falling_or_missing_band_fails():
 
 
 def test_code_bits_msb_first():
-    assert dco.bits(64, 7) == [1, 0, 0, 0, 0, 0, 0]
+    assert dco.bits(128, 8) == [1, 0, 0, 0, 0, 0, 0, 0]
     assert dco.bits(5, 5) == [0, 0, 1, 0, 1]
 
 

@@ -89,6 +89,46 @@ def test_division_check():
         quad.check_division(slow, dco, "out_i")
 
 
+
+# DIVISION OVER THE END STEPS
+
+def chain_waves(dropped=None, vdd=1.8):
+    """Clock at 1.2 GHz and divided pins, out_q a quarter of an output period after out_i."""
+    dco = 1 / 1.2e9
+    time = np.arange(0, 60 * dco, dco / 50)
+    clock = vdd * (((time / dco) % 1) < 0.5)
+    phase_i = (time / (2 * dco)) % 1
+    phase_q = (time / (2 * dco) - 0.25) % 1
+    waves = {"ck": clock, "out_i": vdd * (phase_i < 0.5), "out_q": vdd * (phase_q < 0.5)}
+    if dropped:
+        name, start, stop = dropped
+        waves[name] = np.where((time > start * dco) & (time < stop * dco), 0.0, waves[name])
+    return time, waves
+
+
+def test_step_division_of_a_clean_run():
+    time, waves = chain_waves()
+    assert quad.step_division(time, waves, 10 / 1.2e9, 55 / 1.2e9, 1.8) == {"out_i": 0, "out_q": 0}
+
+
+def test_step_division_names_the_pin_that_lost_a_pulse():
+    time, waves = chain_waves(("out_q", 20, 24.5))
+    wrong = quad.step_division(time, waves, 10 / 1.2e9, 55 / 1.2e9, 1.8)
+    assert wrong["out_i"] == 0 and wrong["out_q"] > 0
+    time, waves = chain_waves(("out_i", 30, 34.5))
+    wrong = quad.step_division(time, waves, 10 / 1.2e9, 55 / 1.2e9, 1.8)
+    assert wrong["out_q"] == 0 and wrong["out_i"] > 0
+
+
+def test_step_division_without_its_waveforms_fails():
+    time, waves = chain_waves()
+    with pytest.raises(quad.BenchError):
+        quad.step_division(time, {name: wave for name, wave in waves.items() if name != "out_q"}, 0.0, 5e-8, 1.8)
+    waves["ck"] = np.zeros_like(time)
+    with pytest.raises(quad.BenchError):
+        quad.step_division(time, waves, 10 / 1.2e9, 55 / 1.2e9, 1.8)
+
+
 # DETECTOR FIT
 
 def first_order(gain, null, tau, span=2.0, rate=0.01, period=1 / 600e6):
@@ -206,10 +246,10 @@ def test_thresholds_of_a_sweep_with_hysteresis():
 
 # TRIM SEARCH
 
-STEP_DEG = 0.25
+STEP_DEG = 0.125
 
 
-def linear_curve(zero_code=70.4):
+def linear_curve(zero_code=140.4):
     return lambda code: STEP_DEG * (zero_code - code)
 
 
@@ -218,60 +258,87 @@ def state(gain, offset_v=0.0, hysteresis=0.0, null=0.0):
             "threshold": null + offset_v / gain}
 
 
+STUCK = {"gain": 0.02, "null": 0.0, "tau": 1e-9, "level": math.inf, "hysteresis": 0.0,
+         "threshold": math.nan, "resolution": math.nan}
+
+
 def test_chopped_searches_cancel_the_comparator_offset():
     curve = linear_curve()
     offset = 0.02 * 1.0  # 1 degree at 20 mV/deg
     states = [state(0.02, offset), state(-0.02, offset)]
-    applied, codes, _, failed = quad.trim(curve, states)
+    applied, codes, trials, failed = quad.trim(curve, states)
     assert not failed
-    # each search alone lands about four codes off, in opposite directions
-    assert codes[0] == 66 and codes[1] == 74
-    assert applied == 70
+    # each search alone lands eight codes off, in opposite directions
+    assert codes == [132, 148]
+    assert applied == 140
     assert abs(curve(applied)) < STEP_DEG
+    assert all(len(tried) == quad.TRIM_BITS and tried[0] == quad.NEUTRAL for tried in trials)
 
 
 def test_single_state_searches_follow_the_threshold():
     curve = linear_curve()
     code, *_ = quad.search(curve, state(0.02), 0, 0.0, False, 1e-6)
-    assert code == 70
+    assert code == 140
     late, *_ = quad.search(curve, state(0.02, 0.02 * 0.5), 0, 0.0, False, 1e-6)
-    assert late == 68
+    assert late == 136
 
 
 def test_mean_rounds_half_up():
-    curve = linear_curve(64.0)
-    states = [state(0.02, 0.02 * 0.375), state(-0.02, 0.02 * 0.375)]
-    applied, codes, _, _ = quad.trim(curve, states)
-    assert codes == [62, 65]
-    assert applied == 64
+    curve = linear_curve(128.0)
+    states = [state(0.02, 0.02 * 0.1875), state(-0.02, 0.02 * 0.1875)]
+    applied, codes, _, failed = quad.trim(curve, states)
+    assert codes == [126, 129]
+    assert applied == 128 and not failed
+
+
+@pytest.mark.parametrize("offset_deg, codes", [(2.0, [228, 255]), (-2.0, [255, 228])])
+def test_a_clipped_search_keeps_the_mean_and_fails(offset_deg, codes):
+    # a null 11 codes from the top with a 2 degree comparator offset sends one search to the end
+    curve = linear_curve(244.4)
+    states = [state(0.02, 0.02 * offset_deg), state(-0.02, 0.02 * offset_deg)]
+    applied, found, _, failed = quad.trim(curve, states)
+    assert found == codes
+    assert applied == 242
+    assert failed
+
+
+def test_a_null_beyond_the_range_keeps_the_end():
+    applied, codes, _, failed = quad.trim(linear_curve(270.0), [state(0.02), state(-0.02)])
+    assert codes == [255, 255]
+    assert applied == quad.TOP_CODE and failed
 
 
 def test_wrong_detector_polarity_runs_to_a_rail():
     curve = linear_curve()
-    states = [state(-0.02), state(0.02)]
-    applied, codes, _, failed = quad.trim(curve, states)
+    applied, codes, _, failed = quad.trim(curve, [state(-0.02), state(0.02)])
     assert failed
-    assert applied in (0, quad.TOP_CODE)
+    assert codes == [0, 0] and applied == 0
     assert abs(curve(applied)) > 10
+
+
+def test_searches_at_opposite_ends_return_to_neutral():
+    # a comparator stuck at one level reads as opposite decisions in the two chop states
+    applied, codes, _, failed = quad.trim(linear_curve(), [STUCK, STUCK])
+    assert codes == [0, quad.TOP_CODE]
+    assert applied == quad.NEUTRAL
+    assert failed
 
 
 def test_detector_that_never_flips_fails_the_trim():
     curve = linear_curve()
-    stuck = {"gain": 0.02, "null": 0.0, "tau": 1e-9, "level": math.inf, "hysteresis": 0.0,
-             "threshold": math.nan, "resolution": math.nan}
-    applied, codes, _, failed = quad.trim(curve, [stuck, state(-0.02)])
+    applied, codes, _, failed = quad.trim(curve, [STUCK, state(-0.02)])
     assert failed
-    assert codes[0] == 0
-    assert applied == 0
+    assert codes == [0, 140]
+    assert applied == 70
 
 
 def test_unsettled_trials_wait_for_the_first():
     curve = linear_curve()
     states = [state(0.02), state(-0.02)]
-    measured = {code: curve(code) for code in (32, 64, 96)}
+    measured = {code: curve(code) for code in (64, 128, 192)}
     _, _, trials, _ = quad.trim(quad.code_curve(measured), states)
-    # 64 and 96 are simulated; 80 lies between them on either side of the threshold
-    assert quad.unsettled_codes(measured, states, trials) == {80}
+    # 128 and 192 are simulated; 160 lies between them on either side of the threshold
+    assert quad.unsettled_codes(measured, states, trials) == {160}
     for _ in range(10):
         _, _, trials, _ = quad.trim(quad.code_curve(measured), states)
         wanted = quad.unsettled_codes(measured, states, trials)
@@ -279,42 +346,42 @@ def test_unsettled_trials_wait_for_the_first():
             break
         measured.update({code: curve(code) for code in wanted})
     applied, codes, _, _ = quad.trim(quad.code_curve(measured), states)
-    assert codes == [70, 70] and applied == 70
-    assert {68, 70, 71, 72} <= set(measured)
+    assert codes == [140, 140] and applied == 140
+    assert {140, 141} <= set(measured)
 
 
 def test_trials_beyond_the_guard_are_decided_by_their_neighbours():
-    measured = {32: 8.0, 64: 3.0, 96: -5.0}
+    measured = {64: 8.0, 128: 3.0, 192: -5.0}
     states = [state(0.02)]
-    # 48 lies between codes that both clear the guard on the same side; 80 does not
-    assert quad.unsettled_codes(measured, states, [[64, 32, 48]]) == set()
-    assert quad.unsettled_codes(measured, states, [[64, 96, 80]]) == {80}
+    # 96 lies between codes that both clear the guard on the same side; 160 does not
+    assert quad.unsettled_codes(measured, states, [[128, 64, 96]]) == set()
+    assert quad.unsettled_codes(measured, states, [[128, 192, 160]]) == {160}
     # beyond the simulated codes the extended curve decides
-    assert quad.unsettled_codes({64: 3.0, 96: -5.0}, states, [[112, 120]]) == set()
-    assert quad.unsettled_codes({64: 0.5, 66: 0.2}, states, [[70]]) == {70}
+    assert quad.unsettled_codes({128: 3.0, 192: -5.0}, states, [[224, 240]]) == set()
+    assert quad.unsettled_codes({128: 0.5, 132: 0.2}, states, [[140]]) == {140}
 
 
 def test_trim_holds_settle_after_jumps():
-    holds = quad.trim_holds([72, 74, 79], 96)
+    holds = quad.trim_holds([72, 74, 83], 96)
     assert [held for _, held, _ in holds] == [quad.HOLD_PERIODS + quad.SETTLE_PERIODS, quad.HOLD_PERIODS,
                                                quad.HOLD_PERIODS + quad.SETTLE_PERIODS]
     assert all(measured == quad.MEASURE_PERIODS for _, _, measured in holds)
 
 
 def test_code_curve():
-    curve = quad.code_curve({0: 16.0, 64: 0.5, 127: -15.0, 65: 0.2})
-    assert curve(64) == 0.5
-    assert curve(65) == 0.2
-    assert curve(32) == pytest.approx(8.25)
+    curve = quad.code_curve({0: 16.0, 128: 0.5, 255: -15.0, 129: 0.2})
+    assert curve(128) == 0.5
+    assert curve(129) == 0.2
+    assert curve(64) == pytest.approx(8.25)
     with pytest.raises(quadrature.MeasurementError):
-        quad.code_curve({64: 0.5})
+        quad.code_curve({128: 0.5})
 
 
 def test_code_curve_extends_past_the_simulated_codes():
-    curve = quad.code_curve({32: 8.0, 64: 0.5, 96: -7.5})
+    curve = quad.code_curve({64: 8.0, 128: 0.5, 192: -7.5})
     assert curve(0) == pytest.approx(15.5)
-    assert curve(127) == pytest.approx(-15.25)
-    assert curve(48) == pytest.approx(4.25)
+    assert curve(255) == pytest.approx(-15.375)
+    assert curve(96) == pytest.approx(4.25)
 
 
 # REPLICA PINS

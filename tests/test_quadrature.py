@@ -170,3 +170,84 @@ def test_edges_out_of_order_raise():
     with pytest.raises(quadrature.MeasurementError):
         # two falling edges in one period
         quadrature.pulses([0.0, PERIOD, 2 * PERIOD], [0.3 * PERIOD, 0.6 * PERIOD, 1.5 * PERIOD])
+
+
+# DIVISION COUNT
+
+CLOCK = 1 / 1.2e9
+
+
+def divided(count=20, start=0.0, duty=0.5):
+    rises = start + 2 * CLOCK * np.arange(count)
+    return rises, rises + duty * 2 * CLOCK
+
+
+def test_a_clean_division_has_no_wrong_period():
+    rises, falls = divided()
+    assert quadrature.wrong_periods(rises, falls, CLOCK, 3 * CLOCK, 36 * CLOCK, 0.25) == 0
+
+
+def test_a_missing_edge_counts():
+    rises, falls = divided()
+    # the rising edge at 20 input periods is lost: one long period and two falls in a row
+    assert quadrature.wrong_periods(np.delete(rises, 10), falls, CLOCK, 3 * CLOCK, 36 * CLOCK, 0.25) == 2
+
+
+def test_an_extra_edge_counts():
+    rises, falls = divided()
+    # an extra pulse inside the low half of the period that starts at 20 input periods
+    rises = np.sort(np.append(rises, 21.2 * CLOCK))
+    falls = np.sort(np.append(falls, 21.6 * CLOCK))
+    assert quadrature.wrong_periods(rises, falls, CLOCK, 3 * CLOCK, 36 * CLOCK, 0.25) == 4
+
+
+def test_a_swapped_edge_counts():
+    rises, falls = divided()
+    rises[10], falls[10] = falls[10], rises[10]
+    assert quadrature.wrong_periods(rises, falls, CLOCK, 3 * CLOCK, 36 * CLOCK, 0.25) > 0
+
+
+def test_following_the_clock_or_dividing_by_four_is_wrong_everywhere():
+    rises = CLOCK * np.arange(40)
+    assert quadrature.wrong_periods(rises, rises + CLOCK / 2, CLOCK, 3 * CLOCK, 36 * CLOCK, 0.25) >= 60
+    rises = 4 * CLOCK * np.arange(10)
+    assert quadrature.wrong_periods(rises, rises + 2 * CLOCK, CLOCK, 3 * CLOCK, 36 * CLOCK, 0.25) >= 16
+
+
+def test_an_output_that_stops_counts_every_missing_period():
+    rises, falls = divided()
+    # the last edges come at 18 and 19 input periods, then nothing until 38
+    assert quadrature.wrong_periods(rises[:10], falls[:10], CLOCK, 3 * CLOCK, 38 * CLOCK, 0.25) == 18
+
+
+def test_a_code_step_inside_the_tolerance_is_no_wrong_period():
+    rises, falls = divided()
+    shift = 0.2 * 2 * CLOCK
+    rises[10:] += shift
+    falls[10:] += shift
+    assert quadrature.wrong_periods(rises, falls, CLOCK, 3 * CLOCK, 36 * CLOCK, 0.25) == 0
+    assert quadrature.wrong_periods(rises, falls, CLOCK, 3 * CLOCK, 36 * CLOCK, 0.15) == 2
+
+
+def test_the_period_that_holds_the_start_is_checked():
+    rises, falls = divided()
+    rises, falls = rises[rises != 4 * CLOCK], falls[falls != 5 * CLOCK]
+    assert quadrature.wrong_periods(rises, falls, CLOCK, 5.5 * CLOCK, 36 * CLOCK, 0.25) == 2
+
+
+@pytest.mark.parametrize("change", ["nan", "order", "period", "window", "tolerance"])
+def test_garbled_division_inputs_fail(change):
+    rises, falls = divided()
+    arguments = [rises, falls, CLOCK, 3 * CLOCK, 36 * CLOCK, 0.25]
+    if change == "nan":
+        arguments[0] = np.where(np.arange(rises.size) == 4, np.nan, rises)
+    elif change == "order":
+        arguments[1] = falls[::-1]
+    elif change == "period":
+        arguments[2] = -CLOCK
+    elif change == "window":
+        arguments[3], arguments[4] = arguments[4], arguments[3]
+    else:
+        arguments[5] = 0.5
+    with pytest.raises(quadrature.MeasurementError):
+        quadrature.wrong_periods(*arguments)
