@@ -32,7 +32,9 @@ REF_HZ = 50e6
 
 # CHAIN RUNS
 STEPS_PER_DCO_CYCLE = 50
-START_PERIODS = 16  # output periods before the first measured window
+# The AC-coupled gates of the adjuster and the divider start from their idle bias, and the outputs
+# settle from that within about 45 ns at ss.
+START_PERIODS = 28  # output periods before the first measured window
 FIRST_PERIODS = 8  # periods measured at the neutral code
 HOLD_PERIODS = 6  # periods each further code is held
 MEASURE_PERIODS = 4  # the last periods of a hold that are measured
@@ -45,7 +47,7 @@ TRIM_ROUNDS = 16
 # and decays after it, so a code reached by a jump of more than a few codes is held longer before its
 # window.
 JUMP_CODES = 8
-SETTLE_PERIODS = 8
+SETTLE_PERIODS = 12
 
 # END STEPS
 # From neutral to one end, to the other and back, every output period is checked. A code step moves

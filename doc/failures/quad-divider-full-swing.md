@@ -8,3 +8,5 @@ The reworked divider clamps its tail gates, and with it the quad bench runs at a
 - At ss and -40 C it slipped one output edge at the neutral code, 30 ns after the start.
 
 Both belong to the divider. A search that reached an end of the range would stop the divider, so the usable trim range is narrower than the adjuster's.
+
+The 8-bit adjuster now drives the divider with slow edges from an output resistor, and the divider divides at both ends of its range and after the code returns from them (see the note on the divider failing at the ends of the 8-bit adjuster's range).
