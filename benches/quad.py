@@ -171,7 +171,7 @@ class Session:
         self.path = folder / f"{name}.sp"
         self.path.write_text(deck)
         self.log = open(folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=folder, stdin=subprocess.PIPE,
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=folder, env=spicerun.environment(), stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
 
     def command(self, *lines):

@@ -71,13 +71,27 @@ def kit_cells(names, lines):
     return parts
 
 
+def environment():
+    """ngspice's environment: signoff's start-up file under signoff, else one of ours with the kit's settings.
+
+    Without ngbehavior=hsa the kit's multi-finger devices get the wrong width a finger, so a deck run
+    outside signoff must start from the same settings as signoff gives its benches.
+    """
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return dict(os.environ)
+    folder = ROOT / "build/spiceinit"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+
+
 def run(deck, folder, name):
     """Run one deck in batch mode; return its output. Any ngspice error fails the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment())
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if re.search(r"(?i)\berror\b|fatal|no convergence|timestep too small|failed!", line)]

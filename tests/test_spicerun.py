@@ -1,0 +1,31 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import spicerun  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases/finger_width.sp"
+
+
+def test_signoff_start_up_file_is_kept(monkeypatch, tmp_path):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    assert spicerun.environment()["SPICE_USERINIT_DIR"] == str(tmp_path)
+
+
+def test_outside_signoff_the_kit_settings_are_given(monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    folder = Path(spicerun.environment()["SPICE_USERINIT_DIR"])
+    lines = (folder / ".spiceinit").read_text().splitlines()
+    assert "set ngbehavior=hsa" in lines and "set num_threads=1" in lines
+
+
+def test_four_fingers_carry_the_current_of_one(monkeypatch, tmp_path):
+    # without the kit's settings the four-finger device carried a seventh of the current
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    deck = f".lib {spicerun.KIT_LIB} tt\n" + CASE.read_text().split("\n", 1)[1]
+    log = spicerun.run("* finger width\n" + deck, tmp_path, "finger")
+    found = spicerun.measures(log)
+    assert found["four"] == pytest.approx(found["one"], rel=0.15)
+    assert found["one"] == pytest.approx(1.06e-3, rel=0.1)
