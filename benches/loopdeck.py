@@ -198,12 +198,6 @@ def transistor_deck(setup, vdd, stop, record, placement):
         "* symmetric point there, and the TSPC cells have no DC solution with their clock at the output",
         "* buffer's trip point.",
         f".ic v(xtop.ring)={vdd:g} v(xtop.fbtap)=0",
-        "* A 10 Gohm shunt on every node keeps the matrix from going singular while the operating point is",
-        "* stepped. Without it, gmin and source stepping failed at ss (a singular matrix at the output",
-        "* buffer's self-biased input) and the transient operating point ran for over an hour; 1 Tohm",
-        "* was enough on the schematic but not with the divider's extracted netlist under signoff's",
-        "* HSPICE-compatible settings. It draws at most 0.19 nA a node, well below the devices' leakage.",
-        ".options rshunt=1e10",
     ]
     for node, value in setup.get("nodesets", {}).items():
         lines.append(f".nodeset v({node})={value:g}")

@@ -9,3 +9,5 @@ Cause: at ss (1.71 V, 105 °C, high passives) the output buffer's AC-coupled, se
 Fix: the transistor deck sets `.options rshunt=1e12`, a 1 TΩ shunt from every node to ground, which draws at most 1.9 pA a node, far below the devices' leakage, and keeps the ring node held at the supply. In copies of the decks of that CI run the operating point then converged at tt, ss and ff, and at ss also with the preset fine code set to 84, 86, 88, 90 and 92. The feedback divider's input stays held low, and the divider has no `.ic`.
 
 Second occurrence: with the divider's extracted netlist in the deck (commit 2ec77ad), the ss ten-cycle run of CI again sat in the transient operating point (over 40 CPU-minutes with no transient step), and so did `make loop CORNER=ss` (over 60). Copies of the same deck converged in seconds when run by hand, because they missed signoff's spice init: with `ngbehavior=hsa` set, dynamic and true gmin stepping and source stepping all failed at ss, and even the schematic divider needed true gmin stepping there. Nodesets on the divider's outputs and bias nodes did not help. The shunt is now 10 GΩ (at most 0.19 nA a node); with signoff's init the operating point then converged by dynamic gmin stepping at tt, ss and ff, for the whole deck at ss, and at ss with the preset fine code set to 73, 77, 85, 89 and 93.
+
+Shunt removed: the first output buffer's AC-coupled input on i alone was the node that floated. With the differential buffer, whose four inputs are each biased through 130 kOhm from their own inverter, and the adjuster's new coupled stages, copies of the transistor deck without any shunt, run under signoff's start-up settings (`ngbehavior=hsa`) with the divider's extracted netlist, found their operating point at ss by dynamic gmin stepping at preset fine codes 73, 77, 81, 85, 89 and 93 (coarse 9), and at tt (coarse 6, fine 140, 152 and 165) and ff (coarse 4, fine 160, 174 and 190) by true gmin stepping after dynamic gmin stepping failed. The ss header was signoff's tt header with the ss, high-passive files in its place. The deck no longer sets `rshunt`. The ring node and the feedback divider's input stay held as before.
