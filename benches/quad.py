@@ -36,6 +36,10 @@ STEPS_PER_DCO_CYCLE = 50
 # settle from that within about 45 ns at ss.
 START_PERIODS = 28  # output periods before the first measured window
 FIRST_PERIODS = 8  # periods measured at the neutral code
+# The divider's coupled gates settle with a time constant of about 15 ns at ss and -40 C, so the
+# neutral window is held further, a window at a time, until two windows in a row agree.
+SETTLED_DEG = 0.1
+SETTLE_WINDOWS = 8
 HOLD_PERIODS = 6  # periods each further code is held
 MEASURE_PERIODS = 4  # the last periods of a hold that are measured
 CURVE_CODES = (NEUTRAL // 2, NEUTRAL + NEUTRAL // 2)
@@ -731,6 +735,28 @@ def trim_holds(codes, previous):
 
 # MAIN
 
+def settled_window(means, tolerance=SETTLED_DEG):
+    """Index of the first window whose mean error is within the tolerance of the window before it, or None."""
+    means = np.asarray(means, float)
+    if means.ndim != 1 or not np.all(np.isfinite(means)):
+        raise quadrature.MeasurementError("window means must be a flat list of finite numbers")
+    agree = np.nonzero(np.abs(np.diff(means)) < tolerance)[0]
+    return int(agree[0]) + 1 if agree.size else None
+
+
+def settle_neutral(chain, windows):
+    """Hold the neutral code a window at a time until its quadrature error stops moving; return that window."""
+    means = []
+    for _ in range(SETTLE_WINDOWS):
+        time, waves = chain.read()
+        means.append(float(np.mean(measure_windows(time, waves, windows[-1:], chain.vdd)[0]["quadrature"])))
+        if settled_window(means) is not None:
+            return windows[-1:], means
+        windows = windows + chain.hold([(NEUTRAL, FIRST_PERIODS, FIRST_PERIODS)])
+    raise BenchError(f"the neutral error still moves after {SETTLE_WINDOWS} windows: "
+                     f"{', '.join(f'{mean:+.2f}' for mean in means)} deg")
+
+
 def operating_codes(chain):
     """DCO codes near 1.2 GHz, from short runs of the chain and the start of its own run.
 
@@ -819,6 +845,7 @@ def main():
     with Chain(folder / "chain", corner) as chain:
         # DCO AT ABOUT 1.2 GHZ
         (coarse, fine), first = operating_codes(chain)
+        first, settling = settle_neutral(chain, first)
 
         # UNTRIMMED AND THE CURVE'S FIRST CODES
         # A sample needs only the second trial of the searches, on the side that the neutral error points to.
@@ -941,6 +968,8 @@ def main():
     figures.update({f"{name}_pct": 100 * value for name, value in delays.items() if name.startswith("divider_")})
     figures["outbuf_delay_diff_ps"] = 1e12 * delay_difference(delays)
     figures.update({f"power_{name[4:]}_mw": value * 1e3 for name, value in neutral["power"].items()})
+    figures["neutral_windows"] = len(settling)
+    figures["neutral_drift_deg"] = settling[-1] - settling[0]
     figures["cpu_s"] = cpu_seconds() - start_cpu
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

@@ -493,3 +493,20 @@ def test_edge_shape_of_a_trapezoid():
     assert np.allclose(offsets, quad.EDGE_OFFSETS_S)
     assert values[offsets == 0][0] == pytest.approx(0.9, abs=0.02)
     assert values[0] == pytest.approx(0.0, abs=1e-6) and values[-1] == pytest.approx(1.8, abs=1e-6)
+
+
+# NEUTRAL SETTLING
+
+def test_settled_window_is_the_first_that_agrees_with_the_one_before():
+    assert quad.settled_window([-25.9, -7.8, -2.1, -0.9, -0.85, -0.84]) == 4
+    assert quad.settled_window([0.30, 0.25]) == 1
+    assert quad.settled_window([-2.4, -1.2, -0.6]) is None
+    # a fall and a rise count alike
+    assert quad.settled_window([1.0, 0.5, 0.45]) == quad.settled_window([-1.0, -0.5, -0.45]) == 2
+
+
+def test_settled_window_of_garbled_means_fails():
+    with pytest.raises(quadrature.MeasurementError):
+        quad.settled_window([0.1, float("nan"), 0.1])
+    with pytest.raises(quadrature.MeasurementError):
+        quad.settled_window([[0.1, 0.1]])
