@@ -92,17 +92,17 @@ divider-lr: $(REQUIREMENTS) netlists build/extracted/divider.spice
 	$(PYTHON) benches/divider_lr.py build/extracted/divider.spice --workers $(LR_WORKERS) --run "make divider-lr"
 
 # QUAD BENCH OVER MISMATCH SAMPLES, OUTSIDE CI
-# sf is the corner nearest a limit in the CI run of commit e6e881f: duty reads 52.38 % there with no
-# mismatch, over its 52 % bar, while the trimmed quadrature, worst at fs with 0.415 deg, keeps 1.6 deg
-# of its 2 deg since the trim takes out the process. signoff sim adds the nominal sf run, which fails
-# its own duty, skew_step and outbuf_delays rows, so the verdict is the summary's, over the samples.
-# CORNER=fs sweeps the quadrature's worst corner instead. A sample takes 100 to 120 CPU-seconds at sf
-# (99 to 224 at tt in CI), so 100 samples take 3 to 4 CPU-hours; SWEEP_CORES leaves the rest to CI.
+# ss is the corner nearest a limit with the 8-bit adjuster and the differential buffer: ten samples
+# there (signoff sim at commit c191d2a) gave duty 48.86 to 49.70 % and buffer delay differences up to
+# 18.1 ps, where ten at tt gave 49.39 to 49.83 % and up to 13.65 ps. signoff sim adds the nominal run,
+# and the verdict is the summary's, over the samples. CORNER=tt sweeps the typical corner instead.
+# A sample takes about 290 CPU-seconds at ss (170 to 345 at tt), so 100 samples take about 8
+# CPU-hours; SWEEP_CORES leaves the rest of the machine free.
 .PHONY: mismatch-sweep
 SAMPLES ?= 100
 SWEEP_CORES ?= 3
 SWEEP_PLOT ?= doc/plots/mismatch_sweep.png
-mismatch-sweep: CORNER = sf
+mismatch-sweep: CORNER = ss
 mismatch-sweep: $(REQUIREMENTS) netlists layout
 	@signoff sim signoff/thiquad.toml quad --corner $(CORNER) --samples $(SAMPLES) -j $(SWEEP_CORES) --out build/mismatch-sweep || true
 	$(PYTHON) benches/mismatch_sweep.py build/mismatch-sweep --corner $(CORNER) --samples $(SAMPLES) --plot $(SWEEP_PLOT) --run "make mismatch-sweep"

@@ -31,8 +31,8 @@ CENTRES = {"trimmed_deg": 0.0, "untrimmed_deg": 0.0, "duty_pct": 50.0, "duty_i_p
 ROWS = {"quad_trimmed_mismatch": ("trimmed_deg",), "duty_mismatch": ("duty_pct", "duty_i_pct", "duty_q_pct")}
 PANELS = (("trimmed_deg", "trimmed quadrature error (deg)"),
           ("untrimmed_deg", "quadrature error at code 128 (deg)"),
-          ("duty_i_pct", "I duty cycle at code 64 (%)"),
-          ("duty_q_pct", "Q duty cycle at code 64 (%)"))
+          ("duty_i_pct", "I duty cycle at code 128 (%)"),
+          ("duty_q_pct", "Q duty cycle at code 128 (%)"))
 LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 

@@ -102,13 +102,12 @@ First review
        own 4 % needs at 800 MHz.
      - blocks trimmed quadrature
      - 7 bits, code 64 neutral, step ≤ 1.2 ps at ss, range ≥ ±55 ps at ff, and 8 bits if the
-       step spreads more than 1.4 times.
+       step spreads more than 1.4 times. The 7-bit step spread 1.7 times, and the adjuster is now
+       8 bits with code 128 neutral (M3 below).
      - The quad bench (``benches/quad.py``) gives ``quad_untrimmed``, ``quad_trimmed``,
        ``skew_step`` and ``skew_range`` at every corner and ``quad_trimmed_mismatch`` over ten
-       samples. The logic bench's ``trim_out_of_range`` case requires ``trim_fail``, code 127 kept
-       and lock held. Not met yet. The step spreads more than 1.4 times over the corners, and the
-       8-bit adjuster that the plan provides for this is not built. A quad bench run at tt gave a
-       step of 1.243 ps against 1.2 ps. ``skew_step`` is on the pending list.
+       samples. The logic bench's ``trim_out_of_range`` case requires ``trim_fail``, code 255
+       applied and lock held, under the rule for a failed search of M15 below.
    * - DR7
      - Two chopped decisions a bit stop the search anywhere within the comparator offset, about 1°
        at 3σ.
@@ -424,3 +423,112 @@ Review of the first loop
        ``test_first_wrap_comes_before_the_cycle_difference``), which runs the d_cosim deck
        ``tests/cases/cosim_late_edge.sp``, and ``tb_unwrap``, which jumps between the ends of the
        TDC. The failure note on the late saturated edge gives the cause.
+
+Review of the drawn divider, the corners and the flow
+-----------------------------------------------------
+
+After the divider was drawn and every corner row existed, the divider, the output buffer, the skew
+adjuster and their benches were read again, with the flow, the model and the loop. This table
+gives the findings on the output path (M1, M2, M3, M9, M12, M13 and M15). The figures in the last
+column come from the runs named there; the crossing runs are in the quad crossings note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With the adjuster's rail-to-rail clocks (about 30 ps edges) at codes 0 and 127, about
+       55 ps between ckt and ckbt at tt, the divider fell into a mode where I follows the clock
+       and stayed there. At ss, 1.71 V, −40 °C with high passives it slipped an output edge even
+       at the neutral code. A trim search can visit any code, and a failed search kept its end
+       code, so a calibration could stop the outputs for good.
+     - product failure
+     - The adjuster's last stage drives the divider through about 3 kΩ into 25 fF of MIM, so the
+       divider sees the slow, sine-like edges it is specified for. Its input stages are AC-coupled
+       and self-biased. The divider's circuit and layout are unchanged.
+     - Row ``trim_ends_divide`` (quad bench, every corner): the code steps from 128 to 0, to 255
+       and back to 128, and every period of out_i and out_q from the first step to the end must be
+       two input periods, with alternating edges and neither pin stopped;
+       ``quadrature.wrong_periods`` counts them, with its tests in ``tests/test_quadrature.py``
+       and those of ``step_division`` in ``tests/test_quad.py``. Met at
+       the five corners in the CI run of commit CIRUN and at the ten crossings (quad crossings
+       note), ss, 1.71 V, −40 °C with high passives included, which now gives its quadrature and
+       duty figures. The divider bench's rows hold with the new load at the five corners.
+   * - M2
+     - outbuf buffered i and q alone, so the pins switched at each output's own trip point. The
+       divider's outputs are high for 53 to 55 % at mid-swing, and the duty read 52.38 % at sf and
+       52.44 % in the mismatch run; the rise and fall delays differed by 16 to 49 ps.
+     - misses duty rows
+     - The buffer senses the crossing of i with ib (and of q with qb): all four outputs drive
+       equal AC-coupled, self-biased inverters (20 fF, 130 kΩ), and the complementary chains are
+       cross-coupled after the second stage. ``outbuf_delays`` is taken from the differential
+       crossing to the pin.
+     - Rows ``duty``, ``duty_mismatch`` (ten samples at tt) and ``outbuf_delays`` of the quad
+       bench, in the CI run of commit CIRUN. ``quadrature.buffer_delays`` and
+       ``delay_difference`` have tests with known delays, a swapped edge, both orders and garbled
+       input in ``tests/test_quad.py``. The duty was run once outside CI at sf, fs, 1.71 V,
+       1.89 V, −40 °C and 105 °C (quad crossings note). At ss, 1.71 V, −40 °C with high passives
+       the rise and fall delays differ by 21.1 ps, over the row's 15 ps, which is not judged
+       there; that figure is on the pending list.
+   * - M3
+     - The 7-bit adjuster's step was 1.62 ps at ss and spread 1.7 times over the corners, so the
+       1.2 ps step and the 55 ps range could not both hold.
+     - misses ``skew_step``
+     - 8 bits, code 128 neutral. The unit load is 0.42 by 0.36 µm and the LSB 0.42 by 0.22 µm;
+       the total load is about 40 % above the 7-bit version's, since the smallest drawable unit
+       is larger than half the old one, and the range at ff needed it (design failure notes). The
+       analog top, the benches, the logic (TRIM, MANUAL_TRIM, READBACK1), the cocotb cases, the
+       model and the datasheet's ports follow.
+     - Rows ``skew_step`` and ``skew_range`` of the quad bench at the five corners, in the CI
+       run of commit CIRUN, and at the ten crossings (step 0.49 to 0.68 ps, range at least
+       62 ps in the crossing runs). The step and range are computed in the bench from the clock
+       spacings at codes 0, 128 and 255; that arithmetic has no unit test of its own.
+       ``tests/rtl/tb_regs.sv`` checks the 8-bit trim registers.
+   * - M9
+     - ``make divider-lr`` put the phasor model's least swing at 6.9 to 9.6 GHz, where the
+       extracted divider has it at 0.6 to 1.5 GHz: the model took the sensing node's device
+       capacitance alone, and small-signal values for latches that swing 0.3 to 0.6 V.
+     - misleads divider design
+     - ``model/large_signal.py`` takes gm1, gm5, RO and the injected current from the
+       fundamentals of the device currents in the running divider, and CL from an AC run of the
+       loaded output node (the extracted net with outbuf's input and the other latch's gates).
+     - ``make divider-lr`` (outside CI) plots both predictions over the simulated sensitivity;
+       the README states the gap that remains and its cause, with the run that made the plot.
+       ``tests/test_large_signal.py`` checks the fundamentals on signals with known answers.
+   * - M12
+     - Complementary chains that each drive a spine replica would add about 1.94 mW each and
+       bring the analog top near the 20 mW limit with the logic.
+     - over power
+     - The chains are cross-coupled up to the pre-drivers; only I and Q have spine drivers, and
+       the complementary pre-drivers end in a dummy of the driver's gates. The buffer's power is
+       its own supply's simulated current.
+     - The quad bench prints ``power_buf_mw`` from the buffer's own supply (6.32 mW at tt in
+       the quad bench run at commit ea9216c, against the plan's 7.0 mW line for the buffers and
+       spine), and the loop bench's ``power`` row at tt, N = 24, in the CI run of commit CIRUN.
+   * - M13
+     - An inverter that senses i alone switches where i passes its own trip point, and a weak
+       coupler cannot move it: 30 mV between the divider's common mode and the trip point gives
+       50 ± 2.3 %.
+     - misses duty rows
+     - The first stage is an AC-coupled inverter on each of i, ib, q and qb, self-biased at its
+       own trip point, so each pin switches at the differential crossing.
+     - The same duty rows and duty crossings as M2. The quad bench prints the divider's duty at
+       its differential crossing beside its duty at mid-swing.
+   * - M15
+     - Returning a failed trim to neutral turns a near miss into the whole untrimmed error: a
+       sample that needs 60 ps at ff keeps 1.1° at the end code and 13° at neutral.
+     - degrades trimmed quadrature
+     - TRIM applies the mean of the two chopped codes, rounded half up and clamped, and sets
+       ``trim_fail`` when a search ends at 0 or 255; it returns to 128 only when the two searches
+       end at opposite ends. With one search (chop off) its end code is applied, with
+       ``trim_fail`` if it clipped. M1 makes every code safe to apply.
+     - The cocotb cases ``trim_null_beyond_top``, ``trim_null_beyond_bottom`` (end code applied,
+       ``trim_fail`` set), ``trim_one_search_clips``, ``trim_searches_at_opposite_ends``
+       (128, ``trim_fail``), ``trim_one_search_beyond_end`` and ``trim_out_of_range`` (255,
+       ``trim_fail``), in ``make cocotb`` and row ``logic_bench``; ``tests/rtl/tb_trim_search.sv``
+       in ``make test``; and the quad bench, which applies the same rule to the chain's curve.

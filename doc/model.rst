@@ -198,7 +198,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 an estimate. ``model/noise.py`` builds it in four steps at N = 24:
 
 #. **ISF.** Two identical DCOs (bias, DAC at the locked codes, ring, splitter, skew adjuster at
-   code 64 and the divider's input load) run in one transient, and one of them gets 42 kicks of
+   code 128 and the divider's input load) run in one transient, and one of them gets 42 kicks of
    2 fC: twelve phases on each ring stage node and six on ``vtop``. The edge shift against the
    unkicked copy after each kick, over its charge, is the node's ISF in s/C.
 #. **Frozen-point noise.** At 24 points of the cycle, the stage nodes and ``vtop`` are held at the

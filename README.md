@@ -1,6 +1,6 @@
 # Thiquad
 
-Thiquad is a 400 to 600 MHz quadrature clock IP on SKY130 (1.8 V ±5 %, −40 to 105 °C) for the PHY of a wide stacked-memory interface. It is an all-digital PLL: a 50 MHz reference and a 16-stage TDC close the loop around a three-stage current-starved ring DCO at 800 to 1200 MHz, and a non-self-oscillation-mode (NSOM) divide-by-2, built from two load-modulated dynamic latches with cross-coupled pMOS pairs, gives I and Q. The PHY samples on all four edges, so the design is organised around quadrature accuracy and duty cycle: a 7-bit skew adjuster ahead of the divider trims quadrature, and an XOR detector with a StrongARM comparator reads it back at the output pins.
+Thiquad is a 400 to 600 MHz quadrature clock IP on SKY130 (1.8 V ±5 %, −40 to 105 °C) for the PHY of a wide stacked-memory interface. It is an all-digital PLL: a 50 MHz reference and a 16-stage TDC close the loop around a three-stage current-starved ring DCO at 800 to 1200 MHz, and a non-self-oscillation-mode (NSOM) divide-by-2, built from two load-modulated dynamic latches with cross-coupled pMOS pairs, gives I and Q. The PHY samples on all four edges, so the design is organised around quadrature accuracy and duty cycle: an 8-bit skew adjuster ahead of the divider trims quadrature, and an XOR detector with a StrongARM comparator reads it back at the output pins.
 
 ```
  ref_in ─►[refbuf]─┬──────────────────────────────────────────► start [tdc] ─ q[15:0] ─┐
@@ -107,22 +107,22 @@ The settling runs use bench models and did not move. The ten transistor cycles c
 
 ![Divider sensitivity](doc/plots/divider_lr.png)
 
-The layout plot is `build/layout/divider.gds` drawn by `layout/plot_layout.py` (`make layout-plot`). The sensitivity plot is `make divider-lr LR_WORKERS=2` at commit 527a40e (728 CPU-seconds, 105 runs): the least differential sine that still divides by the bench's lock rule, at ten input frequencies, on the extracted netlist at tt and at ss (process, supply and temperature only; the resistor and capacitor corners are not applied outside signoff). The extracted divider needs at most 0.41 Vpp across 0.6 to 1.5 GHz at both corners, against the bench's 0.6 Vpp, and stops dividing at 3 GHz at ss even at 1.2 Vpp. Over it lies the phasor model of the reference letter (Section III), fed from the same extracted netlist. Its CL is the loaded output node, from an AC run of the divider in the divider bench with the other latch's outputs held: 36.8 fF at tt and 35.8 fF at ss with outbuf, the kit inverters, the other latch's gates and the wiring on it, where the earlier prediction had the devices' own capacitance alone, without the 11.6 to 12.8 fF of wiring or outbuf's input. The solid curves take gm1, gm5, RO and the injected current I_Db from the fundamentals of the device currents while the divider divides at 1 GHz and 0.6 Vpp (defined in `model/large_signal.py`); the dashed curves take the devices' small-signal values with both clocks at their common mode. Both take eta from the running divider, in proportion to the swing.
+The layout plot is `build/layout/divider.gds` drawn by `layout/plot_layout.py` (`make layout-plot`). The sensitivity plot is `make divider-lr LR_WORKERS=4` at commit c191d2a, with the differential output buffer on the divider (1062 CPU-seconds, 107 runs): the least differential sine that still divides by the bench's lock rule, at ten input frequencies, on the extracted netlist at tt and at ss (process, supply and temperature only; the resistor and capacitor corners are not applied outside signoff). The extracted divider needs at most 0.44 Vpp across 0.6 to 1.2 GHz at both corners, and 0.32 Vpp (tt) and 0.47 Vpp (ss) at 1.5 GHz, against the bench's 0.6 Vpp; at ss it does not divide at 2 GHz even at 1.2 Vpp. Below 0.6 GHz the least swing rises, to 0.75 Vpp (tt) and 0.70 Vpp (ss) at 0.2 GHz. Over it lies the phasor model of the reference letter (Section III), fed from the same extracted netlist. Its CL is the loaded output node, from an AC run of the divider in the divider bench with the other latch's outputs held: 37.0 fF at tt and 34.9 fF at ss with outbuf's four coupled inputs, the other latch's gates and the wiring on it, where the earlier prediction had the devices' own capacitance alone, without the 11.6 to 12.8 fF of wiring or outbuf's input. The solid curves take gm1, gm5, RO and the injected current I_Db from the fundamentals of the device currents while the divider divides at 1 GHz and 0.6 Vpp (defined in `model/large_signal.py`); the dashed curves take the devices' small-signal values with both clocks at their common mode. Both take eta from the running divider, in proportion to the swing.
 
 | Least swing | tt | ss |
 |---|---|---|
-| Simulated, extracted layout | 0.30 Vpp at 1.2 and 1.5 GHz | 0.32 Vpp at 0.6 and 1.2 GHz |
-| Model, large-signal values of the extracted layout | 0.67 Vpp at 0.73 GHz | 0.34 Vpp at 0.75 GHz |
-| Model, small-signal values of the extracted layout | 0.27 Vpp at 1.30 GHz | 0.23 Vpp at 1.11 GHz |
+| Simulated, extracted layout | 0.32 Vpp at 1.2 and 1.5 GHz | 0.35 Vpp at 0.6 and 1.2 GHz |
+| Model, large-signal values of the extracted layout | 0.77 Vpp at 0.71 GHz | 0.40 Vpp at 0.73 GHz |
+| Model, small-signal values of the extracted layout | 0.27 Vpp at 1.29 GHz | 0.23 Vpp at 1.14 GHz |
 | Earlier model, schematic small-signal values and device capacitance (commit 2ec77ad) | 0.27 Vpp at 9.3 to 9.6 GHz | 0.35 Vpp at 6.9 GHz |
 
-With the loaded node the model's least swing moves from 6.9 to 9.6 GHz into the band asked of the divider. At ss the large-signal model meets the simulated least swing within 5 %. At tt it asks 2.2 times too much, and at both corners its range is far narrower than the simulated curve, which stays at or below 0.55 Vpp from 0.2 to 1.5 GHz. The gap that remains has three causes, none of which the letter's linear model carries:
+With the loaded node the model's least swing moves from 6.9 to 9.6 GHz into the band asked of the divider. At ss the large-signal model asks 14 % more than the simulated least swing; at tt it asks 2.4 times as much, and at both corners its range is far narrower than the simulated curve, which stays at or below 0.48 Vpp from 0.45 to 1.5 GHz. The gap that remains has three causes, none of which the letter's linear model carries:
 
-- The effective values depend on the swing. Measured in the same way at 0.4 and 0.8 Vpp (`python3 benches/latch_values.py build/extracted/divider.spice --corner tt --swing 0.4`, commit 527a40e, about 11 CPU-seconds a run), gm1 is 107 and 71 µS (84 µS at 0.6 Vpp) and 1/RO is 36 and 101 µS (61 µS) at tt, and the least swing predicted from those runs is 0.27 and 1.54 Vpp (0.17 and 0.63 Vpp at ss). Near the least swing the outputs swing less (0.12 V at 0.4 Vpp against 0.23 V at 0.6 Vpp, tt) and the values move towards their small-signal ones, which is why the dashed curve lands closer at tt.
-- The clock modulates the load as well as the tail. In the run at 1 GHz the model needs 55.8 µS of injected current per volt of output to divide at tt. The pair gives 41.4 µS, and the load's clock-driven current brings it to 53.4 µS, but the letter's model has no term for the load. At ss the pair alone gives 37.4 µS against 34.8 µS needed. The letter's own injection term, gm1 eta / 4 (26.8 µS at tt), is that of a square-law pair, and this pair switches fully.
-- Below about 0.6 GHz the latch holds its state between sensing phases, so the simulated curve stays flat down to 0.2 GHz, while the phasor model, a linear tank at one frequency, loses its range below its centre at omega CL = gm1.
+- The effective values depend on the swing. Measured in the same way at 0.4 and 0.8 Vpp (`python3 benches/latch_values.py build/extracted/divider.spice --corner tt --swing 0.4`, commit c191d2a, 13 to 15 CPU-seconds a run), gm1 is 100.5 and 69.6 µS (82.4 µS at 0.6 Vpp) and 1/RO is 40 and 101 µS (64 µS) at tt, and the least swing predicted from those runs is 0.30 and 1.70 Vpp (0.20 and 0.77 Vpp at ss). Near the least swing the outputs swing less (0.12 V at 0.4 Vpp against 0.24 V at 0.6 Vpp, tt) and the values move towards their small-signal ones, which is why the dashed curve lands closer at tt.
+- The clock modulates the load as well as the tail. In the run at 1 GHz the model needs 60.3 µS of injected current per volt of output to divide at tt. The pair gives 38.8 µS, and the load's clock-driven current brings it to 51.6 µS, but the letter's model has no term for the load. At ss the pair gives 36.0 µS against 37.5 µS needed, and 42.3 µS with the load. The letter's own injection term, gm1 eta / 4 (26.4 µS at tt), is that of a square-law pair, and this pair switches fully.
+- Below about 0.6 GHz the simulated least swing rises far more slowly than the model's. The phasor model is a linear tank at one frequency and loses its range below its centre at omega CL = gm1; the latch, which holds its state between sensing phases, is not such a tank. No run was made to separate this further.
 
-The running divider's device currents imply 31.2 fF (tt) and 30.6 fF (ss) on the node, 15 % below the AC figure.
+The running divider's device currents imply 34.8 fF (tt) and 34.1 fF (ss) on the node, 6 % and 2 % below the AC figure.
 
 ## The closed loop
 
@@ -197,10 +197,10 @@ Other targets:
 | `make layout` | draws the divider with `layout/divider.tcl` in Magic (`build/layout/divider.gds`, about a second) |
 | `make extract` | the divider's extracted netlist, `build/extracted/divider.spice`, by `signoff extract` (seconds) |
 | `make layout-plot` | the layout plot, `doc/plots/divider_layout.png` (seconds) |
-| `make divider-lr` | the extracted divider's sensitivity (least differential sine that divides, 0.2 to 3 GHz) at tt and ss, over the phasor model's locking range with the loaded node, from the running divider's large-signal values and from small-signal ones, in `doc/plots/divider_lr.png` and `build/divider-lr/phasor_values.csv` (728 CPU-seconds, 105 runs; `LR_WORKERS`, 4 by default, sets the simulations at once) |
+| `make divider-lr` | the extracted divider's sensitivity (least differential sine that divides, 0.2 to 3 GHz) at tt and ss, over the phasor model's locking range with the loaded node, from the running divider's large-signal values and from small-signal ones, in `doc/plots/divider_lr.png` and `build/divider-lr/phasor_values.csv` (1062 CPU-seconds, 107 runs, at commit c191d2a; `LR_WORKERS`, 4 by default, sets the simulations at once) |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd (`benches/flow.py`, `flow/`): worst setup and hold slack over the slow and fast corners with a 5 % derate, routing violations and the flow's power estimate, in `build/flow` (about 21 CPU-minutes, three threads) |
 | `make datasheet` | writes `doc/datasheet.md` from the last sign-off reports (`build/signoff/*/report.json`, or `THIQUAD_REPORT`, `DIVIDER_REPORT` and `DATASHEET_RUN` for another run's) and the long runs recorded in `doc/records/long_runs.toml` (a second) |
-| `make mismatch-sweep` | the quad bench with its trim over `SAMPLES` (100) fixed-seed mismatch samples at sf, the corner nearest the duty limit: count, mean, sigma, worst and misses of the trimmed quadrature and the I and Q duty, `build/mismatch-sweep/mismatch_sweep.csv` and `doc/plots/mismatch_sweep.png`; fails unless every sample meets the limits; about 110 CPU-seconds a sample, three at a time; not run yet at 100 samples (`SAMPLES=2`, with the nominal sf run that signoff adds, took 323 CPU-seconds) |
+| `make mismatch-sweep` | the quad bench with its trim over `SAMPLES` (100) fixed-seed mismatch samples at ss, the corner nearest the duty limit in ten-sample runs at ss and tt (commit c191d2a): count, mean, sigma, worst and misses of the trimmed quadrature and the I and Q duty, `build/mismatch-sweep/mismatch_sweep.csv` and `doc/plots/mismatch_sweep.png`; fails unless every sample meets the limits; about 290 CPU-seconds a sample at ss, three at a time (about 8 CPU-hours); not run yet at 100 samples |
 | `make clean` | removes `build/` |
 
 ## CI time
