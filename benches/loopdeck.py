@@ -198,6 +198,10 @@ def transistor_deck(setup, vdd, stop, record, placement):
         "* symmetric point there, and the TSPC cells have no DC solution with their clock at the output",
         "* buffer's trip point.",
         f".ic v(xtop.ring)={vdd:g} v(xtop.fbtap)=0",
+        "* A 10 Gohm shunt on every node, at most 0.19 nA a node, well below the devices' leakage. The",
+        "* operating point converges without it at tt, ss and ff, but the ss run of CI without it had not",
+        "* ended after 47 CPU-minutes, where the same deck with it takes about 7.",
+        ".options rshunt=1e10",
     ]
     for node, value in setup.get("nodesets", {}).items():
         lines.append(f".nodeset v({node})={value:g}")

@@ -60,7 +60,7 @@ The figures below come from the CI run of commit e6e881f, and the flow rows from
 | `flow_hold` | at least 0 ns, slow and fast, 5 % derate | +0.149 ns (fast) | `flow` | met |
 | `flow_routed` | 0 violations | 0 | `flow` | met |
 
-What stands open, with its reason, is in `signoff/pending`: the duty cycle (the divider's own outputs run at 53 to 55 % and the output buffer takes only 1 to 3.5 % off), the skew adjuster's step (the 7-bit step spreads 1.7 times over the corners; the 8-bit adjuster that the plan provides for this is not built), the output buffer's rise against fall delay (the divider's slower rising edges), the logic's setup slack in the OpenROAD flow (at the slow corner the path from the TDC code through the detector, the PI filter and the sigma-delta to the fine code takes about 36 ns, in a window of about 7 ns after the TDC result), the logic's power, which the `power` row does not hold, the long mismatch sweep, the overshoot agreement at ss (above), the fine step and the DAC's bow, the trim range's ends and the ss, 1.71 V, −40 °C crossing of the quad bench.
+What stands open, with its reason, is in `signoff/pending`: the logic's setup slack in the OpenROAD flow (at the slow corner the path from the TDC code through the detector, the PI filter and the sigma-delta to the fine code takes about 36 ns, in a window of about 7 ns after the TDC result), the logic's power, which the `power` row does not hold, the long mismatch sweep, the overshoot agreement at ss (above), the fine step and the DAC's bow, CI's time, and the output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives (21.1 ps, where `outbuf_delays`, judged at the five corners, allows 15 ps), which is the one figure over a limit that the quad bench's crossings give.
 
 ## The drawn divider
 

@@ -11,3 +11,5 @@ Fix: the transistor deck sets `.options rshunt=1e12`, a 1 TΩ shunt from every n
 Second occurrence: with the divider's extracted netlist in the deck (commit 2ec77ad), the ss ten-cycle run of CI again sat in the transient operating point (over 40 CPU-minutes with no transient step), and so did `make loop CORNER=ss` (over 60). Copies of the same deck converged in seconds when run by hand, because they missed signoff's spice init: with `ngbehavior=hsa` set, dynamic and true gmin stepping and source stepping all failed at ss, and even the schematic divider needed true gmin stepping there. Nodesets on the divider's outputs and bias nodes did not help. The shunt is now 10 GΩ (at most 0.19 nA a node); with signoff's init the operating point then converged by dynamic gmin stepping at tt, ss and ff, for the whole deck at ss, and at ss with the preset fine code set to 73, 77, 85, 89 and 93.
 
 Shunt removed: the first output buffer's AC-coupled input on i alone was the node that floated. With the differential buffer, whose four inputs are each biased through 130 kOhm from their own inverter, and the adjuster's new coupled stages, copies of the transistor deck without any shunt, run under signoff's start-up settings (`ngbehavior=hsa`) with the divider's extracted netlist, found their operating point at ss by dynamic gmin stepping at preset fine codes 73, 77, 81, 85, 89 and 93 (coarse 9), and at tt (coarse 6, fine 140, 152 and 165) and ff (coarse 4, fine 160, 174 and 190) by true gmin stepping after dynamic gmin stepping failed. The ss header was signoff's tt header with the ss, high-passive files in its place. The deck no longer sets `rshunt`. The ring node and the feedback divider's input stay held as before.
+
+Shunt back: in the CI run of commit ea61493, the first without the shunt, the ten-cycle transistor run at ss had not ended after 47 CPU-minutes and was stopped; at tt and ff it took 10 and 12 minutes of wall time. A copy of the same ss deck with `.options rshunt=1e10` added, run under the same start-up settings, found its operating point by dynamic gmin stepping and ran all ten cycles in 7.4 minutes. Where the run without the shunt spent its time was not traced: ngspice writes nothing until the run ends. The deck sets the 10 GΩ shunt again, at every corner, and the ring node and the feedback divider's input stay held.
