@@ -339,7 +339,7 @@ TOP_PORTS = {
     "en": ("input", "bias and DCO enable"),
     "c": ("input", "coarse band code of the DCO DAC"),
     "f": ("input", "fine code of the DCO DAC"),
-    "t": ("input", "skew adjuster code ahead of the divider, 64 at reset"),
+    "t": ("input", "skew adjuster code ahead of the divider, 128 at reset"),
     "m": ("input", "feedback divider modulus M, 8 to 12 (N = 2 M)"),
     "chop": ("input", "swaps the quadrature detector's XOR and XNOR"),
     "clk_logic": ("output", "logic clock, the inverted reference"),

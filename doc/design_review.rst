@@ -5,8 +5,12 @@ The plan was read before design work by reviewers who had no part in it and work
 cases through it (DR1 to DR11). A second reading of the plan added four cases (R1 to R4). After
 the first closed loop on transistors had run at tt, where it ended before lock, the loop, its
 benches and its failure notes were read in a separate review (L1 to L10), and a later reading
-of the revised plan against the budgets added L11 to L17. Each row gives the failing case, its
-severity, the fix as built, and the test or run that covers it.
+of the revised plan against the budgets added L11 to L17. A review of the drawn divider, the
+corners and the flow gave M1 to M16; the last table holds those on the output path (M1, M2, M3,
+M9, M12, M13 and M15), and the others (M4 to M8, M10, M11, M14 and M16, on the logic's pipeline
+and power, the model's agreement, CI's time and the whole loop) are not built yet and have no row
+here. Each row gives the failing case, its severity, the fix as built, and the test or run that
+covers it.
 
 The tests named below run in three places. The unit benches of the logic (``tests/rtl``) and the
 Python tests (``tests/test_*.py``) run with ``make test``. The cocotb cases around the event-level
@@ -456,7 +460,7 @@ column come from the runs named there; the crossing runs are in the quad crossin
        two input periods, with alternating edges and neither pin stopped;
        ``quadrature.wrong_periods`` counts them, with its tests in ``tests/test_quadrature.py``
        and those of ``step_division`` in ``tests/test_quad.py``. Met at
-       the five corners in the CI run of commit CIRUN and at the ten crossings (quad crossings
+       the five corners in the CI run of commit ba2937a and at the ten crossings (quad crossings
        note), ss, 1.71 V, −40 °C with high passives included, which now gives its quadrature and
        duty figures. The divider bench's rows hold with the new load at the five corners.
    * - M2
@@ -469,12 +473,14 @@ column come from the runs named there; the crossing runs are in the quad crossin
        cross-coupled after the second stage. ``outbuf_delays`` is taken from the differential
        crossing to the pin.
      - Rows ``duty``, ``duty_mismatch`` (ten samples at tt) and ``outbuf_delays`` of the quad
-       bench, in the CI run of commit CIRUN. ``quadrature.buffer_delays`` and
+       bench, in the CI run of commit ba2937a. ``quadrature.buffer_delays`` and
        ``delay_difference`` have tests with known delays, a swapped edge, both orders and garbled
        input in ``tests/test_quad.py``. The duty was run once outside CI at sf, fs, 1.71 V,
        1.89 V, −40 °C and 105 °C (quad crossings note). At ss, 1.71 V, −40 °C with high passives
        the rise and fall delays differ by 21.1 ps, over the row's 15 ps, which is not judged
-       there; that figure is on the pending list.
+       there; that figure is on the pending list. In the CI run of commit ba2937a the duty is
+       49.31 % (sf) to 49.76 % at the five corners and 49.39 to 49.83 % over the ten samples, and
+       ``outbuf_delays`` at most 10.75 ps (sf).
    * - M3
      - The 7-bit adjuster's step was 1.62 ps at ss and spread 1.7 times over the corners, so the
        1.2 ps step and the 55 ps range could not both hold.
@@ -485,7 +491,7 @@ column come from the runs named there; the crossing runs are in the quad crossin
        analog top, the benches, the logic (TRIM, MANUAL_TRIM, READBACK1), the cocotb cases, the
        model and the datasheet's ports follow.
      - Rows ``skew_step`` and ``skew_range`` of the quad bench at the five corners, in the CI
-       run of commit CIRUN, and at the ten crossings (step 0.49 to 0.68 ps, range at least
+       run of commit ba2937a, and at the ten crossings (step 0.49 to 0.68 ps, range at least
        62 ps in the crossing runs). The step and range are computed in the bench from the clock
        spacings at codes 0, 128 and 255; that arithmetic has no unit test of its own.
        ``tests/rtl/tb_regs.sv`` checks the 8-bit trim registers.
@@ -507,9 +513,11 @@ column come from the runs named there; the crossing runs are in the quad crossin
      - The chains are cross-coupled up to the pre-drivers; only I and Q have spine drivers, and
        the complementary pre-drivers end in a dummy of the driver's gates. The buffer's power is
        its own supply's simulated current.
-     - The quad bench prints ``power_buf_mw`` from the buffer's own supply (6.32 mW at tt in
-       the quad bench run at commit ea9216c, against the plan's 7.0 mW line for the buffers and
-       spine), and the loop bench's ``power`` row at tt, N = 24, in the CI run of commit CIRUN.
+     - The quad bench prints ``power_buf_mw`` from the buffer's own supply: 6.32 mW at tt and
+       5.78 to 6.97 mW over the five corners in the CI run of commit ba2937a, against the plan's
+       7.0 mW line for the buffers and spine, and 7.02 mW at the 1.89 V crossing. The loop bench's
+       ``power`` row at tt, N = 24, reads 11.42 mW in the same run (11.04 mW with the
+       single-ended buffer); it holds the analog top only.
    * - M13
      - An inverter that senses i alone switches where i passes its own trip point, and a weak
        coupler cannot move it: 30 mV between the divider's common mode and the trip point gives

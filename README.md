@@ -16,49 +16,52 @@ Leaf cells are xschem schematics in `cells/`; the feedback divider and the analo
 
 ## Results
 
-The figures below come from the CI run of commit e6e881f, and the flow rows from that of commit 8259fad, which gave the same figures for every other row (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`). The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell.
+The figures below come from the CI run of commit ba2937a (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`). The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell. That run ended `SIGNOFF PASS` for the divider and `SIGNOFF FAIL` for `signoff/thiquad.toml`: `model_overshoot` was met at ss, so its pending row failed as one under which nothing fails, and the row was then taken off the pending list; every other row that failed was on it.
 
 | Row | Limit | Worst figure | Bench | Verdict |
 |---|---|---|---|---|
 | `dco_low` | at most 800 MHz | 467.3 MHz (ff) | `dco` | met |
 | `dco_high` | at least 1200 MHz | 1624.7 MHz (ss) | `dco` | met |
-| `dco_overlap` | at least 30 % | 40.5 % (ss) | `dco` | met |
+| `dco_overlap` | at least 30 % | 40.46 % (ss) | `dco` | met |
 | `bias_settle` | at most 640 ns | 188.3 ns (ss) | `bias` | met |
 | `bias_starts` | 1 | 1 at every corner | `bias` | met |
-| `divider_low` | at most 0.6 GHz | 0.2 GHz, the search's lower end, at every corner | `divider` | met |
-| `divider_high` | at least 1.5 GHz | 1.9 GHz (ss), extracted layout | `divider` | met |
+| `divider_low` | at most 0.6 GHz | 0.375 GHz (ff) | `divider` | met |
+| `divider_high` | at least 1.5 GHz | 1.6375 GHz (ss), extracted layout | `divider` | met |
 | `divider_quiet` | 0 edges | 0 at every corner | `divider` | met |
 | `divider_symmetric_start`, `divider_full_swing` | 1 | 1 at every corner | `divider` | met |
 | `tdc_lsb` | at most 45 ps | 39.02 ps (ss) | `tdc` | met |
 | `tdc_read` | 0 cycles | 0 | `tdc` | met |
-| `tdc_dnl` | at most 0.5 LSB | 0.031 LSB (ss, ff) | `tdc` | met |
+| `tdc_dnl` | at most 0.5 LSB | 0.031 LSB (ss) | `tdc` | met |
 | `fbdiv_count` | 1 | 1 at every corner | `fbdiv` | met |
-| `refbuf_power` | at most 100 µW | 17.7 µW (ff) | `fbdiv` | met |
-| `splitter_spacing` | 46 to 54 % | 49.26 % (ss) to 51.29 % (ff) | `quad` | met |
-| `quad_trimmed` | at most 2° | 0.415° (fs) | `quad` | met |
-| `quad_trimmed_stretch` | at most 1° (stretch) | 0.415° (fs) | `quad` | met |
-| `quad_trimmed_mismatch` | at most 2°, ten samples at tt | 0.636° (sample 9) | `quad` | met |
-| `quad_untrimmed` | reported | 2.57° (sf) to 5.78° (ss) | `quad` | reported |
-| `duty` | 48 to 52 % | 52.38 % (sf); 51.70 % (tt) | `quad` | **not met** |
-| `duty_mismatch` | 48 to 52 %, ten samples at tt | 52.44 % (sample 9) | `quad` | **not met** |
-| `skew_step` | at most 1.2 ps | 1.622 ps (ss), 1.266 ps (tt) | `quad` | **not met** |
-| `skew_range` | at least 55 ps | 60.31 ps (ff) | `quad` | met |
-| `outbuf_delays` | at most 15 ps | 48.61 ps (ss), 27.64 ps (tt), 15.92 ps (ff) | `quad` | **not met** |
-| `loop_bandwidth` | 0.7 to 2.0 MHz | 1.180 MHz (sf) to 1.213 MHz (fs), worst of N = 16, 20, 24 | `model` | met (model) |
-| `loop_peaking` | at most 2 dB | 1.496 dB (sf) | `model` | met (model) |
-| `jitter` | at most 15 ps rms | 10.88 ps (ss), an estimate | `model` | met (model) |
-| `jitter_stretch` | at most 12 ps (stretch) | 10.88 ps (ss) | `model` | met (model) |
-| `cold_start` | at most 40 µs | 22.58 µs (ss) | `model` | met (model, the RTL itself around the fitted plant) |
+| `refbuf_power` | at most 100 µW | 17.73 µW (ff) | `fbdiv` | met |
+| `splitter_spacing` | 46 to 54 % | 49.33 % to 51.27 % (ff) | `quad` | met |
+| `quad_trimmed` | at most 2° | 0.170° (ss) | `quad` | met |
+| `quad_trimmed_stretch` | at most 1° (stretch) | 0.170° (ss) | `quad` | met |
+| `quad_trimmed_mismatch` | at most 2°, ten samples at tt | 0.505° (sample 9) | `quad` | met |
+| `quad_untrimmed` | reported | 1.00° (ss) to 1.44° (sf); 0.13° to 3.25° over the ten samples at tt | `quad` | reported |
+| `duty` | 48 to 52 % | 49.31 % (sf) to 49.76 % (fs) | `quad` | met |
+| `duty_mismatch` | 48 to 52 %, ten samples at tt | 49.39 % (sample 2) to 49.83 % | `quad` | met |
+| `skew_step` | at most 1.2 ps | 0.635 ps (fs); 0.491 ps at ff | `quad` | met |
+| `skew_range` | at least 55 ps | 62.08 ps (ff) | `quad` | met |
+| `trim_ends_divide` (the project's own) | 1 | 1 at every corner: every output period is two input periods while the code steps from 128 to 0, to 255 and back | `quad` | met |
+| `outbuf_delays` | at most 15 ps | 10.75 ps (sf) | `quad` | met |
+| `loop_bandwidth` | 0.7 to 2.0 MHz | 1.194 MHz (tt) to 1.227 MHz, worst of N = 16, 20, 24 | `model` | met (model) |
+| `loop_peaking` | at most 2 dB | 1.484 dB (tt) | `model` | met (model) |
+| `jitter` | at most 15 ps rms | 10.77 ps (ss), an estimate | `model` | met (model) |
+| `jitter_stretch` | at most 12 ps (stretch) | 10.77 ps (ss) | `model` | met (model) |
+| `cold_start` | at most 40 µs | 23.02 µs (ss) | `model` | met (model, the RTL itself around the fitted plant) |
 | `lock_typical` | 1 at tt | 1 | `loop` | met |
 | `lock_corners` | 1 at tt, ss, ff | 1 at each | `loop` | met |
-| `model_settling` | at most 20 %, tt, ss, ff | 3.11 % (ss) | `loop` | met |
-| `model_overshoot` | at most 20 %, tt, ss, ff | 25.3 % (ss); 6.6 % tt, 3.0 % ff | `loop` | **not met** |
-| `power` | at most 20 mW at tt, N = 24 | 11.04 mW | `loop` | met |
-| `logic_bench` | 0 cases | 0 failures of 203 | `logic` | met |
+| `model_settling` | at most 20 %, tt, ss, ff | 2.98 % (ss) | `loop` | met |
+| `model_overshoot` | at most 20 %, tt, ss, ff | 12.56 % (ss); 7.82 % tt, 1.81 % ff | `loop` | met |
+| `power` | at most 20 mW at tt, N = 24 | 11.42 mW, the analog top on transistors; the logic is not in it | `loop` | met |
+| `logic_bench` | 0 cases | 0 failures | `logic` | met |
 | `logic_reset` | 0 outputs | 0 | `logic` | met |
-| `flow_setup` | at least 0 ns, slow and fast, 5 % derate | −29.61 ns (slow), −4.63 ns (fast) | `flow` | **not met** |
-| `flow_hold` | at least 0 ns, slow and fast, 5 % derate | +0.149 ns (fast) | `flow` | met |
+| `flow_setup` | at least 0 ns, slow and fast, 5 % derate | −28.44 ns (slow), −4.14 ns (fast) | `flow` | **not met** |
+| `flow_hold` | at least 0 ns, slow and fast, 5 % derate | +0.145 ns (fast) | `flow` | met |
 | `flow_routed` | 0 violations | 0 | `flow` | met |
+
+Against the CI run of commit e6e881f, with the 7-bit adjuster and the single-ended buffer, the duty moved from 52.38 % (sf) to 49.31 %, the step from 1.622 ps (ss) to 0.635 ps and the buffer's delay difference from 48.61 ps (ss) to 10.75 ps, and the untrimmed error from 2.57° to 5.78° down to 1.00° to 1.44°; every code now divides. The differential buffer takes 5.78 to 6.97 mW of its own supply over the five corners (6.32 mW at tt), and the power row rose from 11.04 to 11.42 mW. The loop's ss overshoot agreement, 25.3 % in the run of 8259fad, is 12.56 % here (the model undershoots to 24.4 ps, the runs to 27.9 ps), with the ss presets at coarse 9, fine 81; why it moved was not traced. The crossing runs of the quad bench, with the six duty crossings, and its ten-sample runs are in the quad crossings note.
 
 What stands open, with its reason, is in `signoff/pending`: the logic's setup slack in the OpenROAD flow (at the slow corner the path from the TDC code through the detector, the PI filter and the sigma-delta to the fine code takes about 36 ns, in a window of about 7 ns after the TDC result), the logic's power, which the `power` row does not hold, the long mismatch sweep, the overshoot agreement at ss (above), the fine step and the DAC's bow, CI's time, and the output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives (21.1 ps, where `outbuf_delays`, judged at the five corners, allows 15 ps), which is the one figure over a limit that the quad bench's crossings give.
 
@@ -132,20 +135,20 @@ Under sign-off the `loop` bench (`benches/loop.py`) runs the specification's two
 2. **Settling run.** The DCO, the divider and the feedback divider's first cells are event-driven bench models fitted to that table (`benches/models/bench_models.spice`); the reference buffer, the TDC and the feedback divider's last cell are transistors, and the RTL runs through d_cosim. Four runs start 200 ps late plus 0, ¼, ½ and ¾ LSB. The first runs 112 reference cycles and gives the lock verdict (lock flag high and every continuous phase error within ±3 LSB over the last 64 cycles); the others stop once settled. The model, run from the same presets and offsets, gives the two agreement figures.
 3. **Ten cycles on transistors.** The whole deck (analog top with both spine loads, the RTL through d_cosim with bridge delays into kit inverters, the reference through 50 Ω with 1 ns edges and 2 pF of pad, trap at 50 steps a DCO cycle) starts from its operating point with en high, the bias settled and the presets loaded, with the reference placed so that the feedback edge comes 4 LSB late. Every feedback period must be N DCO periods, the fine code must move the way that cancels the error, and the supply power is read over the ten cycles.
 
-`loop.locked` is 1 only when the settling run locks and the ten-cycle run counts and corrects rightly. In the CI run of commit e6e881f, with the divider's extracted layout in the ten-cycle deck and every other block's schematic:
+`loop.locked` is 1 only when the settling run locks and the ten-cycle run counts and corrects rightly. In the CI run of commit ba2937a, with the divider's extracted layout in the ten-cycle deck, the 8-bit adjuster, the differential output buffer and every other block's schematic:
 
 | | tt | ss | ff |
 |---|---|---|---|
-| Presets: coarse, fine + eighths, K, TDC LSB | 6, 152 + 5/8, 0.325, 31.07 ps | 9, 81 + 6/8, 0.156, 39.02 ps | 4, 174 + 5/8, 0.599, 23.75 ps |
-| Settling run from 200 ps: final error, worst over the last 64 cycles, mean frequency error | −9.2 ps, 0.64 LSB, −7.0 ppm | −13.8 ps, 0.63 LSB, +3.9 ppm | −1.9 ps, 0.65 LSB, −8.8 ppm |
-| Settling time and overshoot, bench-model loop against the model | 228.5 / 230.0 ns, 24.3 / 22.7 ps | 206.6 / 213.0 ns, 32.0 / 23.9 ps | 268.3 / 264.6 ns, 19.6 / 20.2 ps |
-| Agreement, settling and overshoot | 0.6 %, 6.6 % | 3.1 %, **25.3 %** | 1.4 %, 3.0 % |
-| Ten transistor cycles: start, end, DCO periods a feedback period, fine code's mean move | 92.2 ps, 150.8 ps, 24 every time, +1.68 | 126.7 ps, 111.4 ps, 24 every time, +2.35 | 79.7 ps, −18.0 ps, 24 every time, +0.18 |
-| Supply power over the ten cycles (spine buffers and load included) | 11.04 mW | 9.82 mW | 12.53 mW |
+| Presets: coarse, fine + eighths, K, TDC LSB | 6, 152 + 5/8, 0.325, 31.07 ps | 9, 81 + 6/8, 0.156, 39.02 ps | 4, 174 + 6/8, 0.598, 23.75 ps |
+| Settling run from 200 ps: final error, worst over the last 64 cycles, mean frequency error | −10.2 ps, 0.68 LSB, −1.6 ppm | −10.7 ps, 0.62 LSB, −4.7 ppm | −2.7 ps, 0.76 LSB, −11.1 ppm |
+| Settling time and overshoot, bench-model loop against the model | 229.9 / 229.5 ns, 25.2 / 23.3 ps | 207.3 / 213.4 ns, 27.9 / 24.4 ps | 252.0 / 254.5 ns, 27.0 / 27.4 ps |
+| Agreement, settling and overshoot | 0.2 %, 7.8 % | 3.0 %, 12.6 % | 1.0 %, 1.8 % |
+| Ten transistor cycles: start, end, DCO periods a feedback period, fine code's mean move | 90.9 ps, 148.2 ps, 24 every time, +1.68 | 127.8 ps, 112.2 ps, 24 every time, +2.35 | 79.1 ps, 69.2 ps, 24 every time, +0.55 |
+| Supply power over the ten cycles (spine buffers and load included) | 11.42 mW | 10.16 mW | 12.94 mW |
 | `loop.locked` | 1 | 1 | 1 |
-| CPU: presets, first settling run, three offset runs, ten cycles, whole bench | 154, 435, 341, 684, 1630 s | 140, 421, 281, 499, 1359 s | 171, 454, 359, 858, 1860 s |
+| CPU: presets, first settling run, three offset runs, ten cycles, whole bench | 178, 378, 350, 628, 1546 s | 173, 364, 291, 514, 1355 s | 198, 385, 336, 808, 1745 s |
 
-At tt the ten transistor cycles start 3.0 LSB late and the error still grows to 151 ps although the fine code rises by 1.7: the DCO in the whole deck runs about 0.09 % (1.5 to 2 fine codes) slower at the preset than the probes of the DCO bench say. The loop corrects the right way, but ten cycles are too few to pull it in; the whole run below shows the same loop pulling in a larger preset error.
+At tt the ten transistor cycles start 2.9 LSB late and the error still grows to 148 ps although the fine code rises by 1.7: the DCO in the whole deck runs slower at the preset than the probes of the DCO bench say (about 0.09 %, 1.5 to 2 fine codes, in the run of e6e881f). The loop corrects the right way, but ten cycles are too few to pull it in; the whole runs below show the same loop pulling in a larger preset error. In the CI run of commit e6e881f, with the 7-bit adjuster and the single-ended buffer, the ten cycles took 11.04 mW at tt, and the ss overshoot agreement was 25.3 % (32.0 ps in the bench-model loop against the model's 23.9 ps).
 
 ### The whole transistor loop (`make loop`)
 
@@ -189,23 +192,23 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the whole sign-off of `signoff/thiquad.toml`, as CI runs it (about 200 CPU-minutes; the CI time section) |
-| `make cocotb` | the logic's 203 cocotb cases against the plant model (about 95 CPU-seconds) |
-| `make model CORNER=tt` | the model bench at one corner, with its phase-step table beside the settling runs of the last `make signoff` (about 4 CPU-minutes) |
-| `make crossings` | the block benches at the crossings of the specification's ranges (about 40 CPU-minutes) |
+| `make signoff` | the whole sign-off of `signoff/thiquad.toml`, as CI runs it (most of the 270 CPU-minutes of the CI run in the CI time section) |
+| `make cocotb` | the logic's 208 cocotb cases against the plant model (about 55 CPU-seconds in the logic bench of the CI run of commit ba2937a) |
+| `make model CORNER=tt` | the model bench at one corner, with its phase-step table beside the settling runs of the last `make signoff` (390 CPU-seconds at tt in the model bench of the CI run of commit ba2937a) |
+| `make crossings` | the block benches at the crossings of the specification's ranges (the quad bench alone took 36 CPU-minutes over the ten crossings at commit c191d2a; the whole target was not timed since) |
 | `make plots` | the tuning and lock plots, from the waveforms of `make loop` at tt (seconds) |
 | `make layout` | draws the divider with `layout/divider.tcl` in Magic (`build/layout/divider.gds`, about a second) |
 | `make extract` | the divider's extracted netlist, `build/extracted/divider.spice`, by `signoff extract` (seconds) |
 | `make layout-plot` | the layout plot, `doc/plots/divider_layout.png` (seconds) |
 | `make divider-lr` | the extracted divider's sensitivity (least differential sine that divides, 0.2 to 3 GHz) at tt and ss, over the phasor model's locking range with the loaded node, from the running divider's large-signal values and from small-signal ones, in `doc/plots/divider_lr.png` and `build/divider-lr/phasor_values.csv` (1062 CPU-seconds, 107 runs, at commit c191d2a; `LR_WORKERS`, 4 by default, sets the simulations at once) |
-| `make flow` | the logic through the stock OpenROAD flow on sky130hd (`benches/flow.py`, `flow/`): worst setup and hold slack over the slow and fast corners with a 5 % derate, routing violations and the flow's power estimate, in `build/flow` (about 21 CPU-minutes, three threads) |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd (`benches/flow.py`, `flow/`): worst setup and hold slack over the slow and fast corners with a 5 % derate, routing violations and the flow's power estimate, in `build/flow` (1905 CPU-seconds in the flow bench of the CI run of commit ba2937a, three threads) |
 | `make datasheet` | writes `doc/datasheet.md` from the last sign-off reports (`build/signoff/*/report.json`, or `THIQUAD_REPORT`, `DIVIDER_REPORT` and `DATASHEET_RUN` for another run's) and the long runs recorded in `doc/records/long_runs.toml` (a second) |
 | `make mismatch-sweep` | the quad bench with its trim over `SAMPLES` (100) fixed-seed mismatch samples at ss, the corner nearest the duty limit in ten-sample runs at ss and tt (commit c191d2a): count, mean, sigma, worst and misses of the trimmed quadrature and the I and Q duty, `build/mismatch-sweep/mismatch_sweep.csv` and `doc/plots/mismatch_sweep.png`; fails unless every sample meets the limits; about 290 CPU-seconds a sample at ss, three at a time (about 8 CPU-hours); not run yet at 100 samples |
 | `make clean` | removes `build/` |
 
 ## CI time
 
-`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test`, draws the divider (`make layout`), runs every configuration in `signoff/`, and prints `signoff/pending` and its own wall time. The CI run of commit 8259fad, with nothing else on this 8-core machine, ended `SIGNOFF PASS` for the divider and `SIGNOFF OPEN` for `signoff/thiquad.toml`, with the same row figures as the run of e6e881f in the tables above and the flow bench added. It took 2005 s (33.4 minutes) of wall time and 172 CPU-minutes (168.7 user, 3.2 system); spread over two cores that is about 86 minutes by count, inside the 120-minute limit, but the two-core run itself has not been made. The run of e6e881f, with one `make loop` beside it and no flow bench, took 2890 s and 206 CPU-minutes. The longest single benches are the loop corners, 23 to 31 CPU-minutes each, whose ten transistor cycles grew by 44 to 74 % with the extracted divider; the flow bench takes about 21 CPU-minutes on three threads, the model bench about 4 minutes a corner and the quad bench about 2 minutes a corner or sample. The 30-minute aim on 8 cores is open, as `ci_time` in `signoff/pending`.
+`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test`, draws the divider (`make layout`), runs every configuration in `signoff/`, and prints `signoff/pending` and its own wall time. The CI run of commit ba2937a, with nothing else running on this 8-core machine, took 3063 s (51 minutes) of wall time and about 270 CPU-minutes, read from the machine's CPU counters from two minutes after its start to its end (the first two minutes, the packages, `make test` and the layout, are not counted). Spread over two cores that is about 135 minutes by count, over the 120-minute limit; the CI run of commit 8259fad took 2005 s and 172 CPU-minutes. The benches' own CPU figures in that run: the quad bench 3762 s (five corners and ten samples at tt, 172 to 343 s a run, against about 120 s with the 7-bit adjuster), the loop bench 1355 to 1745 s a corner (4646 s), the flow bench 1905 s, the model bench 1856 s, the divider bench 752 s, the bias bench 677 s, the DCO bench 305 s and the logic bench 54 s. The loop corners set the end. A run of `.ci/run` held to two cores (`taskset -c 0,1`) on the same commit was started beside the work that followed it; RESULT_2CORE. The 30-minute aim and the two-core limit are open, as `ci_time` in `signoff/pending`.
 
 ## Files
 
