@@ -208,7 +208,7 @@ Other targets:
 
 ## CI time
 
-`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test`, draws the divider (`make layout`), runs every configuration in `signoff/`, and prints `signoff/pending` and its own wall time. The CI run of commit ba2937a, with nothing else running on this 8-core machine, took 3063 s (51 minutes) of wall time and about 270 CPU-minutes, read from the machine's CPU counters from two minutes after its start to its end (the first two minutes, the packages, `make test` and the layout, are not counted). Spread over two cores that is about 135 minutes by count, over the 120-minute limit; the CI run of commit 8259fad took 2005 s and 172 CPU-minutes. The benches' own CPU figures in that run: the quad bench 3762 s (five corners and ten samples at tt, 172 to 343 s a run, against about 120 s with the 7-bit adjuster), the loop bench 1355 to 1745 s a corner (4646 s), the flow bench 1905 s, the model bench 1856 s, the divider bench 752 s, the bias bench 677 s, the DCO bench 305 s and the logic bench 54 s. The loop corners set the end. A run of `.ci/run` held to two cores (`taskset -c 0,1`) on the same commit was started beside the work that followed it; RESULT_2CORE. The 30-minute aim and the two-core limit are open, as `ci_time` in `signoff/pending`.
+`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test`, draws the divider (`make layout`), runs every configuration in `signoff/`, and prints `signoff/pending` and its own wall time. The CI run of commit ba2937a, with nothing else running on this 8-core machine, took 3063 s (51 minutes) of wall time and about 270 CPU-minutes, read from the machine's CPU counters from two minutes after its start to its end (the first two minutes, the packages, `make test` and the layout, are not counted). Spread over two cores that is about 135 minutes by count, over the 120-minute limit; the CI run of commit 8259fad took 2005 s and 172 CPU-minutes. The benches' own CPU figures in that run: the quad bench 3762 s (five corners and ten samples at tt, 172 to 343 s a run, against about 120 s with the 7-bit adjuster), the loop bench 1355 to 1745 s a corner (4646 s), the flow bench 1905 s, the model bench 1856 s, the divider bench 752 s, the bias bench 677 s, the DCO bench 305 s and the logic bench 54 s. The loop corners set the end. A run of `.ci/run` held to two cores (`taskset -c 0,1`) on the same commit was started beside the work that followed it (none of which ran on those two cores). After 73 minutes it had finished the divider's configuration (`SIGNOFF PASS`) and the DCO, divider, quad and model benches, and was in the loop bench at tt and ss, with the loop at ff, the flow, bias, TDC, feedback divider and logic benches and the faults still to run: about 120 CPU-minutes by the figures above, so it would end near 130 minutes. It was stopped there, unfinished, when this work ended. The 30-minute aim and the two-core limit are open, as `ci_time` in `signoff/pending`.
 
 ## Files
 
