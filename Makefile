@@ -78,9 +78,14 @@ model: $(REQUIREMENTS) netlists rtl layout
 	exit $$status
 
 # PLOTS FROM THE WHOLE TT LOOP RUN (make loop first)
-plots: $(REQUIREMENTS)
-	$(PYTHON) benches/plot_dco.py build/loop-tt/spec/loop/tt_n_24.0_whole_1.0/dco/dco_table_tt.csv --run "band table of make loop CORNER=tt"
+# The tuning plot adds points across the fine code of the bands nearest 1.2 GHz, so the DAC's bow shows
+plots: $(REQUIREMENTS) build/dco-sweep/tt/dco_sweep_tt.csv
+	$(PYTHON) benches/plot_dco.py build/loop-tt/spec/loop/tt_n_24.0_whole_1.0/dco/dco_table_tt.csv --run "band table of make loop CORNER=tt" \
+		--sweep build/dco-sweep/tt/dco_sweep_tt.csv --sweep-run "make plots (benches/dco_sweep.py) at tt"
 	$(PYTHON) benches/plot_lock.py build/loop-tt/spec/loop/tt_n_24.0_whole_1.0 doc/plots/lock_tt.png --title "make loop CORNER=tt N=24, schematic"
+
+build/dco-sweep/tt/dco_sweep_tt.csv: $(REQUIREMENTS) netlists
+	$(PYTHON) benches/dco_sweep.py --folder build/dco-sweep/tt
 
 # DIVIDER SENSITIVITY, EXTRACTED LAYOUT AT TT AND SS
 # The bench loads the divider with the schematic netlists of its next stages, and the port check
