@@ -24,10 +24,11 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
-# The path from tdc_q through the detector and the PI filter to the fine code misses the slow corner
-# by about 30 ns, beyond what sizing recovers, and repairing every failing endpoint after global
-# routing ran past 10 minutes; the worst 5 % are repaired
-export TNS_END_PERCENT = 5
+
+# ADDERS
+# The kit's full-adder cells are not used: mapped from the filter's sums they form ripple chains
+# that were about 11 ns slower at the slow corner than the gates ABC maps the prefix adders to
+export ADDER_MAP_FILE =
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40

@@ -8,7 +8,7 @@ module gain_scale #(
     input  logic        rst_n,
     input  logic        start,
     input  logic [7:0]  alpha,     // alpha x 256
-    input  logic [7:0]  beta,      // beta x 4096
+    input  logic [7:0]  beta,      // beta x 8192
     input  logic [7:0]  k,         // K x 256
     output logic [23:0] kp,        // alpha / K, 16 fractional bits
     output logic [23:0] ki,        // beta / K, 16 fractional bits
@@ -16,7 +16,7 @@ module gain_scale #(
     output logic        busy
 );
 
-  // kp = alpha / k and ki = beta / (16 k) in real units. Both quotients run
+  // kp = alpha / K and ki = beta / K in real units. Both quotients run
   // side by side in 24 restoring steps, and the old pair stays in use until
   // the last step.
   logic [4:0]  steps;
@@ -49,7 +49,7 @@ module gain_scale #(
       busy         <= 1'b1;
       divisor      <= (k == 8'd0) ? 8'd1 : k;
       kp_quotient  <= {alpha, 16'd0};
-      ki_quotient  <= {4'd0, beta, 12'd0};
+      ki_quotient  <= {5'd0, beta, 11'd0};
       kp_remainder <= '0;
       ki_remainder <= '0;
       k_used       <= k;

@@ -1,8 +1,8 @@
 // APB3 register block of the PLL control logic.
 module regs #(
     parameter logic [7:0] K_DEFAULT     = 8'd84,
-    parameter logic [7:0] ALPHA_DEFAULT = 8'd28,
-    parameter logic [7:0] BETA_DEFAULT  = 8'd13
+    parameter logic [7:0] ALPHA_DEFAULT = 8'd22,
+    parameter logic [7:0] BETA_DEFAULT  = 8'd15
 ) (
     input  logic        clk,
     input  logic        rst_n,

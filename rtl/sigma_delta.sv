@@ -1,20 +1,20 @@
 // First-order sigma-delta on the fractional bits of the fine code.
 module sigma_delta (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        clear,
-    input  logic        run,
-    input  logic [23:0] y,
-    output logic [7:0]  code
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               clear,
+    input  logic               run,
+    input  logic signed [29:0] y,        // fine code in 8.16, not clamped
+    output logic [7:0]         code
 );
 
-  logic [15:0] residue;
-  logic [16:0] sum;
-  logic [8:0]  rounded;
+  logic [15:0]        residue;
+  logic signed [29:0] sum;
 
-  assign sum     = {1'b0, residue} + {1'b0, y[15:0]};
-  assign rounded = {1'b0, y[23:16]} + {8'd0, sum[16]};
-  assign code    = rounded[8] ? 8'd255 : rounded[7:0];
+  // The residue is added before the clamp, so one adder serves the filter's
+  // sum and the modulator.
+  assign sum  = y + signed'({14'd0, residue});
+  assign code = (sum < 0) ? 8'd0 : (sum[29:24] != 6'd0) ? 8'd255 : sum[23:16];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)     residue <= '0;

@@ -13,7 +13,9 @@ module tdc_decode (
     for (int i = 0; i < 16; i++) count = count + 5'(code[i]);
   end
 
-  assign saturated = (count == 5'd0) || (count == 5'd16);
-  assign error     = (count == 5'd16) ? 4'sd7 : 4'(count - 5'd8);
+  // The ends are read from the code itself and count - 8 as the count's low
+  // bits with bit 3 inverted, so neither waits for the count's carry.
+  assign saturated = (code == 16'h0000) || (code == 16'hFFFF);
+  assign error     = (code == 16'hFFFF) ? 4'sd7 : signed'({~count[3], count[2:0]});
 
 endmodule

@@ -55,7 +55,7 @@ module thiquad_cosim (
 
   // PRESETS
   integer preset_coarse = 16, preset_fine = 128, preset_trim = 128, preset_m = 12;
-  integer preset_k = 84, preset_alpha = 28, preset_beta = 13, preset_fraction = 0;
+  integer preset_k = 84, preset_alpha = 22, preset_beta = 15, preset_fraction = 0;
 
   // OUTPUTS
   // Until the reference takes over the clock, the outputs show the preset

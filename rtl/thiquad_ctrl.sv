@@ -40,7 +40,7 @@ module thiquad_ctrl (
   localparam int          FREQ_INSIDE   = 16;       // unsaturated samples in a row to leave FREQ
   localparam int          TRACK_GOOD    = 16;
   localparam int          TRIES         = 3;
-  localparam int          FILL_CYCLES   = 3;
+  localparam int          FILL_CYCLES   = 4;
   localparam int          HANDOVER_GAP  = 63;
   localparam logic [7:0]  FINE_LOW      = 8'd16;    // coarse hand-over margins in LOCK
   localparam logic [7:0]  FINE_HIGH     = 8'd239;
@@ -50,19 +50,23 @@ module thiquad_ctrl (
 
   // Acquisition gains in fine codes per TDC LSB (16 fractional bits), set before
   // K is known, for the K of 0.15 to 1.11 that the corner benches give (1.11 at
-  // ff and N = 16, in the lowest band). A saturated sample steers the phase
-  // towards the nearest reference edge with a 10-code offset, about 11 LSB at
-  // K = 1.11, inside the 16-LSB window; the cocotb cases run K = 0.10 to 1.11.
-  localparam logic [23:0] KP_GEAR       = 24'h00_C000;   // 0.75
-  localparam logic [23:0] KI_GEAR       = 24'h00_3000;   // 0.1875
-  localparam logic [23:0] KP_STEER      = 24'h01_4000;   // 1.25
+  // ff and N = 16, in the lowest band); the cocotb cases run K = 0.10 to 1.11.
+  // With the code reaching the DCO 1.5 cycles after its sample, the phase keeps
+  // moving for two samples after it enters the window. A saturated sample
+  // therefore steers with an 8-code offset, about 9 LSB a cycle at K = 1.11, and
+  // only a run of 16 saturated samples on one side, which a low K gives, doubles it.
+  localparam logic [23:0] KP_GEAR       = 24'h00_A000;   // 0.625
+  localparam logic [23:0] KI_GEAR       = 24'h00_0800;   // 1/32
+  localparam logic [23:0] KP_STEER      = 24'h01_0000;   // 1
+  localparam logic [23:0] KP_STEER_LONG = 24'h02_0000;   // 2
   localparam logic [23:0] KI_STEER      = 24'h00_1000;   // 1/16
+  localparam int          STEER_RUN     = 16;
 
   localparam logic [7:0]  K_DEFAULT     = 8'd84;    // 0.328
-  localparam logic [7:0]  ALPHA_DEFAULT = 8'd28;
-  localparam logic [7:0]  BETA_DEFAULT  = 8'd13;
+  localparam logic [7:0]  ALPHA_DEFAULT = 8'd22;    // alpha x 256
+  localparam logic [7:0]  BETA_DEFAULT  = 8'd15;    // beta x 8192
   localparam logic [23:0] KP_DEFAULT    = 24'((32'(ALPHA_DEFAULT) << 16) / 32'(K_DEFAULT));
-  localparam logic [23:0] KI_DEFAULT    = 24'((32'(BETA_DEFAULT) << 12) / 32'(K_DEFAULT));
+  localparam logic [23:0] KI_DEFAULT    = 24'((32'(BETA_DEFAULT) << 11) / 32'(K_DEFAULT));
 
   state_t state;
 
@@ -106,11 +110,21 @@ module thiquad_ctrl (
   );
 
   // INPUT SAMPLING
-  // tdc_q is taken straight into the loop: the TDC holds it from the feedback
-  // edge, half a reference period before this clock edge.
+  // The TDC decides on clk's falling edge, and its code is registered on the
+  // next rising edge before any arithmetic. The feedback count is registered
+  // alongside it in the detector, so the whole sequencer sees each sample one
+  // cycle after it was taken, and the code computed from it reaches the DCO
+  // 1.5 reference cycles after the reference edge.
+  logic [15:0] tdc_code;
+
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) qdec_sampled <= 1'b0;
-    else        qdec_sampled <= qdec;
+    if (!rst_n) begin
+      tdc_code     <= '0;
+      qdec_sampled <= 1'b0;
+    end else begin
+      tdc_code     <= tdc_q;
+      qdec_sampled <= qdec;
+    end
 
   // OSCILLATOR ENABLE
   // Bias and DCO start on the first clock edge after reset, so the ring
@@ -137,9 +151,9 @@ module thiquad_ctrl (
   logic signed [3:0] slip;
   logic [7:0]        fb_count;
   logic              saturated, recapture;
-  logic [1:0]        fill;
+  logic [2:0]        fill;
 
-  tdc_decode decode (.code(tdc_q), .count, .error(tdc_error), .saturated);
+  tdc_decode decode (.code(tdc_code), .count, .error(tdc_error), .saturated);
 
   // The baseline of the cycle difference is taken again a few cycles after
   // FREQ or TRACK is entered and after a hold, once the synchroniser holds
@@ -148,11 +162,11 @@ module thiquad_ctrl (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)                        fill <= '0;
     else if (recapture || hold)        fill <= '0;
-    else if (fill != 2'(FILL_CYCLES))  fill <= fill + 2'd1;
+    else if (fill != 3'(FILL_CYCLES))  fill <= fill + 3'd1;
 
   unwrap detector (
       .clk, .fb, .rst_n,
-      .capture   (fill != 2'(FILL_CYCLES)),
+      .capture   (fill != 3'(FILL_CYCLES)),
       .fb_count,
       .slip,
       .difference
@@ -192,7 +206,8 @@ module thiquad_ctrl (
   logic [7:0]  trim_code;
   logic        good;
   logic [5:0]  good_run;
-  logic [23:0] integ, y;
+  logic [23:0] integ;
+  logic signed [29:0] y;
   logic [7:0]  loop_fine;
   logic signed [9:0] jump;
   logic signed [1:0] coarse_move;
@@ -444,10 +459,27 @@ module thiquad_ctrl (
   assign gear   = (state == FREQ) || (state == GAIN && gain_gear);
   assign frozen = (state == GAIN) && !gain_gear;
 
+  // LONG SATURATION
+  // Same-side saturated samples in the acquisition gear, counted up to STEER_RUN
+  logic [4:0] saturated_run;
+  logic       steer_long, run_negative;
+
+  assign steer_long = saturated_run == 5'(STEER_RUN);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      saturated_run <= '0;
+      run_negative  <= 1'b0;
+    end else if (advance) begin
+      run_negative <= tdc_error[3];
+      if (!gear || !saturated || tdc_error[3] != run_negative) saturated_run <= '0;
+      else if (!steer_long)                                     saturated_run <= saturated_run + 5'd1;
+    end
+
   always_comb begin
     if (gear) begin
       loop_error = tdc_error;
-      kp_used    = saturated ? KP_STEER : KP_GEAR;
+      kp_used    = !saturated ? KP_GEAR : steer_long ? KP_STEER_LONG : KP_STEER;
       ki_used    = saturated ? KI_STEER : KI_GEAR;
     end else if (frozen) begin
       loop_error = tdc_error;
@@ -553,9 +585,6 @@ module thiquad_ctrl (
   );
 
   // CODES
-  // The code registers take the filter's output for the sample read at this
-  // edge, so a TDC sample reaches the DCO half a reference cycle after the
-  // feedback edge.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       coarse_held <= 5'd16;

@@ -6,7 +6,7 @@ module unwrap #(
     input  logic              fb,
     input  logic              rst_n,
     input  logic              capture,       // hold the difference at zero and report no slip
-    output logic [7:0]        fb_count,      // feedback edges, synchronised to clk
+    output logic [7:0]        fb_count,      // feedback edges, synchronised to clk and registered
     output logic signed [3:0] slip,          // feedback minus reference edges in the last cycle
     output logic signed [7:0] difference
 );
@@ -35,9 +35,11 @@ module unwrap #(
       gray_sync <= gray_meta;
     end
 
+  logic [7:0] fb_binary_sync;
+
   always_comb begin
-    fb_count[7] = gray_sync[7];
-    for (int i = 6; i >= 0; i--) fb_count[i] = fb_count[i+1] ^ gray_sync[i];
+    fb_binary_sync[7] = gray_sync[7];
+    for (int i = 6; i >= 0; i--) fb_binary_sync[i] = fb_binary_sync[i+1] ^ gray_sync[i];
   end
 
   // REFERENCE DOMAIN
@@ -47,29 +49,40 @@ module unwrap #(
     if (!rst_n) ref_count <= '0;
     else        ref_count <= ref_count + 8'd1;
 
-  assign offset = fb_count - ref_count;
+  assign offset = fb_binary_sync - ref_count;
+
+  // PIPELINE
+  // The count and its step are registered once more, so the loop sees the
+  // feedback count in the same cycle as the registered TDC code.
+  logic signed [7:0] step_early, step;
+
+  assign step_early = signed'(offset - offset_last);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      offset_last <= '0;
+      fb_count    <= '0;
+      step        <= '0;
+    end else begin
+      offset_last <= offset;
+      fb_count    <= fb_binary_sync;
+      step        <= step_early;
+    end
 
   // Both counts step once a cycle in lock, so the offset is constant there and
   // its change is a slip. The accumulated difference is limited to +-LIMIT, so
   // after a run of slips in one direction the first slip back returns it to
   // zero, as in a phase-frequency detector.
-  logic signed [7:0] step;
   logic signed [8:0] sum;
 
-  assign step = signed'(offset - offset_last);
   assign sum  = 9'(difference) + 9'(step);
   assign slip = capture ? 4'sd0 : (step > 7) ? 4'sd7 : (step < -8) ? -4'sd8 : 4'(step);
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      offset_last <= '0;
-      difference  <= '0;
-    end else begin
-      offset_last <= offset;
-      if (capture)          difference <= '0;
-      else if (sum > LIMIT)  difference <= 8'(LIMIT);
-      else if (sum < -LIMIT) difference <= 8'(-LIMIT);
-      else                  difference <= 8'(sum);
-    end
+    if (!rst_n)            difference <= '0;
+    else if (capture)      difference <= '0;
+    else if (sum > LIMIT)  difference <= 8'(LIMIT);
+    else if (sum < -LIMIT) difference <= 8'(-LIMIT);
+    else                   difference <= 8'(sum);
 
 endmodule

@@ -56,11 +56,11 @@ def cycle_lines(log):
 def lateness(rows, stops):
     """Each sample's feedback edge, late (positive) or early against the reference edge it is paired
     with; edges are paired one to one from the first sample after the detector's baseline."""
-    # a line is printed at the clock's falling edge, so its count and e are those of the TDC code
-    # held then, which the next rising edge takes
+    # a line's count and e are those of the TDC code registered at the rising edge it names,
+    # which the next rising edge takes
     def edge_of(row):
-        printed = row["t_ps"] * 1e-12 + 0.5 * cosim_late_edge.T_REF
-        ready = [k for k, stop in enumerate(stops) if stop + cosim_late_edge.TDC_DELAY < printed]
+        registered = row["t_ps"] * 1e-12
+        ready = [k for k, stop in enumerate(stops) if stop + cosim_late_edge.TDC_DELAY < registered]
         return ready[-1] if ready else None
 
     first = next(row for row in rows if row["cycle"] == 3)

@@ -65,9 +65,10 @@ def test_cold_start_of_the_nominal_plant(tmp_path):
     assert result["states"] == ["RESET", "BAND", "FREQ", "TRACK", "GAIN", "TRACK", "TRIM", "LOCK"]
     assert 5e-6 < result["time_to_lock_s"] < 40e-6
     assert result["k"] == pytest.approx(fit.loop_gain(result["coarse"]), rel=0.15)
-    # kp = alpha / K with alpha = 28/256, in fine codes per LSB and 16 fractional bits
-    assert result["kp_raw"] == pytest.approx(28 / 256 / result["k"] * 65536, rel=0.01)
-    assert result["ki_raw"] == pytest.approx(13 / 4096 / result["k"] * 65536, rel=0.02)
+    # kp = alpha / K and ki = beta / K with alpha = 22/256 and beta = 15/8192, in fine codes per LSB
+    # and 16 fractional bits
+    assert result["kp_raw"] == pytest.approx(22 / 256 / result["k"] * 65536, rel=0.01)
+    assert result["ki_raw"] == pytest.approx(15 / 8192 / result["k"] * 65536, rel=0.02)
     assert not (result["band_fail"] or result["acq_fail"] or result["trim_fail"])
     # no skew and no offset: the null sits at the neutral code
     assert abs(result["trim"] - 128) <= 1

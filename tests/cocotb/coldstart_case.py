@@ -44,7 +44,7 @@ async def cold_start(top):
         "kp": int(dut.kp.value) / 65536,
         "ki": int(dut.ki.value) / 65536,
         "coefficient_scaling": "kp_raw and ki_raw are fine codes per TDC LSB times 2^16; "
-                               "kp = alpha/K and ki = beta/(16 K) with alpha = ALPHA/256, beta = BETA/4096",
+                               "kp = alpha/K and ki = beta/K with alpha = ALPHA/256, beta = BETA/8192, K = k_code/256",
         "alpha_code": int(dut.alpha.value),
         "beta_code": int(dut.beta.value),
         "trim": last.trim,

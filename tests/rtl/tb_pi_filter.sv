@@ -3,9 +3,10 @@ module tb_pi_filter;
   `include "bench.svh"
 
   logic              clk = 0, rst_n = 0, start = 0, load = 0, run = 0;
-  logic [7:0]        alpha = 8'd28, beta = 8'd13, k = 8'd84, start_code = 8'd100;
+  logic [7:0]        alpha = 8'd22, beta = 8'd15, k = 8'd84, start_code = 8'd100;
   logic [2:0]        start_fraction = 3'd0;
-  logic [23:0]       kp, ki, y, integ;
+  logic [23:0]       kp, ki, integ;
+  logic signed [29:0] y;
   logic signed [8:0] offset = 0;
   logic signed [9:0] jump = 0;
   logic [7:0]        k_used;
@@ -34,16 +35,31 @@ module tb_pi_filter;
 
     // COEFFICIENTS
     divide(8'd84);
-    check(kp == (28 << 16) / 84 && ki == (13 << 12) / 84 && k_used == 84,
+    check(kp == (22 << 16) / 84 && ki == (15 << 11) / 84 && k_used == 84,
           $sformatf("K=84/256: kp=%0d ki=%0d", kp, ki));
     divide(8'd26);
-    check(kp == (28 << 16) / 26 && ki == (13 << 12) / 26,
+    check(kp == (22 << 16) / 26 && ki == (15 << 11) / 26,
           $sformatf("K=26/256: kp=%0d ki=%0d", kp, ki));
     divide(8'd0);
-    check(kp == 28 << 16 && ki == 13 << 12 && k_used == 0, "K=0 divides as 1/256");
+    check(kp == 22 << 16 && ki == 15 << 11 && k_used == 0, "K=0 divides as 1/256");
     divide(8'd84);
 
+    // EVERY ERROR
+    // The Booth digits must give exactly e times the gain for all 16 errors
+    ok = 1;
+    for (int e = -8; e <= 7; e++) begin
+      error = 4'(e);
+      #1;
+      if (longint'(y) != longint'(integ) + e * longint'(kp)) begin
+        $display("  e=%0d: y=%0d, expected %0d", e, y, longint'(integ) + e * longint'(kp));
+        ok = 0;
+      end
+    end
+    check(ok, "y = integ + e kp for every error -8 to 7");
+
     // RAMP FOR A CONSTANT ERROR
+    // The increment is registered first, so the integrator takes e from the
+    // second cycle on.
     @(negedge clk);
     load = 1;
     @(negedge clk);
@@ -53,18 +69,20 @@ module tb_pi_filter;
     ok    = 1;
     for (int n = 0; n < 100; n++) begin
       #1;
-      expected = 24'((100 << 16) + n * 3 * ki + 3 * kp);
-      if (y != expected) ok = 0;
+      expected = 24'((100 << 16) + (n == 0 ? 0 : n - 1) * 3 * ki + 3 * kp);
+      if (y != 30'(expected)) ok = 0;
       @(negedge clk);
     end
-    check(ok, "e=+3 ramps y by 3 ki a cycle above 3 kp");
+    check(ok, "e=+3 ramps y by 3 ki a cycle above 3 kp, one cycle late");
     check(y[23:16] > 100, $sformatf("e>0 raises the fine code (%0d)", y[23:16]));
 
     error = -4'sd2;
     #1;
-    check(y == 24'((100 << 16) + 100 * 3 * ki - 2 * kp), "proportional step to e=-2");
+    check(y == 30'((100 << 16) + 99 * 3 * ki - 2 * kp), "proportional step to e=-2");
     @(negedge clk);
-    check(y == 24'((100 << 16) + 100 * 3 * ki - 2 * ki - 2 * kp), "e<0 lowers the integrator");
+    check(y == 30'((100 << 16) + 100 * 3 * ki - 2 * kp), "the last e=+3 still integrates");
+    @(negedge clk);
+    check(y == 30'((100 << 16) + 100 * 3 * ki - 2 * ki - 2 * kp), "e<0 lowers the integrator");
 
     // SATURATION WITHOUT WRAP
     error = 4'sd7;
@@ -73,13 +91,28 @@ module tb_pi_filter;
       @(negedge clk);
       if (filter.integ < (100 << 16)) ok = 0;
     end
-    check(ok && filter.integ == 24'hFF_FFFF && y == 24'hFF_FFFF, "integrator holds at 255 + fraction");
+    check(ok && filter.integ == 24'hFF_FFFF && longint'(y) == 64'h00FF_FFFF + 7 * longint'(kp),
+          "integrator holds at 255 + fraction, and y is not clamped");
     error = -4'sd8;
-    repeat (5000) @(negedge clk);
-    check(filter.integ == 0 && y == 0, "integrator holds at 0");
+    repeat (8000) @(negedge clk);
+    check(filter.integ == 0 && longint'(y) == -8 * longint'(kp), "integrator holds at 0");
     error = 4'sd0;
     @(negedge clk);
+    @(negedge clk);
     check(filter.integ == 0, "no wrap below 0");
+
+    // FREEZE
+    // A sample pending when the integrator stops is dropped
+    @(negedge clk);
+    load = 1;
+    @(negedge clk);
+    load  = 0;
+    error = 4'sd5;
+    @(negedge clk);
+    run = 0;
+    repeat (3) @(negedge clk);
+    check(integ == 24'(100 << 16), "a pending sample is dropped when the integrator stops");
+    run = 1;
 
     // OFFSET AND JUMP
     error = 0;

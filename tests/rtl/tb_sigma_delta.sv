@@ -3,7 +3,7 @@ module tb_sigma_delta;
   `include "bench.svh"
 
   logic        clk = 0, rst_n = 0, clear = 0, run = 0;
-  logic [23:0] y = '0;
+  logic signed [29:0] y = '0;
   logic [7:0]  code;
 
   sigma_delta dut (.clk, .rst_n, .clear, .run, .y, .code);
@@ -11,7 +11,7 @@ module tb_sigma_delta;
   always #10 clk = ~clk;
 
   // Returns the sum of the codes over the cycles and whether the code changed.
-  task automatic average(input logic [23:0] value, input int cycles,
+  task automatic average(input logic signed [29:0] value, input int cycles,
                          output longint total, output bit changed);
     logic [7:0] first;
     @(negedge clk);
@@ -56,6 +56,12 @@ module tb_sigma_delta;
     // TOP OF RANGE
     average(24'hFF_8000, 256, total, changed);
     check(!changed && total == 255 * 256, "255.5 clamps to a constant 255");
+
+    // SUMS OUTSIDE THE RANGE
+    average(-30'sd65536, 256, total, changed);
+    check(!changed && total == 0, "a sum of -1.0 clamps to a constant 0");
+    average(30'sh100_8000, 256, total, changed);
+    check(!changed && total == 255 * 256, "a sum of 256.5 clamps to a constant 255");
 
     finish_bench("tb_sigma_delta");
   end

@@ -4,11 +4,12 @@ module tb_unwrap;
   `include "top.svh"
   `include "apb.svh"
 
-  // The error is checked as the next clock edge will take it, after the
-  // state of the previous edge.
+  // The code is registered on the next rising edge, and its error is checked
+  // after that edge, as the following edge will take it.
   task automatic sample(input int ones, input int expected, input string what);
     @(negedge clk);
     tdc_q = thermometer(ones);
+    @(posedge clk);
     #1;
     check(dut.error == expected, $sformatf("%s: count %0d, difference %0d, e=%0d (expected %0d)",
                                            what, ones, dut.difference, dut.error, expected));
