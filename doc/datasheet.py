@@ -664,14 +664,22 @@ def section_spine(netlist):
     return f"## Clock-spine load\n\n{prose(text)}\n"
 
 
+POWER_LIMIT_MW = 20
+
+
+def tt_figure(report_path, report, bench, name, row):
+    """A bench's figure from its tt log beside the report, else the report's figure of its row at tt."""
+    figures = bench_log(report_path, bench, "tt") or {}
+    return figures.get(name, report["figures"].get(f"spec.{row}"))
+
+
 def power_rows(report_path, report, run):
     source = {"loop": "extracted divider, other blocks schematic", "divider": "extracted layout",
               "fbdiv": "schematic"}
     rows = []
-    loop = bench_log(report_path, "loop", "tt")
-    loop_power = loop.get("power_mw") if loop else report["figures"].get("spec.power")
+    analog = tt_figure(report_path, report, "loop", "power_mw", "power")
     rows.append(("Analog top with both spine buffers and loads, N = 24, over the ten transistor cycles",
-                 f"{loop_power:.2f} mW" if loop_power is not None else "not run", "tt", source["loop"], run))
+                 f"{analog:.2f} mW" if analog is not None else "not run", "tt", source["loop"], run))
     for corner in ("ss", "ff"):
         figures = bench_log(report_path, "loop", corner)
         if figures and "power_mw" in figures:
@@ -687,27 +695,40 @@ def power_rows(report_path, report, run):
     rows.append(("Reference buffer at 50 MHz with its TDC, comparator and logic clock loads",
                  f"{fbdiv['refbuf_power_uw']:.2f} µW" if "refbuf_power_uw" in fbdiv else "not in the logs",
                  "tt", source["fbdiv"], run))
-    flow_logs = sorted((Path(report_path).parent / "spec" / "flow").glob("*/command.log"))
-    flow = bench_log(report_path, "flow", flow_logs[0].parent.name) if flow_logs else None
-    if flow and "power_mw" in flow:
-        rows.append(("Logic, routed, 50 MHz, worse of the slow and fast Liberty corners",
-                     f"{flow['power_mw']:.3f} mW", "slow and fast",
-                     "the flow's power report at its default switching activity, an estimate", run))
-    else:
-        rows.append(("Logic", "no figure: the run has no flow bench that prints power_mw", "", "none", run))
-    return rows
+    logic = tt_figure(report_path, report, "flow", "logic_power_mw", "logic_power")
+    rows.append(("Logic in LOCK at 50 MHz, routed, with the switching activity of its own simulation",
+                 f"{logic:.3f} mW" if logic is not None else "not run", "tt Liberty, 25 °C, 1.80 V",
+                 "routed netlist in Icarus with the kit's cell models, around the plant model", run))
+    return rows, analog, logic
+
+
+def total_text(analog, logic, run):
+    if analog is None or logic is None:
+        missing = " and ".join(name for name, value in (("the analog top's", analog), ("the logic's", logic))
+                               if value is None)
+        return f"The IP's total is not known, because the {run} gave no figure for {missing} power."
+    total = analog + logic
+    verdict = "within" if total <= POWER_LIMIT_MW else "**over**"
+    return (f"The IP draws {total:.2f} mW at tt, the analog top's {analog:.2f} mW and the logic's {logic:.3f} mW, "
+            f"{verdict} the specification's {POWER_LIMIT_MW} mW limit ({run}).")
 
 
 def section_power(report_path, report, run):
+    rows, analog, logic = power_rows(report_path, report, run)
     return f"""## Power by block
 
-The whole figure is the supply power of the analog top over the loop bench's ten transistor cycles, with
-both spine buffers and loads. The logic is not in it: the RTL runs through d_cosim, and its output cells sit
-on a supply of their own in that deck. The bias, the DCO DAC and ring, the splitter, the skew adjuster, the
+The analog figure is the supply power of the analog top over the loop bench's ten transistor cycles, with
+both spine buffers and loads. The logic is not in it, because the RTL runs through d_cosim and its output
+cells sit on a supply of their own in that deck. The logic's figure is the flow bench's power report of the
+routed design at the typical Liberty, with the switching activity of a window of LOCK cycles from a
+simulation of the routed netlist around the plant model. Glitches are not in that activity, because the
+cells switch in zero time there. The bias, the DCO DAC and ring, the splitter, the skew adjuster, the
 output buffer, the feedback divider, the TDC, the quadrature detector and the comparator have no separate
 figure yet, and are counted only in the whole.
 
-{table(["Block", "Power", "Corner", "Source", "Run"], power_rows(report_path, report, run))}
+{table(["Block", "Power", "Corner", "Source", "Run"], rows)}
+
+{prose(total_text(analog, logic, run))}
 """
 
 

@@ -176,3 +176,33 @@ def test_datasheet_from_small_reports(tmp_path):
     assert f"{thiquad} and {divider}, the {RUN}" in text.splitlines()[0]
     assert "`make mismatch-sweep` has not been run yet." in text
     assert "| **not run**, absent from the report |" in text
+
+
+# POWER
+def power_report(tmp_path, loop=None, flow=None):
+    for bench, text in (("loop", loop), ("flow", flow)):
+        if text is not None:
+            folder = tmp_path / "spec" / bench / "tt"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(text)
+    return tmp_path / "report.json"
+
+
+def test_power_rows_give_the_logic_and_the_total(tmp_path):
+    path = power_report(tmp_path, loop="power_mw = 11.42\n",
+                        flow="logic_power_mw = 2.104\n#   clock tree: 0.5 mW, 0 registers, 0 toggling\n")
+    rows, analog, logic = datasheet.power_rows(path, report(), RUN)
+    assert (analog, logic) == (11.42, 2.104)
+    assert rows[-1][1:3] == ("2.104 mW", "tt Liberty, 25 °C, 1.80 V")
+    assert datasheet.total_text(analog, logic, RUN) == (
+        f"The IP draws 13.52 mW at tt, the analog top's 11.42 mW and the logic's 2.104 mW, within the "
+        f"specification's 20 mW limit ({RUN}).")
+    assert "**over** the specification's 20 mW" in datasheet.total_text(18.5, 2.1, RUN)
+
+
+def test_power_figures_fall_back_on_the_rows(tmp_path):
+    path = power_report(tmp_path)
+    figures = dict(report(), figures={"spec.power": 11.0, "spec.logic_power": 1.5})
+    assert datasheet.power_rows(path, figures, RUN)[1:] == (11.0, 1.5)
+    assert datasheet.total_text(None, 1.5, RUN) == (
+        f"The IP's total is not known, because the {RUN} gave no figure for the analog top's power.")

@@ -6,6 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.append(str(ROOT / "benches"))
 import flow  # noqa: E402
+import run as cocotb_run  # noqa: E402
 
 TIMING = """\
 corner slow
@@ -25,37 +26,6 @@ ROUTE_LOG = """\
 [INFO DRT-0199]   Number of violations = 3.
 [INFO DRT-0198] Complete detail routing.
 """
-
-POWER = """\
-==========================================================================
-finish report_checks -path_delay max
---------------------------------------------------------------------------
-Startpoint: tdc_q[0] (input port clocked by clk)
-Endpoint: fine_held[6]$_DFFE_PN0P_
-Path Type: max
-Corner: fast
-
-==========================================================================
-finish report_power
---------------------------------------------------------------------------
-Corner: slow
-Group                  Internal  Switching    Leakage      Total
-                          Power      Power      Power      Power (Watts)
-----------------------------------------------------------------
-Sequential             1.25e-03   1.74e-04   1.25e-05   1.43e-03  14.1%
-Combinational          3.39e-03   4.09e-03   2.51e-05   7.51e-03  74.1%
-Clock                  6.83e-04   5.13e-04   2.03e-06   1.20e-03  11.8%
-----------------------------------------------------------------
-Total                  5.32e-03   4.77e-03   3.96e-05   1.01e-02 100.0%
-                          52.5%      47.1%       0.4%
-Corner: fast
-Group                  Internal  Switching    Leakage      Total
-                          Power      Power      Power      Power (Watts)
-----------------------------------------------------------------
-Total                  7.74e-03   7.09e-03   1.73e-06   1.48e-02 100.0%
-                          52.2%      47.8%       0.0%
-"""
-
 
 def test_worst_slack_lines():
     assert flow.worst_slack(TIMING, "max") == -12.3456
@@ -98,22 +68,6 @@ def test_route_violations_refuse_an_unfinished_or_uncounted_log():
         flow.route_violations(ROUTE_LOG.replace("= 3.", "= three."))
 
 
-def test_corner_power_totals():
-    power = flow.corner_power(POWER)
-    assert power == {"slow": pytest.approx(1.01e-2), "fast": pytest.approx(1.48e-2)}
-
-
-def test_corner_power_refuses_a_missing_corner_or_total():
-    with pytest.raises(flow.BenchError):
-        flow.corner_power(POWER[: POWER.rindex("Corner: fast")])
-    with pytest.raises(flow.BenchError):
-        flow.corner_power(POWER.replace("finish report_power", "finish report_area"))
-    with pytest.raises(flow.BenchError):
-        flow.corner_power(POWER.replace("1.48e-02 100.0%", "nan 100.0%"))
-    with pytest.raises(flow.BenchError):
-        flow.corner_power("")
-
-
 def test_design_figures():
     assert flow.design_figures(TIMING) == {"cell_count": 6120, "core_area_um2": 126221.056}
     with pytest.raises(flow.BenchError):
@@ -129,3 +83,121 @@ def test_make_variables():
         flow.make_variables(text, ["FAST_LIB_FILES"])
     with pytest.raises(flow.BenchError):
         flow.make_variables("FAST_LIB_FILES: \n", ["FAST_LIB_FILES"])
+
+
+# LOGIC POWER IN LOCK
+POWER = """\
+Annotated 20639 pin activities.
+ANNOTATION
+vcd         20639
+unannotated     2
+Unannotated pins:
+ ANTENNA_1/DIODE
+ ANTENNA_2/DIODE
+POWER
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential           1.5225e-03 7.9994e-06 8.5449e-09 1.5305e-03  72.0%
+Combinational        4.8649e-05 4.0018e-05 1.9758e-08 8.8687e-05   4.2%
+Clock                3.1000e-04 1.9100e-04 1.2000e-09 5.0100e-04  23.8%
+Macro                0.0000e+00 0.0000e+00 0.0000e+00 0.0000e+00   0.0%
+Pad                  0.0000e+00 0.0000e+00 0.0000e+00 0.0000e+00   0.0%
+----------------------------------------------------------------
+Total                1.8811e-03 2.3902e-04 2.9000e-08 2.1202e-03 100.0%
+                          88.7%      11.3%       0.0%
+INSTANCES
+   Internal  Switching    Leakage      Total
+      Power      Power      Power      Power (Watts)
+--------------------------------------------
+ 3.4947e-06 6.2905e-07 1.0463e-11 4.1237e-06 modulator.residue\\[0\\]$_DFFE_PN0P_
+ 2.1000e-06 0.0000e+00 1.0463e-11 2.1000e-06 band.first\\[3\\]$_DFFE_PN0P_
+ 3.3930e-06 4.0682e-07 1.0098e-11 3.7998e-06 dwell\\[0\\]$_DFFE_PN0P_
+ 5.0000e-05 4.0000e-05 1.0000e-10 9.0000e-05 clkbuf_2_1__f_clk
+ 1.0000e-07 2.0000e-07 1.0000e-11 3.0000e-07 _4711_
+REGISTERS
+modulator.residue\\[0\\]$_DFFE_PN0P_/Q 1.20000e+07 0.500 vcd
+band.first\\[3\\]$_DFFE_PN0P_/Q 0.00000e+00 0.000 vcd
+dwell\\[0\\]$_DFFE_PN0P_/Q 0.00000e+00 1.000 vcd
+END
+"""
+
+
+def test_power_report_is_read():
+    assert flow.annotation(POWER) == (20639, ["ANTENNA_1/DIODE", "ANTENNA_2/DIODE"])
+    groups = flow.power_groups(POWER)
+    assert groups["Total"] == pytest.approx((1.8811e-3, 2.3902e-4, 2.9e-8, 2.1202e-3))
+    assert groups["Clock"][3] == pytest.approx(5.01e-4)
+    instances = flow.instance_powers(POWER)
+    assert instances["band.first[3]$_DFFE_PN0P_"] == pytest.approx(2.1e-6) and len(instances) == 5
+    registers = flow.register_activities(POWER)
+    assert registers == {"modulator.residue[0]$_DFFE_PN0P_/Q": 1.2e7, "band.first[3]$_DFFE_PN0P_/Q": 0.0,
+                         "dwell[0]$_DFFE_PN0P_/Q": 0.0}
+
+
+def test_power_report_refuses_missing_and_garbled_parts():
+    with pytest.raises(flow.BenchError):
+        flow.annotation(POWER.replace("vcd         20639\n", ""))
+    with pytest.raises(flow.BenchError):
+        flow.annotation(POWER.replace("vcd         20639", "vcd         0"))
+    with pytest.raises(flow.BenchError):
+        flow.annotation(POWER.replace(" ANTENNA_2/DIODE\n", ""))
+    with pytest.raises(flow.BenchError):
+        flow.power_groups(POWER.replace("POWER\n", ""))
+    with pytest.raises(flow.BenchError):
+        flow.power_groups(POWER.replace("Clock                3.1000e-04", "Clock                nan"))
+    with pytest.raises(flow.BenchError):
+        flow.power_groups(POWER.replace("Pad  ", "Pads "))
+    with pytest.raises(flow.BenchError):
+        flow.power_groups(POWER.replace("Total                1.8811e-03", "Sum                  1.8811e-03"))
+    with pytest.raises(flow.BenchError):
+        flow.instance_powers(POWER.replace(" _4711_", " _4711_ extra"))
+    with pytest.raises(flow.BenchError):
+        flow.instance_powers(POWER.replace("INSTANCES\n", ""))
+    with pytest.raises(flow.BenchError):
+        flow.register_activities(POWER.replace("0.000 vcd", "0.000 propagated"))
+    with pytest.raises(flow.BenchError):
+        flow.register_activities(POWER.replace("END\n", ""))
+
+
+def test_power_by_group():
+    assert flow.group_of("modulator.residue[0]$_DFFE_PN0P_") == "modulator"
+    assert flow.group_of("dwell[0]$_DFFE_PN0P_") == "thiquad_ctrl, own registers"
+    assert flow.group_of("fill[1]$_DFF_PN0_") == "thiquad_ctrl, own registers"
+    assert flow.group_of("clkload3") == "clock tree dummy loads" and flow.group_of("FILLER_0_12") == "physical cells"
+    assert flow.group_of("clkbuf_2_1__f_clk") == "clock tree"
+    assert flow.group_of("_4711_") == "unnamed logic"
+    assert flow.group_of("hold12") == "repair buffers" and flow.group_of("output7") == "port buffers"
+    rows = flow.power_by_group(flow.instance_powers(POWER), flow.register_activities(POWER))
+    assert rows[0] == ("clock tree", pytest.approx(9e-5), 0, 0)
+    assert ("modulator", pytest.approx(4.1237e-6), 1, 1) in rows
+    assert ("band", pytest.approx(2.1e-6), 1, 0) in rows
+
+
+def vcd_file(path, times):
+    header = "$timescale\n\t1ps\n$end\n$scope module power_top $end\n$var wire 1 ! clk $end\n$upscope $end\n"
+    body = "".join(f"#{time}\n{index % 2}!\n" for index, time in enumerate(times))
+    path.write_text(header + "$enddefinitions $end\n" + body)
+    return path
+
+
+def test_vcd_window(tmp_path):
+    cycles = flow.WINDOW_CYCLES
+    workload = {"window_cycles": cycles, "window_unlocked": 0, "window_start_ps": 2_000_000}
+    times = [2_000_000 + 10_000 * step for step in range(2 * cycles + 1)] + [2_000_000 + 20_000 * cycles + 1]
+    flow.check_window(workload, vcd_file(tmp_path / "lock.vcd", times))
+    assert flow.vcd_span(tmp_path / "lock.vcd") == (2_000_000, 2_000_000 + 20_000 * cycles + 1, 1e-12)
+    with pytest.raises(flow.BenchError):
+        flow.check_window(workload, vcd_file(tmp_path / "short.vcd", times[:-10]))
+    with pytest.raises(flow.BenchError):
+        flow.check_window(dict(workload, window_start_ps=0), tmp_path / "lock.vcd")
+    with pytest.raises(flow.BenchError):
+        flow.check_window(dict(workload, window_unlocked=1), tmp_path / "lock.vcd")
+
+
+def test_lock_workload_on_the_rtl(tmp_path):
+    """The workload reaches LOCK from the presets and dumps exactly its window; the RTL stands in for
+    the routed netlist, which only the flow makes."""
+    workload, vcd = flow.simulate_lock(tmp_path, cocotb_run.sources()[1:])
+    assert workload["status_state"] == 6 and workload["cycles_to_lock"] < 150
+    flow.check_window(workload, vcd)
