@@ -721,8 +721,8 @@ The analog figure is the supply power of the analog top over the loop bench's te
 both spine buffers and loads. The logic is not in it, because the RTL runs through d_cosim and its output
 cells sit on a supply of their own in that deck. The logic's figure is the flow bench's power report of the
 routed design at the typical Liberty, with the switching activity of a window of LOCK cycles from a
-simulation of the routed netlist around the plant model. Glitches are not in that activity, because the
-cells switch in zero time there. The bias, the DCO DAC and ring, the splitter, the skew adjuster, the
+simulation of the routed netlist around the typed-in tt plant. Glitches are not in that activity, because
+the gates switch in zero time there. The bias, the DCO DAC and ring, the splitter, the skew adjuster, the
 output buffer, the feedback divider, the TDC, the quadrature detector and the comparator have no separate
 figure yet, and are counted only in the whole.
 
