@@ -9,7 +9,7 @@ from model.params import F_REF, FINE_CODES
 T_REF = 1 / F_REF
 FULL = (1 << 24) - 1
 SYNC_CYCLES = 2    # Gray count through the two-flop synchroniser
-FILL_CYCLES = 3    # detector baseline taken after TRACK is entered
+FILL_CYCLES = 4    # detector baseline taken after TRACK is entered
 STEP_START_S = 200e-12
 STEP_OFFSETS = (0.0, 0.25, 0.5, 0.75)   # of the corner's TDC LSB
 
@@ -59,13 +59,14 @@ class Operating:
     f_preset_hz: float
     step_hz: float
     fraction: int = 0  # preset eighths of a fine code in the integrator
+    latency: zdomain.Latency = zdomain.LATENCY
 
     @property
     def gains(self):
         return zdomain.normalised_gains(self.k_true, self.kp, self.ki)
 
 
-def operating_point(fit, n, coarse=None, fine=None, k_code=None, kp=None, ki=None, fraction=0):
+def operating_point(fit, n, coarse=None, fine=None, k_code=None, kp=None, ki=None, fraction=0, latency=zdomain.LATENCY):
     """Presets and coefficients at N; K defaults to the fitted K quantised as the register holds it."""
     if coarse is None or fine is None:
         coarse, fine = preset_codes(fit, n)
@@ -75,7 +76,7 @@ def operating_point(fit, n, coarse=None, fine=None, k_code=None, kp=None, ki=Non
     if kp is None or ki is None:
         kp, ki = zdomain.rtl_coefficients(k_code)
     return Operating(n, coarse, fine, k_code, kp, ki, k_true, fit.dco_hz(coarse, fine), fine_step_hz(fit, coarse),
-                     fraction)
+                     fraction, latency)
 
 
 # RUN
@@ -104,9 +105,12 @@ def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=Fals
 
     The DCO phase is tracked at the code updates, half a cycle after each reference edge. Between
     updates the frequency is constant, so the feedback edge's time follows exactly from the phase.
-    oscillator_noise holds the DCO's fractional frequency deviation over each half reference cycle
-    (two values a cycle). tdc_ideal replaces the TDC by an unquantised, unsaturated one, and
-    modulator_ideal applies the filter's output without quantising it to a fine code.
+    Sample k reaches the code at update k + p through kp and from update k + i on through the
+    integrator, with p and i the whole cycles of point.latency less half a cycle; the pipeline
+    holds zero errors at the start. oscillator_noise holds the DCO's fractional frequency
+    deviation over each half reference cycle (two values a cycle). tdc_ideal replaces the TDC by
+    an unquantised, unsaturated one, and modulator_ideal applies the filter's output without
+    quantising it to a fine code.
     """
     if cycles < 1:
         raise ValueError("the run needs one cycle or more")
@@ -118,6 +122,8 @@ def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=Fals
     lsb = fit.tdc_lsb_s
     half = 0.5 * T_REF
     n = point.n
+    proportional_delay = point.latency.proportional_delay
+    integral_delay = point.latency.integral_delay
 
     def frequency(code):
         return point.f_preset_hz + (code - point.fine) * point.step_hz
@@ -130,7 +136,7 @@ def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=Fals
     # phase in DCO cycles at the update before reference edge 0, placed so the first error is the start error
     phase = -f_now * (half + zero + start_error_s)
     slips = []
-    times, errors, counts, codes = [], [], [], []
+    times, errors, counts, codes, samples = [], [], [], [], []
     for k in range(cycles):
 
         # REFERENCE EDGE k
@@ -150,26 +156,33 @@ def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=Fals
             difference = 0 if k < FILL_CYCLES + SYNC_CYCLES else -slips[k - SYNC_CYCLES]
             sample = tdc_error(count, difference)
         counts.append(count)
+        samples.append(sample)
+
+        # PIPELINE
+        proportional_sample = samples[k - proportional_delay] if k >= proportional_delay else 0
+        integral_sample = samples[k + 1 - integral_delay] if k + 1 >= integral_delay else 0
 
         # PI FILTER AND SIGMA-DELTA
-        if tdc_ideal or modulator_ideal:
-            y = integ / 65536 + point.kp * sample / 65536
-            integ = min(max(integ + point.ki * sample, 0.0), float(FULL))
-            y = min(max(y, 0.0), FULL / 65536)
+        # The modulator dithers the unclamped sum and clamps only the code, so its residue keeps
+        # moving while the code sits at an end. Updates before the first sample arrives are the
+        # edges that load the presets, which hold the preset code and clear the residue.
+        if k < proportional_delay:
+            code = point.fine
+        elif tdc_ideal or modulator_ideal:
+            total = integ / 65536 + point.kp * proportional_sample / 65536
+            integ = min(max(integ + point.ki * integral_sample, 0.0), float(FULL))
             if modulator_ideal:
-                code = y
+                code = min(max(total, 0.0), FINE_CODES - 1.0)
             else:
-                whole = int(y)
-                total = residue + (y - whole)
-                carry = int(total)
-                code = min(whole + carry, FINE_CODES - 1)
-                residue = total - carry
+                total += residue
+                whole = np.floor(total)
+                code = min(max(int(whole), 0), FINE_CODES - 1)
+                residue = total - whole
         else:
-            y = min(max(integ + point.kp * sample, 0), FULL)
-            total = residue + (y & 0xFFFF)
-            code = min((y >> 16) + (total >> 16), FINE_CODES - 1)
+            total = integ + point.kp * proportional_sample + residue
+            code = min(max(total >> 16, 0), FINE_CODES - 1)
             residue = total & 0xFFFF
-            integ = min(max(integ + point.ki * sample, 0), FULL)
+            integ = min(max(integ + point.ki * integral_sample, 0), FULL)
         codes.append(code)
 
         # UPDATE AT THE FALLING EDGE

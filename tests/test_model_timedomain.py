@@ -5,15 +5,15 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import params, timedomain  # noqa: E402
+from model import params, timedomain, zdomain  # noqa: E402
 
 LSB = 30e-12
 F_REF = 50e6
 
 
-def plant(lsb=LSB):
+def plant(latency=zdomain.LATENCY, lsb=LSB):
     fit = params.nominal(n=24, lsb_s=lsb, fine_step=5e-4)
-    point = timedomain.operating_point(fit, 24)
+    point = timedomain.operating_point(fit, 24, latency=latency)
     point.f_preset_hz = 24 * F_REF     # preset exactly on frequency
     return fit, point
 
@@ -61,24 +61,59 @@ def test_locked_loop_stays_in_the_zero_bin():
     assert np.all(trace.counts == 8)
 
 
-def test_first_correction_acts_for_half_a_cycle():
-    # unquantised: the code moves by kp e0 at the first update, which acts for half of the
-    # next cycle, so e1 = e0 (1 - a / 2) with a = K kp
-    fit, point = plant()
+@pytest.mark.parametrize("latency", [zdomain.Latency(0.5, 1.5), zdomain.Latency(1.5, 2.5), zdomain.Latency(2.5, 3.5)])
+def test_first_correction_arrives_after_the_latency(latency):
+    # unquantised: the code moves by kp e0 at update p, which acts for the second half of cycle p,
+    # so the error holds at e0 up to edge p and is e0 (1 - a / 2) at edge p + 1, with a = K kp
+    fit, point = plant(latency)
     start = 3 * LSB
-    trace = timedomain.run(fit, point, 3, start, tdc_ideal=True, modulator_ideal=True)
+    delay = latency.proportional_delay
+    trace = timedomain.run(fit, point, delay + 3, start, tdc_ideal=True, modulator_ideal=True)
     a, _ = point.gains
-    assert trace.errors_s[0] == pytest.approx(start, rel=1e-9)
-    assert trace.errors_s[1] == pytest.approx(start * (1 - a / 2), rel=1e-3)
+    assert trace.errors_s[:delay + 1] == pytest.approx([start] * (delay + 1), rel=1e-9)
+    assert trace.errors_s[delay + 1] == pytest.approx(start * (1 - a / 2), rel=1e-3)
+    assert np.all(trace.fine[:delay] == point.fine)
+    assert trace.fine[delay] == pytest.approx(point.fine + point.kp / 65536 * 3, rel=1e-9)
+
+
+def test_integral_path_lags_the_proportional_one():
+    # proportional path off: sample 0 reaches the integrator's output at update i
+    latency = zdomain.Latency(1.5, 3.5)
+    fit, point = plant(latency)
+    point.kp = 0
+    point.ki = 1 << 16   # one fine code per LSB
+    trace = timedomain.run(fit, point, 5, 2 * LSB, tdc_ideal=True, modulator_ideal=True)
+    assert np.all(trace.fine[:3] == point.fine)
+    assert trace.fine[3] == pytest.approx(point.fine + 2, rel=1e-9)
+
+
+def test_load_edge_holds_the_preset_and_clears_the_modulator():
+    # half a code in the integrator: the load edge drives the preset code, and the cleared residue
+    # makes the first carry come one update after the first sample arrives
+    fit, point = plant()
+    point.fraction = 4
+    trace = timedomain.run(fit, point, 5, 0.0)
+    assert np.all(trace.counts == 8)
+    assert list(trace.fine[:5]) == [point.fine, point.fine, point.fine + 1, point.fine, point.fine + 1]
+
+
+def test_code_clamps_at_both_ends():
+    for fine, start, end in ((2, -1e-9, 0), (253, 1e-9, 255)):
+        fit, point = plant()
+        point.fine = fine
+        trace = timedomain.run(fit, point, 6, start)
+        assert trace.fine.min() >= 0 and trace.fine.max() <= 255
+        assert end in trace.fine
 
 
 def test_late_feedback_speeds_the_dco_up():
     fit, point = plant()
-    late = timedomain.run(fit, point, 5, 150e-12)
-    early = timedomain.run(fit, point, 5, -150e-12)
-    assert late.fine[0] > point.fine > early.fine[0]
-    assert late.errors_s[2] < late.errors_s[0]
-    assert early.errors_s[2] > early.errors_s[0]
+    delay = point.latency.proportional_delay
+    late = timedomain.run(fit, point, 6, 150e-12)
+    early = timedomain.run(fit, point, 6, -150e-12)
+    assert late.fine[delay] > point.fine > early.fine[delay]
+    assert late.errors_s[delay + 2] < late.errors_s[0]
+    assert early.errors_s[delay + 2] > early.errors_s[0]
 
 
 def test_saturated_start_reads_the_end_code_and_settles():
