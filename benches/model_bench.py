@@ -21,7 +21,8 @@ from model.params import CornerFit  # noqa: E402
 RATIOS = (16, 20, 24)
 JITTER_RATIO = 24
 STEP_TABLE_CYCLES = 80
-BANDWIDTH_LIMITS_HZ = (0.7e6, 2.0e6)
+BANDWIDTH_LIMITS_HZ = zdomain.BANDWIDTH_LIMITS_HZ
+GAIN_ERRORS = {"m40": -0.40, "p35": 0.35}   # K read by GAIN against the plant's
 COLD_START_INPUTS = {"divider_low_hz", "divider_high_hz", "bias_delay_s", "bias_tau_s"}
 # The feedback divider's bench is left out: its delays only move the phase at which the cold start
 # finds the reference, which the loop absorbs, and it costs about three CPU-minutes.
@@ -40,11 +41,38 @@ def coefficients(fit, folder):
     points, starts = {}, {}
     for n in RATIOS:
         result = coldstart.cold_start(dataclasses.replace(fit, n=n), folder / f"cold_start_{n}")
+        check_scaling(result)
         starts[n] = result
         points[n] = timedomain.operating_point(fit, n, coarse=int(result["coarse"]), fine=int(result["fine_code"]),
                                                k_code=int(result["k_code"]), kp=int(result["kp_raw"]),
                                                ki=int(result["ki_raw"]))
     return points, starts
+
+
+def check_scaling(result):
+    """Refuse a cold start whose kp and ki are not the model's scaling of its K and coefficient registers."""
+    expected = zdomain.rtl_coefficients(int(result["k_code"]), int(result["alpha_code"]), int(result["beta_code"]))
+    found = (int(result["kp_raw"]), int(result["ki_raw"]))
+    if found != expected:
+        raise ValueError(f"the logic holds kp, ki = {found} for K x 256 = {result['k_code']}, alpha {result['alpha_code']} "
+                         f"and beta {result['beta_code']}, where the model's scaling gives {expected}")
+
+
+def gain_error_figures(points, starts, errors=GAIN_ERRORS):
+    """Bandwidth and peaking at each N with K read off by each error, from the plant's K and the
+    logic's coefficient registers: {label: {n: (bandwidth_hz, peaking_db)}}."""
+    return {label: {n: zdomain.figures_with_k_error(point.k_true, error, int(starts[n]["alpha_code"]),
+                                                    int(starts[n]["beta_code"]), point.latency)
+                    for n, point in points.items()}
+            for label, error in errors.items()}
+
+
+def tolerated_gain_error(points, starts):
+    """The narrowest range of K error over the ratios inside which bandwidth and peaking hold."""
+    ranges = [zdomain.tolerated_k_error(point.k_true, int(starts[n]["alpha_code"]), int(starts[n]["beta_code"]),
+                                        point.latency)
+              for n, point in points.items()]
+    return max(low for low, _ in ranges), min(high for _, high in ranges)
 
 
 def worst_bandwidth(bandwidths):
@@ -121,6 +149,17 @@ def main():
         print(f"peaking_db_n{n} = {peaking:.3f}")
     print(f"bw_mhz = {worst_bandwidth(bandwidths) / 1e6:.4f}")
     print(f"peaking_db = {max(peaks):.3f}")
+    latency = points[JITTER_RATIO].latency
+    print(f"# latency from the reference edge to the DCO: {latency.proportional} cycles proportional, "
+          f"{latency.integral} integral")
+
+    # GAIN ERROR
+    for label, figures in gain_error_figures(points, starts).items():
+        print(f"bw_mhz_kerr_{label} = {worst_bandwidth([bandwidth for bandwidth, _ in figures.values()]) / 1e6:.4f}")
+        print(f"peaking_db_kerr_{label} = {max(peaking for _, peaking in figures.values()):.3f}")
+    low, high = tolerated_gain_error(points, starts)
+    print(f"k_error_low_pct = {100 * low:.1f}")
+    print(f"k_error_high_pct = {100 * high:.1f}")
 
     # PHASE STEP AND THE FIT'S UNCERTAINTY
     spread = fitting.step_sensitivity(fit, JITTER_RATIO)
