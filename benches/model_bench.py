@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 import spicerun  # noqa: E402
 from model import fit as fitting  # noqa: E402
 from model import coldstart, noise, stepmetrics, timedomain, zdomain  # noqa: E402
+from model import params  # noqa: E402
 from model.params import CornerFit  # noqa: E402
 
 RATIOS = (16, 20, 24)
@@ -23,6 +24,11 @@ JITTER_RATIO = 24
 STEP_TABLE_CYCLES = 80
 BANDWIDTH_LIMITS_HZ = zdomain.BANDWIDTH_LIMITS_HZ
 GAIN_ERRORS = {"m40": -0.40, "p35": 0.35}   # K read by GAIN against the plant's
+
+# The pipeline check starts three codes above the bottom with a large kp, so the first run of
+# -7 errors holds the code at 0 while the residue and the integrator go on.
+PIPELINE_PRESET = {"coarse": 16, "fine": 3, "fraction": 5, "k_code": 40}
+PIPELINE_LEAST = 120    # updates that the check must compare
 COLD_START_INPUTS = {"divider_low_hz", "divider_high_hz", "bias_delay_s", "bias_tau_s"}
 # The feedback divider's bench is left out: its delays only move the phase at which the cold start
 # finds the reference, which the loop absorbs, and it costs about three CPU-minutes.
@@ -81,6 +87,35 @@ def worst_bandwidth(bandwidths):
     return min(bandwidths, key=lambda value: min(value - low, high - value))
 
 
+# LOGIC PIPELINE
+
+def pipeline_counts(seed=1):
+    """TDC counts for the pipeline check: a run at the bottom, a random middle and a run at the top."""
+    rng = np.random.default_rng(seed)
+    return [1] * 24 + [int(count) for count in rng.integers(2, 15, 100)] + [15] * 24
+
+
+def pipeline_mismatches(point, errors, codes):
+    """Updates at which the logic's fine code differs from the model's: (update, model, logic)."""
+    expected = timedomain.filter_codes(point, errors)
+    return [(update, model, logic) for update, (model, logic) in enumerate(zip(expected, codes)) if model != logic]
+
+
+def check_pipeline(folder):
+    """Run the logic on pipeline_counts() and refuse it unless every fine code is the model's."""
+    preset = PIPELINE_PRESET
+    point = timedomain.operating_point(params.nominal(), 24, coarse=preset["coarse"], fine=preset["fine"],
+                                       k_code=preset["k_code"], fraction=preset["fraction"])
+    errors, codes = coldstart.logic_codes(folder, pipeline_counts(), alpha=zdomain.ALPHA, beta=zdomain.BETA, **preset)
+    if len(codes) < PIPELINE_LEAST:
+        raise ValueError(f"the pipeline check compared {len(codes)} updates, {PIPELINE_LEAST} are needed")
+    mismatches = pipeline_mismatches(point, errors, codes)
+    if mismatches:
+        raise ValueError(f"the logic's fine code differs from the model's at {len(mismatches)} of {len(codes)} updates, "
+                         f"first (update, model, logic) {mismatches[0]}; the model's latency is {point.latency}")
+    return len(codes)
+
+
 # STEP TABLE
 
 def read_transistor_runs(paths):
@@ -127,6 +162,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / f"build/model/{corner}")
     folder.mkdir(parents=True, exist_ok=True)
     start = cpu_seconds()
+
+    # LOGIC PIPELINE
+    compared = check_pipeline(folder / "pipeline")
+    print(f"# the logic's fine code is the model's at each of {compared} updates from start_at_track")
 
     # FIT
     fit = fitting.fit_corner(folder / "fit", n=JITTER_RATIO, parts=COLD_START_PARTS)

@@ -9,31 +9,60 @@ lives in ``model/`` and runs in the ``model`` command bench (``benches/model_ben
 Loop equations
 --------------
 
-Phases are in TDC LSB and codes in fine codes. The logic reads the TDC on the reference's falling
-edge and applies the new fine code there, so feedback edge k+1 sees half a cycle of the old code
-and half of the new one:
+Phases are in TDC LSB and codes in fine codes. The TDC decides on the reference's rising edge,
+which is the logic clock's falling edge, and the logic registers its code on the next rising edge
+before any arithmetic. The fine code computed from sample k is driven to the DCO one logic cycle
+later, 1.5 reference cycles after reference edge k. The integral term is registered once more on
+its way into the integrator, so it reaches the DCO 3.5 cycles after its reference edge. With d[k]
+the code applied half a cycle after reference edge k, feedback edge k+1 sees half a cycle of the
+old code and half of the new one:
 
 .. code-block:: text
 
    X[k+1] = X[k] - (K/2) (d[k] + d[k-1])       K = s T_ref / LSB
    d[k]   = C(z) (X[k] - R[k]) - (1 - z^-1) q[k]
-   C(z)   = kp + ki z^-1 / (1 - z^-1)
+   C(z)   = kp z^-1 + ki z^-3 / (1 - z^-1)
 
 Here s is the fractional DCO change of one fine code and q the sigma-delta's quantisation error.
-The filter output uses the integrator before its update, hence the z^-1 on ki. With the open-loop
-gain G(z) = (K/2)(1 + z^-1) C(z) / (z - 1), the reference phase and the TDC's quantisation reach
-the output through H = G / (1 + G), and the free-running DCO phase through 1 - H.
-``model/zdomain.py`` holds these transfer functions and finds the −3 dB point and the peaking of
-H on a 20 000-point grid up to the Nyquist rate. It raises for an unstable loop and for one whose
-H never falls to −3 dB.
+The modulator dithers the unclamped sum of the integrator and the proportional term and clamps
+only the code. The two delays of C(z) are the latencies of the two paths less half a cycle;
+``zdomain.Latency`` holds them (1.5 and 3.5 cycles, against 0.5 and 1.5 before the logic was
+pipelined). With the open-loop gain G(z) = (K/2)(1 + z^-1) C(z) / (z - 1), the reference phase
+and the TDC's quantisation reach the output through H = G / (1 + G), and the free-running DCO
+phase through 1 - H. ``model/zdomain.py`` holds these transfer functions and finds the −3 dB
+point and the peaking of H on a 20 000-point grid up to the Nyquist rate. It raises for an
+unstable loop and for one whose H never falls to −3 dB.
 
 The coefficients are those of ``rtl/gain_scale.sv``: with K held as K × 256 in an 8-bit
-register, kp = ⌊28 · 2^16 / (256 K)⌋ and ki = ⌊13 · 2^12 / (256 K)⌋ in fine codes per LSB with
-16 fractional bits, so K·kp = 28/256 and K·ki = 13/4096 when K is measured exactly. That design
-point gives 1.21 MHz and 1.47 dB with the half-cycle latency. The bandwidth stays inside 0.7 to
-2.0 MHz while the plant's K is 0.52 to 1.64 times the K that GAIN measured, but the peaking passes
-2 dB below 0.645 times. The peaking row therefore needs GAIN never to read K more than about
-55 % high.
+register, kp = ⌊22 · 2^16 / (256 K)⌋ and ki = ⌊15 · 2^11 / (256 K)⌋ in fine codes per LSB with
+16 fractional bits, so K·kp = 22/256 and K·ki = 15/8192 when K is measured exactly. GAIN's error
+in K scales the loop gain by its reciprocal, since a K read 40 % low leaves 1/0.6 of the design
+gain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - K read by GAIN against the plant's
+     - −40 %
+     - 0
+     - +35 %
+   * - Bandwidth (MHz)
+     - 1.82
+     - 1.00
+     - 0.75
+   * - Peaking (dB)
+     - 1.06
+     - 1.51
+     - 1.85
+
+Both rows hold while GAIN reads K from 44 % low to 44 % high, as long as the read fits the
+register (at ff and N = 16 the plant's K is above 255/256, GAIN holds the register there, and the
+loop runs above its design gain). Latency raises bandwidth and peaking at fixed coefficients:
+with the earlier α = 28/256 and β = 13/4096, the update of the unpipelined logic gives 1.21 MHz
+and 1.47 dB, and the same update delayed by one and by two whole cycles gives 1.40 and 1.64 MHz
+and 1.63 and 1.85 dB; delayed by one cycle, a K read 40 % low gives 2.72 MHz. That is why the
+coefficients were lowered with the pipeline. ``tests/test_model_zdomain.py``
+checks these figures.
 
 Time-domain model
 -----------------
@@ -45,8 +74,11 @@ TRACK and LOCK:
   the feedback edge's time follows exactly from the phase;
 - the TDC count is the number of fitted thresholds below the stop-minus-start delay, with
   saturation at 0 and 16, and a saturated sample takes the sign of the cycle difference from two
-  samples earlier (the synchroniser);
-- the PI filter and the sigma-delta use the RTL's integer arithmetic, clamps included;
+  samples earlier (the synchroniser), once the detector's baseline has been taken over the first
+  four samples;
+- the PI filter and the sigma-delta use the RTL's integer arithmetic and pipeline, clamps
+  included: kp times sample k reaches the code applied 1.5 cycles after its reference edge, and
+  ki times it the codes from 3.5 cycles on.
 - the DCO frequency of a fine code is the band table's, linear inside the band. The model bench
   and the cold start take the line between each band's ends. The loop bench replaces the band
   that holds 1.2 GHz by the line through the DCO bench's three probes there, because the fine
@@ -54,8 +86,17 @@ TRACK and LOCK:
   loop presets); its presets, its settling run and the model side of its agreement rows all use
   that line.
 
-A run starts as ``start_at_track`` does, with the integrator at the preset fine code and the
-sigma-delta's residue cleared. BAND, FREQ, GAIN and TRIM are not modelled here. The cold start
+The filter, its pipeline and the sigma-delta are ``timedomain.LoopFilter``, one update a logic
+clock edge. Before anything else the model bench runs the RTL in Icarus from ``start_at_track``
+on a fixed sequence of 148 unsaturated TDC counts (``model/pipeline_case.py``: a run of −7
+errors that holds the code at 0, 100 random errors and a run of +7), and fails unless the fine
+code after every logic clock edge in TRACK, from the edge that loads the presets on, equals
+``LoopFilter``'s for the same errors. The check takes about a CPU-second, and a logic whose
+latency, clamps or modulator differ from the model's fails it.
+
+A run starts as ``start_at_track`` does. The edge that loads the presets, half a cycle after the
+first sample, drives the preset fine code, puts the integrator at the preset with its fraction
+and clears the sigma-delta's residue; the first sample's code follows one cycle later. BAND, FREQ, GAIN and TRIM are not modelled here. The cold start
 runs the RTL itself through ``model/coldstart.py``.
 
 The continuous feedback-edge error (stop minus start less the TDC's zero) is the model's output,
@@ -116,8 +157,17 @@ Bandwidth and peaking
 For N = 16, 20 and 24 the bench runs the RTL's cold start around the fitted plant and takes the
 locked codes and the kp and ki that GAIN produced. K of the plant at those codes, with those
 coefficients, gives the bandwidth and peaking of H. ``bw_mhz`` is the bandwidth with the least
-margin to 0.7 or 2.0 MHz and ``peaking_db`` the largest, and each N is printed as well. Without
-``model/coldstart.py`` the bench would scale the fitted K as the RTL does.
+margin to 0.7 or 2.0 MHz and ``peaking_db`` the largest, and each N is printed as well. The bench
+fails when the kp and ki that the logic holds are not the model's scaling of its K and coefficient
+registers, so a change of the logic's scaling cannot pass unseen.
+
+The same figures with GAIN's K off by −40 % and +35 % (the plant's K at each N times 0.6 and 1.35,
+rounded and held in the register as GAIN would hold it, with the logic's coefficient registers)
+are printed as ``bw_mhz_kerr_m40``, ``peaking_db_kerr_m40``, ``bw_mhz_kerr_p35`` and
+``peaking_db_kerr_p35``, the worst over the three ratios. ``k_error_low_pct`` and
+``k_error_high_pct`` give the narrowest range of GAIN's error over the three ratios inside which
+both rows still hold, found in steps of 0.5 % out to ±90 %. These figures are printed, not judged
+by a row.
 
 Phase step
 ----------

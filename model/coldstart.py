@@ -46,3 +46,58 @@ def cold_start(fit: CornerFit, folder, seed=1):
         raise ColdStartError(f"{fit.corner}: no lock; states {result['states']}, band_fail {result['band_fail']}, "
                              f"acq_fail {result['acq_fail']}")
     return result
+
+
+# PIPELINE
+
+RESET_STATE, TRACK_STATE = 0, 3
+
+
+def logic_codes(folder, counts, coarse, fine, fraction, k_code, alpha, beta):
+    """The fine codes of the RTL in Icarus for a sequence of TDC counts, from start_at_track.
+
+    Returns (errors, codes): the error of each sample from the one that the load edge registers,
+    and the fine code driven from each logic clock edge from the load edge on, over the cycles the
+    logic stays in TRACK. Zero errors are presented while the registers are written, and the
+    sequence starts with the write that enables the logic. Works only in folder. Raises
+    ColdStartError when the simulation fails or the logic does not go from RESET to TRACK.
+    """
+    sys.path.insert(0, str(ROOT / "tests/cocotb"))
+    import run as runner
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    setup_path, result_path = folder / "pipeline.json", folder / "pipeline_result.json"
+    result_path.unlink(missing_ok=True)
+    if any(not 1 <= count <= 15 for count in counts):
+        raise ValueError("the pipeline's counts must be 1 to 15, where the error is the count less 8")
+    setup = {"counts": [int(count) for count in counts], "coarse": coarse, "fine": fine,
+             "fraction": fraction, "k_code": k_code, "alpha": alpha, "beta": beta}
+    setup_path.write_text(json.dumps(setup) + "\n")
+    environment = {"THIQUAD_PIPELINE": str(setup_path), "THIQUAD_RESULT": str(result_path)}
+    try:
+        verdict = runner.run(folder, module="model.pipeline_case", extra_env=environment)
+    except runner.CaseError as error:
+        raise ColdStartError(f"pipeline: {error}") from error
+    if not verdict.get("pipeline") or not result_path.exists():
+        raise ColdStartError(f"the pipeline case did not finish; see {folder / 'sim.log'}")
+    result = json.loads(result_path.read_text())
+    return aligned(result["records"], result["presented"])
+
+
+def aligned(records, presented):
+    """(errors, codes) from the load edge, the first edge out of RESET, while the logic stays in TRACK."""
+    load = next((index for index, record in enumerate(records) if record["state"] != RESET_STATE), None)
+    if load is None or records[load]["state"] != TRACK_STATE:
+        raise ColdStartError("the logic did not go from RESET to TRACK")
+    first = records[load]["sample"]
+    errors, codes = [], []
+    for offset, record in enumerate(records[load:]):
+        if record["state"] != TRACK_STATE or first + offset >= len(presented):
+            break
+        if record["sample"] != first + offset:
+            raise ColdStartError(f"logic clock edge {load + offset} follows sample {record['sample']}, "
+                                 f"expected {first + offset}")
+        errors.append(presented[first + offset] - 8)
+        codes.append(record["fine"])
+    return errors, codes

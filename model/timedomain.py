@@ -79,6 +79,65 @@ def operating_point(fit, n, coarse=None, fine=None, k_code=None, kp=None, ki=Non
                      fraction, latency)
 
 
+# LOOP FILTER
+
+class LoopFilter:
+    """The logic's PI filter, pipeline and sigma-delta in TRACK and LOCK, one update a logic cycle
+    from the edge that loads the presets.
+
+    update(sample) takes the error of the sample that the update's edge follows and returns the
+    fine code driven from that edge. Sample k reaches the code at update k + p through kp and
+    from update k + i on through the integrator, with p and i the whole cycles of point.latency
+    less half a cycle; the pipeline holds zero errors at the start. With real=True the arithmetic
+    is in floating point, for unquantised TDC samples, and with modulate=False the code is the
+    filter's output unquantised.
+    """
+
+    def __init__(self, point, real=False, modulate=True):
+        if not modulate and not real:
+            raise ValueError("an unquantised code needs real arithmetic")
+        self.point = point
+        self.real, self.modulate = real, modulate
+        self.proportional_delay = point.latency.proportional_delay
+        self.integral_delay = point.latency.integral_delay
+        self.samples = []
+        self.integ = (point.fine << 16) + (point.fraction << 13)
+        self.residue = 0.0 if real else 0
+
+    def update(self, sample):
+        point = self.point
+        samples = self.samples
+        samples.append(sample)
+        k = len(samples) - 1
+        proportional = samples[k - self.proportional_delay] if k >= self.proportional_delay else 0
+        integral = samples[k + 1 - self.integral_delay] if k + 1 >= self.integral_delay else 0
+
+        # The edges before the first sample arrives load the presets: they drive the preset code
+        # and clear the residue. The modulator dithers the unclamped sum and clamps only the code,
+        # so its residue keeps moving while the code sits at an end.
+        if k < self.proportional_delay:
+            return point.fine
+        if self.real:
+            total = self.integ / 65536 + point.kp * proportional / 65536
+            self.integ = min(max(self.integ + point.ki * integral, 0.0), float(FULL))
+            if not self.modulate:
+                return min(max(total, 0.0), FINE_CODES - 1.0)
+            total += self.residue
+            whole = np.floor(total)
+            self.residue = total - whole
+            return min(max(int(whole), 0), FINE_CODES - 1)
+        total = self.integ + point.kp * proportional + self.residue
+        self.residue = total & 0xFFFF
+        self.integ = min(max(self.integ + point.ki * integral, 0), FULL)
+        return min(max(total >> 16, 0), FINE_CODES - 1)
+
+
+def filter_codes(point, samples):
+    """Fine codes of the logic's own arithmetic for a sequence of error samples, one an update."""
+    loop_filter = LoopFilter(point)
+    return [loop_filter.update(int(sample)) for sample in samples]
+
+
 # RUN
 
 @dataclass
@@ -105,9 +164,7 @@ def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=Fals
 
     The DCO phase is tracked at the code updates, half a cycle after each reference edge. Between
     updates the frequency is constant, so the feedback edge's time follows exactly from the phase.
-    Sample k reaches the code at update k + p through kp and from update k + i on through the
-    integrator, with p and i the whole cycles of point.latency less half a cycle; the pipeline
-    holds zero errors at the start. oscillator_noise holds the DCO's fractional frequency
+    The codes come from LoopFilter. oscillator_noise holds the DCO's fractional frequency
     deviation over each half reference cycle (two values a cycle). tdc_ideal replaces the TDC by
     an unquantised, unsaturated one, and modulator_ideal applies the filter's output without
     quantising it to a fine code.
@@ -122,21 +179,18 @@ def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=Fals
     lsb = fit.tdc_lsb_s
     half = 0.5 * T_REF
     n = point.n
-    proportional_delay = point.latency.proportional_delay
-    integral_delay = point.latency.integral_delay
+    loop_filter = LoopFilter(point, real=tdc_ideal or modulator_ideal, modulate=not modulator_ideal)
 
     def frequency(code):
         return point.f_preset_hz + (code - point.fine) * point.step_hz
 
-    integ = (point.fine << 16) + (point.fraction << 13)
-    residue = 0
     code = float(point.fine)
     f_now = frequency(code)
 
     # phase in DCO cycles at the update before reference edge 0, placed so the first error is the start error
     phase = -f_now * (half + zero + start_error_s)
     slips = []
-    times, errors, counts, codes, samples = [], [], [], [], []
+    times, errors, counts, codes = [], [], [], []
     for k in range(cycles):
 
         # REFERENCE EDGE k
@@ -156,33 +210,7 @@ def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=Fals
             difference = 0 if k < FILL_CYCLES + SYNC_CYCLES else -slips[k - SYNC_CYCLES]
             sample = tdc_error(count, difference)
         counts.append(count)
-        samples.append(sample)
-
-        # PIPELINE
-        proportional_sample = samples[k - proportional_delay] if k >= proportional_delay else 0
-        integral_sample = samples[k + 1 - integral_delay] if k + 1 >= integral_delay else 0
-
-        # PI FILTER AND SIGMA-DELTA
-        # The modulator dithers the unclamped sum and clamps only the code, so its residue keeps
-        # moving while the code sits at an end. Updates before the first sample arrives are the
-        # edges that load the presets, which hold the preset code and clear the residue.
-        if k < proportional_delay:
-            code = point.fine
-        elif tdc_ideal or modulator_ideal:
-            total = integ / 65536 + point.kp * proportional_sample / 65536
-            integ = min(max(integ + point.ki * integral_sample, 0.0), float(FULL))
-            if modulator_ideal:
-                code = min(max(total, 0.0), FINE_CODES - 1.0)
-            else:
-                total += residue
-                whole = np.floor(total)
-                code = min(max(int(whole), 0), FINE_CODES - 1)
-                residue = total - whole
-        else:
-            total = integ + point.kp * proportional_sample + residue
-            code = min(max(total >> 16, 0), FINE_CODES - 1)
-            residue = total & 0xFFFF
-            integ = min(max(integ + point.ki * integral_sample, 0), FULL)
+        code = loop_filter.update(sample)
         codes.append(code)
 
         # UPDATE AT THE FALLING EDGE

@@ -1,3 +1,4 @@
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -73,3 +74,31 @@ def test_tolerated_gain_error_is_the_narrowest(ks):
     assert low == max(single[0] for single in singles)
     assert high == min(single[1] for single in singles)
     assert -0.5 < low < -0.3 and 0.3 < high < 0.6
+
+
+# LOGIC PIPELINE
+def pipeline_point():
+    preset = model_bench.PIPELINE_PRESET
+    return timedomain.operating_point(params.nominal(), 24, coarse=preset["coarse"], fine=preset["fine"],
+                                      k_code=preset["k_code"], fraction=preset["fraction"])
+
+
+def test_pipeline_counts_stay_unsaturated_and_reach_the_clamp():
+    counts = model_bench.pipeline_counts()
+    assert counts == model_bench.pipeline_counts()
+    assert min(counts) == 1 and max(counts) == 15 and len(counts) >= model_bench.PIPELINE_LEAST
+    codes = timedomain.filter_codes(pipeline_point(), [count - 8 for count in counts])
+    assert codes[0] == model_bench.PIPELINE_PRESET["fine"]
+    assert codes.count(0) > 10
+
+
+def test_pipeline_mismatches_find_a_latency_of_one_cycle_more():
+    point = pipeline_point()
+    errors = [count - 8 for count in model_bench.pipeline_counts()]
+    codes = timedomain.filter_codes(point, errors)
+    assert model_bench.pipeline_mismatches(point, errors, codes) == []
+    later = timedomain.filter_codes(dataclasses.replace(point, latency=zdomain.Latency(2.5, 4.5)), errors)
+    found = model_bench.pipeline_mismatches(point, errors, later)
+    assert found and found[0][0] >= 1
+    earlier = timedomain.filter_codes(dataclasses.replace(point, latency=zdomain.Latency(0.5, 1.5)), errors)
+    assert model_bench.pipeline_mismatches(point, errors, earlier)

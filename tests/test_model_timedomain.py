@@ -136,3 +136,17 @@ def test_bad_run_requests_raise():
         timedomain.run(fit, point, 0, 0.0)
     with pytest.raises(ValueError):
         timedomain.run(fit, point, 10, 0.0, oscillator_noise=np.zeros(5))
+
+
+# LOOP FILTER ALONE
+def test_filter_codes_are_the_run_codes():
+    fit, point = plant()
+    trace = timedomain.run(fit, point, 60, 200e-12)
+    assert np.all((trace.counts > 0) & (trace.counts < 16))
+    assert timedomain.filter_codes(point, trace.counts - 8) == list(trace.fine)
+
+
+def test_unquantised_code_needs_real_arithmetic():
+    _, point = plant()
+    with pytest.raises(ValueError):
+        timedomain.LoopFilter(point, real=False, modulate=False)
