@@ -200,7 +200,8 @@ The preset fine code is an integer, so the DCO starts up to half a fine step off
 the integrator has to absorb that during the step. A DCO that starts fast adds to the undershoot
 of the phase step, which then reaches the ±50 ps band, and the settling time jumps from the fast
 fall to the slow tail. The model's N = 24 step on each corner's own fit, with the DCO at the preset
-moved by a share of a fine step:
+moved by a share of a fine step, from the model of the unpipelined logic (half-cycle update,
+α = 28/256, β = 13/4096) and not yet made again for the pipelined one:
 
 .. list-table::
    :header-rows: 1

@@ -32,7 +32,8 @@ class Latency:
 
     @property
     def proportional_delay(self):
-        """Whole cycles between the update that a sample would reach first and the one it reaches."""
+        """Whole cycles from the update half a cycle after a sample's reference edge to the update
+        that its proportional term reaches."""
         return int(self.proportional - 0.5)
 
     @property
@@ -41,7 +42,7 @@ class Latency:
 
 
 LATENCY = Latency()
-HALF_CYCLE = Latency(0.5, 1.5)   # the unpipelined update, code register fed straight from the TDC sample
+HALF_CYCLE = Latency(0.5, 1.5)   # the unpipelined logic, its code register fed straight from the TDC
 
 
 # COEFFICIENTS AS THE RTL SCALES THEM

@@ -100,5 +100,5 @@ def test_pipeline_mismatches_find_a_latency_of_one_cycle_more():
     later = timedomain.filter_codes(dataclasses.replace(point, latency=zdomain.Latency(2.5, 4.5)), errors)
     found = model_bench.pipeline_mismatches(point, errors, later)
     assert found and found[0][0] >= 1
-    earlier = timedomain.filter_codes(dataclasses.replace(point, latency=zdomain.Latency(0.5, 1.5)), errors)
+    earlier = timedomain.filter_codes(dataclasses.replace(point, latency=zdomain.HALF_CYCLE), errors)
     assert model_bench.pipeline_mismatches(point, errors, earlier)

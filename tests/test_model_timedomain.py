@@ -61,7 +61,7 @@ def test_locked_loop_stays_in_the_zero_bin():
     assert np.all(trace.counts == 8)
 
 
-@pytest.mark.parametrize("latency", [zdomain.Latency(0.5, 1.5), zdomain.Latency(1.5, 2.5), zdomain.Latency(2.5, 3.5)])
+@pytest.mark.parametrize("latency", [zdomain.HALF_CYCLE, zdomain.Latency(1.5, 2.5), zdomain.Latency(2.5, 3.5)])
 def test_first_correction_arrives_after_the_latency(latency):
     # unquantised: the code moves by kp e0 at update p, which acts for the second half of cycle p,
     # so the error holds at e0 up to edge p and is e0 (1 - a / 2) at edge p + 1, with a = K kp

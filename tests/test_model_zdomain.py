@@ -13,7 +13,7 @@ ALPHA = 22 / 256
 BETA = 15 / 8192
 PLAN_ALPHA = 28 / 256   # the coefficients before the pipeline
 PLAN_BETA = 13 / 4096
-HALF, ONE_STAGE, TWO_STAGES = zdomain.Latency(0.5, 1.5), zdomain.Latency(1.5, 2.5), zdomain.Latency(2.5, 3.5)
+HALF, ONE_STAGE, TWO_STAGES = zdomain.HALF_CYCLE, zdomain.Latency(1.5, 2.5), zdomain.Latency(2.5, 3.5)
 
 
 # COEFFICIENTS
