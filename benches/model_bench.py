@@ -15,8 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 import spicerun  # noqa: E402
 from model import fit as fitting  # noqa: E402
-from model import coldstart, noise, stepmetrics, timedomain, zdomain  # noqa: E402
-from model import params  # noqa: E402
+from model import coldstart, noise, params, stepmetrics, timedomain, zdomain  # noqa: E402
 from model.params import CornerFit  # noqa: E402
 
 RATIOS = (16, 20, 24)

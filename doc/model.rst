@@ -291,7 +291,8 @@ Results
 
 The model bench's runs in the CI run of commit 335488d (``signoff run signoff/thiquad.toml`` on a
 clean clone, two cores), on the schematic netlists with estimated wire loads. The jitter is an
-estimate from simulated device noise and sensitivities, as the method above says.
+estimate from simulated device noise and sensitivities, as the method above says. These runs
+model the unpipelined logic (half-cycle update, α = 28/256 and β = 13/4096).
 
 .. list-table::
    :header-rows: 1
@@ -396,13 +397,16 @@ read from the times of its logs, the DCO fit took about 110 s, the TDC walk abou
 transient about 180 s, and the divider, bias, cold-start and frozen-point runs the rest.
 
 The circuit fault ``tdc_stage_default_width`` leaves the two inverters of TDC stage 11 at W = 1 µm.
-The code-8 bin then grows to 91 ps and the next one to 56 ps. On a patched copy of commit
-f49ca4c (the same DCO, bias and TDC schematics as now) the model bench at tt gave a jitter of
-20.2 ps, which fails the jitter row. Its sources taken one at a time add to about 6 ps in
-quadrature (bias 5.0 ps, quantisation 1.7 ps), so most of the total comes from the time-domain
-run with the wide bin and all sources together; that part was not broken down further; the fitted LSB read 36.3 ps.
-That run took 513 CPU-seconds and was made outside CI. In CI the fault is aimed at the TDC
-bench's own row, ``tdc_dnl``, which it fails with a largest bin error of 1.5 LSB at tt, at a
-fifth of the model bench's cost.
+The code-8 bin then grows to 91 ps and the next one to 56 ps, and the fitted LSB reads 36.3 ps at
+tt. Two fault entries plant it. ``tdc_stage_default_width`` is judged on the TDC bench's own row,
+``tdc_dnl``, which it fails with a largest bin error of 1.5 LSB at tt. ``tdc_stage_default_width_jitter``
+is judged on the jitter row, so it runs the whole model bench at the five corners, since signoff
+tells a bench its corner but not the row that is wanted. On a patched copy of the pipelined loop
+the model bench at tt gave a jitter of 17.9 ps against 15 ps (9.6 ps without the slip), in about
+275 CPU-seconds. The sources taken one at a time stay near their values without the slip (bias
+6.0 ps, quantisation 1.6 ps). Run again from that bench's fit and noise with all the DCO sources
+together, the loop gives 17.9 ps with the fitted TDC and 6.8 ps with an unquantised one, and the
+sigma-delta makes no difference: inside the 91 ps zero bin the DCO's noise wanders with no
+correction from the loop. On the unpipelined loop the same slip gave 20.2 ps at tt.
 
 .. image:: plots/phase_noise_ss.png
