@@ -401,12 +401,13 @@ The code-8 bin then grows to 91 ps and the next one to 56 ps, and the fitted LSB
 tt. Two fault entries plant it. ``tdc_stage_default_width`` is judged on the TDC bench's own row,
 ``tdc_dnl``, which it fails with a largest bin error of 1.5 LSB at tt. ``tdc_stage_default_width_jitter``
 is judged on the jitter row, so it runs the whole model bench at the five corners, since signoff
-tells a bench its corner but not the row that is wanted. On a patched copy of the pipelined loop
-the model bench at tt gave a jitter of 17.9 ps against 15 ps (9.6 ps without the slip), in about
-275 CPU-seconds. The sources taken one at a time stay near their values without the slip (bias
-6.0 ps, quantisation 1.6 ps). Run again from that bench's fit and noise with all the DCO sources
-together, the loop gives 17.9 ps with the fitted TDC and 6.8 ps with an unquantised one, and the
-sigma-delta makes no difference: inside the 91 ps zero bin the DCO's noise wanders with no
+tells a bench its corner but not the row that is wanted. On a patched copy with the pipelined
+logic of commit 97f71d3, the model bench at tt (``signoff sim``, schematic netlists with the extracted divider) gave
+a jitter of 18.2 ps against 15 ps, where the same bench without the slip gave 9.6 ps, in 289
+CPU-seconds. The sources taken one at a time stay near their values without the slip (bias 6.0
+ps, quantisation 1.6 ps). Run again from that bench's fit and noise with all the DCO sources
+together, the loop gives 18.2 ps with the fitted TDC and 6.9 ps with an unquantised one, and an
+unquantised code changes the first by 0.2 ps: inside the 91 ps zero bin the DCO's noise wanders with no
 correction from the loop. On the unpipelined loop the same slip gave 20.2 ps at tt.
 
 .. image:: plots/phase_noise_ss.png
