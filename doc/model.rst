@@ -396,6 +396,53 @@ the skew step, the untrimmed skew and the detector offset, and the fitted period
 read from the times of its logs, the DCO fit took about 110 s, the TDC walk about 205 s, the ISF
 transient about 180 s, and the divider, bias, cold-start and frozen-point runs the rest.
 
+With the pipelined logic of commit 97f71d3, the model bench at tt and ss (``signoff sim
+signoff/thiquad.toml model``, outside CI, schematic netlists with the extracted divider) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - K register from GAIN (× 1/256) at N = 16, 20, 24
+     - 170, 119, 83
+     - 108, 66, 39
+   * - Bandwidth at N = 16, 20, 24 (MHz)
+     - 0.996, 0.983, 1.014
+     - 0.980, 0.998, 1.013
+   * - Peaking at N = 16, 20, 24 (dB)
+     - 1.506, 1.524, 1.493
+     - 1.526, 1.508, 1.494
+   * - K read 40 % low: bandwidth (MHz), peaking (dB)
+     - 1.829, 1.068
+     - 1.803, 1.071
+   * - K read 35 % high: bandwidth (MHz), peaking (dB)
+     - 0.744, 1.854
+     - 0.746, 1.852
+   * - GAIN error over which both rows hold
+     - −43.5 to +44.0 %
+     - −43.0 to +44.5 %
+   * - Jitter, total (ps rms)
+     - 9.58
+     - 10.91
+   * - Bias, DAC, ring thermal, ring flicker (ps)
+     - 6.22, 2.29, 1.67, 0.82
+     - 5.64, 1.96, 1.68, 1.49
+   * - Cold start, worst N (µs)
+     - 21.12
+     - 22.46
+   * - Step settling (ns) / overshoot (ps)
+     - 1120 / 69.3
+     - 1152 / 57.2
+   * - CPU (s)
+     - 283
+     - 278
+
+The logic's fine code matched the model's at all 151 updates of the pipeline check at both
+corners. Against the unpipelined loop the bandwidth falls from about 1.2 to 1.0 MHz, so the
+jitter's bias share rises (5.11 to 6.22 ps at tt) and the phase step settles later.
+
 The circuit fault ``tdc_stage_default_width`` leaves the two inverters of TDC stage 11 at W = 1 µm.
 The code-8 bin then grows to 91 ps and the next one to 56 ps, and the fitted LSB reads 36.3 ps at
 tt. Two fault entries plant it. ``tdc_stage_default_width`` is judged on the TDC bench's own row,
