@@ -15,13 +15,19 @@ sys.path.insert(0, str(ROOT))
 
 import spicerun  # noqa: E402
 from model import fit as fitting  # noqa: E402
-from model import coldstart, noise, stepmetrics, timedomain, zdomain  # noqa: E402
+from model import coldstart, noise, params, stepmetrics, timedomain, zdomain  # noqa: E402
 from model.params import CornerFit  # noqa: E402
 
 RATIOS = (16, 20, 24)
 JITTER_RATIO = 24
 STEP_TABLE_CYCLES = 80
-BANDWIDTH_LIMITS_HZ = (0.7e6, 2.0e6)
+BANDWIDTH_LIMITS_HZ = zdomain.BANDWIDTH_LIMITS_HZ
+GAIN_ERRORS = {"m40": -0.40, "p35": 0.35}   # K read by GAIN against the plant's
+
+# The pipeline check starts three codes above the bottom with a large kp, so the first run of
+# -7 errors holds the code at 0 while the residue and the integrator go on.
+PIPELINE_PRESET = {"coarse": 16, "fine": 3, "fraction": 5, "k_code": 40}
+PIPELINE_LEAST = 120    # updates that the check must compare
 COLD_START_INPUTS = {"divider_low_hz", "divider_high_hz", "bias_delay_s", "bias_tau_s"}
 # The feedback divider's bench is left out: its delays only move the phase at which the cold start
 # finds the reference, which the loop absorbs, and it costs about three CPU-minutes.
@@ -40,6 +46,7 @@ def coefficients(fit, folder):
     points, starts = {}, {}
     for n in RATIOS:
         result = coldstart.cold_start(dataclasses.replace(fit, n=n), folder / f"cold_start_{n}")
+        check_scaling(result)
         starts[n] = result
         points[n] = timedomain.operating_point(fit, n, coarse=int(result["coarse"]), fine=int(result["fine_code"]),
                                                k_code=int(result["k_code"]), kp=int(result["kp_raw"]),
@@ -47,10 +54,65 @@ def coefficients(fit, folder):
     return points, starts
 
 
+def check_scaling(result):
+    """Refuse a cold start whose kp and ki are not the model's scaling of its K and coefficient registers."""
+    expected = zdomain.rtl_coefficients(int(result["k_code"]), int(result["alpha_code"]), int(result["beta_code"]))
+    found = (int(result["kp_raw"]), int(result["ki_raw"]))
+    if found != expected:
+        raise ValueError(f"the logic holds kp, ki = {found} for K x 256 = {result['k_code']}, alpha {result['alpha_code']} "
+                         f"and beta {result['beta_code']}, where the model's scaling gives {expected}")
+
+
+def gain_error_figures(points, starts, errors=GAIN_ERRORS):
+    """Bandwidth and peaking at each N with K read off by each error, from the plant's K and the
+    logic's coefficient registers: {label: {n: (bandwidth_hz, peaking_db)}}."""
+    return {label: {n: zdomain.figures_with_k_error(point.k_true, error, int(starts[n]["alpha_code"]),
+                                                    int(starts[n]["beta_code"]), point.latency)
+                    for n, point in points.items()}
+            for label, error in errors.items()}
+
+
+def tolerated_gain_error(points, starts):
+    """The narrowest range of K error over the ratios inside which bandwidth and peaking hold."""
+    ranges = [zdomain.tolerated_k_error(point.k_true, int(starts[n]["alpha_code"]), int(starts[n]["beta_code"]),
+                                        point.latency)
+              for n, point in points.items()]
+    return max(low for low, _ in ranges), min(high for _, high in ranges)
+
+
 def worst_bandwidth(bandwidths):
     """The bandwidth with the least margin to either limit."""
     low, high = BANDWIDTH_LIMITS_HZ
     return min(bandwidths, key=lambda value: min(value - low, high - value))
+
+
+# LOGIC PIPELINE
+
+def pipeline_counts(seed=1):
+    """TDC counts for the pipeline check: a run at the bottom, a random middle and a run at the top."""
+    rng = np.random.default_rng(seed)
+    return [1] * 24 + [int(count) for count in rng.integers(2, 15, 100)] + [15] * 24
+
+
+def pipeline_mismatches(point, errors, codes):
+    """Updates at which the logic's fine code differs from the model's: (update, model, logic)."""
+    expected = timedomain.filter_codes(point, errors)
+    return [(update, model, logic) for update, (model, logic) in enumerate(zip(expected, codes)) if model != logic]
+
+
+def check_pipeline(folder):
+    """Run the logic on pipeline_counts() and refuse it unless every fine code is the model's."""
+    preset = PIPELINE_PRESET
+    point = timedomain.operating_point(params.nominal(), 24, coarse=preset["coarse"], fine=preset["fine"],
+                                       k_code=preset["k_code"], fraction=preset["fraction"])
+    errors, codes = coldstart.logic_codes(folder, pipeline_counts(), alpha=zdomain.ALPHA, beta=zdomain.BETA, **preset)
+    if len(codes) < PIPELINE_LEAST:
+        raise ValueError(f"the pipeline check compared {len(codes)} updates, {PIPELINE_LEAST} are needed")
+    mismatches = pipeline_mismatches(point, errors, codes)
+    if mismatches:
+        raise ValueError(f"the logic's fine code differs from the model's at {len(mismatches)} of {len(codes)} updates, "
+                         f"first (update, model, logic) {mismatches[0]}; the model's latency is {point.latency}")
+    return len(codes)
 
 
 # STEP TABLE
@@ -100,6 +162,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     start = cpu_seconds()
 
+    # LOGIC PIPELINE
+    compared = check_pipeline(folder / "pipeline")
+    print(f"# the logic's fine code is the model's at each of {compared} updates from start_at_track")
+
     # FIT
     fit = fitting.fit_corner(folder / "fit", n=JITTER_RATIO, parts=COLD_START_PARTS)
     fit.save(folder / "fit.json")
@@ -121,6 +187,17 @@ def main():
         print(f"peaking_db_n{n} = {peaking:.3f}")
     print(f"bw_mhz = {worst_bandwidth(bandwidths) / 1e6:.4f}")
     print(f"peaking_db = {max(peaks):.3f}")
+    latency = points[JITTER_RATIO].latency
+    print(f"# latency from the reference edge to the DCO: {latency.proportional} cycles proportional, "
+          f"{latency.integral} integral")
+
+    # GAIN ERROR
+    for label, figures in gain_error_figures(points, starts).items():
+        print(f"bw_mhz_kerr_{label} = {worst_bandwidth([bandwidth for bandwidth, _ in figures.values()]) / 1e6:.4f}")
+        print(f"peaking_db_kerr_{label} = {max(peaking for _, peaking in figures.values()):.3f}")
+    low, high = tolerated_gain_error(points, starts)
+    print(f"k_error_low_pct = {100 * low:.1f}")
+    print(f"k_error_high_pct = {100 * high:.1f}")
 
     # PHASE STEP AND THE FIT'S UNCERTAINTY
     spread = fitting.step_sensitivity(fit, JITTER_RATIO)

@@ -9,31 +9,60 @@ lives in ``model/`` and runs in the ``model`` command bench (``benches/model_ben
 Loop equations
 --------------
 
-Phases are in TDC LSB and codes in fine codes. The logic reads the TDC on the reference's falling
-edge and applies the new fine code there, so feedback edge k+1 sees half a cycle of the old code
-and half of the new one:
+Phases are in TDC LSB and codes in fine codes. The TDC decides on the reference's rising edge,
+which is the logic clock's falling edge, and the logic registers its code on the next rising edge
+before any arithmetic. The fine code computed from sample k is driven to the DCO one logic cycle
+later, 1.5 reference cycles after reference edge k. The integral term is registered once more on
+its way into the integrator, so it reaches the DCO 3.5 cycles after its reference edge. With d[k]
+the code applied half a cycle after reference edge k, feedback edge k+1 sees half a cycle of the
+old code and half of the new one:
 
 .. code-block:: text
 
    X[k+1] = X[k] - (K/2) (d[k] + d[k-1])       K = s T_ref / LSB
    d[k]   = C(z) (X[k] - R[k]) - (1 - z^-1) q[k]
-   C(z)   = kp + ki z^-1 / (1 - z^-1)
+   C(z)   = kp z^-1 + ki z^-3 / (1 - z^-1)
 
 Here s is the fractional DCO change of one fine code and q the sigma-delta's quantisation error.
-The filter output uses the integrator before its update, hence the z^-1 on ki. With the open-loop
-gain G(z) = (K/2)(1 + z^-1) C(z) / (z - 1), the reference phase and the TDC's quantisation reach
-the output through H = G / (1 + G), and the free-running DCO phase through 1 - H.
-``model/zdomain.py`` holds these transfer functions and finds the −3 dB point and the peaking of
-H on a 20 000-point grid up to the Nyquist rate. It raises for an unstable loop and for one whose
-H never falls to −3 dB.
+The modulator dithers the unclamped sum of the integrator and the proportional term and clamps
+only the code. The two delays of C(z) are the latencies of the two paths less half a cycle;
+``zdomain.Latency`` holds them (1.5 and 3.5 cycles, against 0.5 and 1.5 before the logic was
+pipelined). With the open-loop gain G(z) = (K/2)(1 + z^-1) C(z) / (z - 1), the reference phase
+and the TDC's quantisation reach the output through H = G / (1 + G), and the free-running DCO
+phase through 1 - H. ``model/zdomain.py`` holds these transfer functions and finds the −3 dB
+point and the peaking of H on a 20 000-point grid up to the Nyquist rate. It raises for an
+unstable loop and for one whose H never falls to −3 dB.
 
 The coefficients are those of ``rtl/gain_scale.sv``: with K held as K × 256 in an 8-bit
-register, kp = ⌊28 · 2^16 / (256 K)⌋ and ki = ⌊13 · 2^12 / (256 K)⌋ in fine codes per LSB with
-16 fractional bits, so K·kp = 28/256 and K·ki = 13/4096 when K is measured exactly. That design
-point gives 1.21 MHz and 1.47 dB with the half-cycle latency. The bandwidth stays inside 0.7 to
-2.0 MHz while the plant's K is 0.52 to 1.64 times the K that GAIN measured, but the peaking passes
-2 dB below 0.645 times. The peaking row therefore needs GAIN never to read K more than about
-55 % high.
+register, kp = ⌊22 · 2^16 / (256 K)⌋ and ki = ⌊15 · 2^11 / (256 K)⌋ in fine codes per LSB with
+16 fractional bits, so K·kp = 22/256 and K·ki = 15/8192 when K is measured exactly. GAIN's error
+in K scales the loop gain by its reciprocal, since a K read 40 % low leaves 1/0.6 of the design
+gain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - K read by GAIN against the plant's
+     - −40 %
+     - 0
+     - +35 %
+   * - Bandwidth (MHz)
+     - 1.82
+     - 1.00
+     - 0.75
+   * - Peaking (dB)
+     - 1.06
+     - 1.51
+     - 1.85
+
+Both rows hold while GAIN reads K from 44 % low to 44 % high, as long as the read fits the
+register (at ff and N = 16 the plant's K is above 255/256, GAIN holds the register there, and the
+loop runs above its design gain). Latency raises bandwidth and peaking at fixed coefficients:
+with the earlier α = 28/256 and β = 13/4096, the update of the unpipelined logic gives 1.21 MHz
+and 1.47 dB, and the same update delayed by one and by two whole cycles gives 1.40 and 1.64 MHz
+and 1.63 and 1.85 dB; delayed by one cycle, a K read 40 % low gives 2.72 MHz. That is why the
+coefficients were lowered with the pipeline. ``tests/test_model_zdomain.py``
+checks these figures.
 
 Time-domain model
 -----------------
@@ -45,8 +74,11 @@ TRACK and LOCK:
   the feedback edge's time follows exactly from the phase;
 - the TDC count is the number of fitted thresholds below the stop-minus-start delay, with
   saturation at 0 and 16, and a saturated sample takes the sign of the cycle difference from two
-  samples earlier (the synchroniser);
-- the PI filter and the sigma-delta use the RTL's integer arithmetic, clamps included;
+  samples earlier (the synchroniser), once the detector's baseline has been taken over the first
+  four samples;
+- the PI filter and the sigma-delta use the RTL's integer arithmetic and pipeline, clamps
+  included: kp times sample k reaches the code applied 1.5 cycles after its reference edge, and
+  ki times it the codes from 3.5 cycles on.
 - the DCO frequency of a fine code is the band table's, linear inside the band. The model bench
   and the cold start take the line between each band's ends. The loop bench replaces the band
   that holds 1.2 GHz by the line through the DCO bench's three probes there, because the fine
@@ -54,8 +86,17 @@ TRACK and LOCK:
   loop presets); its presets, its settling run and the model side of its agreement rows all use
   that line.
 
-A run starts as ``start_at_track`` does, with the integrator at the preset fine code and the
-sigma-delta's residue cleared. BAND, FREQ, GAIN and TRIM are not modelled here. The cold start
+The filter, its pipeline and the sigma-delta are ``timedomain.LoopFilter``, one update a logic
+clock edge. Before anything else the model bench runs the RTL in Icarus from ``start_at_track``
+on a fixed sequence of 148 unsaturated TDC counts (``model/pipeline_case.py``: a run of −7
+errors that holds the code at 0, 100 random errors and a run of +7), and fails unless the fine
+code after every logic clock edge in TRACK, from the edge that loads the presets on, equals
+``LoopFilter``'s for the same errors. The check takes about a CPU-second, and a logic whose
+latency, clamps or modulator differ from the model's fails it.
+
+A run starts as ``start_at_track`` does. The edge that loads the presets, half a cycle after the
+first sample, drives the preset fine code, puts the integrator at the preset with its fraction
+and clears the sigma-delta's residue; the first sample's code follows one cycle later. BAND, FREQ, GAIN and TRIM are not modelled here. The cold start
 runs the RTL itself through ``model/coldstart.py``.
 
 The continuous feedback-edge error (stop minus start less the TDC's zero) is the model's output,
@@ -116,8 +157,17 @@ Bandwidth and peaking
 For N = 16, 20 and 24 the bench runs the RTL's cold start around the fitted plant and takes the
 locked codes and the kp and ki that GAIN produced. K of the plant at those codes, with those
 coefficients, gives the bandwidth and peaking of H. ``bw_mhz`` is the bandwidth with the least
-margin to 0.7 or 2.0 MHz and ``peaking_db`` the largest, and each N is printed as well. Without
-``model/coldstart.py`` the bench would scale the fitted K as the RTL does.
+margin to 0.7 or 2.0 MHz and ``peaking_db`` the largest, and each N is printed as well. The bench
+fails when the kp and ki that the logic holds are not the model's scaling of its K and coefficient
+registers, so a change of the logic's scaling cannot pass unseen.
+
+The same figures with GAIN's K off by −40 % and +35 % (the plant's K at each N times 0.6 and 1.35,
+rounded and held in the register as GAIN would hold it, with the logic's coefficient registers)
+are printed as ``bw_mhz_kerr_m40``, ``peaking_db_kerr_m40``, ``bw_mhz_kerr_p35`` and
+``peaking_db_kerr_p35``, the worst over the three ratios. ``k_error_low_pct`` and
+``k_error_high_pct`` give the narrowest range of GAIN's error over the three ratios inside which
+both rows still hold, found in steps of 0.5 % out to ±90 %. These figures are printed, not judged
+by a row.
 
 Phase step
 ----------
@@ -150,7 +200,8 @@ The preset fine code is an integer, so the DCO starts up to half a fine step off
 the integrator has to absorb that during the step. A DCO that starts fast adds to the undershoot
 of the phase step, which then reaches the ±50 ps band, and the settling time jumps from the fast
 fall to the slow tail. The model's N = 24 step on each corner's own fit, with the DCO at the preset
-moved by a share of a fine step:
+moved by a share of a fine step, from the model of the unpipelined logic (half-cycle update,
+α = 28/256, β = 13/4096) and not yet made again for the pipelined one:
 
 .. list-table::
    :header-rows: 1
@@ -240,7 +291,8 @@ Results
 
 The model bench's runs in the CI run of commit 335488d (``signoff run signoff/thiquad.toml`` on a
 clean clone, two cores), on the schematic netlists with estimated wire loads. The jitter is an
-estimate from simulated device noise and sensitivities, as the method above says.
+estimate from simulated device noise and sensitivities, as the method above says. These runs
+model the unpipelined logic (half-cycle update, α = 28/256 and β = 13/4096).
 
 .. list-table::
    :header-rows: 1
@@ -344,14 +396,65 @@ the skew step, the untrimmed skew and the detector offset, and the fitted period
 read from the times of its logs, the DCO fit took about 110 s, the TDC walk about 205 s, the ISF
 transient about 180 s, and the divider, bias, cold-start and frozen-point runs the rest.
 
+With the pipelined logic of commit 97f71d3, the model bench at tt and ss (``signoff sim
+signoff/thiquad.toml model``, outside CI, schematic netlists with the extracted divider) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - K register from GAIN (× 1/256) at N = 16, 20, 24
+     - 170, 119, 83
+     - 108, 66, 39
+   * - Bandwidth at N = 16, 20, 24 (MHz)
+     - 0.996, 0.983, 1.014
+     - 0.980, 0.998, 1.013
+   * - Peaking at N = 16, 20, 24 (dB)
+     - 1.506, 1.524, 1.493
+     - 1.526, 1.508, 1.494
+   * - K read 40 % low: bandwidth (MHz), peaking (dB)
+     - 1.829, 1.068
+     - 1.803, 1.071
+   * - K read 35 % high: bandwidth (MHz), peaking (dB)
+     - 0.744, 1.854
+     - 0.746, 1.852
+   * - GAIN error over which both rows hold
+     - −43.5 to +44.0 %
+     - −43.0 to +44.5 %
+   * - Jitter, total (ps rms)
+     - 9.58
+     - 10.91
+   * - Bias, DAC, ring thermal, ring flicker (ps)
+     - 6.22, 2.29, 1.67, 0.82
+     - 5.64, 1.96, 1.68, 1.49
+   * - Cold start, worst N (µs)
+     - 21.12
+     - 22.46
+   * - Step settling (ns) / overshoot (ps)
+     - 1120 / 69.3
+     - 1152 / 57.2
+   * - CPU (s)
+     - 283
+     - 278
+
+The logic's fine code matched the model's at all 151 updates of the pipeline check at both
+corners. Against the unpipelined loop the bandwidth falls from about 1.2 to 1.0 MHz, so the
+jitter's bias share rises (5.11 to 6.22 ps at tt) and the phase step settles later.
+
 The circuit fault ``tdc_stage_default_width`` leaves the two inverters of TDC stage 11 at W = 1 µm.
-The code-8 bin then grows to 91 ps and the next one to 56 ps. On a patched copy of commit
-f49ca4c (the same DCO, bias and TDC schematics as now) the model bench at tt gave a jitter of
-20.2 ps, which fails the jitter row. Its sources taken one at a time add to about 6 ps in
-quadrature (bias 5.0 ps, quantisation 1.7 ps), so most of the total comes from the time-domain
-run with the wide bin and all sources together; that part was not broken down further; the fitted LSB read 36.3 ps.
-That run took 513 CPU-seconds and was made outside CI. In CI the fault is aimed at the TDC
-bench's own row, ``tdc_dnl``, which it fails with a largest bin error of 1.5 LSB at tt, at a
-fifth of the model bench's cost.
+The code-8 bin then grows to 91 ps and the next one to 56 ps, and the fitted LSB reads 36.3 ps at
+tt. Two fault entries plant it. ``tdc_stage_default_width`` is judged on the TDC bench's own row,
+``tdc_dnl``, which it fails with a largest bin error of 1.5 LSB at tt. ``tdc_stage_default_width_jitter``
+is judged on the jitter row, so it runs the whole model bench at the five corners, since signoff
+tells a bench its corner but not the row that is wanted. On a patched copy with the pipelined
+logic of commit 97f71d3, the model bench at tt (``signoff sim``, schematic netlists with the extracted divider) gave
+a jitter of 18.2 ps against 15 ps, where the same bench without the slip gave 9.6 ps, in 289
+CPU-seconds. The sources taken one at a time stay near their values without the slip (bias 6.0
+ps, quantisation 1.6 ps). Run again from that bench's fit and noise with all the DCO sources
+together, the loop gives 18.2 ps with the fitted TDC and 6.9 ps with an unquantised one, and an
+unquantised code changes the first by 0.2 ps: inside the 91 ps zero bin the DCO's noise wanders with no
+correction from the loop. On the unpipelined loop the same slip gave 20.2 ps at tt.
 
 .. image:: plots/phase_noise_ss.png

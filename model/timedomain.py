@@ -9,7 +9,7 @@ from model.params import F_REF, FINE_CODES
 T_REF = 1 / F_REF
 FULL = (1 << 24) - 1
 SYNC_CYCLES = 2    # Gray count through the two-flop synchroniser
-FILL_CYCLES = 3    # detector baseline taken after TRACK is entered
+FILL_CYCLES = 4    # detector baseline taken after TRACK is entered
 STEP_START_S = 200e-12
 STEP_OFFSETS = (0.0, 0.25, 0.5, 0.75)   # of the corner's TDC LSB
 
@@ -59,13 +59,14 @@ class Operating:
     f_preset_hz: float
     step_hz: float
     fraction: int = 0  # preset eighths of a fine code in the integrator
+    latency: zdomain.Latency = zdomain.LATENCY
 
     @property
     def gains(self):
         return zdomain.normalised_gains(self.k_true, self.kp, self.ki)
 
 
-def operating_point(fit, n, coarse=None, fine=None, k_code=None, kp=None, ki=None, fraction=0):
+def operating_point(fit, n, coarse=None, fine=None, k_code=None, kp=None, ki=None, fraction=0, latency=zdomain.LATENCY):
     """Presets and coefficients at N; K defaults to the fitted K quantised as the register holds it."""
     if coarse is None or fine is None:
         coarse, fine = preset_codes(fit, n)
@@ -75,7 +76,66 @@ def operating_point(fit, n, coarse=None, fine=None, k_code=None, kp=None, ki=Non
     if kp is None or ki is None:
         kp, ki = zdomain.rtl_coefficients(k_code)
     return Operating(n, coarse, fine, k_code, kp, ki, k_true, fit.dco_hz(coarse, fine), fine_step_hz(fit, coarse),
-                     fraction)
+                     fraction, latency)
+
+
+# LOOP FILTER
+
+class LoopFilter:
+    """The logic's PI filter, pipeline and sigma-delta in TRACK and LOCK, one update a logic cycle
+    from the edge that loads the presets.
+
+    update(sample) takes the error of the sample that the update's edge follows and returns the
+    fine code driven from that edge. Sample k reaches the code at update k + p through kp and
+    from update k + i on through the integrator, with p and i the whole cycles of point.latency
+    less half a cycle; the pipeline holds zero errors at the start. With real=True the arithmetic
+    is in floating point, for unquantised TDC samples, and with modulate=False the code is the
+    filter's output unquantised.
+    """
+
+    def __init__(self, point, real=False, modulate=True):
+        if not modulate and not real:
+            raise ValueError("an unquantised code needs real arithmetic")
+        self.point = point
+        self.real, self.modulate = real, modulate
+        self.proportional_delay = point.latency.proportional_delay
+        self.integral_delay = point.latency.integral_delay
+        self.samples = []
+        self.integ = (point.fine << 16) + (point.fraction << 13)
+        self.residue = 0.0 if real else 0
+
+    def update(self, sample):
+        point = self.point
+        samples = self.samples
+        samples.append(sample)
+        k = len(samples) - 1
+        proportional = samples[k - self.proportional_delay] if k >= self.proportional_delay else 0
+        integral = samples[k + 1 - self.integral_delay] if k + 1 >= self.integral_delay else 0
+
+        # The edges before the first sample arrives load the presets: they drive the preset code
+        # and clear the residue. The modulator dithers the unclamped sum and clamps only the code,
+        # so its residue keeps moving while the code sits at an end.
+        if k < self.proportional_delay:
+            return point.fine
+        if self.real:
+            total = self.integ / 65536 + point.kp * proportional / 65536
+            self.integ = min(max(self.integ + point.ki * integral, 0.0), float(FULL))
+            if not self.modulate:
+                return min(max(total, 0.0), FINE_CODES - 1.0)
+            total += self.residue
+            whole = np.floor(total)
+            self.residue = total - whole
+            return min(max(int(whole), 0), FINE_CODES - 1)
+        total = self.integ + point.kp * proportional + self.residue
+        self.residue = total & 0xFFFF
+        self.integ = min(max(self.integ + point.ki * integral, 0), FULL)
+        return min(max(total >> 16, 0), FINE_CODES - 1)
+
+
+def filter_codes(point, samples):
+    """Fine codes of the logic's own arithmetic for a sequence of error samples, one an update."""
+    loop_filter = LoopFilter(point)
+    return [loop_filter.update(int(sample)) for sample in samples]
 
 
 # RUN
@@ -104,9 +164,10 @@ def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=Fals
 
     The DCO phase is tracked at the code updates, half a cycle after each reference edge. Between
     updates the frequency is constant, so the feedback edge's time follows exactly from the phase.
-    oscillator_noise holds the DCO's fractional frequency deviation over each half reference cycle
-    (two values a cycle). tdc_ideal replaces the TDC by an unquantised, unsaturated one, and
-    modulator_ideal applies the filter's output without quantising it to a fine code.
+    The codes come from LoopFilter. oscillator_noise holds the DCO's fractional frequency
+    deviation over each half reference cycle (two values a cycle). tdc_ideal replaces the TDC by
+    an unquantised, unsaturated one, and modulator_ideal applies the filter's output without
+    quantising it to a fine code.
     """
     if cycles < 1:
         raise ValueError("the run needs one cycle or more")
@@ -118,12 +179,11 @@ def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=Fals
     lsb = fit.tdc_lsb_s
     half = 0.5 * T_REF
     n = point.n
+    loop_filter = LoopFilter(point, real=tdc_ideal or modulator_ideal, modulate=not modulator_ideal)
 
     def frequency(code):
         return point.f_preset_hz + (code - point.fine) * point.step_hz
 
-    integ = (point.fine << 16) + (point.fraction << 13)
-    residue = 0
     code = float(point.fine)
     f_now = frequency(code)
 
@@ -150,26 +210,7 @@ def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=Fals
             difference = 0 if k < FILL_CYCLES + SYNC_CYCLES else -slips[k - SYNC_CYCLES]
             sample = tdc_error(count, difference)
         counts.append(count)
-
-        # PI FILTER AND SIGMA-DELTA
-        if tdc_ideal or modulator_ideal:
-            y = integ / 65536 + point.kp * sample / 65536
-            integ = min(max(integ + point.ki * sample, 0.0), float(FULL))
-            y = min(max(y, 0.0), FULL / 65536)
-            if modulator_ideal:
-                code = y
-            else:
-                whole = int(y)
-                total = residue + (y - whole)
-                carry = int(total)
-                code = min(whole + carry, FINE_CODES - 1)
-                residue = total - carry
-        else:
-            y = min(max(integ + point.kp * sample, 0), FULL)
-            total = residue + (y & 0xFFFF)
-            code = min((y >> 16) + (total >> 16), FINE_CODES - 1)
-            residue = total & 0xFFFF
-            integ = min(max(integ + point.ki * sample, 0), FULL)
+        code = loop_filter.update(sample)
         codes.append(code)
 
         # UPDATE AT THE FALLING EDGE
