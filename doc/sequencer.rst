@@ -1,11 +1,12 @@
 Sequencer
 =========
 
-The control logic in ``rtl/thiquad_ctrl.sv`` runs on the inverted reference at 50 MHz. It reads
-the TDC and the feedback Gray counter at each rising edge of that clock (the reference's falling
-edge) and updates the coarse, fine and trim codes on the same edge, so a TDC sample reaches the
-DCO half a reference cycle after its feedback edge. A cold start runs RESET, BAND, FREQ, TRACK,
-GAIN, TRACK, TRIM and LOCK. The modules are:
+The control logic in ``rtl/thiquad_ctrl.sv`` runs on the inverted reference at 50 MHz. The TDC
+decides on the reference's rising edge, which is the clock's falling edge, and the logic registers
+its code and the synchronised feedback count on the next rising edge before any arithmetic. The
+update is pipelined from there (see Pipeline below), so the code computed from the sample of
+reference edge k reaches the DCO 1.5 reference cycles after that edge. A cold start runs RESET,
+BAND, FREQ, TRACK, GAIN, TRACK, TRIM and LOCK. The modules are:
 
 .. list-table::
    :header-rows: 1
@@ -16,11 +17,13 @@ GAIN, TRACK, TRIM and LOCK. The modules are:
    * - ``tdc_decode``
      - Bubble-tolerant count of the thermometer code, signed error −8 to +7, saturation flag
    * - ``unwrap``
-     - Feedback Gray counter, two-flop synchroniser, slips per cycle, cycle difference (±1)
+     - Feedback Gray counter, two-flop synchroniser and a pipeline register, slips per cycle,
+       cycle difference (±1)
    * - ``phase_detect``
      - Unwrapped detector: signs a saturated sample from the cycle difference
    * - ``pi_filter``, ``sigma_delta``
-     - PI filter in 8.16 fixed point and first-order ΣΔ on the fine code's fraction
+     - PI filter in 8.16 fixed point, whose error selects shifted copies of the gains, and
+       first-order ΣΔ on the fine code's fraction
    * - ``gain_scale``
      - Division of the PI coefficients by K
    * - ``band_search``, ``gain_measure``, ``trim_search``
@@ -34,7 +37,7 @@ States
 ------
 
 The cycle counts are reference cycles. The measured figures come from the logic bench
-(``signoff sim signoff/thiquad.toml logic``, commit 4736588), that is from the event-level plant
+(``signoff sim signoff/thiquad.toml logic``, commit 97f71d3), that is from the event-level plant
 and not from transistors: 192 cold starts over six typed-in plants (K = 0.10 to 1.11), each from
 ±6 % frequency error at 16 start phases.
 
@@ -58,16 +61,16 @@ and not from transistors: 192 cold starts over six typed-in plants (K = 0.10 to 
    * - FREQ
      - Acquisition gear: slip kicks, steering and gear PI gains
      - 64 cycles without a slip and 16 unsaturated samples in a row
-     - 182, 551
+     - 168, 434
    * - TRACK
      - Unwrapped detector at the preset or scaled gains
      - 16 samples in a row with \|e\| ≤ 2 LSB, no slip, no cycle difference
-     - 17, 128
+     - 18, 223
    * - GAIN
      - Measures K and the coarse step around the locked point; followed by TRACK at the scaled
        gains
      - Both measured, or given up
-     - 230, 570 (with the second TRACK)
+     - 262, 677 (with the second TRACK)
    * - TRIM
      - Two 8-bit searches of the skew code, one in each chop state, loop tracking
      - Both searches done
@@ -77,10 +80,10 @@ and not from transistors: 192 cold starts over six typed-in plants (K = 0.10 to 
      - Lock lost for the TRACK time-out: back to FREQ
      - 0 to 32 to qualify
 
-Cold starts from en to lock, trim done, took 16.6 to 36.1 µs in those cases (25.8 µs at most
-with K of 0.15 or more), against the specification's 40 µs. The worst is K = 0.10, where GAIN's
-ramps and the halved acquisition gains are slowest; with the first gains (1.5 and 2.5) the worst
-was 32.9 µs there, but the loop did not settle in FREQ at K = 1.11.
+Cold starts from en to lock, trim done, took 16.8 to 38.8 µs in those cases (28.4 µs at most
+with K of 0.15 or more), against the specification's 40 µs. The worst is K = 0.10, where TRACK at
+the preset gains, which are about three times too low there, and GAIN's ramps are slowest. GAIN
+measured K within −13.6 to +6.6 % of the plant's in all 192 starts.
 
 Detector
 --------
@@ -90,7 +93,7 @@ late edge gives a higher count. The line carries the reference itself, so a stop
 period late samples the falling half and reads count 0, like an early edge.
 
 - The cycle difference is the change of the synchronised feedback count less the reference count,
-  accumulated from a baseline taken 3 cycles after FREQ or TRACK is entered and after a hold. It
+  accumulated from a baseline taken 4 cycles after FREQ or TRACK is entered and after a hold. It
   is limited to ±1 cycle, as in a phase-frequency detector, so after a run of slips the first slip
   back returns it to zero and the loop never unwinds more than one cycle.
 - A saturated sample reads +7 when the difference is negative (feedback behind) and −8 when it is
@@ -114,22 +117,53 @@ coefficients are in fine codes per TDC LSB with 16 fractional bits.
      - kp, ki (codes per LSB)
      - Used in
    * - Preset or scaled
-     - α/K, β/(16 K)
-     - TRACK, TRIM, LOCK; α = ALPHA/256, β = BETA/4096, K = K register/256
+     - α/K, β/K
+     - TRACK, TRIM, LOCK; α = ALPHA/256, β = BETA/8192, K = K register/256
    * - Gear, unsaturated sample
-     - 0.75, 0.1875
+     - 0.625, 1/32
      - FREQ, GAIN settling and probe; for K of 0.10 to 1.11 (the cocotb plants)
    * - Gear, saturated sample
-     - 1.25, 1/16
-     - FREQ, GAIN settling and probe; a 10-code steering offset
+     - 1, 1/16
+     - FREQ, GAIN settling and probe; an 8-code steering offset, doubled after 16 saturated
+       samples in a row on the same side
 
-The defaults ALPHA = 28 and BETA = 13 give ζ ≈ 1 in normalised units. The ΣΔ dithers the fine
-code with the integrator's fraction at the reference rate.
+The defaults ALPHA = 22 and BETA = 15 are set for the pipeline's latency. The gear's steering
+offset of 8 codes moves the phase by about 9 LSB a cycle at K = 1.11. A 10-code offset carried the
+phase across the 16-LSB window and back at that K once a correction took 1.5 cycles to act, so
+only a long run of saturated samples on one side, as in the slow swings at a low K, doubles
+the offset.
 
 In FREQ each slip also moves the integrator against it by a kick, 64 fine codes at first, halved
 each time the slips change direction, down to 4. When the integrator reaches either end of the
 fine range, the coarse code steps by one and the integrator jumps back by the coarse step.
 FREQ gives up after 1023 cycles, which counts as a failed try.
+
+Pipeline
+--------
+
+The sums are exact integers in units of 2^-16 fine codes. Edge k + 0.5 is the clock's rising
+edge half a cycle after reference edge k. For the sample of reference edge k:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Clock edge
+     - What is registered
+   * - k + 0.5
+     - The TDC code and the feedback count's step
+   * - k + 1.5
+     - The fine code, the whole part of S = I + kp e + 2^16 (offset + jump) + r clamped to 0 to
+       255; the residue r, the low 16 bits of S; the increment ki e
+   * - k + 2.5
+     - The integrator, I + ki e + 2^16 jump clamped to 0 to 2^24 − 1
+
+e is the error of sample k, I the integrator held before the edge and r the ΣΔ residue, so the
+ΣΔ is first order and dithers the whole output, proportional term included. The offset (GAIN's
+ramps) reaches only the output. A jump reaches the output and the integrator on the same edge as
+the coarse step it compensates, so the DCO sees both together. The integral term of sample k
+reaches the DCO at k + 3.5, two cycles after its proportional term. An increment pending at a
+hold, a freeze or a load is dropped.
 
 GAIN
 ----
@@ -284,12 +318,12 @@ APB3, 16-bit data, 4-bit address, no wait states and no errors.
      - COEF
      - 7:0
      - ALPHA (α × 256)
-     - 28
+     - 22
    * -
      -
      - 15:8
-     - BETA (β × 4096)
-     - 13
+     - BETA (β × 8192)
+     - 15
    * - 4
      - LOCKCFG
      - 2:0

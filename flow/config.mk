@@ -27,7 +27,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # ADDERS
 # The kit's full-adder cells are not used: mapped from the filter's sums they form ripple chains
-# that were about 11 ns slower at the slow corner than the gates ABC maps the prefix adders to
+# that were about 12 ns slower at the slow corner than the gates ABC maps the prefix adders to
 export ADDER_MAP_FILE =
 
 # FLOORPLAN AND PLACEMENT

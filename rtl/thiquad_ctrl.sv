@@ -53,8 +53,9 @@ module thiquad_ctrl (
   // ff and N = 16, in the lowest band); the cocotb cases run K = 0.10 to 1.11.
   // With the code reaching the DCO 1.5 cycles after its sample, the phase keeps
   // moving for two samples after it enters the window. A saturated sample
-  // therefore steers with an 8-code offset, about 9 LSB a cycle at K = 1.11, and
-  // only a run of 16 saturated samples on one side, which a low K gives, doubles it.
+  // therefore steers with an 8-code offset, about 9 LSB a cycle at K = 1.11.
+  // Only a run of 16 saturated samples on one side, as in the slow swings at a
+  // low K, doubles it.
   localparam logic [23:0] KP_GEAR       = 24'h00_A000;   // 0.625
   localparam logic [23:0] KI_GEAR       = 24'h00_0800;   // 1/32
   localparam logic [23:0] KP_STEER      = 24'h01_0000;   // 1
