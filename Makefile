@@ -69,12 +69,17 @@ loop: $(REQUIREMENTS) netlists rtl layout
 	else echo "make loop: not locked at $(CORNER), N = $(N) (or the run stopped; see $$logs)"; exit 1; fi
 
 # MODEL AGAINST THE SETTLING RUN
+# The comparison runs the model from the settling runs' own presets, offsets and fit, which the loop
+# bench leaves in settling_setup.json beside its runs, so it prints what the agreement rows judge.
+# LOOP_RUNS can point at another run's loop folder, e.g. build/sim-loop-ff/spec/loop/ff.
+LOOP_RUNS ?= build/signoff/thiquad/spec/loop/$(CORNER)
 model: $(REQUIREMENTS) netlists rtl layout
+	@if [ ! -f $(LOOP_RUNS)/settling_setup.json ]; then \
+	  echo "make model: no settling runs at $(CORNER): $(LOOP_RUNS)/settling_setup.json is missing; run make signoff (or the loop bench at $(CORNER)) first"; exit 1; fi
 	@# the step table is printed whether or not every row is met; the target fails as the rows do
 	@status=0; signoff sim signoff/thiquad.toml model --corner $(CORNER) --out build/model-$(CORNER) || status=$$?; \
-	runs="$$(ls build/signoff/thiquad/spec/loop/$(CORNER)/settling_0.*.txt 2>/dev/null)"; \
-	if [ -z "$$runs" ]; then echo "no settling runs at $(CORNER) in build/signoff/thiquad: run make signoff first to see them beside the model"; fi; \
-	$(PYTHON) benches/model_bench.py --step build/model-$(CORNER)/spec/model/$(CORNER) --transistor $$runs || status=1; \
+	$(PYTHON) benches/model_bench.py --step build/model-$(CORNER)/spec/model/$(CORNER) \
+	  --transistor $(LOOP_RUNS)/settling_[0-9]*.txt || status=1; \
 	exit $$status
 
 # PLOTS FROM THE WHOLE TT LOOP RUN (make loop first)

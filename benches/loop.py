@@ -2,10 +2,15 @@
 """Closed-loop bench: presets from the corner's block benches, then the settling run and the transistor runs."""
 
 import argparse
+import concurrent.futures
+import dataclasses
+import json
 import math
+import multiprocessing
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,18 +19,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loopdeck  # noqa: E402
 import spicerun  # noqa: E402
+from model import stepmetrics  # noqa: E402
 from model.params import FINE_CODES, CornerFit  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
 START_ERROR = 200e-12
 OFFSETS_LSB = (0.0, 0.25, 0.5, 0.75)
-SETTLE_BAND = 50e-12
 LOCK_CYCLES = 64
 LOCK_BAND_LSB = 3
 FIRST_RUN_CYCLES = 112
-OFFSET_RUN_MARGIN = 1.5
-OFFSET_RUN_EXTRA = 12
+START_TOLERANCE = 5e-12
 TEN_CYCLES = 10
 KNOWN_ERROR_LSB = 4
 WHOLE_RUN_CYCLES = 150
@@ -188,105 +192,59 @@ def supply_power(time, current, vdd, start, stop):
 
 # RUNS
 def cpu_seconds():
+    """CPU time of this process and of every child it has waited for."""
     times = os.times()
-    return times.children_user + times.children_system
+    return times.user + times.system + times.children_user + times.children_system
 
 
-class Run:
-    """One ngspice run, with its own CPU time."""
-
-    def __init__(self, folder, name):
-        self.folder, self.name = Path(folder), name
-
-    def __call__(self, deck):
-        start = cpu_seconds()
-        self.log = spicerun.run(deck, self.folder, self.name)
-        self.cpu_s = cpu_seconds() - start
-        return self.log
+def waves_path(folder, name):
+    return Path(folder) / f"{name}_waves.txt"
 
 
 def reference_delay(setup, folder, vdd):
     """The reference source's mid-swing to the TDC's start, through the pad and the reference buffer with
     its real loads."""
-    run = Run(folder, "reference")
-    run(loopdeck.reference_deck(setup, vdd, 30e-9, ["v(ref_source)", "v(ref)"]))
-    time, (source, ref) = spicerun.read_wrdata(folder / "waves.txt", 2)
+    deck = loopdeck.reference_deck(setup, vdd, 30e-9, ["v(ref_source)", "v(ref)"], waves_path(folder, "reference").name)
+    spicerun.run(deck, folder, "reference")
+    time, (source, ref) = spicerun.read_wrdata(waves_path(folder, "reference"), 2)
     driven, buffered = spicerun.crossings(time, source, vdd / 2), spicerun.crossings(time, ref, vdd / 2)
     if driven.size == 0 or buffered.size == 0:
         raise RuntimeError("reference run: no edge at the source or at the TDC's start")
     return float(buffered[0] - driven[0])
 
 
-def settling_run(setup, folder, vdd, offset_lsb, cycles, record, name=None):
-    """One settling run on the bench models, started at 200 ps plus an offset."""
+def settling_run(setup, folder, vdd, offset_lsb, samples, name=None):
+    """One settling run on the bench models, started at 200 ps plus an offset, with at least `samples`
+    reference cycles measured from the step on."""
+    name = name or f"settling_{offset_lsb:.2f}"
+    record = ["v(ref)", "v(fb)", "v(lock)"]
     error = START_ERROR + offset_lsb * setup["lsb"]
     delay = setup.get("settling_ref_delay", setup["ref_buffer_delay"])
     placement = {"at": PLACE_AT, "lead": setup["zero"] + error, "ref_delay": delay}
-    stop = PLACE_AT + 1.5 * T_REF + cycles * T_REF
-    run = Run(folder, name or f"settling_{offset_lsb:.2f}")
-    log = run(loopdeck.settling_deck(setup, vdd, stop, record, placement))
-    time, waves = spicerun.read_wrdata(folder / "waves.txt", len(record))
+    stop = PLACE_AT + 1.5 * T_REF + (samples + 1) * T_REF
+    # every run has its own deck, log and waves file, since the runs go side by side in one folder
+    deck = loopdeck.settling_deck(setup, vdd, stop, record, placement, waves_path(folder, name).name)
+    spicerun.run(deck, folder, name)
+    time, waves = spicerun.read_wrdata(waves_path(folder, name), len(record))
     ref_edges = spicerun.crossings(time, waves[0], vdd / 2)
     fb_edges = spicerun.crossings(time, waves[1], vdd / 2)
-    if ref_edges.size < cycles:
-        raise RuntimeError(f"settling run {offset_lsb:.2f}: {ref_edges.size} reference edges, {cycles} wanted")
     starts, errors = phase_errors(ref_edges, fb_edges, setup["zero"])
-    np.savetxt(folder / f"settling_{offset_lsb:.2f}.txt", np.column_stack([starts, errors]),
-               header="t_ref_s error_s")
-    return {"starts": starts, "errors": errors, "time": time, "waves": waves, "log": log,
-            "cpu_s": run.cpu_s, "ref_edges": ref_edges, "fb_edges": fb_edges, "target": error}
+    if errors.size < samples:
+        raise RuntimeError(f"{name}: {errors.size} measured cycles, {samples} wanted")
+    np.savetxt(Path(folder) / f"{name}.txt", np.column_stack([starts, errors]), header="t_ref_s error_s")
+    lock_levels = np.interp(starts + 0.75 * T_REF, time, waves[2]) > vdd / 2
+    return {"name": name, "starts": starts, "errors": errors, "lock_levels": lock_levels,
+            "ref_edges": ref_edges, "fb_edges": fb_edges, "target": error}
 
 
-def settling_placement(setup, folder, vdd, record):
+def settling_placement(setup, folder, vdd):
     """The reference buffer's delay as the settling deck itself gives it, from its first cycle.
 
     The settling deck steps by up to 0.3 ns around the reference edge, which delays the buffered edge
     by about 30 ps against the reference deck's reading at tt, so the start error would miss 200 ps by
     as much. One short run of the same deck measures the start and corrects the delay."""
-    run = settling_run(setup, folder, vdd, 0.0, 1, record, name="placement")
-    return setup["ref_buffer_delay"] + run["target"] - run["errors"][0], run["cpu_s"]
-
-
-def settling(setup, folder, vdd, report):
-    """The settling run of the two-run fallback: four starts, the first one run on to lock."""
-    record = ["v(ref)", "v(fb)", "v(lock)"]
-    setup["settling_ref_delay"], cpu_s = settling_placement(setup, folder, vdd, record)
-    report("settling_ref_delay_ps", setup["settling_ref_delay"] * 1e12)
-    report("settling_placement_cpu_s", cpu_s)
-    runs = [settling_run(setup, folder, vdd, 0.0, FIRST_RUN_CYCLES, record)]
-    first = runs[0]
-    lock_levels = np.interp(first["starts"] + 0.75 * T_REF, first["time"], first["waves"][2]) > vdd / 2
-    locked, worst = lock_verdict(first["starts"], first["errors"], lock_levels, setup["lsb"])
-    settle_cycles = settled_cycle(first["errors"], SETTLE_BAND)
-    report("settling_initial_error_ps", first["errors"][0] * 1e12)
-    report("settling_final_error_ps", first["errors"][-1] * 1e12)
-    report("settling_worst_lock_error_lsb", worst / setup["lsb"])
-    report("settling_freq_error_ppm", frequency_error_ppm(first["fb_edges"], first["ref_edges"]))
-    report("settling_run0_cpu_s", first["cpu_s"])
-    report("settling_locked", locked)
-    # The offset runs stop once settled: a count of cycles from the first run's settling time
-    cycles = int(math.ceil(OFFSET_RUN_MARGIN * (settle_cycles if settle_cycles is not None else FIRST_RUN_CYCLES)))
-    cycles = min(cycles + OFFSET_RUN_EXTRA, FIRST_RUN_CYCLES)
-    for index, offset in enumerate(OFFSETS_LSB[1:], start=1):
-        run = settling_run(setup, folder, vdd, offset, cycles, record)
-        report(f"settling_run{index}_cpu_s", run["cpu_s"])
-        runs.append(run)
-    for index, run in enumerate(runs):
-        if abs(run["errors"][0] - run["target"]) > 5e-12:
-            raise RuntimeError(f"settling run {index}: started {run['errors'][0] * 1e12:.1f} ps against "
-                               f"{run['target'] * 1e12:.1f} ps; the reference placement is off")
-    return locked, runs
-
-
-def settled_cycle(errors, band):
-    """Index of the first cycle after which every error stays inside ±band, or None."""
-    errors = np.asarray(errors)
-    outside = np.nonzero(np.abs(errors) > band)[0]
-    if outside.size == 0:
-        return 0
-    if outside[-1] == errors.size - 1:
-        return None
-    return int(outside[-1] + 1)
+    run = settling_run(setup, folder, vdd, 0.0, 1, name="placement")
+    return setup["ref_buffer_delay"] + run["target"] - run["errors"][0]
 
 
 def transistor_run(setup, folder, vdd, cycles, error, name):
@@ -295,9 +253,9 @@ def transistor_run(setup, folder, vdd, cycles, error, name):
     record = ["v(xtop.ref)", "v(fb)", "v(lock)", "v(xtop.ring)", "i(vsupply)"]
     placement = {"at": PLACE_AT, "lead": setup["zero"] + error, "ref_delay": setup["ref_buffer_delay"]}
     stop = PLACE_AT + 1.5 * T_REF + cycles * T_REF
-    run = Run(folder, name)
-    log = run(loopdeck.transistor_deck(setup, vdd, stop, record, placement))
-    time, (ref, fb, lock, ring, supply) = spicerun.read_wrdata(folder / "waves.txt", 5)
+    deck = loopdeck.transistor_deck(setup, vdd, stop, record, placement, waves_path(folder, name).name)
+    log = spicerun.run(deck, folder, name)
+    time, (ref, fb, lock, ring, supply) = spicerun.read_wrdata(waves_path(folder, name), 5)
     found = re.search(r"placement fb_last (\S+) fb_period (\S+) ref_edge (\S+)", log)
     if not found:
         raise RuntimeError(f"{name}: the reference placement line is missing from the log")
@@ -305,35 +263,70 @@ def transistor_run(setup, folder, vdd, cycles, error, name):
     fb_edges = spicerun.crossings(time, fb, vdd / 2)
     dco_edges = spicerun.crossings(time, ring, 0.5 * (ring.max() + ring.min()))
     starts, errors = phase_errors(ref_edges, fb_edges, setup["zero"])
-    np.savetxt(folder / f"{name}_phase_error.txt", np.column_stack([starts, errors]), header="t_ref_s error_s")
+    np.savetxt(Path(folder) / f"{name}_phase_error.txt", np.column_stack([starts, errors]), header="t_ref_s error_s")
     return {"time": time, "ref_edges": ref_edges, "fb_edges": fb_edges, "dco_edges": dco_edges,
-            "starts": starts, "errors": errors, "lock": lock, "supply": supply, "log": log, "cpu_s": run.cpu_s}
+            "starts": starts, "errors": errors, "lock": lock, "supply": supply, "log": log}
 
 
-def ten_cycles(setup, folder, vdd, report):
+def ten_cycles(setup, folder, vdd):
     """Ten reference cycles of the whole transistor deck, started in lock with a known error."""
     error = KNOWN_ERROR_LSB * setup["lsb"]
     run = transistor_run(setup, folder, vdd, TEN_CYCLES, error, "transistor")
     counts = periods_per_feedback(run["dco_edges"], run["fb_edges"][run["fb_edges"] > 20e-9])
     count_ok = int(counts.size >= TEN_CYCLES and np.all(counts == setup["n"]))
-    trace = [row for row in logic_trace(run["log"])]
+    trace = logic_trace(run["log"])
     if len(trace) < TEN_CYCLES - 1:
         raise RuntimeError(f"transistor run: the logic printed {len(trace)} cycle lines")
     preset_code = setup["fine"] + setup["fraction"] / 8
     sign = correction_sign(preset_code, [row["fine"] for row in trace], run["errors"][0])
     start, stop = run["ref_edges"][0], run["ref_edges"][-1]
     power = supply_power(run["time"], run["supply"], vdd, start, stop)
-    report("transistor_initial_error_ps", run["errors"][0] * 1e12)
-    report("transistor_initial_error_lsb", run["errors"][0] / setup["lsb"])
-    report("transistor_final_error_ps", run["errors"][-1] * 1e12)
-    report("transistor_periods_min", int(counts.min()))
-    report("transistor_periods_max", int(counts.max()))
-    report("transistor_count_ok", count_ok)
-    report("transistor_fine_mean_shift", float(np.mean([row["fine"] for row in trace])) - preset_code)
-    report("transistor_correction_ok", int(sign == 1))
-    report("transistor_power_mw", power * 1e3)
-    report("transistor_cpu_s", run["cpu_s"])
-    return count_ok and sign == 1, power
+    figures = {
+        "transistor_initial_error_ps": run["errors"][0] * 1e12,
+        "transistor_initial_error_lsb": run["errors"][0] / setup["lsb"],
+        "transistor_final_error_ps": run["errors"][-1] * 1e12,
+        "transistor_periods_min": int(counts.min()),
+        "transistor_periods_max": int(counts.max()),
+        "transistor_count_ok": count_ok,
+        "transistor_fine_mean_shift": float(np.mean([row["fine"] for row in trace])) - preset_code,
+        "transistor_correction_ok": int(sign == 1),
+        "transistor_power_mw": power * 1e3,
+    }
+    return {"name": "transistor", "figures": figures, "ok": bool(count_ok and sign == 1), "power": power}
+
+
+# SIDE BY SIDE
+def timed(function, *args):
+    """A run in a worker process: its result or its error, and the CPU time of the worker and its ngspice."""
+    start = cpu_seconds()
+    try:
+        result, failure = function(*args), None
+    except Exception as error:
+        result, failure = None, f"{type(error).__name__}: {error}"
+    return result, failure, cpu_seconds() - start
+
+
+def side_by_side(tasks):
+    """Every task in a process of its own, all at once. Returns (result, failure, cpu_s) for each task
+    in order once all have ended; a worker that dies gives a failure and no CPU time."""
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(tasks), mp_context=context) as pool:
+        futures = [pool.submit(timed, function, *args) for _, function, args in tasks]
+        outcomes = []
+        for future in futures:
+            try:
+                outcomes.append(future.result())
+            except Exception as error:
+                outcomes.append((None, f"worker died: {type(error).__name__}: {error}", None))
+    return outcomes
+
+
+def settling_setup_record(fit, setup, stop, names):
+    """What the settling runs started from, for make model to run the model from the same point."""
+    keys = ("n", "m", "coarse", "fine", "fraction", "trim", "k", "k_code", "lsb", "zero", "ref_buffer_delay",
+            "settling_ref_delay", "start_error_s", "offsets_lsb", "stop_cycle")
+    return {"corner": fit.corner, **{key: setup[key] for key in keys}, "runs": [f"{name}.txt" for name in names],
+            "model_undershoot_cycle": stop - stepmetrics.MARGIN_CYCLES, "fit": dataclasses.asdict(fit)}
 
 
 def main():
@@ -347,11 +340,12 @@ def main():
     n = int(round(float(os.environ.get("SIGNOFF_N", "24"))))
     folder = Path(options.folder or os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/loop/{here['name']}")
     folder.mkdir(parents=True, exist_ok=True)
-    start_cpu = cpu_seconds()
+    start_cpu, start_wall = cpu_seconds(), time.monotonic()
 
     def report(name, value):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
+    # PRESETS
     fit = corner_fit(folder, n)
     fit.save(folder / "fit.json")
     setup = presets(fit)
@@ -362,9 +356,10 @@ def main():
     report("preset_k", setup["k"])
     report("tdc_lsb_ps", setup["lsb"] * 1e12)
     report("ref_buffer_delay_ps", setup["ref_buffer_delay"] * 1e12)
-    report("presets_cpu_s", cpu_seconds() - start_cpu)
 
     if whole:
+        report("presets_cpu_s", cpu_seconds() - start_cpu)
+        start = cpu_seconds()
         run = transistor_run(setup, folder, vdd, WHOLE_RUN_CYCLES, START_ERROR, "whole")
         lock_levels = np.interp(run["starts"] + 0.75 * T_REF, run["time"], run["lock"]) > vdd / 2
         locked, worst = lock_verdict(run["starts"], run["errors"], lock_levels, setup["lsb"])
@@ -372,7 +367,7 @@ def main():
         report("whole_final_error_ps", run["errors"][-1] * 1e12)
         report("whole_worst_lock_error_lsb", worst / setup["lsb"])
         report("whole_freq_error_ppm", frequency_error_ppm(run["fb_edges"], run["ref_edges"]))
-        report("whole_cpu_s", run["cpu_s"])
+        report("whole_cpu_s", cpu_seconds() - start)
         if locked:
             window = run["starts"][-LOCK_CYCLES], run["starts"][-1]
             report("power_mw", supply_power(run["time"], run["supply"], vdd, *window) * 1e3)
@@ -380,22 +375,73 @@ def main():
         report("cpu_s", cpu_seconds() - start_cpu)
         return
 
-    settled_locked, runs = settling(setup, folder, vdd, report)
-    transistor_ok, power = ten_cycles(setup, folder, vdd, report)
-    from model import stepmetrics
+    # PLACEMENT AND THE MODEL'S STOP CYCLE
+    setup["settling_ref_delay"] = settling_placement(setup, folder, vdd)
+    setup["k_code"] = round(setup["k"] * 256)
+    setup["start_error_s"] = START_ERROR
+    setup["offsets_lsb"] = list(OFFSETS_LSB)
+    stop = stepmetrics.plan_stop(fit, setup)
+    setup["stop_cycle"] = stop
+    report("settling_ref_delay_ps", setup["settling_ref_delay"] * 1e12)
+    report("model_undershoot_cycle", stop - stepmetrics.MARGIN_CYCLES)
+    report("offset_run_stop_cycle", stop)
+    report("presets_cpu_s", cpu_seconds() - start_cpu)
+    report("presets_wall_s", time.monotonic() - start_wall)
+    names = [f"settling_{offset:.2f}" for offset in OFFSETS_LSB]
+    (folder / "settling_setup.json").write_text(
+        json.dumps(settling_setup_record(fit, setup, stop, names), indent=1) + "\n")
 
-    # A settling run that never leaves its start or never settles has no figure to compare; the bench
-    # says so and goes on, and the two agreement rows then find no figure and fail.
-    try:
-        figures = stepmetrics.compare_with_model(fit, setup, [run["errors"] for run in runs])
-    except ValueError as error:
-        print(f"loop: no agreement figures: {error}", file=sys.stderr)
-        figures = {}
-    for name, value in figures.items():
+    # SETTLING RUNS AND TEN TRANSISTOR CYCLES, SIDE BY SIDE
+    # The first settling run goes on to the lock verdict; the others stop at the model's stop cycle.
+    tasks = [("settling_run0", settling_run, (setup, folder, vdd, OFFSETS_LSB[0], max(FIRST_RUN_CYCLES, stop + 1)))]
+    tasks += [(f"settling_run{index}", settling_run, (setup, folder, vdd, OFFSETS_LSB[index], stop + 1))
+              for index in range(1, len(OFFSETS_LSB))]
+    tasks += [("transistor", ten_cycles, (setup, folder, vdd))]
+    runs_wall = time.monotonic()
+    outcomes = side_by_side(tasks)
+    report("runs_wall_s", time.monotonic() - runs_wall)
+    failures = []
+    for (name, _, _), (_, failure, cpu_s) in zip(tasks, outcomes):
+        if cpu_s is not None:
+            report(f"{name}_cpu_s", cpu_s)
+        if failure:
+            failures.append(f"{name}: {failure}")
+    report("runs_cpu_s", sum(cpu_s for _, _, cpu_s in outcomes if cpu_s is not None))
+    if failures:
+        for failure in failures:
+            print(f"loop: run failed: {failure}", file=sys.stderr, flush=True)
+        raise RuntimeError(f"{len(failures)} of {len(tasks)} runs failed")
+    runs = [result for result, _, _ in outcomes[:len(OFFSETS_LSB)]]
+    transistor = outcomes[-1][0]
+
+    # SETTLING FIGURES AND LOCK
+    first = runs[0]
+    locked, worst = lock_verdict(first["starts"], first["errors"], first["lock_levels"], setup["lsb"])
+    report("settling_initial_error_ps", first["errors"][0] * 1e12)
+    report("settling_final_error_ps", first["errors"][-1] * 1e12)
+    report("settling_lock_mean_error_ps", float(np.mean(first["errors"][-LOCK_CYCLES:])) * 1e12)
+    report("settling_worst_lock_error_lsb", worst / setup["lsb"])
+    report("settling_freq_error_ppm", frequency_error_ppm(first["fb_edges"], first["ref_edges"]))
+    report("settling_locked", locked)
+    for index, run in enumerate(runs):
+        report(f"settling_run{index}_start_miss_ps", (run["errors"][0] - run["target"]) * 1e12)
+    for name, value in transistor["figures"].items():
         report(name, value)
-    report("power_mw", power * 1e3)
+
+    # AGREEMENT WITH THE MODEL
+    problems = [f"{run['name']}: started {run['errors'][0] * 1e12:.1f} ps against {run['target'] * 1e12:.1f} ps; "
+                "the reference placement is off" for run in runs if abs(run["errors"][0] - run["target"]) > START_TOLERANCE]
+    try:
+        comparison = stepmetrics.compare_with_model(fit, setup, [run["errors"] for run in runs])
+        print("\n".join(stepmetrics.comparison_lines(comparison, OFFSETS_LSB)), flush=True)
+    except ValueError as error:
+        problems.append(f"no agreement figures: {error}")
+    report("power_mw", transistor["power"] * 1e3)
+    report("locked", int(locked and transistor["ok"]))
     report("cpu_s", cpu_seconds() - start_cpu)
-    report("locked", int(settled_locked and transistor_ok))
+    report("wall_s", time.monotonic() - start_wall)
+    if problems:
+        raise RuntimeError("; ".join(problems))
 
 
 if __name__ == "__main__":

@@ -79,7 +79,7 @@ def reference_lines(vdd, delay):
     ]
 
 
-def control_lines(step, stop, record, max_step, options=""):
+def control_lines(step, stop, record, max_step, waves, options=""):
     return [
         ".options method=trap",
         ".control",
@@ -87,13 +87,13 @@ def control_lines(step, stop, record, max_step, options=""):
         *([options] if options else []),
         "save " + " ".join(record),
         f"tran {step:.4e} {stop:.6e} 0 {max_step:.4e}",
-        "wrdata waves.txt " + " ".join(record),
+        f"wrdata {waves} " + " ".join(record),
         ".endc",
         ".end",
     ]
 
 
-def placed_control_lines(step, stop, record, max_step, placement, vdd, options=""):
+def placed_control_lines(step, stop, record, max_step, placement, vdd, waves, options=""):
     """The run stops once the feedback has given its third edge, places the reference against the
     feedback edges of the same run, and goes on. The reference's first edge reaches the TDC's start
     `lead` ahead of the first feedback edge that leaves it at least 2 ns after the stop."""
@@ -116,7 +116,7 @@ def placed_control_lines(step, stop, record, max_step, placement, vdd, options="
         f"alter @vref[pulse] = [ 0 {vdd} $&ref_edge 1n 1n 9n 20n ]",
         "delete all",
         "resume",
-        "wrdata waves.txt " + " ".join(record),
+        f"wrdata {waves} " + " ".join(record),
         ".endc",
         ".end",
     ]
@@ -151,7 +151,7 @@ def settling_max_step(setup):
     return min(0.4 / (setup["n"] * 50e6), 0.3e-9)
 
 
-def settling_deck(setup, vdd, stop, record, placement):
+def settling_deck(setup, vdd, stop, record, placement, waves):
     lines = ["* thiquad settling run: bench models of the oscillator and dividers, transistor TDC and reference buffer",
              *spicerun.header_lines(), f".include {BENCH_MODELS}"]
     lines += spicerun.kit_cells([KIT_INVERTER, "sky130_fd_sc_hd__inv_2"], lines)
@@ -166,12 +166,13 @@ def settling_deck(setup, vdd, stop, record, placement):
         *dco_model_lines(setup, vdd),
         *logic_lines(setup, vdd),
     ]
-    lines += placed_control_lines(2e-12, stop, record, settling_max_step(setup), placement, vdd, SETTLING_OPTIONS)
+    lines += placed_control_lines(2e-12, stop, record, settling_max_step(setup), placement, vdd, waves,
+                                  SETTLING_OPTIONS)
     return "\n".join(lines) + "\n"
 
 
 # TRANSISTOR RUNS
-def transistor_deck(setup, vdd, stop, record, placement):
+def transistor_deck(setup, vdd, stop, record, placement, waves):
     """The analog top and the logic, from the operating point with en tied high and the preset codes."""
     levels = preset_levels(setup, vdd)
     lines = ["* thiquad closed loop on transistors", *spicerun.header_lines()]
@@ -206,18 +207,18 @@ def transistor_deck(setup, vdd, stop, record, placement):
     for node, value in setup.get("nodesets", {}).items():
         lines.append(f".nodeset v({node})={value:g}")
     step = 1 / (setup["n"] * 50e6 * setup["steps_per_cycle"])
-    lines += placed_control_lines(step, stop, record, step, placement, vdd)
+    lines += placed_control_lines(step, stop, record, step, placement, vdd, waves)
     return "\n".join(lines) + "\n"
 
 
-def reference_deck(setup, vdd, stop, record):
+def reference_deck(setup, vdd, stop, record, waves):
     """The reference buffer alone with its real loads, for the delay from ref_in to the TDC's start."""
     lines = ["* reference buffer delay", *spicerun.header_lines(),
              f"vsupply vdd 0 {vdd}", *reference_lines(vdd, 2e-9),
              "xrefbuf vdd 0 ref_in ref clk_logic refbuf",
              f"xtdc vdd 0 ref fb {TDC_OUTPUTS} tdc",
              "vfb fb 0 0"]
-    lines += control_lines(2e-12, stop, record, settling_max_step(setup), SETTLING_OPTIONS)
+    lines += control_lines(2e-12, stop, record, settling_max_step(setup), waves, SETTLING_OPTIONS)
     return "\n".join(lines) + "\n"
 
 

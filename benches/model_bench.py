@@ -56,32 +56,66 @@ def worst_bandwidth(bandwidths):
 # STEP TABLE
 
 def read_transistor_runs(paths):
-    """Continuous errors of the transistor settling runs, one file a run (columns t_ref_s error_s)."""
+    """The loop bench's settling runs and the setup they started from (settling_setup.json beside them).
+
+    Returns (setup, runs), the runs in the setup's order as (times, errors). Every run that the setup
+    lists must be given, and nothing else."""
+    paths = [Path(path) for path in paths]
+    if not paths:
+        raise ValueError("no settling runs given")
+    folders = {path.resolve().parent for path in paths}
+    if len(folders) != 1:
+        raise ValueError(f"the settling runs come from more than one folder: {', '.join(sorted(map(str, folders)))}")
+    folder = folders.pop()
+    record = folder / "settling_setup.json"
+    if not record.is_file():
+        raise ValueError(f"{record} is missing, so the runs' presets and offsets are not known")
+    setup = json.loads(record.read_text())
+    missing = [key for key in ("fit", "runs", "offsets_lsb", "stop_cycle", "n", "coarse", "fine", "k") if key not in setup]
+    if missing:
+        raise ValueError(f"{record}: no {', '.join(missing)}")
+    given = {path.name for path in paths}
+    if given != set(setup["runs"]):
+        raise ValueError(f"{record} lists the runs {', '.join(setup['runs'])}, given {', '.join(sorted(given))}")
     runs = []
-    for path in paths:
-        data = np.loadtxt(path, ndmin=2)
-        if data.shape[1] != 2 or data.shape[0] < 2:
-            raise ValueError(f"{path}: expected two columns of reference time and error")
+    for name in setup["runs"]:
+        data = np.loadtxt(folder / name, ndmin=2)
+        if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 2:
+            raise ValueError(f"{folder / name}: expected two columns of reference time and error")
         runs.append((data[:, 0], data[:, 1]))
-    return runs
+    return setup, runs
 
 
 def print_step_table(fit, transistor_paths=(), cycles=STEP_TABLE_CYCLES, prefix=""):
-    """The model's four offset runs, error per cycle in ps, beside the transistors' when given."""
+    """The model's four offset runs, error per cycle in ps; with the loop bench's settling runs given,
+    the comparison that the agreement rows judge, from the runs' own presets, offsets and fit."""
+    if transistor_paths:
+        setup, transistors = read_transistor_runs(transistor_paths)
+        folder = Path(transistor_paths[0]).resolve().parent
+        try:
+            loop_fit = CornerFit(**setup["fit"])
+        except TypeError as error:
+            raise ValueError(f"settling_setup.json holds no usable fit: {error}") from None
+        comparison = stepmetrics.compare_with_model(loop_fit, setup, [errors for _, errors in transistors])
+        coarse, fine = int(setup["coarse"]), int(setup["fine"]) + int(setup.get("fraction", 0)) / 8
+        lines = [f"# settling runs read: {', '.join(str(folder / name) for name in setup['runs'])}",
+                 f"# model run from {folder / 'settling_setup.json'}: corner {setup.get('corner')}, N = {setup['n']}, "
+                 f"coarse {coarse}, fine {fine:g}, K register {setup.get('k_code')}, start "
+                 f"{float(setup.get('start_error_s', stepmetrics.STEP_S)) * 1e12:g} ps plus "
+                 f"{', '.join(f'{offset:g}' for offset in setup['offsets_lsb'])} LSB, on the loop bench's fit",
+                 f"# at these codes the loop bench's fit gives {loop_fit.dco_hz(coarse, fine) / 1e6:.3f} MHz and an "
+                 f"LSB of {loop_fit.tdc_lsb_s * 1e12:.2f} ps, this model run's fit {fit.dco_hz(coarse, fine) / 1e6:.3f} MHz "
+                 f"and {fit.tdc_lsb_s * 1e12:.2f} ps"]
+        lines += stepmetrics.comparison_lines(comparison, setup["offsets_lsb"])
+        print("\n".join(prefix + line for line in lines))
+        return
     point = timedomain.operating_point(fit, JITTER_RATIO)
     runs = timedomain.phase_step(fit, point)
     labels = [f"+{offset:g} LSB" for offset in timedomain.STEP_OFFSETS]
-    if transistor_paths:
-        transistors = read_transistor_runs(transistor_paths)
-        table = stepmetrics.side_by_side([run.errors_s for run in runs], transistors, labels)
-        result = stepmetrics.agreement([run.errors_s for run in runs], transistors)
-        table += f"\nsettle error {result['settle_error_pct']:.1f} %, overshoot error {result['overshoot_error_pct']:.1f} %"
-    else:
-        rows = ["cycle" + "".join(f"  {label:>10}" for label in labels)]
-        for cycle in range(min(cycles, len(runs[0].errors_s))):
-            rows.append(f"{cycle:5d}" + "".join(f"  {run.errors_s[cycle] * 1e12:10.1f}" for run in runs))
-        table = "\n".join(rows)
-    print("\n".join(prefix + row for row in table.splitlines()))
+    rows = ["cycle" + "".join(f"  {label:>10}" for label in labels)]
+    for cycle in range(min(cycles, len(runs[0].errors_s))):
+        rows.append(f"{cycle:5d}" + "".join(f"  {run.errors_s[cycle] * 1e12:10.1f}" for run in runs))
+    print("\n".join(prefix + row for row in rows))
 
 
 # BENCH

@@ -1,3 +1,6 @@
+import dataclasses
+import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -8,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
 import loopdeck  # noqa: E402
+import model_bench  # noqa: E402
 import spicerun  # noqa: E402
 from model.params import CornerFit  # noqa: E402
 
@@ -223,14 +227,7 @@ def test_correction_sign_no_move_and_bad_input():
         loop.correction_sign(100, [101], float("nan"))
 
 
-# SETTLING AND POWER
-def test_settled_cycle_last_entry_into_the_band():
-    errors = np.array([200, 120, 60, 40, -55, -30, 10, 5]) * 1e-12
-    assert loop.settled_cycle(errors, 50e-12) == 5
-    assert loop.settled_cycle(errors[::-1], 50e-12) is None
-    assert loop.settled_cycle(np.zeros(4), 50e-12) == 0
-
-
+# POWER
 def test_supply_power_known_answer():
     time = np.linspace(0, 1e-6, 1001)
     current = np.where(time < 0.5e-6, -2e-3, -4e-3)
@@ -238,3 +235,100 @@ def test_supply_power_known_answer():
     assert loop.supply_power(time, current, 1.8, 0, 1e-6) == pytest.approx(5.4e-3, rel=1e-2)
     with pytest.raises(ValueError):
         loop.supply_power(time, current, 1.8, 2e-6, 3e-6)
+
+
+# RUNS SIDE BY SIDE
+def square(value):
+    return value * value
+
+
+def refuse(value):
+    raise spicerun.SimulationError(f"deck {value}: ngspice failed")
+
+
+def die(value):
+    os._exit(3)
+
+
+def test_side_by_side_keeps_order_and_times_each_run():
+    outcomes = loop.side_by_side([("a", square, (3,)), ("b", square, (4,)), ("c", square, (5,))])
+    assert [result for result, _, _ in outcomes] == [9, 16, 25]
+    assert all(failure is None and cpu_s >= 0 for _, failure, cpu_s in outcomes)
+
+
+def test_side_by_side_reports_a_failed_run_and_finishes_the_others():
+    outcomes = loop.side_by_side([("a", square, (3,)), ("b", refuse, (7,)), ("c", square, (5,))])
+    assert outcomes[0][:2] == (9, None) and outcomes[2][:2] == (25, None)
+    assert outcomes[1][0] is None and "SimulationError: deck 7: ngspice failed" in outcomes[1][1]
+    assert outcomes[1][2] >= 0
+
+
+def test_side_by_side_reports_a_worker_that_dies():
+    outcomes = loop.side_by_side([("a", die, (1,))])
+    assert outcomes[0][0] is None and outcomes[0][1].startswith("worker died")
+
+
+def test_runs_write_their_own_waves_files():
+    setup = {"n": 24, "m": 12, "coarse": 9, "fine": 81, "fraction": 6, "trim": 128, "k": 0.156,
+             "band_low_hz": [1.0e9] * 32, "band_high_hz": [1.3e9] * 32, "model_delay": 100e-12,
+             "steps_per_cycle": 50}
+    placement = {"at": 66e-9, "lead": 300e-12, "ref_delay": 500e-12}
+    decks = [loopdeck.settling_deck(setup, 1.8, 1e-6, ["v(ref)"], placement, f"{name}_waves.txt")
+             for name in ("settling_0.00", "settling_0.25")]
+    writes = [re.findall(r"(?m)^wrdata (\S+)", deck) for deck in decks]
+    assert writes == [["settling_0.00_waves.txt"], ["settling_0.25_waves.txt"]]
+
+
+# MAKE MODEL'S READING OF THE SETTLING RUNS
+def write_settling_folder(folder, runs, names=None):
+    from model import params, stepmetrics, timedomain
+    fit = params.nominal(n=24, lsb_s=30e-12, fine_step=5e-4)
+    point = timedomain.operating_point(fit, 24)
+    setup = {"n": 24, "coarse": point.coarse, "fine": 127, "fraction": 3, "k": point.k_true,
+             "k_code": round(point.k_true * 256), "offsets_lsb": [0.0, 0.25, 0.5, 0.75], "start_error_s": 200e-12}
+    setup["stop_cycle"] = stepmetrics.plan_stop(fit, setup)
+    names = names or [f"settling_{offset:.2f}.txt" for offset in setup["offsets_lsb"]]
+    record = {"corner": "nominal", **setup, "runs": names, "fit": dataclasses.asdict(fit)}
+    (folder / "settling_setup.json").write_text(json.dumps(record))
+    model = stepmetrics.model_runs(fit, setup)
+    for name, errors in zip(names, model if runs is None else runs):
+        errors = errors[:setup["stop_cycle"] + 1]
+        np.savetxt(folder / name, np.column_stack([np.arange(errors.size) * T_REF + 1e-7, errors]))
+    return fit, setup, [folder / name for name in names]
+
+
+def test_make_model_prints_the_comparison_from_the_runs_setup(tmp_path, capsys):
+    fit, setup, paths = write_settling_folder(tmp_path, None)
+    model_bench.print_step_table(fit, [str(path) for path in reversed(paths)])
+    out = capsys.readouterr().out
+    assert f"# settling runs read: {paths[0]}, {paths[1]}" in out
+    assert "settle_error_pct = 0\n" in out and "overshoot_error_pct = 0\n" in out
+    assert f"cycles 0 to {setup['stop_cycle']} " in out
+
+
+def test_make_model_reads_runs_in_the_setup_order(tmp_path):
+    _, setup, paths = write_settling_folder(tmp_path, None)
+    read, runs = model_bench.read_transistor_runs(reversed(paths))
+    assert read["stop_cycle"] == setup["stop_cycle"]
+    assert [errors[0] for _, errors in runs] == pytest.approx(
+        [200e-12 + offset * 30e-12 for offset in setup["offsets_lsb"]], abs=1e-15)
+
+
+def test_make_model_fails_without_runs_or_with_garbled_ones(tmp_path):
+    with pytest.raises(ValueError, match="no settling runs"):
+        model_bench.read_transistor_runs([])
+    _, _, paths = write_settling_folder(tmp_path, None)
+    with pytest.raises(ValueError, match="lists the runs"):
+        model_bench.read_transistor_runs(paths[:3])
+    paths[2].write_text("0 1e-10 5\n1 2e-10 6\n")
+    with pytest.raises(ValueError, match="two columns"):
+        model_bench.read_transistor_runs(paths)
+    paths[2].unlink()
+    with pytest.raises(OSError):
+        model_bench.read_transistor_runs(paths)
+    (tmp_path / "settling_setup.json").unlink()
+    with pytest.raises(ValueError, match="missing"):
+        model_bench.read_transistor_runs(paths)
+    (tmp_path / "settling_setup.json").write_text('{"runs": []')
+    with pytest.raises(ValueError):
+        model_bench.read_transistor_runs(paths)
