@@ -123,25 +123,39 @@ Phase step
 ----------
 
 The agreement runs start in TRACK at 200 ps plus 0, ¼, ½ and ¾ of the corner's LSB.
-``model/stepmetrics.py`` measures a run of continuous errors:
+``model/stepmetrics.py`` measures them on the continuous feedback-edge error, aligned by reference
+cycle from the step:
 
+- the model's four runs are averaged cycle by cycle, and the comparison window ends 20 cycles after
+  that mean trace's deepest point past zero (``stop_cycle``); the loop bench fixes this count from
+  the model before its offset runs start, and every offset run stops there;
 - settling time is the last entry into a band of a quarter of the step (±50 ps), placed between
-  the last sample outside and the next one by linear interpolation, from the first sample;
-- overshoot is the largest excursion past zero against the sign of the first error;
-- both are averaged over the four runs.
+  the last sample outside and the next one by linear interpolation, from the first sample, taken
+  on each run inside the window and averaged over the four;
+- overshoot is the largest excursion past zero, against the sign of the first error, of the mean
+  of the four traces inside the window.
 
-A run that ends outside the band, sample times that do not rise, a value that is not finite or
-fewer than two samples raises, and so does an overshoot of zero on the transistor side, against
-which no relative error can be taken. ``stepmetrics.compare_with_model`` runs the model from the loop bench's
-presets and plant and returns ``settle_error_pct`` and ``overshoot_error_pct``
-(|model − transistor| / transistor). Settling is taken on each run as it is, and overshoot over
-the cycles that both runs of a pair have, since the transistor runs stop once settled.
+The undershoot stays within a picosecond of its minimum for several cycles while the modulator
+moves each edge by 8 to 12 ps, so a turn judged run by run would fall anywhere along it. A window
+fixed from the model and the mean of the aligned traces avoid that.
 
-The bench prints the model's four runs cycle by cycle as comment lines, so ``make model CORNER=ff``
-shows them. ``benches/model_bench.py --step FOLDER`` prints them again from the fit that a run left in
-FOLDER, and with ``--transistor FILE ...`` (one file a run, two columns of reference time and
-error) beside the transistor runs, with the agreement figures. ``stepmetrics.side_by_side`` makes
-the same table from any two sets of sequences.
+A run that ends outside the band or stops before the window's end, sample times that do not rise,
+a value that is not finite, runs that start on both sides of zero, or fewer than two samples
+raises, and so does an overshoot of zero on the transistor side, against which no relative error
+can be taken. ``stepmetrics.compare_with_model`` runs the model from the settling runs' presets,
+start error and offsets on the loop bench's fit and returns ``settle_error_pct`` and
+``overshoot_error_pct`` (|model − transistor| / transistor), with the table that
+``comparison_lines`` prints (each run and the two mean traces, model beside transistors, up to the
+stop cycle).
+
+The loop bench writes ``settling_setup.json`` beside its ``settling_*.txt`` runs: the presets, K,
+the start error, the offsets, the stop cycle and the fit. ``make model CORNER=ff`` runs the model
+bench at that corner and then ``benches/model_bench.py --step FOLDER --transistor FILE ...`` on
+the loop folder of the last ``make signoff`` (``LOOP_RUNS`` names another), which prints the runs
+it read, the same table and the same figures as the loop bench, and a line that compares the
+loop bench's fit with the model bench's own at the preset codes. Without that file or its runs
+the target stops with a message and a non-zero exit. The model bench alone prints the model's
+four runs from its own presets as comment lines.
 
 The preset's residual frequency error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
