@@ -79,7 +79,7 @@ model: $(REQUIREMENTS) netlists rtl layout
 	@# the step table is printed whether or not every row is met; the target fails as the rows do
 	@status=0; signoff sim signoff/thiquad.toml model --corner $(CORNER) --out build/model-$(CORNER) || status=$$?; \
 	$(PYTHON) benches/model_bench.py --step build/model-$(CORNER)/spec/model/$(CORNER) \
-	  --transistor $(LOOP_RUNS)/settling_[0-9]*.txt || status=1; \
+	  --transistor $(LOOP_RUNS)/settling_[0-9].[0-9][0-9].txt || status=1; \
 	exit $$status
 
 # PLOTS FROM THE WHOLE TT LOOP RUN (make loop first)
