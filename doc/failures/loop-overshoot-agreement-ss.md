@@ -6,4 +6,6 @@ What the runs show: cycle by cycle the four runs follow the model within a few p
 
 Earlier, with presets from the band ends (CI run of commit 10c7966), the same row missed at tt instead (24.1 %), and moving the presets to the DCO's probes near 1.2 GHz brought tt to 6.6 %.
 
-Not mended yet. The row is on the pending list. Where the two differ inside the undershoot (the TDC's thresholds as the model reads them from the TDC bench against the transistor TDC inside the loop, the offset runs' length) is not found yet.
+The offset runs now stop at a count fixed from the model (its mean trace's undershoot plus 20 cycles), and the overshoot is taken from the mean of the four aligned traces in the model and the runs alike. In the loop bench's run at ss on commit 04c981e the row gives 12.7 % (the runs' mean undershoots to 27.3 ps, the model's to 23.8 ps), with 5.7 % at tt and 0.1 % at ff.
+
+What remains at ss is in the TDC. Its decisions depend on the previous decision, and the thresholds that the step crosses on its way down sit 3.4 to 3.7 ps earlier in the runs than the TDC bench's upward walk gives. The model with that shift agrees within 0.7 %. The failure note on TDC decisions that follow the previous decision has the figures. The row is met at the three corners, and the TDC's hysteresis is not mended.

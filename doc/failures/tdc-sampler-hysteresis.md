@@ -1,6 +1,6 @@
 # TDC decisions that follow the previous decision
 
-The TDC's samplers read the same stop-to-start delay differently, depending on what they decided in the cycle before. The TDC bench's walk, run downward (the stop edge 45 ps earlier every cycle), puts every threshold about 7 ps earlier than the same walk run upward. The TDC bench walks upward only, and the model's TDC has one threshold a bit, taken from that walk.
+The TDC's samplers read the same stop-to-start delay differently, depending on what they decided in the cycle before. The TDC bench's walk, run downward (the stop edge 45 ps earlier every cycle), puts every threshold about 7 ps earlier at ss and tt, and 1.5 ps earlier at ff, than the same walk run upward. The TDC bench walks upward only, and the model's TDC has one threshold a bit, taken from that walk.
 
 The loop's settling runs show the same effect. Near the edge between codes 7 and 8, the count falls to 7 only well below the bench's threshold and comes back to 8 only well above it, so every decision in between repeats the previous count. A phase step approaches every threshold from above. Where the runs' falling thresholds sit earlier than the bench's, the runs keep each count longer than the model does, fall faster and undershoot deeper. We took the thresholds from the runs' own decisions (the count that the logic logged against the continuous error of the same cycle), and the shift below is the one range that the decisions allow for all six thresholds that the step crosses on its way down (the upper edges of codes 12 to 8 and the lower edge of code 8).
 
@@ -8,9 +8,9 @@ The loop's settling runs show the same effect. Near the edge between codes 7 and
 |---|---|---|---|---|---|---|
 | ss | −6.6 to −7.3 | −23.1 / −15.2 | −19.5 | −3.4 to −3.7 | 12.7 % | 0.7 % (−3.5 ps) |
 | tt | −7.0 to −7.4 | −17.6 / −12.0 | −15.6 | −1.8 to −2.3 | 5.7 % | 0.6 % (−2 ps) |
-| ff | not run | −11.8 / −7.4 | −11.8 | −0.05 to +0.1 | 0.1 % | 0.1 % (no shift) |
+| ff | −1.3 to −1.8 | −11.8 / −7.4 | −11.8 | −0.05 to +0.1 | 0.1 % | 0.1 % (no shift) |
 
-The loop figures come from the loop bench's runs on the schematic (`signoff sim`, one corner at a time, commit 04c981e), the walks from the TDC bench's own deck at ss and tt run in both directions outside the bench. At ss the runs' mean undershot to 27.3 ps against the model's 23.8 ps, and the model with every threshold moved 3.5 ps earlier undershoots to 27.1 ps and settles 0.3 ns apart from the runs. So the shift of the falling thresholds accounts for the overshoot error that remains at ss and tt.
+The loop figures come from the loop bench's runs on the schematic (`signoff sim`, one corner at a time, commit 04c981e), the walks from the TDC bench's own deck run in both directions outside the bench. At ss the runs' mean undershot to 27.3 ps against the model's 23.8 ps, and the model with every threshold moved 3.5 ps earlier undershoots to 27.1 ps and settles 0.3 ns apart from the runs. So the shift of the falling thresholds accounts for the overshoot error that remains at ss and tt.
 
 The bench's upward walk does not give the loop's rising thresholds either. It sits between the loop's two at ss and tt and on the falling one at ff, so a part of the difference lies between the TDC bench's deck and the settling deck, and not in the direction alone. That part was not traced.
 
