@@ -171,7 +171,7 @@ def print_step_table(fit, transistor_paths=(), cycles=STEP_TABLE_CYCLES, prefix=
         lines += stepmetrics.comparison_lines(comparison, setup["offsets_lsb"])
         print("\n".join(prefix + line for line in lines))
         return
-    point = timedomain.operating_point(fit, JITTER_RATIO)
+    point = timedomain.step_point(fit, JITTER_RATIO)
     runs = timedomain.phase_step(fit, point)
     labels = [f"+{offset:g} LSB" for offset in timedomain.STEP_OFFSETS]
     rows = ["cycle" + "".join(f"  {label:>10}" for label in labels)]

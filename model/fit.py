@@ -171,7 +171,7 @@ def step_sensitivity(fit, n=24, seed=1, cases=8):
     a transistor run, and only the plant moves: the fine step pivots on the preset code, the DCO
     at the preset code moves by a tenth of a step, and the TDC thresholds move at random.
     """
-    point = timedomain.operating_point(fit, n)
+    point = timedomain.step_point(fit, n)
     nominal = _figures(fit, point)
     variants = {}
     for sign, label in ((1, "+"), (-1, "-")):

@@ -12,6 +12,7 @@ SYNC_CYCLES = 2    # Gray count through the two-flop synchroniser
 FILL_CYCLES = 4    # detector baseline taken after TRACK is entered
 STEP_START_S = 200e-12
 STEP_OFFSETS = (0.0, 0.25, 0.5, 0.75)   # of the corner's TDC LSB
+PRESET_SLOW = 0.125  # fine codes
 
 
 # OPERATING POINT
@@ -77,6 +78,17 @@ def operating_point(fit, n, coarse=None, fine=None, k_code=None, kp=None, ki=Non
         kp, ki = zdomain.rtl_coefficients(k_code)
     return Operating(n, coarse, fine, k_code, kp, ki, k_true, fit.dco_hz(coarse, fine), fine_step_hz(fit, coarse),
                      fraction, latency)
+
+
+def step_point(fit, n, slow=PRESET_SLOW):
+    """The phase-step runs' operating point, preset as the loop bench loads it: the fine code in
+    eighths, `slow` of a code below n x F_REF on the band's line, so the preset's own frequency error
+    stays far below the half code that a whole code can leave."""
+    coarse, _ = preset_codes(fit, n)
+    low, high = fit.dco_hz(coarse, 0), fit.dco_hz(coarse, FINE_CODES - 1)
+    eighths = int(np.floor(8 * ((FINE_CODES - 1) * (n * F_REF - low) / (high - low) - slow)))
+    fine, fraction = divmod(eighths, 8)
+    return operating_point(fit, n, coarse, fine, fraction=fraction)
 
 
 # LOOP FILTER

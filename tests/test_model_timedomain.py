@@ -150,3 +150,14 @@ def test_unquantised_code_needs_real_arithmetic():
     _, point = plant()
     with pytest.raises(ValueError):
         timedomain.LoopFilter(point, real=False, modulate=False)
+
+
+def test_step_point_presets_an_eighth_below_the_target():
+    fit = params.nominal(n=24, lsb_s=31e-12, fine_step=5e-4)
+    point = timedomain.step_point(fit, 24)
+    preset_hz = point.f_preset_hz + point.fraction / 8 * point.step_hz
+    below = (24 * 50e6 - preset_hz) / point.step_hz
+    assert timedomain.PRESET_SLOW <= below < timedomain.PRESET_SLOW + 0.125 + 1e-9
+    # whole-code presets leave this fit half a code fast, which the step's tail then carries
+    whole = timedomain.operating_point(fit, 24)
+    assert (whole.f_preset_hz - 24 * 50e6) / whole.step_hz == pytest.approx(0.5)
