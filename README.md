@@ -132,10 +132,10 @@ The running divider's device currents imply 34.8 fF (tt) and 34.1 fF (ss) on the
 Under sign-off the `loop` bench (`benches/loop.py`) runs the specification's two-run fallback at tt, ss and ff, N = 24:
 
 1. **Presets.** The corner's settled DCO band table and TDC thresholds are measured afresh with the `dco` and `tdc` benches' own functions. The band that holds 1.2 GHz is taken as the line through the DCO bench's three probes there, because the fine DAC bows 0.15 to 0.24 % above the line between the band's ends (design failure notes). The preset fine code is an eighth of a code below 1.2 GHz, with its fraction loaded into the integrator, and K comes from that line's step and the TDC LSB. No pre-run corrects them.
-2. **Settling run.** The DCO, the divider and the feedback divider's first cells are event-driven bench models fitted to that table (`benches/models/bench_models.spice`); the reference buffer, the TDC and the feedback divider's last cell are transistors, and the RTL runs through d_cosim. Four runs start 200 ps late plus 0, ¼, ½ and ¾ LSB. The first runs 112 reference cycles and gives the lock verdict (lock flag high and every continuous phase error within ±3 LSB over the last 64 cycles); the others stop once settled. The model, run from the same presets and offsets, gives the two agreement figures.
+2. **Settling run.** The DCO, the divider and the feedback divider's first cells are event-driven bench models fitted to that table (`benches/models/bench_models.spice`); the reference buffer, the TDC and the feedback divider's last cell are transistors, and the RTL runs through d_cosim. Four runs start 200 ps late plus 0, ¼, ½ and ¾ LSB. The first runs 112 reference cycles and gives the lock verdict (lock flag high and every continuous phase error within ±3 LSB over the last 64 cycles). Before the runs start, the model is run from the same presets and offsets, and each offset run stops at the model's undershoot cycle (the minimum of its mean trace after the first zero crossing) plus 20 cycles. Settling time is averaged over the four runs, and overshoot is taken from the mean of the four aligned error traces, in the model and in the runs alike and over the same cycles; these give the two agreement figures. The presets, offsets and stop cycle go to `settling_setup.json` beside the runs' traces, from which `make model` runs the model again.
 3. **Ten cycles on transistors.** The whole deck (analog top with both spine loads, the RTL through d_cosim with bridge delays into kit inverters, the reference through 50 Ω with 1 ns edges and 2 pF of pad, trap at 50 steps a DCO cycle) starts from its operating point with en high, the bias settled and the presets loaded, with the reference placed so that the feedback edge comes 4 LSB late. Every feedback period must be N DCO periods, the fine code must move the way that cancels the error, and the supply power is read over the ten cycles.
 
-`loop.locked` is 1 only when the settling run locks and the ten-cycle run counts and corrects rightly. In the CI run of commit ba2937a, with the divider's extracted layout in the ten-cycle deck, the 8-bit adjuster, the differential output buffer and every other block's schematic:
+After the presets and one short run that places the reference edge, the four settling runs and the ten transistor cycles run side by side, one ngspice process each with its own files, so the bench's wall time is the presets plus its longest run; each run's CPU time is printed, and any run that fails fails the bench. `loop.locked` is 1 only when the settling run locks and the ten-cycle run counts and corrects rightly. In the CI run of commit ba2937a, with the divider's extracted layout in the ten-cycle deck, the 8-bit adjuster, the differential output buffer and every other block's schematic:
 
 | | tt | ss | ff |
 |---|---|---|---|
