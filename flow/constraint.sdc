@@ -7,6 +7,11 @@ create_clock -name fb -period 10.0 [get_ports fb]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
+# CLOCK GATES
+# The idle blocks' registers are clocked through the kit's integrated gates (dlclkp). No clock is
+# created at the gates, because clk propagates through the cell's CLK to GCLK arc and every gated
+# register stays on clk. The cell's own setup and hold checks time each enable against clk.
+
 # DERATES
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

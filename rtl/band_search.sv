@@ -23,6 +23,14 @@ module band_search (
   logic       upper_valid, upper_above;
   logic [7:0] upper_count;
   logic       above, dropped;
+  logic       clock_enable, clock;
+
+  // CLOCK GATE
+  // On while the search can change: its start, a window restart, a counting cycle, and the
+  // cycle after done, which clears it
+  assign clock_enable = start || restart_window || (busy && advance) || done;
+
+  clock_gate gate (.clk, .enable(clock_enable), .gated(clock));
 
   // WINDOW
   assign measured = busy && advance && (tick == 6'(SETTLE_CYCLES + WINDOW_CYCLES));
@@ -32,7 +40,7 @@ module band_search (
   // counts two or more below the band under it marks the top of the range.
   assign dropped  = previous_valid && (8'(count + 8'd2) <= previous);
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clock or negedge rst_n)
     if (!rst_n) begin
       tick  <= '0;
       first <= '0;
@@ -56,7 +64,7 @@ module band_search (
     done   <= 1'b1;
   endtask
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clock or negedge rst_n)
     if (!rst_n) begin
       coarse         <= '0;
       busy           <= 1'b0;

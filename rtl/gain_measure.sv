@@ -55,6 +55,15 @@ module gain_measure (
   logic [7:0]  quotient;
   logic [8:0]  n_sum;
   logic        up_fits, down_fits;
+  logic        clock_enable, clock;
+
+  // CLOCK GATE
+  // On in GAIN, at a start or a resume, and in the cycle after a one-cycle output, which
+  // clears it. The divider has its own gate.
+  assign clock_enable = start || (resume && busy) || advance || done || k_valid || step_valid
+                        || divide_start || jump != 0 || coarse_move != 0;
+
+  clock_gate gate (.clk, .enable(clock_enable), .gated(clock));
 
   assign n_sum = {1'b0, n_up} + {1'b0, n_down};
 
@@ -104,7 +113,7 @@ module gain_measure (
     end
   endtask
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clock or negedge rst_n)
     if (!rst_n) begin
       phase        <= IDLE;
       ticks        <= '0;

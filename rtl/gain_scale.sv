@@ -26,13 +26,19 @@ module gain_scale #(
   logic [8:0]  kp_trial, ki_trial;
 
   logic kp_bit, ki_bit;
+  logic clock_enable, clock;
+
+  // CLOCK GATE
+  assign clock_enable = start || busy;
+
+  clock_gate gate (.clk, .enable(clock_enable), .gated(clock));
 
   assign kp_trial = {kp_remainder[7:0], kp_quotient[23]};
   assign ki_trial = {ki_remainder[7:0], ki_quotient[23]};
   assign kp_bit   = kp_trial >= {1'b0, divisor};
   assign ki_bit   = ki_trial >= {1'b0, divisor};
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clock or negedge rst_n)
     if (!rst_n) begin
       steps        <= '0;
       busy         <= 1'b0;

@@ -15,11 +15,18 @@ module ratio_divide (
   logic [16:0] remainder, trial;
   logic [15:0] divisor;
   logic        take;
+  logic        clock_enable, clock;
+
+  // CLOCK GATE
+  // On from the start to the cycle after done, which clears it
+  assign clock_enable = start || busy || done;
+
+  clock_gate gate (.clk, .enable(clock_enable), .gated(clock));
 
   assign trial = {remainder[15:0], dividend[19]};
   assign take  = trial >= {1'b0, divisor};
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clock or negedge rst_n)
     if (!rst_n) begin
       steps     <= '0;
       dividend  <= '0;

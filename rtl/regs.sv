@@ -78,7 +78,15 @@ module regs #(
   logic [7:0] shadow_fine;
   logic [2:0] shadow_fraction;
 
+  logic       clock_enable, clock;
+
   assign write = psel && penable && pwrite;
+
+  // CLOCK GATE
+  // On for a write, a measured K or coarse step, and a loss of lock
+  assign clock_enable = write || k_measured_valid || step_measured_valid || lost_set;
+
+  clock_gate gate (.clk, .enable(clock_enable), .gated(clock));
 
   // WRITE STROBES
   assign restart      = write && (paddr == ADDR_CTRL) && pwdata[3];
@@ -87,7 +95,7 @@ module regs #(
   assign coef_write   = write && (paddr == ADDR_COEF);
 
   // REGISTERS
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clock or negedge rst_n)
     if (!rst_n) begin
       enable         <= 1'b0;
       mode           <= 2'd0;
@@ -156,7 +164,7 @@ module regs #(
     end
 
   // STICKY LOSS OF LOCK
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clock or negedge rst_n)
     if (!rst_n)                                              lost <= 1'b0;
     else if (lost_set)                                       lost <= 1'b1;
     else if (write && (paddr == ADDR_STATUS) && pwdata[5])   lost <= 1'b0;

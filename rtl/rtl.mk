@@ -1,4 +1,4 @@
-RTL_SOURCES := rtl/tdc_decode.sv rtl/unwrap.sv rtl/phase_detect.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
+RTL_SOURCES := rtl/clock_gate.sv rtl/tdc_decode.sv rtl/unwrap.sv rtl/phase_detect.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
                rtl/lock_detect.sv rtl/gain_scale.sv rtl/ratio_divide.sv rtl/band_search.sv \
                rtl/gain_measure.sv rtl/trim_search.sv rtl/regs.sv rtl/thiquad_ctrl.sv
 RTL_BENCHES := $(basename $(notdir $(wildcard tests/rtl/tb_*.sv)))

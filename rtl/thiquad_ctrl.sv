@@ -153,6 +153,7 @@ module thiquad_ctrl (
   logic [7:0]        fb_count;
   logic              saturated, recapture;
   logic [2:0]        fill;
+  logic              sequencer_clock;
 
   tdc_decode decode (.code(tdc_code), .count, .error(tdc_error), .saturated);
 
@@ -160,7 +161,7 @@ module thiquad_ctrl (
   // FREQ or TRACK is entered and after a hold, once the synchroniser holds
   // feedback counts from the running reference. Cycles that slipped during
   // a hold are dropped, so the loop corrects at most half a reference cycle.
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge sequencer_clock or negedge rst_n)
     if (!rst_n)                        fill <= '0;
     else if (recapture || hold)        fill <= '0;
     else if (fill != 3'(FILL_CYCLES))  fill <= fill + 3'd1;
@@ -238,7 +239,19 @@ module thiquad_ctrl (
   assign gain_start   = advance && state == TRACK && track_good && need_gain;
   assign trim_start   = advance && state == TRACK && track_good && !need_gain && need_trim;
 
-  always_ff @(posedge clk or negedge rst_n)
+  // SEQUENCER CLOCK GATE
+  // The sequencer, the kicks, the hand-over wait and the baseline fill are clocked except in
+  // settled LOCK, where dwell has stopped, lock is held and no hand-over or refill is under
+  // way. A mode change, a restart, a DIVIDE write, a hold and its end open the gate again.
+  logic settled, sequencer_enable;
+
+  assign settled          = state == LOCK && dwell == 11'h7FF && unlocked == '0 && lock;
+  assign sequencer_enable = !settled || !enable || bypass || restart || start_band || hold || resume
+                            || fill != 3'(FILL_CYCLES) || handover_wait != 6'd0 || coarse_move != 0;
+
+  clock_gate sequencer_gate (.clk, .enable(sequencer_enable), .gated(sequencer_clock));
+
+  always_ff @(posedge sequencer_clock or negedge rst_n)
     if (!rst_n) begin
       state       <= RESET;
       reset_ticks <= '0;
@@ -359,7 +372,7 @@ module thiquad_ctrl (
     end
 
   // A DIVIDE write during a hold restarts the search once the hold ends
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge sequencer_clock or negedge rst_n)
     if (!rst_n)                           divide_pending <= 1'b0;
     else if (start_band || state == RESET) divide_pending <= 1'b0;
     else if (divide_write && hold)        divide_pending <= 1'b1;
@@ -425,7 +438,7 @@ module thiquad_ctrl (
   assign reversal = kicked && ((slip < 0) != kick_down);
   assign kick_now = (reversal && kick > KICK_LAST) ? kick >> 1 : kick;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge sequencer_clock or negedge rst_n)
     if (!rst_n) begin
       kick      <= KICK_FIRST;
       kicked    <= 1'b0;
@@ -523,7 +536,7 @@ module thiquad_ctrl (
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge sequencer_clock or negedge rst_n)
     if (!rst_n)                                 handover_wait <= '0;
     else if (state != LOCK)                     handover_wait <= 6'(HANDOVER_GAP);
     else if (advance && coarse_move != 0)       handover_wait <= 6'(HANDOVER_GAP);

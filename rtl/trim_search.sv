@@ -24,6 +24,14 @@ module trim_search (
   logic [7:0] trial, kept;
   logic       kept_end, opposite_ends;
   logic [8:0] sum;
+  logic       clock_enable, clock;
+
+  // CLOCK GATE
+  // On while the search can change: its start, a bit restart, a settling cycle, and the cycle
+  // after done, which clears it
+  assign clock_enable = start || restart_bit || (busy && advance) || done;
+
+  clock_gate gate (.clk, .enable(clock_enable), .gated(clock));
 
   assign trial  = result | (8'd1 << bit_index);
   assign decide = busy && advance && (tick == 5'(SETTLE_CYCLES - 1));
@@ -37,7 +45,7 @@ module trim_search (
   assign kept_end      = (kept == 8'd0) || (kept == 8'd255);
   assign opposite_ends = first_end && kept_end && (first_result[7] != kept[7]);
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clock or negedge rst_n)
     if (!rst_n) begin
       tick         <= '0;
       bit_index    <= 3'd7;

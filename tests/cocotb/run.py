@@ -11,7 +11,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 import cases  # noqa: E402
 
-RTL = ["tdc_decode", "unwrap", "phase_detect", "pi_filter", "sigma_delta", "lock_detect", "gain_scale",
+RTL = ["clock_gate", "tdc_decode", "unwrap", "phase_detect", "pi_filter", "sigma_delta", "lock_detect", "gain_scale",
        "ratio_divide", "band_search", "gain_measure", "trim_search", "regs", "thiquad_ctrl"]
 
 
