@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -142,6 +143,20 @@ def test_garbled_report_raises(tmp_path, text):
 # PROJECT SOURCES
 def test_register_table_matches_the_register_block():
     datasheet.check_register_map(datasheet.REGS_RTL)
+
+
+def test_coefficient_defaults_and_scales_match_the_logic():
+    text = datasheet.CTRL_RTL.read_text()
+    defaults = dict(re.findall(r"localparam logic \[7:0\]\s+(ALPHA|BETA|K)_DEFAULT\s*=\s*8'd(\d+);", text))
+    shifts = dict(re.findall(r"localparam logic \[23:0\]\s+(KP|KI)_DEFAULT\s*=\s*24'\(\(32'\(\w+\) << (\d+)\)", text))
+    assert set(defaults) == {"ALPHA", "BETA", "K"} and set(shifts) == {"KP", "KI"}
+    rows = {row[3].split()[0]: row for row in datasheet.REGISTERS if row[1] in ("COEF", "GAIN")}
+    # kp and ki carry 16 fractional bits and K is K x 256, so a coefficient in units of 1/scale is
+    # shifted left by 24 - log2(scale) before the division by K
+    for field, name, shift in (("ALPHA", "α", "KP"), ("BETA", "β", "KI")):
+        assert rows[field][4] == defaults[field]
+        assert f"({name} × {2 ** (24 - int(shifts[shift]))})" in rows[field][3]
+    assert rows["K"][4] == defaults["K"]
 
 
 def test_register_fields_fit_sixteen_bits():
