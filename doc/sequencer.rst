@@ -255,6 +255,61 @@ Modes and flags
    * - ``trim_fail``
      - A trim search ends at code 0 or 255. The applied code follows the rule under TRIM.
 
+Clock gates
+-----------
+
+Most registers hold their values in LOCK, so the blocks that idle there are clocked through
+latch-based clock gates: the kit's ``sky130_fd_sc_hd__dlclkp`` in synthesis, and a latch and an
+AND gate in simulation. A gate samples its enable while ``clk`` is low, and the enable is high in
+every cycle in which a register behind the gate can change, so the logic behaves exactly as it
+would with every register on ``clk``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Gate
+     - Registers
+     - Enabled by
+   * - ``band_search``
+     - 47
+     - its start, a window restart after a hold, every BAND cycle outside a hold, the cycle after done
+   * - ``trim_search``
+     - 37
+     - its start, a bit restart after a hold, every TRIM cycle outside a hold, the cycle after done
+   * - ``gain_measure``
+     - 91
+     - its start, a resume, every GAIN cycle outside a hold, the cycle after a one-cycle output
+   * - ``ratio_divide`` in ``gain_measure``
+     - 78
+     - a division, from its start to the cycle after done
+   * - ``gain_scale``
+     - 130
+     - a division, from its start to its last step
+   * - ``regs``
+     - 98
+     - an APB write, a measured K or coarse step, a loss of lock
+   * - sequencer in ``thiquad_ctrl``
+     - 71
+     - every cycle except in settled LOCK, where dwell has stopped at 2047, lock is held, no
+       hand-over wait or baseline refill is under way, and no hold, resume, restart, DIVIDE
+       write or mode change comes
+
+The counts are those of the routed netlist. The other 181 registers on ``clk`` (input sampling,
+detector, filter, ΣΔ, lock detection, codes and modes) and the 15 of the feedback counter run
+every cycle.
+
+In simulation the gated clock is a continuous assignment from ``clk``, so a register behind a
+gate triggers in the same time step as one on ``clk`` and samples the values from before the
+edge. The SDC creates no clock at the gates. ``clk`` propagates through each cell to its
+registers, and the cell's own setup and hold checks time the enable.
+
+The flow bench (``signoff sim signoff/thiquad.toml flow`` at commit 07ec564, routed netlist at the
+typical Liberty, 2000 LOCK cycles of its gate-level simulation) gave 1.10 mW for the logic in LOCK,
+against 3.37 mW without the gates at commit f26d66f. In the same layout the enables' checks
+(OpenSTA on the bench's routed database and SPEF, 5 % derate) have at least 5.74 ns of setup slack
+at the slow corner and 0.68 ns of hold slack at the fast corner.
+
 Registers
 ---------
 
@@ -396,7 +451,12 @@ Verification
 The unit benches in ``tests/rtl`` run with ``make test-rtl``; ``tb_reset`` counts output bits left
 X or Z after reset, and ``tb_trim_search`` drives the trim search alone from a comparator model
 through every outcome of the rule under TRIM (nulls inside, one search clipped, both at one end,
-opposite ends, a stuck comparator, one search, a hold). ``make cocotb`` runs the cases below in Icarus under cocotb around the
+opposite ends, a stuck comparator, one search, a hold). ``tb_clock_gate`` checks that a register
+behind a gate samples the value from before the edge, holds with the enable low, and sees no
+pulse from an enable that moves while ``clk`` is high; ``tests/test_clock_gates.py`` runs it
+around the kit cell's model too, and proves with the Yosys SAT solver, for each gate and for
+every register state and input, that no register behind it takes a new value while its enable
+is low. ``make cocotb`` runs the cases below in Icarus under cocotb around the
 event-level plant of ``model/plant.py``, which holds the band table, the bias lag, the divider's
 range, the delays, the TDC thresholds with the half-period wrap, the quadrature detector with its
 RC and offset, and seeded DCO period jitter. The logic bench (``benches/logic.py``) runs the same
