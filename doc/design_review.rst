@@ -6,10 +6,9 @@ cases through it (DR1 to DR11). A second reading of the plan added four cases (R
 the first closed loop on transistors had run at tt, where it ended before lock, the loop, its
 benches and its failure notes were read in a separate review (L1 to L10), and a later reading
 of the revised plan against the budgets added L11 to L17. A review of the drawn divider, the
-corners and the flow gave M1 to M16; the last table holds those on the output path (M1, M2, M3,
-M9, M12, M13 and M15), and the others (M4 to M8, M10, M11, M14 and M16, on the logic's pipeline
-and power, the model's agreement, CI's time and the whole loop) are not built yet and have no row
-here. Each row gives the failing case, its severity, the fix as built, and the test or run that
+corners and the flow gave M1 to M16, in two tables: one on the output path (M1, M2, M3, M9, M12,
+M13 and M15), and one on the logic's pipeline and power, the model's agreement, CI's time and the
+whole loop (M4 to M8, M10, M11, M14 and M16). Each row gives the failing case, its severity, the fix as built, and the test or run that
 covers it.
 
 The tests named below run in three places. The unit benches of the logic (``tests/rtl``) and the
@@ -540,3 +539,125 @@ column come from the runs named there; the crossing runs are in the quad crossin
        (128, ``trim_fail``), ``trim_one_search_beyond_end`` and ``trim_out_of_range`` (255,
        ``trim_fail``), in ``make cocotb`` and row ``logic_bench``; ``tests/rtl/tb_trim_search.sv``
        in ``make test``; and the quad bench, which applies the same rule to the chain's curve.
+
+The second table holds the same review's findings on the logic, the model, CI's time and the whole
+loop (M4 to M8, M10, M11, M14 and M16).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M4
+     - The TDC code, valid 3 ns after the logic clock's falling edge, went through the decoder,
+       the detector, a 24 by 4 multiply, 30-bit sums, the clamp and the ΣΔ to the fine code in one
+       path of about 36 ns at ss, 100 °C, 1.60 V, against about 7 ns: −28.44 ns of setup slack at
+       the slow corner and −4.14 ns at the fast one in the CI run of commit ba2937a.
+     - misses ``flow_setup``
+     - The TDC code and the feedback count's step are registered on the first rising edge after
+       the reference edge, before any arithmetic. The error's two Booth digits select 0, 1 or 2
+       times kp, and the integrator, the proportional term, offset, jump and ΣΔ residue meet in
+       one sum that is clamped afterwards. The integral increment is registered for one cycle.
+       The flow no longer maps the sums to the kit's full-adder cells.
+     - Rows ``flow_setup``, ``flow_hold`` and ``flow_routed`` (flow bench: +0.90 and +4.62 ns,
+       +0.16 ns, no violations at commit 07ec564). ``tests/rtl/tb_latency.sv`` checks the 1.5 and
+       3.5 cycles, ``tb_pi_filter`` every error value and ``tb_sigma_delta`` the residue, in
+       ``make test``. The model bench runs the logic in Icarus on 148 fixed TDC counts from
+       ``start_at_track`` and fails unless every fine code equals the model filter's (151 of 151
+       updates at tt and ss).
+   * - M5
+     - The power row held the analog top alone, while the routed logic read 10.5 to 16.4 mW at the
+       flow's default switching activity, which is no workload, so the IP's total could pass
+       20 mW unseen.
+     - may miss the power limit
+     - The flow bench simulates the routed netlist with the kit's cell models in Icarus around
+       the cocotb plant, from ``start_at_track`` to LOCK, dumps 2000 LOCK cycles as VCD once the
+       sequencer has settled, and OpenROAD reads it with the SPEF at the typical Liberty. The
+       activity showed clock power into idle registers (3.37 mW), so seven kit clock gates
+       (dlclkp) now stop 552 of the 748 registers whenever their blocks cannot change state.
+     - Row ``logic_power`` of the project's own (``flow.logic_power_mw``, at most 2.5 mW): 1.10 mW
+       at commit 07ec564, with the datasheet's analog, logic and total power against 20 mW.
+       ``tests/test_flow.py`` (report readers, the VCD window, the workload on the RTL),
+       ``tests/rtl/tb_clock_gate.sv`` (the simulation race and the enables) and
+       ``tests/test_clock_gates.py`` (a Yosys SAT proof for each gate that no register behind it
+       changes while its enable is low), in ``make test``. The logic bench's 208 cases give the
+       same results with and without the gates.
+   * - M6
+     - The bench-model loop undershot to 32.0 ps against the model's 23.9 ps at ss (25.3 %
+       against 20 %), and the run started ¾ LSB late was still falling when the offset runs
+       stopped at cycle 28.
+     - blocks ``model_overshoot``
+     - The offset runs stop at the fixed count of M16, and the overshoot is that of the mean of
+       the four aligned traces. What remains at ss is the TDC's memory: its samplers decide the
+       edge between codes 7 and 8 about 3.5 ps earlier when the error falls than when it rises,
+       and the TDC bench walks upward only (TDC sampler hysteresis failure note, not mended).
+     - Row ``model_overshoot`` at tt, ss and ff: 14.07 % at ss with the pipelined logic (signoff
+       sim at commit 1133ac0, model 25.27 ps against the runs' 29.41 ps). The failure note gives
+       the walk in both directions at the three corners.
+   * - M7
+     - No circuit fault moved a row of the model: the TDC fault was judged on ``tdc_dnl`` alone,
+       and its effect on the jitter was seen outside CI.
+     - missing test
+     - The fault ``tdc_stage_default_width_jitter`` plants the same TDC stage slip and is judged
+       on ``spec:jitter``: the stage's 91 ps zero bin lets the DCO noise wander unseen by the loop.
+       signoff tells a command bench nothing of which row a fault run wants, so the whole model
+       bench runs at the five corners (about 280 CPU-seconds each); no part of it was found that
+       no printed figure needs.
+     - The faults check of ``signoff run``. A patched copy read 18.24 ps at tt against the 15 ps
+       limit (9.58 ps without the patch), and with an ideal TDC in the same loop 6.9 ps.
+   * - M8
+     - The loop bench ran its presets, four settling runs and the ten transistor cycles one after
+       another, 1630 to 1860 CPU-seconds a corner, and its last corner set CI's end while seven
+       cores stood idle.
+     - CI time
+     - After the presets and a short placement run, the four settling runs and the ten transistor
+       cycles run side by side, one ngspice process each with its own files; each run's CPU time
+       is printed, and a failed run fails the bench after all have ended.
+     - ``tests/test_loop.py`` side-by-side cases. At ss the bench took 584 s of wall time for
+       1207 CPU-seconds (signoff sim at commit 1133ac0). CI's own wall time and CPU are in the
+       README, and the 30-minute aim stays on the pending list while it is missed.
+   * - M10
+     - The lock plot and the tt and ff ``make loop`` records were of commit 10c7966, with presets
+       from the band ends, and no whole loop had run at tt or ff on the extracted divider.
+     - stale records
+     - ``make loop`` at tt, ss and ff, N = 24, on the final circuits and the pipelined logic; the
+       lock plot from the tt run, and a tuning plot with simulated points across the fine code of
+       the three bands nearest 1.2 GHz (``benches/dco_sweep.py``), which shows the DAC's bow.
+     - The three runs and their CPU times in the README and ``doc/records/long_runs.toml``.
+   * - M11
+     - ``make model CORNER=ff`` printed "settle error 17.4 %, overshoot error 74.3 %" beside the
+       loop bench's 1.4 % and 3.0 %, because it ran the model from the model bench's own presets.
+     - misleading output
+     - The loop bench writes its presets, offsets, stop cycle and fit to ``settling_setup.json``
+       beside the settling runs; ``make model`` runs the model from that file, prints the same
+       table and figures as the loop bench with the runs it read, and stops with an error,
+       before any simulation, when the file or a run is missing.
+     - ``tests/test_loop.py`` read and failure cases; ``make model CORNER=ff`` after the CI run
+       (README, the closed loop).
+   * - M14
+     - Latency raises bandwidth as well as peaking: with α = 28/256 and β = 13/4096, 1.5 cycles
+       give 1.39 MHz at nominal K and 2.71 MHz with K read 40 % low.
+     - risk to ``loop_bandwidth`` and ``loop_peaking``
+     - 1.5 cycles on the proportional path and 3.5 on the integral one, with α = 22/256 and
+       β = 15/8192 (BETA holds β × 8192). The model, the cocotb plant and the model bench's logic
+       check carry exactly that latency. The plan's figures for these gains assume the integral
+       path at 2.5 cycles; at 3.5 the model gives 1.00 MHz and 1.51 dB at nominal K, 1.82 MHz with
+       K read 40 % low and 0.75 MHz with 1.85 dB at 35 % high.
+     - Rows ``loop_bandwidth`` and ``loop_peaking`` at every corner for N = 16, 20 and 24; the
+       model bench prints both with GAIN's K off by −40 and +35 % and the range of K error over
+       which both rows hold (−43.5 to +44.0 % at tt). ``tests/test_model_zdomain.py`` checks the
+       plan's figures at 0.5, 1.5 and 2.5 cycles. GAIN's K error over the logic bench's 192 cold
+       starts is −13.6 to +6.6 %.
+   * - M16
+     - The undershoot stays within 1 ps of its minimum for 7 to 10 cycles while the ΣΔ puts 8 to
+       12 ps of wobble on the edge error, so a turn judged cycle to cycle fired anywhere from
+       cycle 17 to 23 and cut a run's overshoot by different amounts in the model and the runs.
+     - blocks ``model_overshoot`` by chance
+     - Each offset run stops at the model's undershoot cycle (the minimum of its mean trace after
+       the first zero crossing, run from the same presets and offsets) plus 20 cycles.
+     - ``tests/test_model_stepmetrics.py`` cases on a known undershoot and its turn, the mean
+       trace and the window; the runs' CPU times are printed by the loop bench.
