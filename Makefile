@@ -89,7 +89,7 @@ plots: $(REQUIREMENTS) build/dco-sweep/tt/dco_sweep_tt.csv
 		--sweep build/dco-sweep/tt/dco_sweep_tt.csv --sweep-run "make plots (benches/dco_sweep.py) at tt"
 	$(PYTHON) benches/plot_lock.py build/loop-tt/spec/loop/tt_n_24.0_whole_1.0 doc/plots/lock_tt.png --title "make loop CORNER=tt N=24, schematic"
 
-build/dco-sweep/tt/dco_sweep_tt.csv: $(REQUIREMENTS) netlists
+build/dco-sweep/tt/dco_sweep_tt.csv: $(REQUIREMENTS) $(NETLISTS) benches/dco_sweep.py benches/dco.py
 	$(PYTHON) benches/dco_sweep.py --folder build/dco-sweep/tt
 
 # DIVIDER SENSITIVITY, EXTRACTED LAYOUT AT TT AND SS

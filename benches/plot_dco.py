@@ -56,7 +56,7 @@ def main():
         bowed.axhline(0, color="k", lw=0.6)
         bowed.set_xlabel("fine code")
         bowed.set_ylabel("above the end-to-end line (%)")
-        bowed.set_title(f"fine DAC bow, squares simulated\n{args.sweep_run}, schematic", fontsize=9)
+        bowed.set_title(f"fine DAC bow, simulated (schematic)\n{args.sweep_run}", fontsize=9)
         bowed.legend(fontsize=8)
     for level in (800, 1200):
         axes.axhline(level, color="k", ls="--", lw=0.8)

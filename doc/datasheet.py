@@ -793,16 +793,19 @@ sign-off runs, in the rows `quad_trimmed_mismatch` and `duty_mismatch` above.
 
 PLOTS = [
     ("dco_tuning_tt.png", "DCO tuning at tt",
-     "The settled band table, each band's ends, that `make loop CORNER=tt` measured at commit 10c7966 on the "
-     "schematic, drawn by `benches/plot_dco.py`."),
+     "The settled band table, each band's ends, that `make loop CORNER=tt` measured at commit 5c13978 on the "
+     "schematic, with simulated points across the fine code of the three bands nearest 1.2 GHz "
+     "(`benches/dco_sweep.py` at tt, commit 5639d78) and their distance above the line between the band's ends, "
+     "the fine DAC's bow; drawn by `benches/plot_dco.py`."),
     ("lock_tt.png", "Lock transient at tt",
-     "The phase error of the same whole transistor run at tt on the schematic, drawn by `benches/plot_lock.py`; "
-     "its presets came from the band ends, so it shows a −245 ps excursion before lock."),
+     "The phase error of the whole transistor run at tt at commit 5c13978 (`make loop`, extracted divider, "
+     "other blocks schematic), drawn by `benches/plot_lock.py`; the whole deck's DCO runs slower at the preset "
+     "than the DCO bench's probes, so the error first grows to about 215 ps before the loop pulls it in."),
     ("phase_noise_ss.png", "Phase noise by source at ss",
      "The model bench's estimate by source at ss from the CI run of commit 335488d, a model estimate from the "
      "schematic's simulated device noise, drawn by `benches/plot_phase_noise.py`."),
     ("divider_lr.png", "Divider sensitivity",
-     "`make divider-lr` at commit 527a40e on the extracted layout at tt and ss, over the phasor model's locking "
+     "`make divider-lr` at commit c191d2a on the extracted layout at tt and ss, over the phasor model's locking "
      "range with the loaded node, from the running divider's large-signal values (solid) and from the devices' "
      "small-signal values (dashed)."),
     ("divider_layout.png", "Divider layout",

@@ -152,18 +152,21 @@ At tt the ten transistor cycles start 2.9 LSB late and the error still grows to 
 
 ### The whole transistor loop (`make loop`)
 
-`make loop` runs the whole deck from a 200 ps phase error for 150 reference cycles, outside CI. Each run below was made once on this machine, side by side with other runs, with `make loop CORNER=… N=24`, on the schematic, and the last one with the divider's extracted layout:
+`make loop` runs the whole deck from a 200 ps phase error for 150 reference cycles, outside CI, with the divider's extracted layout and every other block's schematic. The first three runs below are of the final circuits with the pipelined logic, at commit 5c13978 (before the clock gates, which leave the logic bench's 208 cases unchanged), each made once with `make loop CORNER=… N=24`, the three side by side and beside other work; the older runs follow:
 
 | Corner | Commit | Start error | Final error | Worst over the last 64 cycles | Mean frequency error | Power in lock | Verdict | CPU (whole run, bench) | Wall |
 |---|---|---|---|---|---|---|---|---|---|
+| tt | 5c13978 | 166.8 ps | +17.1 ps | 1.28 LSB | +20.5 ppm | 11.43 mW | locked | 4378 s, 4517 s | 79 min |
+| ss | 5c13978 | 171.4 ps | +18.5 ps | 0.68 LSB | −1.9 ppm | 10.16 mW | locked | 3739 s, 3875 s | 68 min |
+| ff | 5c13978 | 184.1 ps | +10.0 ps | 1.52 LSB | +26.7 ppm | not read | **not locked within the run** | 5601 s, 5761 s | 101 min |
 | tt | 10c7966 | 162.1 ps | −9.4 ps | 1.02 LSB | −17.5 ppm | 10.89 mW | locked | 6714 s, 6843 s | 133 min |
 | ff | 10c7966 | 182.2 ps | −1.4 ps | 0.77 LSB | −4.1 ppm | 12.33 mW | locked | 7858 s, 8011 s | 152 min |
 | ss | 03dac22 | 169.3 ps | +1.2 ps | 0.62 LSB | +11.6 ppm | 9.65 mW | locked | 3468 s, 3584 s | 61 min |
 | ss, extracted divider | e6e881f | 170.5 ps | +5.2 ps | 0.66 LSB | +8.7 ppm | 9.82 mW | locked | 4990 s, 5111 s | 86 min |
 
-The tt and ff runs predate the two loop repairs of this version: their presets came from the band ends, about 0.15 to 0.24 % fast, so the error ran down to −245 ps at tt before the loop pulled it back (the lock plot). The ss runs at that commit and at 17609f4 never started: their operating point failed and ngspice's transient operating point ran on (over 80 CPU-minutes at 10c7966), so they were stopped. The ss run in the table is of commit 03dac22, with the deck's node shunt (design failure notes) and the presets from the DCO's probes, and it shared the machine with the CI run for its first half hour only. The tt and ff runs' signoff sim step exited non-zero because the whole run has no settling runs and so leaves the two agreement rows unmeasured; `make loop` now takes its verdict from the run's own `locked` line.
+In each new run the DCO of the whole deck runs slower at the preset code than the DCO bench's probes say, so the error first grows before the loop turns it: to about 215 ps at tt, and at ff to 458 ps, far past the TDC's range, because at ff the proportional path gives about one fine code for a saturated sample, less than the preset's error, and the pipelined loop's gains pull a frequency error in more slowly than the earlier ones. At ff the error came inside 2 LSB near cycle 45 and stayed within 1.52 LSB over the last 64 cycles, but the lock flag rose only at cycle 117, so it was high over the last 34 cycles, not the 64 that the verdict needs, and `make loop` failed (whole-loop failure note; open in `signoff/pending` as `loop_whole_ff`). The tt run is still pulling in its last few picoseconds at the end (+20.5 ppm over the last 64 cycles). The older tt and ff runs took their presets from the band ends; the ss runs at 10c7966 and 17609f4 never started, because their operating point failed, which the deck's node shunt mended (design failure notes).
 
-The whole run cost 58 CPU-minutes at ss, mostly alone on the machine, and 112 and 131 at tt and ff beside other runs, far over the 30 minutes a corner that the specification allows CI; that is why CI runs the two-run fallback above, which is not shortened below settling.
+The whole run costs 62 to 93 CPU-minutes a corner on the final circuits, far over the 30 minutes a corner that the specification allows CI; that is why CI runs the two-run fallback above, which is not shortened below settling.
 
 ## Plots
 
@@ -173,7 +176,7 @@ The whole run cost 58 CPU-minutes at ss, mostly alone on the machine, and 112 an
 
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
-The tuning plot is the settled band table (each band's ends) that `make loop CORNER=tt` measured at commit 10c7966, drawn by `benches/plot_dco.py`. The lock plot is the phase error of the same whole transistor run at tt, drawn by `benches/plot_lock.py`; its presets came from the band ends, so it shows the −245 ps excursion that the DCO's bow caused, and then lock. The phase noise plot is the ss model bench's estimate by source (`benches/plot_phase_noise.py`, from the CI run of commit 335488d, whose model bench gave the same figures as the run in the table above); it is a model estimate from the schematic's simulated device noise. `make plots` remakes the first two from `make loop` at tt.
+The tuning plot is the settled band table (each band's ends) that `make loop CORNER=tt` measured at commit 5c13978, with simulated points across the fine code of the three bands nearest 1.2 GHz from `benches/dco_sweep.py` at tt (commit 5639d78, 86 CPU-seconds); its right panel shows each swept point's distance above the line between its band's ends, the fine DAC's bow of 0.18 to 0.20 % near fine code 96. It is drawn by `benches/plot_dco.py`. The lock plot is the phase error of the whole transistor run at tt at commit 5c13978, drawn by `benches/plot_lock.py`: the error first grows to about 215 ps, because the whole deck's DCO runs slower at the preset than the probes, and the loop then pulls it in over about 2 µs. The phase noise plot is the ss model bench's estimate by source (`benches/plot_phase_noise.py`, from the CI run of commit 335488d); it is a model estimate from the schematic's simulated device noise. `make plots` remakes the first two from `make loop` at tt, running the fine-code sweep first.
 
 ## Tools
 
@@ -185,7 +188,7 @@ On a fresh machine two commands do all the set-up; each installs the Python pack
 
 | Command | What it does |
 |---|---|
-| `make loop` | the whole transistor loop from a 200 ps phase error at `CORNER=tt` with `N=24` (both can be given), with its verdict, power and CPU time in `build/loop-CORNER/` (58 to 131 CPU-minutes on the schematic divider; the table above) |
+| `make loop` | the whole transistor loop from a 200 ps phase error at `CORNER=tt` with `N=24` (both can be given), with its verdict, power and CPU time in `build/loop-CORNER/` (62 to 93 CPU-minutes a corner on the final circuits; the table above) |
 | `make test` | the logic's unit benches in Icarus and the Python unit tests of the benches, the model and the scripts (about a minute) |
 
 Other targets:
@@ -194,14 +197,14 @@ Other targets:
 |---|---|
 | `make signoff` | the whole sign-off of `signoff/thiquad.toml`, as CI runs it (most of the 270 CPU-minutes of the CI run in the CI time section) |
 | `make cocotb` | the logic's 208 cocotb cases against the plant model (about 55 CPU-seconds in the logic bench of the CI run of commit ba2937a) |
-| `make model CORNER=tt` | the model bench at one corner, with its phase-step table beside the settling runs of the last `make signoff` (390 CPU-seconds at tt in the model bench of the CI run of commit ba2937a) |
+| `make model CORNER=tt` | the model bench at one corner, then the model run again from the presets, offsets and stop cycle of the last `make signoff`'s settling runs at that corner (`settling_setup.json`), printing the same step table and agreement figures as the loop bench and the runs it read; it fails when there are none (`LOOP_RUNS` names another folder) (about 280 CPU-seconds for the model bench at tt at commit 1133ac0, outside CI; the rerun from the settling runs adds seconds) |
 | `make crossings` | the block benches at the crossings of the specification's ranges (the quad bench alone took 36 CPU-minutes over the ten crossings at commit c191d2a; the whole target was not timed since) |
-| `make plots` | the tuning and lock plots, from the waveforms of `make loop` at tt (seconds) |
+| `make plots` | the tuning and lock plots, from the band table and waveforms of `make loop` at tt, after a sweep of the fine code on the three bands nearest 1.2 GHz (`benches/dco_sweep.py`, 86 CPU-seconds) |
 | `make layout` | draws the divider with `layout/divider.tcl` in Magic (`build/layout/divider.gds`, about a second) |
 | `make extract` | the divider's extracted netlist, `build/extracted/divider.spice`, by `signoff extract` (seconds) |
 | `make layout-plot` | the layout plot, `doc/plots/divider_layout.png` (seconds) |
 | `make divider-lr` | the extracted divider's sensitivity (least differential sine that divides, 0.2 to 3 GHz) at tt and ss, over the phasor model's locking range with the loaded node, from the running divider's large-signal values and from small-signal ones, in `doc/plots/divider_lr.png` and `build/divider-lr/phasor_values.csv` (1062 CPU-seconds, 107 runs, at commit c191d2a; `LR_WORKERS`, 4 by default, sets the simulations at once) |
-| `make flow` | the logic through the stock OpenROAD flow on sky130hd (`benches/flow.py`, `flow/`): worst setup and hold slack over the slow and fast corners with a 5 % derate, routing violations and the flow's power estimate, in `build/flow` (1905 CPU-seconds in the flow bench of the CI run of commit ba2937a, three threads) |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd (`benches/flow.py`, `flow/`): worst setup and hold slack over the slow and fast corners with a 5 % derate, routing violations, and the routed logic's power in LOCK at the typical Liberty from a gate-level simulation of the routed netlist around the plant, in `build/flow` (1472 CPU-seconds at commit 07ec564, outside CI) |
 | `make datasheet` | writes `doc/datasheet.md` from the last sign-off reports (`build/signoff/*/report.json`, or `THIQUAD_REPORT`, `DIVIDER_REPORT` and `DATASHEET_RUN` for another run's) and the long runs recorded in `doc/records/long_runs.toml` (a second) |
 | `make mismatch-sweep` | the quad bench with its trim over `SAMPLES` (100) fixed-seed mismatch samples at ss, the corner nearest the duty limit in ten-sample runs at ss and tt (commit c191d2a): count, mean, sigma, worst and misses of the trimmed quadrature and the I and Q duty, `build/mismatch-sweep/mismatch_sweep.csv` and `doc/plots/mismatch_sweep.png`; fails unless every sample meets the limits; about 290 CPU-seconds a sample at ss, three at a time (about 8 CPU-hours); not run yet at 100 samples |
 | `make clean` | removes `build/` |

@@ -1,0 +1,21 @@
+# The whole loop at ff locks too late for its 150 cycles
+
+`make loop CORNER=ff N=24` at commit 5c13978, the final circuits with the pipelined logic, ended
+with `locked = 0`. The run starts 184 ps late. The error then grew for about 20 cycles, to 458 ps,
+far past the TDC's range of about 190 ps at ff, before the loop turned it. It came inside 2 LSB near
+cycle 45 and stayed within 1.52 LSB (36 ps) over the last 64 cycles, ending at +10 ps. The lock flag
+rose only at cycle 117, so it was high over the last 34 cycles, not the 64 that the verdict needs.
+The tt run at the same commit shows the same start on a smaller scale (the error grew from 167 to
+about 215 ps before it turned), and it locked.
+
+The growth is a frequency error of the preset in the whole deck. The DCO in the whole deck runs
+slower at the preset code than the DCO bench's probes say, and the pipelined loop's gains (alpha
+22/256, beta 15/8192) pull a frequency error in more slowly than the earlier ones. At ff the
+proportional path gives about one fine code for a saturated sample, less than the preset's error,
+so the phase runs on until the integrator catches up. Why the flag rose some 70 cycles after the
+error entered the band was not traced; the logic's view of the error (its own TDC codes) was not
+read from the run.
+
+Not mended. Two fixes are open: a preset read from the whole deck itself (a short run of its DCO at
+the preset code), or a longer whole run. The two-run fallback in CI is not affected, and its ff
+corner locks (row `lock_corners`).
