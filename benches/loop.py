@@ -224,7 +224,7 @@ def settling_run(setup, folder, vdd, offset_lsb, samples, name=None):
     stop = PLACE_AT + 1.5 * T_REF + (samples + 1) * T_REF
     # every run has its own deck, log and waves file, since the runs go side by side in one folder
     deck = loopdeck.settling_deck(setup, vdd, stop, record, placement, waves_path(folder, name).name)
-    spicerun.run(deck, folder, name)
+    log = spicerun.run(deck, folder, name)
     time, waves = spicerun.read_wrdata(waves_path(folder, name), len(record))
     ref_edges = spicerun.crossings(time, waves[0], vdd / 2)
     fb_edges = spicerun.crossings(time, waves[1], vdd / 2)
@@ -234,7 +234,15 @@ def settling_run(setup, folder, vdd, offset_lsb, samples, name=None):
     np.savetxt(Path(folder) / f"{name}.txt", np.column_stack([starts, errors]), header="t_ref_s error_s")
     lock_levels = np.interp(starts + 0.75 * T_REF, time, waves[2]) > vdd / 2
     return {"name": name, "starts": starts, "errors": errors, "lock_levels": lock_levels,
-            "ref_edges": ref_edges, "fb_edges": fb_edges, "target": error}
+            "ref_edges": ref_edges, "fb_edges": fb_edges, "target": error, "pipeline_sample": pipeline_sample(log, name)}
+
+
+def pipeline_sample(log, name):
+    """The error sample that the logic's pipeline holds when the first reference edge arrives."""
+    found = re.findall(r"pipeline sample=(-?\d+)", log)
+    if len(found) != 1:
+        raise RuntimeError(f"{name}: the logic printed {len(found)} pipeline sample lines, one wanted")
+    return int(found[0])
 
 
 def settling_placement(setup, folder, vdd):
@@ -242,9 +250,10 @@ def settling_placement(setup, folder, vdd):
 
     The settling deck steps by up to 0.3 ns around the reference edge, which delays the buffered edge
     by about 30 ps against the reference deck's reading at tt, so the start error would miss 200 ps by
-    as much. One short run of the same deck measures the start and corrects the delay."""
+    as much. One short run of the same deck measures the start and corrects the delay. It also gives
+    the error sample that the logic's pipeline holds at the first edge, from which the model starts."""
     run = settling_run(setup, folder, vdd, 0.0, 1, name="placement")
-    return setup["ref_buffer_delay"] + run["target"] - run["errors"][0]
+    return setup["ref_buffer_delay"] + run["target"] - run["errors"][0], run["pipeline_sample"]
 
 
 def transistor_run(setup, folder, vdd, cycles, error, name):
@@ -324,7 +333,7 @@ def side_by_side(tasks):
 def settling_setup_record(fit, setup, stop, names):
     """What the settling runs started from, for make model to run the model from the same point."""
     keys = ("n", "m", "coarse", "fine", "fraction", "trim", "k", "k_code", "lsb", "zero", "ref_buffer_delay",
-            "settling_ref_delay", "start_error_s", "offsets_lsb", "stop_cycle")
+            "settling_ref_delay", "pipeline_sample", "start_error_s", "offsets_lsb", "stop_cycle")
     return {"corner": fit.corner, **{key: setup[key] for key in keys}, "runs": [f"{name}.txt" for name in names],
             "model_undershoot_cycle": stop - stepmetrics.MARGIN_CYCLES, "fit": dataclasses.asdict(fit)}
 
@@ -376,13 +385,14 @@ def main():
         return
 
     # PLACEMENT AND THE MODEL'S STOP CYCLE
-    setup["settling_ref_delay"] = settling_placement(setup, folder, vdd)
+    setup["settling_ref_delay"], setup["pipeline_sample"] = settling_placement(setup, folder, vdd)
     setup["k_code"] = round(setup["k"] * 256)
     setup["start_error_s"] = START_ERROR
     setup["offsets_lsb"] = list(OFFSETS_LSB)
     stop = stepmetrics.plan_stop(fit, setup)
     setup["stop_cycle"] = stop
     report("settling_ref_delay_ps", setup["settling_ref_delay"] * 1e12)
+    report("pipeline_sample", setup["pipeline_sample"])
     report("model_undershoot_cycle", stop - stepmetrics.MARGIN_CYCLES)
     report("offset_run_stop_cycle", stop)
     report("presets_cpu_s", cpu_seconds() - start_cpu)
@@ -431,6 +441,9 @@ def main():
     # AGREEMENT WITH THE MODEL
     problems = [f"{run['name']}: started {run['errors'][0] * 1e12:.1f} ps against {run['target'] * 1e12:.1f} ps; "
                 "the reference placement is off" for run in runs if abs(run["errors"][0] - run["target"]) > START_TOLERANCE]
+    problems += [f"{run['name']}: the logic's pipeline held the error {run['pipeline_sample']} at the first edge, "
+                 f"the model started from {setup['pipeline_sample']}" for run in runs
+                 if run["pipeline_sample"] != setup["pipeline_sample"]]
     try:
         comparison = stepmetrics.compare_with_model(fit, setup, [run["errors"] for run in runs])
         print("\n".join(stepmetrics.comparison_lines(comparison, OFFSETS_LSB)), flush=True)

@@ -234,11 +234,21 @@ def main():
     print(f"k_error_high_pct = {100 * high:.1f}")
 
     # PHASE STEP AND THE FIT'S UNCERTAINTY
-    spread = fitting.step_sensitivity(fit, JITTER_RATIO)
-    print(f"step_settle_ns = {spread['nominal']['settle_s'] * 1e9:.1f}")
-    print(f"step_overshoot_ps = {spread['nominal']['overshoot_s'] * 1e12:.2f}")
-    print(f"fit_settle_move_pct = {spread['worst_pct']['settle_s']:.2f}")
-    print(f"fit_overshoot_move_pct = {spread['worst_pct']['overshoot_s']:.2f}")
+    # A step that ends outside the band is a figure of its own (row model_step_settles), so the rows
+    # after it, the jitter among them, are still measured on a plant whose step does not settle
+    try:
+        spread = fitting.step_sensitivity(fit, JITTER_RATIO)
+    except stepmetrics.NotSettled as error:
+        spread = {"not_settled": str(error)}
+        print("step_settles = 0")
+        print(f"# the model's phase step at N = {JITTER_RATIO}, or one of the fit's uncertainty cases, does not "
+              f"settle ({error}), so the step's settling, overshoot and moves are not given")
+    else:
+        print("step_settles = 1")
+        print(f"step_settle_ns = {spread['nominal']['settle_s'] * 1e9:.1f}")
+        print(f"step_overshoot_ps = {spread['nominal']['overshoot_s'] * 1e12:.2f}")
+        print(f"fit_settle_move_pct = {spread['worst_pct']['settle_s']:.2f}")
+        print(f"fit_overshoot_move_pct = {spread['worst_pct']['overshoot_s']:.2f}")
     print("# phase step of the model, error in ps from the presets at N = 24")
     print_step_table(fit, prefix="# ")
 

@@ -592,12 +592,17 @@ loop (M4 to M8, M10, M11, M14 and M16).
        stopped at cycle 28.
      - blocks ``model_overshoot``
      - The offset runs stop at the fixed count of M16, and the overshoot is that of the mean of
-       the four aligned traces. What remains at ss is the TDC's memory: its samplers decide the
-       edge between codes 7 and 8 about 3.5 ps earlier when the error falls than when it rises,
+       the four aligned traces. With the pipelined logic the row then missed at ff (30.7 %, CI
+       run of commit 70ff2b7): the settling deck enters TRACK on a boot edge that registers a
+       saturated TDC sample, which the runs' first update acts on and the model's did not. The
+       loop bench now reads that sample from the logic and the model starts from it (failure
+       note on the model's empty pipeline). What remains is the TDC's memory: its samplers
+       decide the edge between codes 7 and 8 earlier when the error falls than when it rises,
        and the TDC bench walks upward only (TDC sampler hysteresis failure note, not mended).
-     - Row ``model_overshoot`` at tt, ss and ff: 14.07 % at ss with the pipelined logic (signoff
-       sim at commit 1133ac0, model 25.27 ps against the runs' 29.41 ps). The failure note gives
-       the walk in both directions at the three corners.
+     - Rows ``model_settling`` and ``model_overshoot`` at tt, ss and ff: ROW_M6.
+       ``tests/test_model_timedomain.py`` checks the model's filter against the logic's first 40
+       codes of the ff settling run. The hysteresis note gives the walk in both directions at
+       the three corners.
    * - M7
      - No circuit fault moved a row of the model: the TDC fault was judged on ``tdc_dnl`` alone,
        and its effect on the jitter was seen outside CI.
@@ -607,8 +612,12 @@ loop (M4 to M8, M10, M11, M14 and M16).
        signoff tells a command bench nothing of which row a fault run wants, so the whole model
        bench runs at the five corners (about 280 CPU-seconds each); no part of it was found that
        no printed figure needs.
-     - The faults check of ``signoff run``. A patched copy read 18.24 ps at tt against the 15 ps
-       limit (9.58 ps without the patch), and with an ideal TDC in the same loop 6.9 ps.
+     - The faults check of ``signoff run``: ROW_M7. A patched copy read 18.24 ps at tt against
+       the 15 ps limit (9.58 ps without the patch), and with an ideal TDC in the same loop 6.9 ps.
+       In the CI run of commit 70ff2b7 the fault was not caught, because the patched model bench
+       stopped on its own unsettled phase step at three corners before the jitter; the bench now
+       prints ``step_settles`` for the project's row ``model_step_settles`` and goes on (16.50 ps
+       at ss on the patched copy; failure note on the unsettled step).
    * - M8
      - The loop bench ran its presets, four settling runs and the ten transistor cycles one after
        another, 1630 to 1860 CPU-seconds a corner, and its last corner set CI's end while seven
@@ -618,8 +627,9 @@ loop (M4 to M8, M10, M11, M14 and M16).
        cycles run side by side, one ngspice process each with its own files; each run's CPU time
        is printed, and a failed run fails the bench after all have ended.
      - ``tests/test_loop.py`` side-by-side cases. At ss the bench took 584 s of wall time for
-       1207 CPU-seconds (signoff sim at commit 1133ac0). CI's own wall time and CPU are in the
-       README, and the 30-minute aim stays on the pending list while it is missed.
+       1207 CPU-seconds alone (signoff sim at commit 1133ac0). ROW_M8. CI's own wall time and
+       CPU are in the README, and the 30-minute aim and the two-core limit stay on the pending
+       list (``ci_time``) while they are missed.
    * - M10
      - The lock plot and the tt and ff ``make loop`` records were of commit 10c7966, with presets
        from the band ends, and no whole loop had run at tt or ff on the extracted divider.
@@ -636,8 +646,7 @@ loop (M4 to M8, M10, M11, M14 and M16).
        beside the settling runs; ``make model`` runs the model from that file, prints the same
        table and figures as the loop bench with the runs it read, and stops with an error,
        before any simulation, when the file or a run is missing.
-     - ``tests/test_loop.py`` read and failure cases; ``make model CORNER=ff`` after the CI run
-       (README, the closed loop).
+     - ``tests/test_loop.py`` read and failure cases. ROW_M11
    * - M14
      - Latency raises bandwidth as well as peaking: with α = 28/256 and β = 13/4096, 1.5 cycles
        give 1.39 MHz at nominal K and 2.71 MHz with K read 40 % low.

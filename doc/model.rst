@@ -193,13 +193,20 @@ A run that ends outside the band or stops before the window's end, sample times 
 a value that is not finite, runs that start on both sides of zero, or fewer than two samples
 raises, and so does an overshoot of zero on the transistor side, against which no relative error
 can be taken. ``stepmetrics.compare_with_model`` runs the model from the settling runs' presets,
-start error and offsets on the loop bench's fit and returns ``settle_error_pct`` and
+start error, offsets and first sample on the loop bench's fit and returns ``settle_error_pct`` and
 ``overshoot_error_pct`` (|model − transistor| / transistor), with the table that
 ``comparison_lines`` prints (each run and the two mean traces, model beside transistors, up to the
 stop cycle).
 
+The settling deck enters TRACK with the presets on a boot edge one edge before the reference's
+first, and the TDC code registered on that edge (+7 in every run so far) is the first sample the
+logic's first update acts on, through the proportional path at once and the integrator two
+updates later. The logic prints it as ``pipeline sample``, and the model's filter starts from it
+(``LoopFilter(load_sample=...)``: the edge that loads the presets is then its first update). The
+model bench's own step loads the presets on the edge of its first sample, with an empty pipeline.
+
 The loop bench writes ``settling_setup.json`` beside its ``settling_*.txt`` runs: the presets, K,
-the start error, the offsets, the stop cycle and the fit. ``make model CORNER=ff`` runs the model
+the start error, the offsets, the first sample (``pipeline_sample``), the stop cycle and the fit. ``make model CORNER=ff`` runs the model
 bench at that corner and then ``benches/model_bench.py --step FOLDER --transistor FILE ...`` on
 the loop folder of the last ``make signoff`` (``LOOP_RUNS`` names another), which prints the runs
 it read, the same table and the same figures as the loop bench, and a line that compares the

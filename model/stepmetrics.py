@@ -7,6 +7,10 @@ MARGIN_CYCLES = 20    # offset runs go on this long past the model's undershoot
 MODEL_CYCLES = 200
 
 
+class NotSettled(ValueError):
+    """A phase-step run that ends outside the settling band."""
+
+
 def _sequence(errors, times=None, period=T_REF):
     errors = np.asarray(errors, float)
     if errors.ndim != 1 or errors.size < 2:
@@ -48,7 +52,7 @@ def settling_time(errors, times=None, period=T_REF, step=STEP_S, share=BAND_SHAR
         return 0.0
     last = outside[-1]
     if last == errors.size - 1:
-        raise ValueError("the run ends outside the settling band")
+        raise NotSettled("the run ends outside the settling band")
     level = np.sign(errors[last]) * band
     e0, e1 = errors[last], errors[last + 1]
     t0, t1 = times[last], times[last + 1]
@@ -170,7 +174,12 @@ def model_runs(fit, setup, cycles=MODEL_CYCLES):
                                        fraction=int(setup.get("fraction", 0)))
     offsets = tuple(float(offset) for offset in setup["offsets_lsb"])
     start = float(setup.get("start_error_s", STEP_S))
-    return [run.errors_s for run in timedomain.phase_step(fit, point, cycles, offsets, start)]
+    if "pipeline_sample" not in setup:
+        raise ValueError("the settling runs' setup has no pipeline_sample (the sample that the logic's pipeline "
+                         "held at their first edge); run the loop bench again")
+    # the runs' deck loads the presets on a boot edge, one edge before the step's first sample
+    load_sample = int(setup["pipeline_sample"])
+    return [run.errors_s for run in timedomain.phase_step(fit, point, cycles, offsets, start, load_sample)]
 
 
 def plan_stop(fit, setup):

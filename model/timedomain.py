@@ -103,9 +103,14 @@ class LoopFilter:
     less half a cycle; the pipeline holds zero errors at the start. With real=True the arithmetic
     is in floating point, for unquantised TDC samples, and with modulate=False the code is the
     filter's output unquantised.
+
+    load_sample, when given, is the sample registered on the edge that loads the presets, one edge
+    before the first sample of the run: that edge is then the filter's first update, it drives the
+    preset code, and the sample goes down the pipeline as the run's samples do. The loop bench's
+    deck enters TRACK so, on a boot edge before the reference's first edge.
     """
 
-    def __init__(self, point, real=False, modulate=True):
+    def __init__(self, point, real=False, modulate=True, load_sample=None):
         if not modulate and not real:
             raise ValueError("an unquantised code needs real arithmetic")
         self.point = point
@@ -115,6 +120,8 @@ class LoopFilter:
         self.samples = []
         self.integ = (point.fine << 16) + (point.fraction << 13)
         self.residue = 0.0 if real else 0
+        if load_sample is not None:
+            self.update(load_sample)
 
     def update(self, sample):
         point = self.point
@@ -171,7 +178,8 @@ def tdc_error(count, difference):
     return 7 if count == 16 else count - 8
 
 
-def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=False, modulator_ideal=False):
+def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=False, modulator_ideal=False,
+        load_sample=None):
     """The loop from start_at_track, one sample a reference cycle, as the RTL computes it.
 
     The DCO phase is tracked at the code updates, half a cycle after each reference edge. Between
@@ -179,7 +187,8 @@ def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=Fals
     The codes come from LoopFilter. oscillator_noise holds the DCO's fractional frequency
     deviation over each half reference cycle (two values a cycle). tdc_ideal replaces the TDC by
     an unquantised, unsaturated one, and modulator_ideal applies the filter's output without
-    quantising it to a fine code.
+    quantising it to a fine code. load_sample is the sample of the edge that loads the presets
+    (LoopFilter); without it the first reference edge loads them.
     """
     if cycles < 1:
         raise ValueError("the run needs one cycle or more")
@@ -191,7 +200,8 @@ def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=Fals
     lsb = fit.tdc_lsb_s
     half = 0.5 * T_REF
     n = point.n
-    loop_filter = LoopFilter(point, real=tdc_ideal or modulator_ideal, modulate=not modulator_ideal)
+    loop_filter = LoopFilter(point, real=tdc_ideal or modulator_ideal, modulate=not modulator_ideal,
+                             load_sample=load_sample)
 
     def frequency(code):
         return point.f_preset_hz + (code - point.fine) * point.step_hz
@@ -232,6 +242,6 @@ def run(fit, point, cycles, start_error_s, oscillator_noise=None, tdc_ideal=Fals
     return Trace(np.array(times), np.array(errors), np.array(counts), np.array(codes, float))
 
 
-def phase_step(fit, point, cycles=200, offsets=STEP_OFFSETS, start_s=STEP_START_S):
+def phase_step(fit, point, cycles=200, offsets=STEP_OFFSETS, start_s=STEP_START_S, load_sample=None):
     """The agreement runs: one from each start error of start_s plus an offset in TDC LSBs."""
-    return [run(fit, point, cycles, start_s + offset * fit.tdc_lsb_s) for offset in offsets]
+    return [run(fit, point, cycles, start_s + offset * fit.tdc_lsb_s, load_sample=load_sample) for offset in offsets]

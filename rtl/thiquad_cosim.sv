@@ -139,8 +139,13 @@ module thiquad_cosim (
   integer cycle = -1;
   time    edge_time = 0;
 
+  // The first update after the boot acts on the sample that the pipeline
+  // registered on the edge that entered TRACK, when the TDC had had no start
+  // edge yet. Its error is printed once, read before that first edge updates
+  // anything, so that the model's runs can start from the same pipeline.
   always @(posedge clk)
     if (!boot) begin
+      if (cycle < 0) $display("pipeline sample=%0d", dut.loop_error);
       cycle     = cycle + 1;
       edge_time = $time;
     end

@@ -285,7 +285,8 @@ def write_settling_folder(folder, runs, names=None):
     fit = params.nominal(n=24, lsb_s=30e-12, fine_step=5e-4)
     point = timedomain.operating_point(fit, 24)
     setup = {"n": 24, "coarse": point.coarse, "fine": 127, "fraction": 3, "k": point.k_true,
-             "k_code": round(point.k_true * 256), "offsets_lsb": [0.0, 0.25, 0.5, 0.75], "start_error_s": 200e-12}
+             "k_code": round(point.k_true * 256), "offsets_lsb": [0.0, 0.25, 0.5, 0.75], "start_error_s": 200e-12,
+             "pipeline_sample": 7}
     setup["stop_cycle"] = stepmetrics.plan_stop(fit, setup)
     names = names or [f"settling_{offset:.2f}.txt" for offset in setup["offsets_lsb"]]
     record = {"corner": "nominal", **setup, "runs": names, "fit": dataclasses.asdict(fit)}
@@ -332,3 +333,13 @@ def test_make_model_fails_without_runs_or_with_garbled_ones(tmp_path):
     (tmp_path / "settling_setup.json").write_text('{"runs": []')
     with pytest.raises(ValueError):
         model_bench.read_transistor_runs(paths)
+
+
+def test_pipeline_sample_is_read_once_from_the_logics_log():
+    log = "boot done t_ps=74452\r\npipeline sample=7\ncycle=0 t_ps=84564 count=16 e=7 fine=175\n"
+    assert loop.pipeline_sample(log, "placement") == 7
+    assert loop.pipeline_sample("pipeline sample=-8\n", "run") == -8
+    with pytest.raises(RuntimeError, match="0 pipeline sample lines"):
+        loop.pipeline_sample("boot done t_ps=1\ncycle=0 e=7\n", "run")
+    with pytest.raises(RuntimeError, match="2 pipeline sample lines"):
+        loop.pipeline_sample("pipeline sample=7\npipeline sample=7\n", "run")

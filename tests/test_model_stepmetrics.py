@@ -51,10 +51,12 @@ def test_overshoot_is_the_largest_excursion_past_zero():
 
 
 def test_unsettled_or_garbled_runs_raise():
-    with pytest.raises(ValueError):
+    with pytest.raises(stepmetrics.NotSettled):
         stepmetrics.settling_time(np.array([200, 150, 100, 70], float) * PS)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError) as garbled:
         stepmetrics.settling_time(np.array([200, np.nan, 0, 0], float) * PS)
+    # only a run that ends outside the band is the model bench's unsettled step; a garbled one is an error
+    assert not isinstance(garbled.value, stepmetrics.NotSettled)
     with pytest.raises(ValueError):
         stepmetrics.overshoot(np.array([200e-12]))
     with pytest.raises(ValueError):
@@ -184,9 +186,19 @@ def nominal_setup():
     fit = params.nominal(n=24, lsb_s=30e-12, fine_step=5e-4)
     point = timedomain.operating_point(fit, 24)
     setup = {"n": 24, "coarse": point.coarse, "fine": 127, "k": point.k_true, "fraction": 3,
-             "offsets_lsb": [0.0, 0.25, 0.5, 0.75], "start_error_s": 200e-12}
+             "offsets_lsb": [0.0, 0.25, 0.5, 0.75], "start_error_s": 200e-12, "pipeline_sample": 7}
     setup["stop_cycle"] = stepmetrics.plan_stop(fit, setup)
     return fit, setup
+
+
+def test_model_runs_start_from_the_runs_pipeline():
+    fit, setup = nominal_setup()
+    loaded = stepmetrics.model_runs(fit, setup)
+    empty = stepmetrics.model_runs(fit, dict(setup, pipeline_sample=0))
+    # a saturated sample already in the pipeline turns the error sooner
+    assert max(loaded[0][:5]) < max(empty[0][:5])
+    with pytest.raises(ValueError, match="pipeline_sample"):
+        stepmetrics.model_runs(fit, {key: value for key, value in setup.items() if key != "pipeline_sample"})
 
 
 def test_compare_with_model_agrees_with_itself():

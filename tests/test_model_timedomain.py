@@ -146,6 +146,19 @@ def test_filter_codes_are_the_run_codes():
     assert timedomain.filter_codes(point, trace.counts - 8) == list(trace.fine)
 
 
+def test_filter_from_a_loaded_pipeline_gives_the_logics_codes_in_the_loop_bench():
+    # the logic's own codes in a settling run at ff, whose deck loads the presets on a boot edge
+    rows = np.loadtxt(Path(__file__).resolve().parent / "cases" / "loop_ff_first_codes.txt", dtype=int)
+    errors, codes = list(rows[:, 1]), list(rows[:, 2])
+    fit, _ = plant()
+    point = timedomain.operating_point(fit, 24)
+    point.fine, point.fraction, point.kp, point.ki = 174, 6, 9423, 200
+    loaded = timedomain.LoopFilter(point, load_sample=7)
+    assert [loaded.update(int(error)) for error in errors] == codes
+    # the filter loaded on the first sample's own edge is one update behind them
+    assert timedomain.filter_codes(point, errors) != codes
+
+
 def test_unquantised_code_needs_real_arithmetic():
     _, point = plant()
     with pytest.raises(ValueError):

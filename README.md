@@ -16,7 +16,7 @@ Leaf cells are xschem schematics in `cells/`; the feedback divider and the analo
 
 ## Results
 
-The figures below come from the CI run of commit ba2937a (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`). The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell. That run ended `SIGNOFF PASS` for the divider and `SIGNOFF FAIL` for `signoff/thiquad.toml`: `model_overshoot` was met at ss, so its pending row failed as one under which nothing fails, and the row was then taken off the pending list; every other row that failed was on it.
+The figures below come from the CI run of commit FINAL_COMMIT (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`). The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; the logic's rows come from its RTL and from the stock OpenROAD flow; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell. FINAL_VERDICT
 
 | Row | Limit | Worst figure | Bench | Verdict |
 |---|---|---|---|---|
@@ -45,25 +45,27 @@ The figures below come from the CI run of commit ba2937a (`bash .ci/run` on a cl
 | `skew_range` | at least 55 ps | 62.08 ps (ff) | `quad` | met |
 | `trim_ends_divide` (the project's own) | 1 | 1 at every corner: every output period is two input periods while the code steps from 128 to 0, to 255 and back | `quad` | met |
 | `outbuf_delays` | at most 15 ps | 10.75 ps (sf) | `quad` | met |
-| `loop_bandwidth` | 0.7 to 2.0 MHz | 1.194 MHz (tt) to 1.227 MHz, worst of N = 16, 20, 24 | `model` | met (model) |
-| `loop_peaking` | at most 2 dB | 1.484 dB (tt) | `model` | met (model) |
-| `jitter` | at most 15 ps rms | 10.77 ps (ss), an estimate | `model` | met (model) |
-| `jitter_stretch` | at most 12 ps (stretch) | 10.77 ps (ss) | `model` | met (model) |
-| `cold_start` | at most 40 µs | 23.02 µs (ss) | `model` | met (model, the RTL itself around the fitted plant) |
+| `loop_bandwidth` | 0.7 to 2.0 MHz | 0.944 MHz (sf) to 0.991 MHz, worst of N = 16, 20, 24 | `model` | met (model) |
+| `loop_peaking` | at most 2 dB | 1.566 dB (sf) | `model` | met (model) |
+| `jitter` | at most 15 ps rms | 10.91 ps (ss), an estimate | `model` | met (model) |
+| `jitter_stretch` | at most 12 ps (stretch) | 10.91 ps (ss) | `model` | met (model) |
+| `cold_start` | at most 40 µs | 22.46 µs (ss) | `model` | met (model, the RTL itself around the fitted plant) |
+| `model_step_settles` (the project's own) | 1 | ROW_STEP_SETTLES | `model` | ROW_STEP_SETTLES_VERDICT |
 | `lock_typical` | 1 at tt | 1 | `loop` | met |
 | `lock_corners` | 1 at tt, ss, ff | 1 at each | `loop` | met |
-| `model_settling` | at most 20 %, tt, ss, ff | 2.98 % (ss) | `loop` | met |
-| `model_overshoot` | at most 20 %, tt, ss, ff | 12.56 % (ss); 7.82 % tt, 1.81 % ff | `loop` | met |
-| `power` | at most 20 mW at tt, N = 24 | 11.42 mW, the analog top on transistors; the logic is not in it | `loop` | met |
+| `model_settling` | at most 20 %, tt, ss, ff | ROW_SETTLING | `loop` | ROW_SETTLING_VERDICT |
+| `model_overshoot` | at most 20 %, tt, ss, ff | ROW_OVERSHOOT | `loop` | ROW_OVERSHOOT_VERDICT |
+| `power` | at most 20 mW at tt, N = 24 | 11.42 mW, the analog top on transistors; with the logic's 1.10 mW, 12.51 mW for the IP | `loop` | met |
 | `logic_bench` | 0 cases | 0 failures | `logic` | met |
 | `logic_reset` | 0 outputs | 0 | `logic` | met |
-| `flow_setup` | at least 0 ns, slow and fast, 5 % derate | −28.44 ns (slow), −4.14 ns (fast) | `flow` | **not met** |
-| `flow_hold` | at least 0 ns, slow and fast, 5 % derate | +0.145 ns (fast) | `flow` | met |
+| `flow_setup` | at least 0 ns, slow and fast, 5 % derate | +0.902 ns (slow), +4.618 ns (fast) | `flow` | met |
+| `flow_hold` | at least 0 ns, slow and fast, 5 % derate | +0.160 ns (fast) | `flow` | met |
 | `flow_routed` | 0 violations | 0 | `flow` | met |
+| `logic_power` (the project's own) | at most 2.5 mW at tt | 1.099 mW, routed, typical Liberty, the activity of its own gate-level simulation in LOCK | `flow` | met |
 
-Against the CI run of commit e6e881f, with the 7-bit adjuster and the single-ended buffer, the duty moved from 52.38 % (sf) to 49.31 %, the step from 1.622 ps (ss) to 0.635 ps and the buffer's delay difference from 48.61 ps (ss) to 10.75 ps, and the untrimmed error from 2.57° to 5.78° down to 1.00° to 1.44°; every code now divides. The differential buffer takes 5.78 to 6.97 mW of its own supply over the five corners (6.32 mW at tt), and the power row rose from 11.04 to 11.42 mW. The loop's ss overshoot agreement, 25.3 % in the run of 8259fad, is 12.56 % here (the model undershoots to 24.4 ps, the runs to 27.9 ps), with the ss presets at coarse 9, fine 81; why it moved was not traced. The crossing runs of the quad bench, with the six duty crossings, and its ten-sample runs are in the quad crossings note.
+ROW_NOTES
 
-What stands open, with its reason, is in `signoff/pending`: the logic's setup slack in the OpenROAD flow (at the slow corner the path from the TDC code through the detector, the PI filter and the sigma-delta to the fine code takes about 36 ns, in a window of about 7 ns after the TDC result), the logic's power, which the `power` row does not hold, the long mismatch sweep, the overshoot agreement at ss (above), the fine step and the DAC's bow, CI's time, and the output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives (21.1 ps, where `outbuf_delays`, judged at the five corners, allows 15 ps), which is the one figure over a limit that the quad bench's crossings give.
+What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, the fine step and the DAC's bow, CI's time, the output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives (21.1 ps, where `outbuf_delays`, judged at the five corners, allows 15 ps), which is the one figure over a limit that the quad bench's crossings give, and the whole transistor loop at ff, which did not lock within its 150 cycles (the whole transistor loop, below).
 
 ## The drawn divider
 
@@ -132,7 +134,7 @@ The running divider's device currents imply 34.8 fF (tt) and 34.1 fF (ss) on the
 Under sign-off the `loop` bench (`benches/loop.py`) runs the specification's two-run fallback at tt, ss and ff, N = 24:
 
 1. **Presets.** The corner's settled DCO band table and TDC thresholds are measured afresh with the `dco` and `tdc` benches' own functions. The band that holds 1.2 GHz is taken as the line through the DCO bench's three probes there, because the fine DAC bows 0.15 to 0.24 % above the line between the band's ends (design failure notes). The preset fine code is an eighth of a code below 1.2 GHz, with its fraction loaded into the integrator, and K comes from that line's step and the TDC LSB. No pre-run corrects them.
-2. **Settling run.** The DCO, the divider and the feedback divider's first cells are event-driven bench models fitted to that table (`benches/models/bench_models.spice`); the reference buffer, the TDC and the feedback divider's last cell are transistors, and the RTL runs through d_cosim. Four runs start 200 ps late plus 0, ¼, ½ and ¾ LSB. The first runs 112 reference cycles and gives the lock verdict (lock flag high and every continuous phase error within ±3 LSB over the last 64 cycles). Before the runs start, the model is run from the same presets and offsets, and each offset run stops at the model's undershoot cycle (the minimum of its mean trace after the first zero crossing) plus 20 cycles. Settling time is averaged over the four runs, and overshoot is taken from the mean of the four aligned error traces, in the model and in the runs alike and over the same cycles; these give the two agreement figures. The presets, offsets and stop cycle go to `settling_setup.json` beside the runs' traces, from which `make model` runs the model again.
+2. **Settling run.** The DCO, the divider and the feedback divider's first cells are event-driven bench models fitted to that table (`benches/models/bench_models.spice`); the reference buffer, the TDC and the feedback divider's last cell are transistors, and the RTL runs through d_cosim. Four runs start 200 ps late plus 0, ¼, ½ and ¾ LSB. The first runs 112 reference cycles and gives the lock verdict (lock flag high and every continuous phase error within ±3 LSB over the last 64 cycles). The deck boots the logic on its own clock and enters TRACK with the presets on a boot edge before the reference's first edge, and the TDC code registered on that edge is the first sample that the loop acts on (+7, the positive end of the error, in every run so far; the reference has given no start edge by then); the logic prints it, and the model starts from it. Before the runs start, the model is run from the same presets, offsets and first sample, and each offset run stops at the model's undershoot cycle (the minimum of its mean trace after the first zero crossing) plus 20 cycles. Settling time is averaged over the four runs, and overshoot is taken from the mean of the four aligned error traces, in the model and in the runs alike and over the same cycles; these give the two agreement figures. The presets, offsets, first sample and stop cycle go to `settling_setup.json` beside the runs' traces, from which `make model` runs the model again.
 3. **Ten cycles on transistors.** The whole deck (analog top with both spine loads, the RTL through d_cosim with bridge delays into kit inverters, the reference through 50 Ω with 1 ns edges and 2 pF of pad, trap at 50 steps a DCO cycle) starts from its operating point with en high, the bias settled and the presets loaded, with the reference placed so that the feedback edge comes 4 LSB late. Every feedback period must be N DCO periods, the fine code must move the way that cancels the error, and the supply power is read over the ten cycles.
 
 After the presets and one short run that places the reference edge, the four settling runs and the ten transistor cycles run side by side, one ngspice process each with its own files, so the bench's wall time is the presets plus its longest run; each run's CPU time is printed, and any run that fails fails the bench. `loop.locked` is 1 only when the settling run locks and the ten-cycle run counts and corrects rightly. In the CI run of commit ba2937a, with the divider's extracted layout in the ten-cycle deck, the 8-bit adjuster, the differential output buffer and every other block's schematic:
@@ -197,7 +199,7 @@ Other targets:
 |---|---|
 | `make signoff` | the whole sign-off of `signoff/thiquad.toml`, as CI runs it (most of the 270 CPU-minutes of the CI run in the CI time section) |
 | `make cocotb` | the logic's 208 cocotb cases against the plant model (about 55 CPU-seconds in the logic bench of the CI run of commit ba2937a) |
-| `make model CORNER=tt` | the model bench at one corner, then the model run again from the presets, offsets and stop cycle of the last `make signoff`'s settling runs at that corner (`settling_setup.json`), printing the same step table and agreement figures as the loop bench and the runs it read; it fails when there are none (`LOOP_RUNS` names another folder) (about 280 CPU-seconds for the model bench at tt at commit 1133ac0, outside CI; the rerun from the settling runs adds seconds) |
+| `make model CORNER=tt` | the model bench at one corner, then the model run again from the presets, offsets, first sample and stop cycle of the last `make signoff`'s settling runs at that corner (`settling_setup.json`), printing the same step table and agreement figures as the loop bench and the runs it read; it fails when there are none (`LOOP_RUNS` names another folder) (467 CPU-seconds and 7.8 minutes at ff in the clean clone of the CI run of commit 70ff2b7, the rerun from the settling runs a few of them) |
 | `make crossings` | the block benches at the crossings of the specification's ranges (the quad bench alone took 36 CPU-minutes over the ten crossings at commit c191d2a; the whole target was not timed since) |
 | `make plots` | the tuning and lock plots, from the band table and waveforms of `make loop` at tt, after a sweep of the fine code on the three bands nearest 1.2 GHz (`benches/dco_sweep.py`, 86 CPU-seconds) |
 | `make layout` | draws the divider with `layout/divider.tcl` in Magic (`build/layout/divider.gds`, about a second) |
