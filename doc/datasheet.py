@@ -802,7 +802,7 @@ PLOTS = [
      "other blocks schematic), drawn by `benches/plot_lock.py`; the whole deck's DCO runs slower at the preset "
      "than the DCO bench's probes, so the error first grows to about 215 ps before the loop pulls it in."),
     ("phase_noise_ss.png", "Phase noise by source at ss",
-     "The model bench's estimate by source at ss from the CI run of commit 335488d, a model estimate from the "
+     "The model bench's estimate by source at ss from the CI run of commit 6c04a51, a model estimate from the "
      "schematic's simulated device noise, drawn by `benches/plot_phase_noise.py`."),
     ("divider_lr.png", "Divider sensitivity",
      "`make divider-lr` at commit c191d2a on the extracted layout at tt and ss, over the phasor model's locking "

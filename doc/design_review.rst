@@ -599,7 +599,8 @@ loop (M4 to M8, M10, M11, M14 and M16).
        note on the model's empty pipeline). What remains is the TDC's memory: its samplers
        decide the edge between codes 7 and 8 earlier when the error falls than when it rises,
        and the TDC bench walks upward only (TDC sampler hysteresis failure note, not mended).
-     - Rows ``model_settling`` and ``model_overshoot`` at tt, ss and ff: ROW_M6.
+     - Rows ``model_settling`` and ``model_overshoot`` at tt, ss and ff: met in the CI run of commit 6c04a51:
+       settling 1.83 %, 0.95 % and 0.91 %, overshoot 11.69 %, 14.61 % and 11.72 % (tt, ss, ff).
        ``tests/test_model_timedomain.py`` checks the model's filter against the logic's first 40
        codes of the ff settling run. The hysteresis note gives the walk in both directions at
        the three corners.
@@ -610,9 +611,10 @@ loop (M4 to M8, M10, M11, M14 and M16).
      - The fault ``tdc_stage_default_width_jitter`` plants the same TDC stage slip and is judged
        on ``spec:jitter``: the stage's 91 ps zero bin lets the DCO noise wander unseen by the loop.
        signoff tells a command bench nothing of which row a fault run wants, so the whole model
-       bench runs at the five corners (about 280 CPU-seconds each); no part of it was found that
-       no printed figure needs.
-     - The faults check of ``signoff run``: ROW_M7. A patched copy read 18.24 ps at tt against
+       bench runs at the five corners (360 to 425 CPU-seconds each in the CI run of commit
+       6c04a51); no part of it was found that no printed figure needs.
+     - The faults check of ``signoff run``: caught in the CI run of commit 6c04a51, 16.50 to
+       20.72 ps over the five corners (20.72 ps at sf). A patched copy read 18.24 ps at tt against
        the 15 ps limit (9.58 ps without the patch), and with an ideal TDC in the same loop 6.9 ps.
        In the CI run of commit 70ff2b7 the fault was not caught, because the patched model bench
        stopped on its own unsettled phase step at three corners before the jitter; the bench now
@@ -627,7 +629,8 @@ loop (M4 to M8, M10, M11, M14 and M16).
        cycles run side by side, one ngspice process each with its own files; each run's CPU time
        is printed, and a failed run fails the bench after all have ended.
      - ``tests/test_loop.py`` side-by-side cases. At ss the bench took 584 s of wall time for
-       1207 CPU-seconds alone (signoff sim at commit 1133ac0). ROW_M8. CI's own wall time and
+       1207 CPU-seconds alone (signoff sim at commit 1133ac0). In the CI run of commit 6c04a51 the bench took 1316 to
+       1535 s of wall time a corner beside the other benches, for 1895 to 2273 CPU-seconds. CI's own wall time and
        CPU are in the README, and the 30-minute aim and the two-core limit stay on the pending
        list (``ci_time``) while they are missed.
    * - M10
@@ -646,7 +649,10 @@ loop (M4 to M8, M10, M11, M14 and M16).
        beside the settling runs; ``make model`` runs the model from that file, prints the same
        table and figures as the loop bench with the runs it read, and stops with an error,
        before any simulation, when the file or a run is missing.
-     - ``tests/test_loop.py`` read and failure cases. ROW_M11
+     - ``tests/test_loop.py`` read and failure cases. In the clean clone of the CI run of commit
+       6c04a51, run with an empty HOME, ``make model CORNER=ff`` named the four ff settling runs
+       and ``settling_setup.json`` it read and printed settle error 0.9087 % and overshoot error
+       11.7206 %, the loop bench's own figures at ff in that run (368 CPU-seconds, 6.1 minutes).
    * - M14
      - Latency raises bandwidth as well as peaking: with α = 28/256 and β = 13/4096, 1.5 cycles
        give 1.39 MHz at nominal K and 2.71 MHz with K read 40 % low.

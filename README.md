@@ -16,7 +16,7 @@ Leaf cells are xschem schematics in `cells/`; the feedback divider and the analo
 
 ## Results
 
-The figures below come from the CI run of commit FINAL_COMMIT (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`). The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; the logic's rows come from its RTL and from the stock OpenROAD flow; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell. FINAL_VERDICT
+The figures below come from the CI run of commit 6c04a51 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`). The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; the logic's rows come from its RTL and from the stock OpenROAD flow; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell. Both configurations ended `SIGNOFF PASS`: every row below met, and every planted fault caught (four in the thiquad configuration, one in the divider's). The project's own open items, which signoff does not judge, are listed after the table.
 
 | Row | Limit | Worst figure | Bench | Verdict |
 |---|---|---|---|---|
@@ -50,11 +50,11 @@ The figures below come from the CI run of commit FINAL_COMMIT (`bash .ci/run` on
 | `jitter` | at most 15 ps rms | 10.91 ps (ss), an estimate | `model` | met (model) |
 | `jitter_stretch` | at most 12 ps (stretch) | 10.91 ps (ss) | `model` | met (model) |
 | `cold_start` | at most 40 µs | 22.46 µs (ss) | `model` | met (model, the RTL itself around the fitted plant) |
-| `model_step_settles` (the project's own) | 1 | ROW_STEP_SETTLES | `model` | ROW_STEP_SETTLES_VERDICT |
+| `model_step_settles` (the project's own) | 1 | 1 at every corner: the model's phase step settles inside its band | `model` | met (model) |
 | `lock_typical` | 1 at tt | 1 | `loop` | met |
 | `lock_corners` | 1 at tt, ss, ff | 1 at each | `loop` | met |
-| `model_settling` | at most 20 %, tt, ss, ff | ROW_SETTLING | `loop` | ROW_SETTLING_VERDICT |
-| `model_overshoot` | at most 20 %, tt, ss, ff | ROW_OVERSHOOT | `loop` | ROW_OVERSHOOT_VERDICT |
+| `model_settling` | at most 20 %, tt, ss, ff | 1.83 % (tt); 0.95 % at ss, 0.91 % at ff | `loop` | met (bench-model loop against the model) |
+| `model_overshoot` | at most 20 %, tt, ss, ff | 14.61 % (ss); 11.69 % at tt, 11.72 % at ff | `loop` | met (bench-model loop against the model) |
 | `power` | at most 20 mW at tt, N = 24 | 11.42 mW, the analog top on transistors; with the logic's 1.10 mW, 12.51 mW for the IP | `loop` | met |
 | `logic_bench` | 0 cases | 0 failures | `logic` | met |
 | `logic_reset` | 0 outputs | 0 | `logic` | met |
@@ -63,7 +63,7 @@ The figures below come from the CI run of commit FINAL_COMMIT (`bash .ci/run` on
 | `flow_routed` | 0 violations | 0 | `flow` | met |
 | `logic_power` (the project's own) | at most 2.5 mW at tt | 1.099 mW, routed, typical Liberty, the activity of its own gate-level simulation in LOCK | `flow` | met |
 
-ROW_NOTES
+The stretch rows are printed and gate nothing: `quad_trimmed_stretch` and `jitter_stretch` are met at every corner, and `quad_untrimmed` reads 1.00° to 1.44° over the corners. The thiquad configuration's four faults (three patches in `tests/faults`) were each caught by a row: a saturated sample given the wrong sign in the logic by `logic_bench` (1 case); one TDC stage left at the symbol's default width by `tdc_dnl` (1.623 LSB at ff) and, as a second fault from the same patch, by `jitter` in the model (20.72 ps at sf, 16.50 to 20.72 ps over the five corners); and the Q latch's load coupling capacitor driven from its own tail's clock by `divider_full_swing` (0 at three corners). The divider's configuration caught its layout fault, a cross-coupled pMOS gate strapped to the wrong track, by LVS.
 
 What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, the fine step and the DAC's bow, CI's time, the output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives (21.1 ps, where `outbuf_delays`, judged at the five corners, allows 15 ps), which is the one figure over a limit that the quad bench's crossings give, and the whole transistor loop at ff, which did not lock within its 150 cycles (the whole transistor loop, below).
 
@@ -137,20 +137,22 @@ Under sign-off the `loop` bench (`benches/loop.py`) runs the specification's two
 2. **Settling run.** The DCO, the divider and the feedback divider's first cells are event-driven bench models fitted to that table (`benches/models/bench_models.spice`); the reference buffer, the TDC and the feedback divider's last cell are transistors, and the RTL runs through d_cosim. Four runs start 200 ps late plus 0, ¼, ½ and ¾ LSB. The first runs 112 reference cycles and gives the lock verdict (lock flag high and every continuous phase error within ±3 LSB over the last 64 cycles). The deck boots the logic on its own clock and enters TRACK with the presets on a boot edge before the reference's first edge, and the TDC code registered on that edge is the first sample that the loop acts on (+7, the positive end of the error, in every run so far; the reference has given no start edge by then); the logic prints it, and the model starts from it. Before the runs start, the model is run from the same presets, offsets and first sample, and each offset run stops at the model's undershoot cycle (the minimum of its mean trace after the first zero crossing) plus 20 cycles. Settling time is averaged over the four runs, and overshoot is taken from the mean of the four aligned error traces, in the model and in the runs alike and over the same cycles; these give the two agreement figures. The presets, offsets, first sample and stop cycle go to `settling_setup.json` beside the runs' traces, from which `make model` runs the model again.
 3. **Ten cycles on transistors.** The whole deck (analog top with both spine loads, the RTL through d_cosim with bridge delays into kit inverters, the reference through 50 Ω with 1 ns edges and 2 pF of pad, trap at 50 steps a DCO cycle) starts from its operating point with en high, the bias settled and the presets loaded, with the reference placed so that the feedback edge comes 4 LSB late. Every feedback period must be N DCO periods, the fine code must move the way that cancels the error, and the supply power is read over the ten cycles.
 
-After the presets and one short run that places the reference edge, the four settling runs and the ten transistor cycles run side by side, one ngspice process each with its own files, so the bench's wall time is the presets plus its longest run; each run's CPU time is printed, and any run that fails fails the bench. `loop.locked` is 1 only when the settling run locks and the ten-cycle run counts and corrects rightly. In the CI run of commit ba2937a, with the divider's extracted layout in the ten-cycle deck, the 8-bit adjuster, the differential output buffer and every other block's schematic:
+After the presets and one short run that places the reference edge, the four settling runs and the ten transistor cycles run side by side, one ngspice process each with its own files, so the bench's wall time is the presets plus its longest run; each run's CPU time is printed, and any run that fails fails the bench. `loop.locked` is 1 only when the settling run locks and the ten-cycle run counts and corrects rightly. In the CI run of commit 6c04a51, with the divider's extracted layout in the ten-cycle deck, the 8-bit adjuster, the differential output buffer and every other block's schematic:
 
 | | tt | ss | ff |
 |---|---|---|---|
 | Presets: coarse, fine + eighths, K, TDC LSB | 6, 152 + 5/8, 0.325, 31.07 ps | 9, 81 + 6/8, 0.156, 39.02 ps | 4, 174 + 6/8, 0.598, 23.75 ps |
-| Settling run from 200 ps: final error, worst over the last 64 cycles, mean frequency error | −10.2 ps, 0.68 LSB, −1.6 ppm | −10.7 ps, 0.62 LSB, −4.7 ppm | −2.7 ps, 0.76 LSB, −11.1 ppm |
-| Settling time and overshoot, bench-model loop against the model | 229.9 / 229.5 ns, 25.2 / 23.3 ps | 207.3 / 213.4 ns, 27.9 / 24.4 ps | 252.0 / 254.5 ns, 27.0 / 27.4 ps |
-| Agreement, settling and overshoot | 0.2 %, 7.8 % | 3.0 %, 12.6 % | 1.0 %, 1.8 % |
-| Ten transistor cycles: start, end, DCO periods a feedback period, fine code's mean move | 90.9 ps, 148.2 ps, 24 every time, +1.68 | 127.8 ps, 112.2 ps, 24 every time, +2.35 | 79.1 ps, 69.2 ps, 24 every time, +0.55 |
-| Supply power over the ten cycles (spine buffers and load included) | 11.42 mW | 10.16 mW | 12.94 mW |
+| First sample the loop acts on; model's undershoot cycle; offset runs' stop cycle | +7; 38; 58 | +7; 32; 52 | +7; 45; 65 |
+| Settling run from 200 ps: final error, worst over the last 64 cycles, mean frequency error | −12.5 ps, 0.68 LSB, −0.9 ppm | −16.9 ps, 0.72 LSB, +4.6 ppm | −3.3 ps, 0.87 LSB, −11.0 ppm |
+| Settling time and overshoot, bench-model loop against the model | 284.7 / 289.9 ns, 23.7 / 20.9 ps | 256.6 / 259.1 ns, 29.4 / 25.1 ps | 324.1 / 321.2 ns, 21.6 / 24.1 ps |
+| Agreement, settling and overshoot | 1.83 %, 11.69 % | 0.95 %, 14.61 % | 0.91 %, 11.72 % |
+| Ten transistor cycles: start, end, DCO periods a feedback period, fine code's mean move | 90.9 ps, 194.4 ps, 24 every time, +1.28 | 127.8 ps, 129.1 ps, 24 every time, +1.95 | 79.1 ps, 49.9 ps, 24 every time, +0.45 |
+| Supply power over the ten cycles (spine buffers and load included) | 11.42 mW | 10.16 mW | 12.95 mW |
 | `loop.locked` | 1 | 1 | 1 |
-| CPU: presets, first settling run, three offset runs, ten cycles, whole bench | 178, 378, 350, 628, 1546 s | 173, 364, 291, 514, 1355 s | 198, 385, 336, 808, 1745 s |
+| CPU: presets with the placement run, first settling run, three offset runs together, ten cycles, whole bench | 221, 435, 759, 662, 2077 s | 192, 416, 679, 608, 1895 s | 256, 418, 839, 760, 2273 s |
+| Wall time of the bench in CI (beside the other benches) | 1405 s | 1316 s | 1535 s |
 
-At tt the ten transistor cycles start 2.9 LSB late and the error still grows to 148 ps although the fine code rises by 1.7: the DCO in the whole deck runs slower at the preset than the probes of the DCO bench say (about 0.09 %, 1.5 to 2 fine codes, in the run of e6e881f). The loop corrects the right way, but ten cycles are too few to pull it in; the whole runs below show the same loop pulling in a larger preset error. In the CI run of commit e6e881f, with the 7-bit adjuster and the single-ended buffer, the ten cycles took 11.04 mW at tt, and the ss overshoot agreement was 25.3 % (32.0 ps in the bench-model loop against the model's 23.9 ps).
+At tt the ten transistor cycles start 2.9 LSB late and the error still grows to 194 ps although the fine code rises by 1.3: the DCO in the whole deck runs slower at the preset than the probes of the DCO bench say (about 0.09 %, 1.5 to 2 fine codes, in the run of e6e881f). The loop corrects the right way, but ten cycles are too few to pull it in; the whole runs below show the same loop pulling in a larger preset error. In the CI run of commit 70ff2b7 the model started from an empty pipeline, while the logic acts first on the TDC code registered on its boot edge; the ff overshoot agreement was then 30.7 % (design failure notes). In the CI run of commit e6e881f, with the 7-bit adjuster and the single-ended buffer, the ten cycles took 11.04 mW at tt, and the ss overshoot agreement was 25.3 %.
 
 ### The whole transistor loop (`make loop`)
 
@@ -178,7 +180,7 @@ The whole run costs 62 to 93 CPU-minutes a corner on the final circuits, far ove
 
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
-The tuning plot is the settled band table (each band's ends) that `make loop CORNER=tt` measured at commit 5c13978, with simulated points across the fine code of the three bands nearest 1.2 GHz from `benches/dco_sweep.py` at tt (commit 5639d78, 86 CPU-seconds); its right panel shows each swept point's distance above the line between its band's ends, the fine DAC's bow of 0.18 to 0.20 % near fine code 96. It is drawn by `benches/plot_dco.py`. The lock plot is the phase error of the whole transistor run at tt at commit 5c13978, drawn by `benches/plot_lock.py`: the error first grows to about 215 ps, because the whole deck's DCO runs slower at the preset than the probes, and the loop then pulls it in over about 2 µs. The phase noise plot is the ss model bench's estimate by source (`benches/plot_phase_noise.py`, from the CI run of commit 335488d); it is a model estimate from the schematic's simulated device noise. `make plots` remakes the first two from `make loop` at tt, running the fine-code sweep first.
+The tuning plot is the settled band table (each band's ends) that `make loop CORNER=tt` measured at commit 5c13978, with simulated points across the fine code of the three bands nearest 1.2 GHz from `benches/dco_sweep.py` at tt (commit 5639d78, 86 CPU-seconds); its right panel shows each swept point's distance above the line between its band's ends, the fine DAC's bow of 0.18 to 0.20 % near fine code 96. It is drawn by `benches/plot_dco.py`. The lock plot is the phase error of the whole transistor run at tt at commit 5c13978, drawn by `benches/plot_lock.py`: the error first grows to about 215 ps, because the whole deck's DCO runs slower at the preset than the probes, and the loop then pulls it in over about 2 µs. The phase noise plot is the ss model bench's estimate by source (`benches/plot_phase_noise.py`, from the CI run of commit 6c04a51); it is a model estimate from the schematic's simulated device noise. `make plots` remakes the first two from `make loop` at tt, running the fine-code sweep first.
 
 ## Tools
 
@@ -197,9 +199,9 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the whole sign-off of `signoff/thiquad.toml`, as CI runs it (most of the 270 CPU-minutes of the CI run in the CI time section) |
+| `make signoff` | the whole sign-off of `signoff/thiquad.toml`, as CI runs it (most of the 335 CPU-minutes of the CI run in the CI time section) |
 | `make cocotb` | the logic's 208 cocotb cases against the plant model (about 55 CPU-seconds in the logic bench of the CI run of commit ba2937a) |
-| `make model CORNER=tt` | the model bench at one corner, then the model run again from the presets, offsets, first sample and stop cycle of the last `make signoff`'s settling runs at that corner (`settling_setup.json`), printing the same step table and agreement figures as the loop bench and the runs it read; it fails when there are none (`LOOP_RUNS` names another folder) (467 CPU-seconds and 7.8 minutes at ff in the clean clone of the CI run of commit 70ff2b7, the rerun from the settling runs a few of them) |
+| `make model CORNER=tt` | the model bench at one corner, then the model run again from the presets, offsets, first sample and stop cycle of the last `make signoff`'s settling runs at that corner (`settling_setup.json`), printing the same step table and agreement figures as the loop bench and the runs it read; it fails when there are none (`LOOP_RUNS` names another folder) (368 CPU-seconds and 6.1 minutes at ff in the clean clone of the CI run of commit 6c04a51, run with an empty HOME; it printed settle error 0.9087 % and overshoot error 11.7206 %, the loop bench's own figures at ff in that run) |
 | `make crossings` | the block benches at the crossings of the specification's ranges (the quad bench alone took 36 CPU-minutes over the ten crossings at commit c191d2a; the whole target was not timed since) |
 | `make plots` | the tuning and lock plots, from the band table and waveforms of `make loop` at tt, after a sweep of the fine code on the three bands nearest 1.2 GHz (`benches/dco_sweep.py`, 86 CPU-seconds) |
 | `make layout` | draws the divider with `layout/divider.tcl` in Magic (`build/layout/divider.gds`, about a second) |
@@ -213,7 +215,7 @@ Other targets:
 
 ## CI time
 
-`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test`, draws the divider (`make layout`), runs every configuration in `signoff/`, and prints `signoff/pending` and its own wall time. The CI run of commit ba2937a, with nothing else running on this 8-core machine, took 3063 s (51 minutes) of wall time and about 270 CPU-minutes, read from the machine's CPU counters from two minutes after its start to its end (the first two minutes, the packages, `make test` and the layout, are not counted). Spread over two cores that is about 135 minutes by count, over the 120-minute limit; the CI run of commit 8259fad took 2005 s and 172 CPU-minutes. The benches' own CPU figures in that run: the quad bench 3762 s (five corners and ten samples at tt, 172 to 343 s a run, against about 120 s with the 7-bit adjuster), the loop bench 1355 to 1745 s a corner (4646 s), the flow bench 1905 s, the model bench 1856 s, the divider bench 752 s, the bias bench 677 s, the DCO bench 305 s and the logic bench 54 s. The loop corners set the end. A run of `.ci/run` held to two cores (`taskset -c 0,1`) on the same commit was started beside the work that followed it (none of which ran on those two cores). After 73 minutes it had finished the divider's configuration (`SIGNOFF PASS`) and the DCO, divider, quad and model benches, and was in the loop bench at tt and ss, with the loop at ff, the flow, bias, TDC, feedback divider and logic benches and the faults still to run: about 120 CPU-minutes by the figures above, so it would end near 130 minutes. It was stopped there, unfinished, when this work ended. The 30-minute aim and the two-core limit are open, as `ci_time` in `signoff/pending`.
+`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test`, draws the divider (`make layout`), runs every configuration in `signoff/`, and prints `signoff/pending` and its own wall time. The CI run of commit 6c04a51, on a clean clone with an empty HOME and nothing else running on this 8-core machine, printed `CI wall time: 3448 s` (57 minutes) and took 335 CPU-minutes by the machine's CPU counters, read just before its start and just after its end. Spread over two cores that is about 168 minutes by count, over the 120-minute limit; on eight cores it is nearly twice the 30-minute aim. Its stages: the packages, `make test` (559 tests in 29 s) and the layout about 40 s, the divider's configuration 190 s, the thiquad configuration's benches 2231 s and its four faults 986 s. The benches' own CPU figures in that run: the loop bench 6245 s (1895 to 2273 s a corner, each running its four settling runs and its ten transistor cycles side by side after the presets; 1316 to 1535 s of wall time a corner beside the other benches), the quad bench 3637 s (five corners and ten samples at tt, 175 to 345 s a run), the model bench 1954 s (360 to 425 s a corner), the flow bench 1857 s, the divider bench 797 s, the bias bench 655 s, the DCO bench 409 s and the logic bench 66 s. The faults rerun the benches of the row that each must move at every corner of that row: the model bench at five corners for the TDC stage fault on `jitter` is the longest of them. Earlier CI runs: commit ba2937a took 3063 s and about 270 CPU-minutes (the loop's runs one after another), and a run of `.ci/run` held to two cores (`taskset -c 0,1`) on that commit was still in the loop bench after 73 minutes and was stopped unfinished. The 30-minute aim and the two-core limit are open, as `ci_time` in `signoff/pending`.
 
 ## Files
 
