@@ -32,7 +32,7 @@ FIRST_RUN_CYCLES = 112
 START_TOLERANCE = 5e-12
 TEN_CYCLES = 10
 KNOWN_ERROR_LSB = 4
-WHOLE_RUN_CYCLES = 150
+WHOLE_RUN_CYCLES = 250  # at most; the run ends LOCK_CYCLES + 2 cycles after the lock flag rises
 STEPS_PER_CYCLE = 50
 PRESET_SLOW = 0.125  # fine codes
 PLACE_AT = 66e-9  # feedback edges 2 and 3 are measured by then
@@ -256,13 +256,14 @@ def settling_placement(setup, folder, vdd):
     return setup["ref_buffer_delay"] + run["target"] - run["errors"][0], run["pipeline_sample"]
 
 
-def transistor_run(setup, folder, vdd, cycles, error, name):
+def transistor_run(setup, folder, vdd, cycles, error, name, hold=None):
     """The whole transistor deck from the operating point, the reference placed so the feedback edge
-    comes `error` after the TDC's zero."""
+    comes `error` after the TDC's zero. With `hold` the run ends that long after the lock flag rises,
+    and `cycles` is its most."""
     record = ["v(xtop.ref)", "v(fb)", "v(lock)", "v(xtop.ring)", "i(vsupply)"]
     placement = {"at": PLACE_AT, "lead": setup["zero"] + error, "ref_delay": setup["ref_buffer_delay"]}
     stop = PLACE_AT + 1.5 * T_REF + cycles * T_REF
-    deck = loopdeck.transistor_deck(setup, vdd, stop, record, placement, waves_path(folder, name).name)
+    deck = loopdeck.transistor_deck(setup, vdd, stop, record, placement, waves_path(folder, name).name, hold)
     log = spicerun.run(deck, folder, name)
     time, (ref, fb, lock, ring, supply) = spicerun.read_wrdata(waves_path(folder, name), 5)
     found = re.search(r"placement fb_last (\S+) fb_period (\S+) ref_edge (\S+)", log)
@@ -273,8 +274,10 @@ def transistor_run(setup, folder, vdd, cycles, error, name):
     dco_edges = spicerun.crossings(time, ring, 0.5 * (ring.max() + ring.min()))
     starts, errors = phase_errors(ref_edges, fb_edges, setup["zero"])
     np.savetxt(Path(folder) / f"{name}_phase_error.txt", np.column_stack([starts, errors]), header="t_ref_s error_s")
+    rose = re.search(r"lock rose at (\S+)", log)
     return {"time": time, "ref_edges": ref_edges, "fb_edges": fb_edges, "dco_edges": dco_edges,
-            "starts": starts, "errors": errors, "lock": lock, "supply": supply, "log": log}
+            "starts": starts, "errors": errors, "lock": lock, "supply": supply, "log": log,
+            "lock_rose": float(rose.group(1)) if rose else None}
 
 
 def ten_cycles(setup, folder, vdd):
@@ -369,9 +372,15 @@ def main():
     if whole:
         report("presets_cpu_s", cpu_seconds() - start_cpu)
         start = cpu_seconds()
-        run = transistor_run(setup, folder, vdd, WHOLE_RUN_CYCLES, START_ERROR, "whole")
+        run = transistor_run(setup, folder, vdd, WHOLE_RUN_CYCLES, START_ERROR, "whole",
+                             hold=(LOCK_CYCLES + 2) * T_REF)
         lock_levels = np.interp(run["starts"] + 0.75 * T_REF, run["time"], run["lock"]) > vdd / 2
         locked, worst = lock_verdict(run["starts"], run["errors"], lock_levels, setup["lsb"])
+        if run["lock_rose"] is not None:
+            report("whole_lock_cycle", int(np.searchsorted(run["starts"], run["lock_rose"])))
+        else:
+            print("# the lock flag did not rise within the run", flush=True)
+        report("whole_cycles", len(run["errors"]))
         report("whole_initial_error_ps", run["errors"][0] * 1e12)
         report("whole_final_error_ps", run["errors"][-1] * 1e12)
         report("whole_worst_lock_error_lsb", worst / setup["lsb"])

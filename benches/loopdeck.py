@@ -93,10 +93,25 @@ def control_lines(step, stop, record, max_step, waves, options=""):
     ]
 
 
-def placed_control_lines(step, stop, record, max_step, placement, vdd, waves, options=""):
+def placed_control_lines(step, stop, record, max_step, placement, vdd, waves, options="", hold=None):
     """The run stops once the feedback has given its third edge, places the reference against the
     feedback edges of the same run, and goes on. The reference's first edge reaches the TDC's start
-    `lead` ahead of the first feedback edge that leaves it at least 2 ns after the stop."""
+    `lead` ahead of the first feedback edge that leaves it at least 2 ns after the stop.
+
+    With `hold`, the run ends `hold` seconds after the lock flag rises, or at `stop` if it never does."""
+    finish = ["resume"] if hold is None else [
+        # RUN ON UNTIL LOCK, THEN HOLD
+        f"stop when v(lock) > {0.5 * vdd}",
+        "resume",
+        "let lock_rose = time[length(time) - 1]",
+        f"if lock_rose < {stop - 1e-9:.6e}",
+        "echo lock rose at $&lock_rose",
+        f"let hold_end = lock_rose + {hold:.6e}",
+        "delete all",
+        "stop when time > $&hold_end",
+        "resume",
+        "end",
+    ]
     return [
         ".options method=trap",
         ".control",
@@ -115,7 +130,7 @@ def placed_control_lines(step, stop, record, max_step, placement, vdd, waves, op
         "echo placement fb_last $&fb_last fb_period $&fb_period ref_edge $&ref_edge",
         f"alter @vref[pulse] = [ 0 {vdd} $&ref_edge 1n 1n 9n 20n ]",
         "delete all",
-        "resume",
+        *finish,
         f"wrdata {waves} " + " ".join(record),
         ".endc",
         ".end",
@@ -172,7 +187,7 @@ def settling_deck(setup, vdd, stop, record, placement, waves):
 
 
 # TRANSISTOR RUNS
-def transistor_deck(setup, vdd, stop, record, placement, waves):
+def transistor_deck(setup, vdd, stop, record, placement, waves, hold=None):
     """The analog top and the logic, from the operating point with en tied high and the preset codes."""
     levels = preset_levels(setup, vdd)
     lines = ["* thiquad closed loop on transistors", *spicerun.header_lines()]
@@ -207,7 +222,7 @@ def transistor_deck(setup, vdd, stop, record, placement, waves):
     for node, value in setup.get("nodesets", {}).items():
         lines.append(f".nodeset v({node})={value:g}")
     step = 1 / (setup["n"] * 50e6 * setup["steps_per_cycle"])
-    lines += placed_control_lines(step, stop, record, step, placement, vdd, waves)
+    lines += placed_control_lines(step, stop, record, step, placement, vdd, waves, hold=hold)
     return "\n".join(lines) + "\n"
 
 

@@ -343,3 +343,14 @@ def test_pipeline_sample_is_read_once_from_the_logics_log():
         loop.pipeline_sample("boot done t_ps=1\ncycle=0 e=7\n", "run")
     with pytest.raises(RuntimeError, match="2 pipeline sample lines"):
         loop.pipeline_sample("pipeline sample=7\npipeline sample=7\n", "run")
+
+
+def test_whole_run_holds_after_lock_and_others_run_to_the_end():
+    placement = {"at": 66e-9, "lead": 1e-9, "ref_delay": 0.4e-9}
+    plain = loopdeck.placed_control_lines(1e-11, 3e-6, ["v(fb)"], 1e-11, placement, 1.8, "waves.txt")
+    held = loopdeck.placed_control_lines(1e-11, 3e-6, ["v(fb)"], 1e-11, placement, 1.8, "waves.txt", hold=1.32e-6)
+    assert plain.count("resume") == 1 and held.count("resume") == 2
+    assert not any("lock" in line for line in plain)
+    assert held.index("stop when v(lock) > 0.9") < held.index("let lock_rose = time[length(time) - 1]")
+    assert "let hold_end = lock_rose + 1.320000e-06" in held
+    assert held[-3].startswith("wrdata") and held[-4] == "end"
