@@ -236,8 +236,8 @@ def plot_title(run, corner, settings, samples, failed, netlist):
     lost = f", {failed} of them failed" if failed else ""
     source = (f"simulated on the other blocks' schematics and the divider's {netlist}" if netlist
               else "no sample was read, so the netlists are not known")
-    return (f"{run}: quad bench at {where}, {samples} fixed-seed mismatch samples{lost}, trim by detector and comparator\n"
-            f"{source}; dashed: limits")
+    return (f"{run}: quad bench at {where}, {samples} fixed-seed mismatch samples{lost}\n"
+            f"trim by detector and comparator, {source}; dashed: limits")
 
 
 def main():

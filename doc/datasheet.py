@@ -808,6 +808,10 @@ PLOTS = [
      "`make divider-lr` at commit c191d2a on the extracted layout at tt and ss, over the phasor model's locking "
      "range with the loaded node, from the running divider's large-signal values (solid) and from the devices' "
      "small-signal values (dashed)."),
+    ("mismatch_sweep.png", "Mismatch sweep at ss",
+     "`make mismatch-sweep SAMPLES=100` at commit 09cf4d6 at ss (1.71 V, 105 C), the quad bench with its trim "
+     "on the extracted divider and the other blocks' schematics, drawn by `benches/mismatch_sweep.py`; four "
+     "samples gave no figure and one missed the quadrature limit after trim (the mismatch sweep, above)."),
     ("divider_layout.png", "Divider layout",
      "The drawn divider, `build/layout/divider.gds` from `layout/divider.tcl`, drawn by `layout/plot_layout.py` "
      "(`make layout-plot`)."),

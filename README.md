@@ -65,7 +65,7 @@ The figures below come from the CI run of commit 6c04a51 (`bash .ci/run` on a cl
 
 The stretch rows are printed and gate nothing: `quad_trimmed_stretch` and `jitter_stretch` are met at every corner, and `quad_untrimmed` reads 1.00° to 1.44° over the corners. The thiquad configuration's four faults (three patches in `tests/faults`) were each caught by a row: a saturated sample given the wrong sign in the logic by `logic_bench` (1 case); one TDC stage left at the symbol's default width by `tdc_dnl` (1.623 LSB at ff) and, as a second fault from the same patch, by `jitter` in the model (20.72 ps at sf, 16.50 to 20.72 ps over the five corners); and the Q latch's load coupling capacitor driven from its own tail's clock by `divider_full_swing` (0 at three corners). The divider's configuration caught its layout fault, a cross-coupled pMOS gate strapped to the wrong track, by LVS.
 
-What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, the fine step and the DAC's bow, CI's time, the output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives (21.1 ps, where `outbuf_delays`, judged at the five corners, allows 15 ps), which is the one figure over a limit that the quad bench's crossings give, and the whole transistor loop at ff, which did not lock within its 150 cycles (the whole transistor loop, below).
+What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, which failed in 5 of 100 samples (below), the fine step and the DAC's bow, CI's time, the output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives (21.1 ps, where `outbuf_delays`, judged at the five corners, allows 15 ps), which is the one figure over a limit that the quad bench's crossings give, and the whole transistor loop at ff, which did not lock within its 150 cycles (the whole transistor loop, below).
 
 ## The drawn divider
 
@@ -172,6 +172,21 @@ In each new run the DCO of the whole deck runs slower at the preset code than th
 
 The whole run costs 62 to 93 CPU-minutes a corner on the final circuits, far over the 30 minutes a corner that the specification allows CI; that is why CI runs the two-run fallback above, which is not shortened below settling.
 
+## Mismatch sweep (`make mismatch-sweep`)
+
+`make mismatch-sweep SAMPLES=100 SWEEP_CORES=6` ran the quad bench with its trim over 100 fixed-seed mismatch samples at ss (1.71 V, 105 °C) at commit 09cf4d6, in a clean clone with an empty HOME, outside CI, on the extracted divider and the other blocks' schematics. It failed. The duty row holds in every sample read, but five samples lose the trim, all in the detector's chop 0 state (failure note on the trim searches under mismatch):
+
+| Figure | Samples | Mean | Sigma | Worst | Limit | Misses |
+|---|---|---|---|---|---|---|
+| Quadrature error after trim | 96 | 0.532° | 0.58° | 4.989° (sample 95) | at most 2° | 1 |
+| Quadrature error at code 128 | 96 | 1.72° | 1.24° | 6.90° | reported | |
+| Duty, worst of I and Q | 96 | 49.41 % | 0.38 % | 48.69 % | 48 to 52 % | 0 |
+| Samples with no figure | 4 (11, 19, 26, 91) | | | | | 4 |
+
+In samples 11, 19, 26 and 91 the comparator's decision did not change in the chop 0 sweep around the threshold that the wide sweep found, and the bench stopped. In sample 95 it never changed over the wide sweep, the chop 0 search ran to code 255, and the logic applied the mean of 255 and chop 1's 107. The detector's offset has a sigma of 1.3° in each chop state. The run took 22688 CPU-seconds (229 s a sample) and 65 minutes of wall time; `signoff/pending` keeps it open as `mismatch_sweep`.
+
+![Mismatch sweep at ss](doc/plots/mismatch_sweep.png)
+
 ## Plots
 
 ![DCO tuning at tt](doc/plots/dco_tuning_tt.png)
@@ -210,7 +225,7 @@ Other targets:
 | `make divider-lr` | the extracted divider's sensitivity (least differential sine that divides, 0.2 to 3 GHz) at tt and ss, over the phasor model's locking range with the loaded node, from the running divider's large-signal values and from small-signal ones, in `doc/plots/divider_lr.png` and `build/divider-lr/phasor_values.csv` (1062 CPU-seconds, 107 runs, at commit c191d2a; `LR_WORKERS`, 4 by default, sets the simulations at once) |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd (`benches/flow.py`, `flow/`): worst setup and hold slack over the slow and fast corners with a 5 % derate, routing violations, and the routed logic's power in LOCK at the typical Liberty from a gate-level simulation of the routed netlist around the plant, in `build/flow` (1472 CPU-seconds at commit 07ec564, outside CI) |
 | `make datasheet` | writes `doc/datasheet.md` from the last sign-off reports (`build/signoff/*/report.json`, or `THIQUAD_REPORT`, `DIVIDER_REPORT` and `DATASHEET_RUN` for another run's) and the long runs recorded in `doc/records/long_runs.toml` (a second) |
-| `make mismatch-sweep` | the quad bench with its trim over `SAMPLES` (100) fixed-seed mismatch samples at ss, the corner nearest the duty limit in ten-sample runs at ss and tt (commit c191d2a): count, mean, sigma, worst and misses of the trimmed quadrature and the I and Q duty, `build/mismatch-sweep/mismatch_sweep.csv` and `doc/plots/mismatch_sweep.png`; fails unless every sample meets the limits; about 290 CPU-seconds a sample at ss, three at a time (about 8 CPU-hours); not run yet at 100 samples |
+| `make mismatch-sweep` | the quad bench with its trim over `SAMPLES` (100) fixed-seed mismatch samples at ss, the corner nearest the duty limit in ten-sample runs at ss and tt (commit c191d2a): count, mean, sigma, worst and misses of the trimmed quadrature and the I and Q duty, `build/mismatch-sweep/mismatch_sweep.csv` and `doc/plots/mismatch_sweep.png`; fails unless every sample meets the limits; 22688 CPU-seconds for 100 samples at ss (229 s a sample read), 65 minutes of wall time with `SWEEP_CORES=6`, at commit 09cf4d6; it failed (the mismatch sweep, above) |
 | `make clean` | removes `build/` |
 
 ## CI time

@@ -350,8 +350,24 @@ needs at most 0.41 Vpp across 0.6 to 1.5 GHz at both corners, against the divide
 
 ### Mismatch sweep
 
-`make mismatch-sweep` has not been run yet. The only mismatch figures are the ten samples at tt that
-sign-off runs, in the rows `quad_trimmed_mismatch` and `duty_mismatch` above.
+From the run of `make mismatch-sweep SAMPLES=100 SWEEP_CORES=6` at commit 09cf4d6, in a clean clone with an empty HOME, outside CI, extracted divider, other blocks schematic:
+
+| Figure | Value |
+|---|---|
+| corner | ss, 1.71 V, 105 C |
+| verdict | not met: 4 of 100 samples gave no figure and 1 missed quad_trimmed |
+| samples_read | 96 |
+| samples_without_figure | 11, 19, 26, 91: the comparator's decision did not change in the chop 0 sweep around the threshold that the wide sweep found, so the bench stopped |
+| trimmed_deg_mean | 0.5317 |
+| trimmed_deg_sigma | 0.58 |
+| trimmed_deg_worst | 4.989 (sample 95: chop 0 never flipped over the wide sweep, its search ran to code 255, chop 1 ended at 107, and the mean code 181 was applied with trim_fail set) |
+| trimmed_deg_misses | 1 of 96 above 2 deg; the next worst 1.518 deg |
+| untrimmed_deg_mean | 1.724 |
+| untrimmed_deg_worst | 6.902 |
+| duty_pct_worst | 48.69 (mean 49.41, sigma 0.38), 0 of 96 outside 48 to 52 |
+| detector_offset_sigma_deg | 1.31 (chop 0), 1.35 (chop 1), up to 3.95 deg |
+| trim_codes | 84 to 198 |
+| cpu_s | 22688 (quad bench 21963 s over the 96 samples read, 229 s a sample; 65 minutes of wall time on six cores) |
 
 ## Plots
 
@@ -370,6 +386,10 @@ The model bench's estimate by source at ss from the CI run of commit 6c04a51, a 
 ![Divider sensitivity](plots/divider_lr.png)
 
 `make divider-lr` at commit c191d2a on the extracted layout at tt and ss, over the phasor model's locking range with the loaded node, from the running divider's large-signal values (solid) and from the devices' small-signal values (dashed).
+
+![Mismatch sweep at ss](plots/mismatch_sweep.png)
+
+`make mismatch-sweep SAMPLES=100` at commit 09cf4d6 at ss (1.71 V, 105 C), the quad bench with its trim on the extracted divider and the other blocks' schematics, drawn by `benches/mismatch_sweep.py`; four samples gave no figure and one missed the quadrature limit after trim (the mismatch sweep, above).
 
 ![Divider layout](plots/divider_layout.png)
 
