@@ -741,7 +741,8 @@ long runs, typed in from the project overview.
 ### Whole transistor loop
 
 `make loop` runs the whole deck, the analog top with both spine loads and the RTL through d_cosim, from a
-200 ps phase error for 150 reference cycles at N = 24.
+200 ps phase error at N = 24, since commit 38e9f4b until the lock flag has been high for 66 reference
+cycles (at most 250 cycles), before it for 150 cycles.
 
 {loop_runs_table(records)}
 """]

@@ -156,7 +156,7 @@ At tt the ten transistor cycles start 2.9 LSB late and the error still grows to 
 
 ### The whole transistor loop (`make loop`)
 
-`make loop` runs the whole deck from a 200 ps phase error for 150 reference cycles, outside CI, with the divider's extracted layout and every other block's schematic. The first three runs below are of the final circuits with the pipelined logic, at commit 5c13978 (before the clock gates, which leave the logic bench's 208 cases unchanged), each made once with `make loop CORNER=… N=24`, the three side by side and beside other work; the older runs follow:
+`make loop` runs the whole deck from a 200 ps phase error, outside CI, until the lock flag has been high for 66 reference cycles (the verdict reads the last 64), at most 250 cycles; until commit 38e9f4b it ran 150 cycles whatever the flag did. It runs with the divider's extracted layout and every other block's schematic. The first three runs below are of the final circuits with the pipelined logic, at commit 5c13978 (before the clock gates, which leave the logic bench's 208 cases unchanged), each made once with `make loop CORNER=… N=24`, the three side by side and beside other work; the older runs follow:
 
 | Corner | Commit | Start error | Final error | Worst over the last 64 cycles | Mean frequency error | Power in lock | Verdict | CPU (whole run, bench) | Wall |
 |---|---|---|---|---|---|---|---|---|---|
