@@ -65,7 +65,7 @@ The figures below come from the CI run of commit 6c04a51 (`bash .ci/run` on a cl
 
 The stretch rows are printed and gate nothing: `quad_trimmed_stretch` and `jitter_stretch` are met at every corner, and `quad_untrimmed` reads 1.00° to 1.44° over the corners. The thiquad configuration's four faults (three patches in `tests/faults`) were each caught by a row: a saturated sample given the wrong sign in the logic by `logic_bench` (1 case); one TDC stage left at the symbol's default width by `tdc_dnl` (1.623 LSB at ff) and, as a second fault from the same patch, by `jitter` in the model (20.72 ps at sf, 16.50 to 20.72 ps over the five corners); and the Q latch's load coupling capacitor driven from its own tail's clock by `divider_full_swing` (0 at three corners). The divider's configuration caught its layout fault, a cross-coupled pMOS gate strapped to the wrong track, by LVS.
 
-What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, which failed in 5 of 100 samples (below), the fine step and the DAC's bow, CI's time, and the whole transistor loop at ff, which did not lock within its 150 cycles (the whole transistor loop, below). The output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives, 21.1 ps on the buffer of commit ee89922, is 8.78 ps with the wider second-stage pMOS of commit c8eec0e (quad bench at that crossing, outside CI), and 9.34 ps at most over the five corners and the eight other crossings (failure note on the buffer at ss and −40 °C).
+What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, which failed in 5 of 100 samples (below), the fine step and the DAC's bow, CI's time, the output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives (21.1 ps, where `outbuf_delays`, judged at the five corners, allows 15 ps), which is the one figure over a limit that the quad bench's crossings give, and the whole transistor loop at ff, which did not lock within its 150 cycles (the whole transistor loop, below).
 
 ## The drawn divider
 
@@ -183,7 +183,7 @@ The whole run costs 62 to 93 CPU-minutes a corner on the final circuits, far ove
 | Duty, worst of I and Q | 96 | 49.41 % | 0.38 % | 48.69 % | 48 to 52 % | 0 |
 | Samples with no figure | 4 (11, 19, 26, 91) | | | | | 4 |
 
-In samples 11, 19, 26 and 91 the comparator's decision did not change in the chop 0 sweep around the threshold that the wide sweep found, and the bench stopped. In sample 95 it never changed over the wide sweep, the chop 0 search ran to code 255, and the logic applied the mean of 255 and chop 1's 107. The detector's offset has a sigma of 1.3° in each chop state. The run took 22688 CPU-seconds (229 s a sample) and 65 minutes of wall time; `signoff/pending` keeps it open as `mismatch_sweep`. It predates the output buffer's wider second-stage pMOS (commit c8eec0e), which moves the duty towards 50 %, and it has not been run again since.
+In samples 11, 19, 26 and 91 the comparator's decision did not change in the chop 0 sweep around the threshold that the wide sweep found, and the bench stopped. In sample 95 it never changed over the wide sweep, the chop 0 search ran to code 255, and the logic applied the mean of 255 and chop 1's 107. The detector's offset has a sigma of 1.3° in each chop state. The run took 22688 CPU-seconds (229 s a sample) and 65 minutes of wall time; `signoff/pending` keeps it open as `mismatch_sweep`.
 
 ![Mismatch sweep at ss](doc/plots/mismatch_sweep.png)
 

@@ -70,8 +70,3 @@ outbuf senses the crossing of each divider output with its complement. All four 
 | fs | 0.25 GHz | 2.0625 GHz | divides | 0 | divides | 143 s |
 
 The buffer's four equal input loads cost the divider some of its upper range: the highest locked input at ss is 1.6375 GHz, 9 % above the 1.5 GHz limit, where the CI run of commit 8259fad had 1.9 GHz with the single-ended buffer. The divider bench was not run at the crossings with this buffer.
-
-## With the wider second-stage pMOS
-
-The buffer's second-stage pMOS went from 10 to 14 µm at commit c8eec0e, because its rise lagged its fall by 21.10 ps at ss, 1.71 V, −40 °C with high passives. The quad bench then ran once at each crossing and corner with `--samples 0 -j 1`, outside CI. Rise less fall now runs from −9.3 ps (Q, ff at 1.71 V and 105 °C with low passives) to +8.8 ps (I, ss at −40 °C), `outbuf_delays` is at most 9.34 ps, the duty lies between 49.59 and 50.72 %, the trimmed error is at most 0.26° and every code divides through the end steps. The table of each run is in the failure note on the buffer at ss and −40 °C. The table above stays as the record of commit c191d2a.
-
