@@ -65,7 +65,7 @@ The figures below come from the CI run of commit 6c04a51 (`bash .ci/run` on a cl
 
 The stretch rows are printed and gate nothing: `quad_trimmed_stretch` and `jitter_stretch` are met at every corner, and `quad_untrimmed` reads 1.00° to 1.44° over the corners. The thiquad configuration's four faults (three patches in `tests/faults`) were each caught by a row: a saturated sample given the wrong sign in the logic by `logic_bench` (1 case); one TDC stage left at the symbol's default width by `tdc_dnl` (1.623 LSB at ff) and, as a second fault from the same patch, by `jitter` in the model (20.72 ps at sf, 16.50 to 20.72 ps over the five corners); and the Q latch's load coupling capacitor driven from its own tail's clock by `divider_full_swing` (0 at three corners). The divider's configuration caught its layout fault, a cross-coupled pMOS gate strapped to the wrong track, by LVS.
 
-What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, which failed in 5 of 100 samples (below), the fine step and the DAC's bow, CI's time, the output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives (21.1 ps, where `outbuf_delays`, judged at the five corners, allows 15 ps), which is the one figure over a limit that the quad bench's crossings give, and the whole transistor loop at ff, which did not lock within its 150 cycles (the whole transistor loop, below).
+What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, which failed in 5 of 100 samples (below), the fine step and the DAC's bow, CI's time, the output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives (21.1 ps, where `outbuf_delays`, judged at the five corners, allows 15 ps), which is the one figure over a limit that the quad bench's crossings give. The whole transistor loop at ff, which did not lock within a fixed 150 cycles at commit 5c13978, locked at commit 38e9f4b, where the run goes on until the lock flag has been high for 66 cycles (the whole transistor loop, below).
 
 ## The drawn divider
 
@@ -156,10 +156,11 @@ At tt the ten transistor cycles start 2.9 LSB late and the error still grows to 
 
 ### The whole transistor loop (`make loop`)
 
-`make loop` runs the whole deck from a 200 ps phase error, outside CI, until the lock flag has been high for 66 reference cycles (the verdict reads the last 64), at most 250 cycles; until commit 38e9f4b it ran 150 cycles whatever the flag did. It runs with the divider's extracted layout and every other block's schematic. The first three runs below are of the final circuits with the pipelined logic, at commit 5c13978 (before the clock gates, which leave the logic bench's 208 cases unchanged), each made once with `make loop CORNER=… N=24`, the three side by side and beside other work; the older runs follow:
+`make loop` runs the whole deck from a 200 ps phase error, outside CI, until the lock flag has been high for 66 reference cycles (the verdict reads the last 64), at most 250 cycles; until commit 38e9f4b it ran 150 cycles whatever the flag did. It runs with the divider's extracted layout and every other block's schematic. The first run below is the ff run again at commit 38e9f4b, run until lock; the next three are of the final circuits with the pipelined logic, at commit 5c13978 (before the clock gates, which leave the logic bench's 208 cases unchanged), each made once with `make loop CORNER=… N=24`, the three side by side and beside other work; the older runs follow:
 
 | Corner | Commit | Start error | Final error | Worst over the last 64 cycles | Mean frequency error | Power in lock | Verdict | CPU (whole run, bench) | Wall |
 |---|---|---|---|---|---|---|---|---|---|
+| ff | 38e9f4b | 184.1 ps | +4.4 ps | 0.82 LSB | +2.3 ppm | 12.94 mW | locked (lock flag at cycle 118, run of 184 cycles) | 7425 s, 7603 s | 138 min |
 | tt | 5c13978 | 166.8 ps | +17.1 ps | 1.28 LSB | +20.5 ppm | 11.43 mW | locked | 4378 s, 4517 s | 79 min |
 | ss | 5c13978 | 171.4 ps | +18.5 ps | 0.68 LSB | −1.9 ppm | 10.16 mW | locked | 3739 s, 3875 s | 68 min |
 | ff | 5c13978 | 184.1 ps | +10.0 ps | 1.52 LSB | +26.7 ppm | not read | **not locked within the run** | 5601 s, 5761 s | 101 min |
@@ -168,7 +169,7 @@ At tt the ten transistor cycles start 2.9 LSB late and the error still grows to 
 | ss | 03dac22 | 169.3 ps | +1.2 ps | 0.62 LSB | +11.6 ppm | 9.65 mW | locked | 3468 s, 3584 s | 61 min |
 | ss, extracted divider | e6e881f | 170.5 ps | +5.2 ps | 0.66 LSB | +8.7 ppm | 9.82 mW | locked | 4990 s, 5111 s | 86 min |
 
-In each new run the DCO of the whole deck runs slower at the preset code than the DCO bench's probes say, so the error first grows before the loop turns it: to about 215 ps at tt, and at ff to 458 ps, far past the TDC's range, because at ff the proportional path gives about one fine code for a saturated sample, less than the preset's error, and the pipelined loop's gains pull a frequency error in more slowly than the earlier ones. At ff the error came inside 2 LSB near cycle 45 and stayed within 1.52 LSB over the last 64 cycles, but the lock flag rose only at cycle 117, so it was high over the last 34 cycles, not the 64 that the verdict needs, and `make loop` failed (whole-loop failure note; open in `signoff/pending` as `loop_whole_ff`). The tt run is still pulling in its last few picoseconds at the end (+20.5 ppm over the last 64 cycles). The older tt and ff runs took their presets from the band ends; the ss runs at 10c7966 and 17609f4 never started, because their operating point failed, which the deck's node shunt mended (design failure notes).
+In each new run the DCO of the whole deck runs slower at the preset code than the DCO bench's probes say, so the error first grows before the loop turns it: to about 215 ps at tt, and at ff to 458 ps, far past the TDC's range, because at ff the proportional path gives about one fine code for a saturated sample, less than the preset's error, and the pipelined loop's gains pull a frequency error in more slowly than the earlier ones. At ff, in the fixed 150 cycles of commit 5c13978, the lock flag rose only at cycle 117, so it was high over the last 34 cycles, not the 64 that the verdict needs, and `make loop` failed. Run until lock at commit 38e9f4b, the error came inside 2 LSB near cycle 86, the logic entered LOCK near cycle 103 after its 16 good samples and raised the flag at cycle 118 after 32 more, and the run locked at 184 cycles (whole-loop failure note). The tt run is still pulling in its last few picoseconds at the end (+20.5 ppm over the last 64 cycles). The older tt and ff runs took their presets from the band ends; the ss runs at 10c7966 and 17609f4 never started, because their operating point failed, which the deck's node shunt mended (design failure notes).
 
 The whole run costs 62 to 93 CPU-minutes a corner on the final circuits, far over the 30 minutes a corner that the specification allows CI; that is why CI runs the two-run fallback above, which is not shortened below settling.
 
