@@ -169,7 +169,7 @@ At tt the ten transistor cycles start 2.9 LSB late and the error still grows to 
 | ss | 03dac22 | 169.3 ps | +1.2 ps | 0.62 LSB | +11.6 ppm | 9.65 mW | locked | 3468 s, 3584 s | 61 min |
 | ss, extracted divider | e6e881f | 170.5 ps | +5.2 ps | 0.66 LSB | +8.7 ppm | 9.82 mW | locked | 4990 s, 5111 s | 86 min |
 
-In each new run the DCO of the whole deck runs slower at the preset code than the DCO bench's probes say, so the error first grows before the loop turns it: to about 215 ps at tt, and at ff to 458 ps, far past the TDC's range, because at ff the proportional path gives about one fine code for a saturated sample, less than the preset's error, and the pipelined loop's gains pull a frequency error in more slowly than the earlier ones. At ff, in the fixed 150 cycles of commit 5c13978, the lock flag rose only at cycle 117, so it was high over the last 34 cycles, not the 64 that the verdict needs, and `make loop` failed. Run until lock at commit 38e9f4b, the error came inside 2 LSB near cycle 86, the logic entered LOCK near cycle 103 after its 16 good samples and raised the flag at cycle 118 after 32 more, and the run locked at 184 cycles (whole-loop failure note). The tt run is still pulling in its last few picoseconds at the end (+20.5 ppm over the last 64 cycles). The older tt and ff runs took their presets from the band ends; the ss runs at 10c7966 and 17609f4 never started, because their operating point failed, which the deck's node shunt mended (design failure notes).
+In each new run the DCO of the whole deck runs slower at the preset code than the DCO bench's probes say, so the error first grows before the loop turns it: to about 215 ps at tt, and at ff to 458 ps, far past the TDC's range, because at ff the proportional path gives about one fine code for a saturated sample, less than the preset's error, and the pipelined loop's gains pull a frequency error in more slowly than the earlier ones. At ff, in the fixed 150 cycles of commit 5c13978, the lock flag rose only at cycle 117, so it was high over the last 34 cycles, not the 64 that the verdict needs, and `make loop` failed. Run until lock at commit 38e9f4b, the error came inside 2 LSB near cycle 86, the logic entered LOCK near cycle 102 after 16 good samples in a row and raised the flag at cycle 118, when that run reached 32, and the run locked at 184 cycles (whole-loop failure note). The tt run is still pulling in its last few picoseconds at the end (+20.5 ppm over the last 64 cycles). The older tt and ff runs took their presets from the band ends; the ss runs at 10c7966 and 17609f4 never started, because their operating point failed, which the deck's node shunt mended (design failure notes).
 
 The whole run costs 62 to 127 CPU-minutes a corner on the final circuits (127 at ff, run until lock), far over the 30 minutes a corner that the specification allows CI; that is why CI runs the two-run fallback above, which is not shortened below settling.
 

@@ -22,7 +22,7 @@ corner locks (row `lock_corners`).
 
 ## Second run, until lock
 
-We changed `make loop` to run until the lock flag has been high for 66 reference cycles, at most 250 cycles, as the specification asks of the whole loop, and ran it again at ff at commit 38e9f4b (the same circuits, with the clock gates), outside CI. The error grew from 184 ps to 457 ps near cycle 36 and came inside 2 LSB only near cycle 86. The logic's own TDC code read +7, the saturated end, until about cycle 75, left TRACK for LOCK near cycle 103 after its 16 good samples, and raised the flag at cycle 118 after 32 more, so the flag follows the error and the logic's counts. The run ended at 184 cycles with `locked = 1`, +4.4 ps of final error, 0.82 LSB at worst over the last 64 cycles, +2.3 ppm and 12.94 mW (7425 CPU-seconds for the run). The earlier run's reading of an error inside 2 LSB near cycle 45 is not borne out by this run's trace.
+We changed `make loop` to run until the lock flag has been high for 66 reference cycles, at most 250 cycles, as the specification asks of the whole loop, and ran it again at ff at commit 38e9f4b (the same circuits, with the clock gates), outside CI. The error grew from 184 ps to 457 ps near cycle 36 and came inside 2 LSB only near cycle 86. The logic's own TDC code read +7, the saturated end, until about cycle 75, left TRACK for LOCK near cycle 102 after 16 good samples in a row, and raised the flag at cycle 118, when that run reached 32, so the flag follows the error and the logic's counts. The run ended at 184 cycles with `locked = 1`, +4.4 ps of final error, 0.82 LSB at worst over the last 64 cycles, +2.3 ppm and 12.94 mW (7425 CPU-seconds for the run). The earlier run's reading of an error inside 2 LSB near cycle 45 is not borne out by this run's trace.
 
 The slow pull-in from the preset's frequency error stays, and a preset read from the whole deck would shorten it. It is not mended, but the whole loop at ff now locks.
 
