@@ -69,6 +69,8 @@ DETECTOR_START_S = 40e-9
 FINE_SWEEP = (1.5, 0.01)  # half span (deg) and rate (deg/ns)
 WIDE_SWEEP = (10.0, 0.1)  # finds a threshold outside the fine sweep, which then runs again around it
 JUMP_S = 2e-9  # the sweep's jumps by the filter's lag take this long
+OPERATING_POINT_TRIES = 3
+RAIL_MARGIN = 0.2  # V beyond the supplies that x and xb never reach in a true run
 GAIN_GUESS = 0.019  # V/deg, to start the filter near its level at the start of the sweep
 TAU_GUESS = 130e-9  # the filter's time constant is about 100 ns at tt and 140 ns at ss
 TAU_SHORT = 90e-9
@@ -789,21 +791,31 @@ def detector_states(folder, shapes, duties, period, corner):
     """Filter fit and threshold of the detector and comparator in each chop state.
 
     The fine sweep runs around zero first; when its decisions never change, a wide coarse sweep finds
-    the threshold and the fine sweep runs again around it. A detector whose decision never changes
-    even then keeps that decision at every code, as the logic would see it, so the searches run to an
-    end of the range and the trim reads as failed.
+    the threshold and the fine sweep runs again around it, starting the filter where the wide sweep's
+    fit places it, and once more at twice the span if it still sees no change. A detector whose
+    decision never changes even then keeps that decision at every code, as the logic would see it, so
+    the searches run to an end of the range and the trim reads as failed.
     """
     taus = (TAU_SHORT, TAU_GUESS)
 
-    def sweep(chop, span, rate, centre, step=DETECTOR_STEP_S):
+    def sweep(chop, span, rate, centre, step=DETECTOR_STEP_S, fit=None):
         phase, expression, stop, jumps = trajectory(span, rate, centre, taus=taus)
-        sign = 1 if chop == 0 else -1
-        deck = detector_deck(shapes, duties, period, expression, stop, chop, sign * GAIN_GUESS * (centre - span), corner, step)
-        spicerun.run(deck, folder, f"chop{chop}")
-        data = np.loadtxt(folder / "detector.txt")
-        if data.ndim != 2 or data.shape[1] != 5:
-            raise BenchError(f"{folder / 'detector.txt'}: expected 5 columns, found {data.shape}")
-        return data, phase, jumps
+        gain, null = fit if fit else ((1 if chop == 0 else -1) * GAIN_GUESS, 0.0)
+        start_level = gain * (centre - span - null)
+        # A large initial level can leave the operating point on a false solution, with the
+        # filter's resistor far outside the supplies, where its voltage coefficient drives it away.
+        # Such a run is repeated from a smaller level.
+        for _ in range(OPERATING_POINT_TRIES):
+            deck = detector_deck(shapes, duties, period, expression, stop, chop, start_level, corner, step)
+            spicerun.run(deck, folder, f"chop{chop}")
+            data = np.loadtxt(folder / "detector.txt")
+            if data.ndim != 2 or data.shape[1] != 5:
+                raise BenchError(f"{folder / 'detector.txt'}: expected 5 columns, found {data.shape}")
+            outputs = data[:, 1:3]
+            if outputs.min() > -RAIL_MARGIN and outputs.max() < corner["vdd"] + RAIL_MARGIN:
+                return data, phase, jumps
+            start_level *= 0.75
+        raise BenchError(f"the detector's outputs leave the supplies in chop {chop} from every initial level tried")
 
     states = []
     for chop in (0, 1):
@@ -827,8 +839,15 @@ def detector_states(folder, shapes, duties, period, corner):
             states.append({"gain": GAIN_GUESS, "null": 0.0, "tau": TAU_GUESS, "level": -math.inf if stuck else math.inf,
                            "hysteresis": 0.0, "threshold": math.nan, "resolution": math.nan})
             continue
-        data, phase, jumps = sweep(chop, *FINE_SWEEP, rough["threshold"])
-        states.append(detector_thresholds(*data.T, phase, period, corner["vdd"], jumps))
+        for widen in (1, 2):
+            span, rate = FINE_SWEEP
+            data, phase, jumps = sweep(chop, widen * span, rate, rough["threshold"], fit=(rough["gain"], rough["null"]))
+            try:
+                states.append(detector_thresholds(*data.T, phase, period, corner["vdd"], jumps))
+                break
+            except quadrature.MeasurementError as error:
+                if "never change" not in str(error) or widen == 2:
+                    raise
     return states
 
 

@@ -314,6 +314,76 @@ def test_thresholds_of_a_sweep_with_hysteresis():
     assert found["threshold"] == pytest.approx(0.05, abs=0.02)
 
 
+# DETECTOR STATES
+
+class BehaviouralDetector:
+    """Stands in for the detector deck: a first-order filter of gain (phase - null), started from
+    the deck's initial level, and a comparator at offset_v that decides on the reference's edges.
+    An initial level beyond false_start leaves the outputs far outside the supplies, as a false
+    operating point does."""
+
+    def __init__(self, null, offset_v, tau=120e-9, gain=0.02, false_start=math.inf):
+        self.null, self.offset_v, self.tau, self.gain, self.false_start = null, offset_v, tau, gain, false_start
+        self.runs = []
+
+    def deck(self, shapes, duties, period, expression, stop, chop, start_level, corner, step=quad.DETECTOR_STEP_S):
+        knots = [float(value) for value in expression[len("pwl(time, "):-1].split(",")]
+        return {"knots": knots, "stop": stop, "chop": chop, "start": start_level}
+
+    def run(self, deck, folder, name):
+        self.runs.append(deck)
+        times, values = np.array(deck["knots"][0::2]), np.array(deck["knots"][1::2])
+        gain = self.gain if deck["chop"] == 0 else -self.gain
+        time = np.arange(0, deck["stop"], 0.25e-9)
+        level = np.empty_like(time)
+        level[0] = deck["start"]
+        keep = math.exp(-0.25e-9 / self.tau)
+        for k in range(1, time.size):
+            drive = gain * (np.interp(time[k - 1], times, values) - self.null)
+            level[k] = drive + (level[k - 1] - drive) * keep
+        if abs(deck["start"]) > self.false_start:
+            level = level + 600 * time / time[-1]
+        ref = 1.71 * (((time - 5e-9) % 20e-9) < 10e-9)
+        clocks = np.arange(5e-9, time[-1], 20e-9)
+        qdec = np.zeros_like(time)
+        for clock, value in zip(clocks, np.interp(clocks, time, level)):
+            qdec[(time > clock) & (time <= clock + 20e-9)] = 1.71 * (value > self.offset_v)
+        data = np.column_stack([time, 0.84 + level / 2, 0.84 - level / 2, qdec, ref])
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(folder) / "detector.txt", data)
+
+
+def detector_states(monkeypatch, tmp_path, detector):
+    monkeypatch.setattr(quad, "detector_deck", detector.deck)
+    monkeypatch.setattr(quad.spicerun, "run", detector.run)
+    return quad.detector_states(tmp_path, None, None, 1 / 600e6, {"name": "ss", "vdd": 1.71})
+
+
+@pytest.mark.parametrize("null", [-2.9, 2.9])
+def test_a_threshold_beyond_the_fine_sweep_is_found(monkeypatch, tmp_path, null):
+    # the fine sweep around the wide sweep's threshold starts where the detector settles, below it
+    # on the way up, so that direction crosses it too
+    detector = BehaviouralDetector(null, 0.005)
+    states = detector_states(monkeypatch, tmp_path, detector)
+    assert states[0]["threshold"] == pytest.approx(null + 0.005 / 0.02, abs=0.15)
+    assert states[1]["threshold"] == pytest.approx(null - 0.005 / 0.02, abs=0.15)
+    assert all(abs(run["start"]) < 0.2 for run in detector.runs)
+
+
+def test_outputs_beyond_the_supplies_repeat_the_run_from_a_smaller_level(monkeypatch, tmp_path):
+    detector = BehaviouralDetector(0.0, -0.04, false_start=0.15)
+    states = detector_states(monkeypatch, tmp_path, detector)
+    assert states[0]["threshold"] == pytest.approx(-2.0, abs=0.15)
+    assert states[1]["threshold"] == pytest.approx(2.0, abs=0.15)
+    starts = [abs(run["start"]) for run in detector.runs]
+    assert max(starts) > 0.15 and sum(start > 0.15 for start in starts) == 2
+
+
+def test_outputs_always_beyond_the_supplies_fail_the_bench(monkeypatch, tmp_path):
+    with pytest.raises(quad.BenchError):
+        detector_states(monkeypatch, tmp_path, BehaviouralDetector(0.0, -0.04, false_start=0.0))
+
+
 # TRIM SEARCH
 
 STEP_DEG = 0.125

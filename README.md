@@ -186,6 +186,8 @@ The whole run costs 62 to 127 CPU-minutes a corner on the final circuits (127 at
 
 In samples 11, 19, 26 and 91 the comparator's decision did not change in the chop 0 sweep around the threshold that the wide sweep found, and the bench stopped. In sample 95 it never changed over the wide sweep, the chop 0 search ran to code 255, and the logic applied the mean of 255 and chop 1's 107. The detector's offset has a sigma of 1.3° in each chop state. The run took 22688 CPU-seconds (229 s a sample) and 65 minutes of wall time; `signoff/pending` keeps it open as `mismatch_sweep`.
 
+The bench's detector sweeps were mended after that run. Rerun alone with the same seeds, samples 11, 19, 26, 91 and 95 trim to 0.15 to 1.23° with duty 49.05 to 49.78 % (failure note on the trim searches under mismatch, second attempt). The 100-sample sweep has not been run again.
+
 ![Mismatch sweep at ss](doc/plots/mismatch_sweep.png)
 
 ## Plots

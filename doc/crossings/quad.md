@@ -8,7 +8,7 @@ The quad bench runs the DCO at 1.2 GHz (bias, DAC, ring, splitter), the skew adj
 - Duty cycle is the high time over the period at the same pins and threshold. `duty_pct` is the value of I or Q furthest from 50 %.
 - The untrimmed error is taken at code 128, after 28 output periods, when the AC-coupled gates of the adjuster and the divider have settled from their idle bias. The error against code comes from the chain at 64, 128 and 192 and at every code near where the trim searches end. A code reached by a jump of more than 8 codes is held 12 periods longer before it is measured, because the adjuster spreads a change of its large bits over several nanoseconds.
 - At the end of the run the code steps from 128 to 0, to 255 and back to 128, 12 output periods each. Every period of out_i and out_q from the first step to the end must be two input periods within a quarter of an output period, rising and falling edges must alternate, and neither pin may stop (`trim_ends_divide`, with the count of wrong periods beside it). The windows at 0 and 255 give the clock spacing at the divider inputs, which sets the adjuster's step and range.
-- The detector and comparator run in a deck of their own, on replicas of the corner's own pins (each measured edge replayed through 50 ohm), with the quadrature error swept up and down through the threshold in each chop state. A first-order fit of x - xb gives the detector's gain, null and time constant, and the decisions give the threshold (mean of the two directions) and the comparator's hysteresis (half their difference).
+- The detector and comparator run in a deck of their own, on replicas of the corner's own pins (each measured edge replayed through 50 ohm), with the quadrature error swept up and down through the threshold in each chop state. A first-order fit of x - xb gives the detector's gain, null and time constant, and the decisions give the threshold (mean of the two directions) and the comparator's hysteresis (half their difference). The fine sweep (±1.5°) runs around zero first. When its decisions never change, a wide sweep (±10°) places the threshold, and the fine sweep runs again around it with the filter started at the level that the wide sweep's fit gives, and at ±3° if it still sees no change. A run whose x or xb leaves the supplies by more than 0.2 V started from a false operating point and is repeated from three quarters of the initial level.
 - The two trim searches are then run as the logic's TRIM runs them (8 bits, 16 reference cycles a bit, the filter's residue from the previous trial, the hysteresis, the decision read as qdec XOR chop) on the chain's error-against-code curve. The mean of the two end codes, rounded half up, is applied. A search that ends at 0 or 255 sets `trim_fail`, and the code returns to 128 only when the two searches end at opposite ends. `trimmed_deg` is the error of the chain at the applied code, so the detector's residual is inside the figure, not added to it.
 - The quad_det and strongarm instances come first in both decks, so a mismatch sample draws the same devices for them in both.
 
