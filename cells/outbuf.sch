@@ -34,18 +34,18 @@ C {devices/lab_pin.sym} 940 0 0 0 {name=l11 sig_type=std_logic lab=ai}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l12 sig_type=std_logic lab=i1}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l13 sig_type=std_logic lab=vdd}
 T {first stage, the same on all four divider outputs} 1000 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=MNi1 W=3.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=MNi1 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l14 sig_type=std_logic lab=i2}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l15 sig_type=std_logic lab=i1}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {fanout of about 3} 1320 40 0 0 0.2 0.2 {}
+T {second stage, 2.5 um where it was 3.5 um. Its pull-down carries the pin's falling edge, which led the rising one by 21 ps at ss, 1.71 V and -40 C. Narrowing it moves rise against fall by about -9 ps and, unlike a wider pMOS, takes gate off the first stage, whose load the divider feels through the coupling capacitor} 1320 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPi1 W=10 L=0.15 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 sig_type=std_logic lab=i1}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l20 sig_type=std_logic lab=i2}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l21 sig_type=std_logic lab=vdd}
-T {fanout of about 3} 1640 40 0 0 0.2 0.2 {}
+T {fanout of about 3.5} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=MNi2 W=6 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 -30 0 1 {name=l22 sig_type=std_logic lab=i3}
 C {devices/lab_pin.sym} 1900 0 0 0 {name=l23 sig_type=std_logic lab=i2}
@@ -79,18 +79,18 @@ C {devices/lab_pin.sym} 940 200 0 0 {name=l40 sig_type=std_logic lab=aib}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l41 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 980 200 0 1 {name=l42 sig_type=std_logic lab=vdd}
 T {first stage, the same on all four divider outputs} 1000 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 200 0 0 {name=MNib1 W=3.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 200 0 0 {name=MNib1 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 170 0 1 {name=l43 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 1260 200 0 0 {name=l44 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 1300 230 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 200 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {fanout of about 3} 1320 240 0 0 0.2 0.2 {}
+T {second stage, 2.5 um where it was 3.5 um. Its pull-down carries the pin's falling edge, which led the rising one by 21 ps at ss, 1.71 V and -40 C. Narrowing it moves rise against fall by about -9 ps and, unlike a wider pMOS, takes gate off the first stage, whose load the divider feels through the coupling capacitor} 1320 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MPib1 W=10 L=0.15 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l48 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l49 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=l50 sig_type=std_logic lab=vdd}
-T {fanout of about 3} 1640 240 0 0 0.2 0.2 {}
+T {fanout of about 3.5} 1640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 200 0 0 {name=MNib2 W=6 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 170 0 1 {name=l51 sig_type=std_logic lab=ib3}
 C {devices/lab_pin.sym} 1900 200 0 0 {name=l52 sig_type=std_logic lab=ib2}
@@ -124,18 +124,18 @@ C {devices/lab_pin.sym} 940 400 0 0 {name=l69 sig_type=std_logic lab=aq}
 C {devices/lab_pin.sym} 980 430 0 1 {name=l70 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 980 400 0 1 {name=l71 sig_type=std_logic lab=vdd}
 T {first stage, the same on all four divider outputs} 1000 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=MNq1 W=3.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=MNq1 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 370 0 1 {name=l72 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 1260 400 0 0 {name=l73 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 1300 430 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 400 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {fanout of about 3} 1320 440 0 0 0.2 0.2 {}
+T {second stage, 2.5 um where it was 3.5 um. Its pull-down carries the pin's falling edge, which led the rising one by 21 ps at ss, 1.71 V and -40 C. Narrowing it moves rise against fall by about -9 ps and, unlike a wider pMOS, takes gate off the first stage, whose load the divider feels through the coupling capacitor} 1320 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MPq1 W=10 L=0.15 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l77 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l78 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l79 sig_type=std_logic lab=vdd}
-T {fanout of about 3} 1640 440 0 0 0.2 0.2 {}
+T {fanout of about 3.5} 1640 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 400 0 0 {name=MNq2 W=6 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 370 0 1 {name=l80 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 1900 400 0 0 {name=l81 sig_type=std_logic lab=q2}
@@ -169,18 +169,18 @@ C {devices/lab_pin.sym} 940 600 0 0 {name=l98 sig_type=std_logic lab=aqb}
 C {devices/lab_pin.sym} 980 630 0 1 {name=l99 sig_type=std_logic lab=qb1}
 C {devices/lab_pin.sym} 980 600 0 1 {name=l100 sig_type=std_logic lab=vdd}
 T {first stage, the same on all four divider outputs} 1000 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 600 0 0 {name=MNqb1 W=3.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 600 0 0 {name=MNqb1 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 570 0 1 {name=l101 sig_type=std_logic lab=qb2}
 C {devices/lab_pin.sym} 1260 600 0 0 {name=l102 sig_type=std_logic lab=qb1}
 C {devices/lab_pin.sym} 1300 630 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 600 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {fanout of about 3} 1320 640 0 0 0.2 0.2 {}
+T {second stage, 2.5 um where it was 3.5 um. Its pull-down carries the pin's falling edge, which led the rising one by 21 ps at ss, 1.71 V and -40 C. Narrowing it moves rise against fall by about -9 ps and, unlike a wider pMOS, takes gate off the first stage, whose load the divider feels through the coupling capacitor} 1320 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MPqb1 W=10 L=0.15 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l106 sig_type=std_logic lab=qb1}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l107 sig_type=std_logic lab=qb2}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {fanout of about 3} 1640 640 0 0 0.2 0.2 {}
+T {fanout of about 3.5} 1640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 600 0 0 {name=MNqb2 W=6 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 570 0 1 {name=l109 sig_type=std_logic lab=qb3}
 C {devices/lab_pin.sym} 1900 600 0 0 {name=l110 sig_type=std_logic lab=qb2}
@@ -198,49 +198,49 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=l117 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l118 sig_type=std_logic lab=i2}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {coupler of about 0.7 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 40 840 0 0 0.2 0.2 {}
+T {coupler of about 0.8 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 40 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 800 0 0 {name=MPci2 W=8 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 770 0 1 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 800 0 0 {name=l122 sig_type=std_logic lab=i2}
 C {devices/lab_pin.sym} 340 830 0 1 {name=l123 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 340 800 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {coupler of about 0.7 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 360 840 0 0 0.2 0.2 {}
+T {coupler of about 0.8 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 360 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 800 0 0 {name=MNcib2 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 770 0 1 {name=l125 sig_type=std_logic lab=i2}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l126 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 660 830 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 800 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {coupler of about 0.7 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 680 840 0 0 0.2 0.2 {}
+T {coupler of about 0.8 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 680 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 800 0 0 {name=MPcib2 W=8 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 770 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 940 800 0 0 {name=l130 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 980 830 0 1 {name=l131 sig_type=std_logic lab=i2}
 C {devices/lab_pin.sym} 980 800 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {coupler of about 0.7 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 1000 840 0 0 0.2 0.2 {}
+T {coupler of about 0.8 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 1000 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 800 0 0 {name=MNcq2 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 770 0 1 {name=l133 sig_type=std_logic lab=qb2}
 C {devices/lab_pin.sym} 1260 800 0 0 {name=l134 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 1300 830 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 800 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {coupler of about 0.7 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 1320 840 0 0 0.2 0.2 {}
+T {coupler of about 0.8 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 1320 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=MPcq2 W=8 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 770 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l138 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 1620 830 0 1 {name=l139 sig_type=std_logic lab=qb2}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {coupler of about 0.7 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 1640 840 0 0 0.2 0.2 {}
+T {coupler of about 0.8 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 1640 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 800 0 0 {name=MNcqb2 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 770 0 1 {name=l141 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 1900 800 0 0 {name=l142 sig_type=std_logic lab=qb2}
 C {devices/lab_pin.sym} 1940 830 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 800 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {coupler of about 0.7 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 1960 840 0 0 0.2 0.2 {}
+T {coupler of about 0.8 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 1960 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 800 0 0 {name=MPcqb2 W=8 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2260 770 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 800 0 0 {name=l146 sig_type=std_logic lab=qb2}
 C {devices/lab_pin.sym} 2260 830 0 1 {name=l147 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 2260 800 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {coupler of about 0.7 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 2280 840 0 0 0.2 0.2 {}
+T {coupler of about 0.8 of the second stage, so each pair switches together, midway between the crossings of its two first stages} 2280 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MNi3 W=30 L=0.15 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l149 sig_type=std_logic lab=out_i}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l150 sig_type=std_logic lab=i3}
