@@ -23,6 +23,9 @@ FREQUENCY_TOLERANCE = 0.01
 SEARCH_STOP_S = 20e-9
 SEARCH_SETTLE_S = 14e-9  # the ring and bias settle from their preset state within about 15 ns at ss and -40 C
 FIRST_COARSE = 7  # 1.2 GHz lies in coarse bands 5 to 9 at the corners
+# The band search starts at the band that the chain ran in at the corner, which brackets 1.2 GHz in two
+# probes. The bracket it finds is the same from any start, so a band that has moved only costs probes.
+CORNER_COARSE = {"tt": 6, "ss": 9, "ff": 4, "fs": 6, "sf": 7}
 DAC_UNITS = (330, 140)  # the DAC's current in fine steps: its offset, and a coarse step
 COARSE_BITS, FINE_BITS, TRIM_BITS = 5, 8, 8
 FINE_TOP = 2 ** FINE_BITS - 1
@@ -321,7 +324,8 @@ def coarse_band(frequency, target, middle, first=FIRST_COARSE):
     return low, high
 
 
-def find_codes(frequency, target=TARGET_DCO_HZ, middle=128, tolerance=FREQUENCY_TOLERANCE / 2, known=None):
+def find_codes(frequency, target=TARGET_DCO_HZ, middle=128, tolerance=FREQUENCY_TOLERANCE / 2, known=None,
+               first=FIRST_COARSE):
     """Coarse band from its neighbours at the middle fine code, then the fine code from the two bands and
     by secants within the band.
 
@@ -329,7 +333,7 @@ def find_codes(frequency, target=TARGET_DCO_HZ, middle=128, tolerance=FREQUENCY_
     measured, the search returns the first fine code that it would have to measure, unmeasured, so that
     the chain's own run can serve as that measurement.
     """
-    low, high = coarse_band(frequency, target, middle)
+    low, high = coarse_band(frequency, target, middle, first)
     below, above = frequency(low, middle), frequency(high, middle)
     coarse = low if math.log(target / below) < math.log(above / target) else high
 
@@ -757,7 +761,7 @@ def settle_neutral(chain, windows):
                      f"{', '.join(f'{mean:+.2f}' for mean in means)} deg")
 
 
-def operating_codes(chain):
+def operating_codes(chain, first=FIRST_COARSE):
     """DCO codes near 1.2 GHz, from short runs of the chain and the start of its own run.
 
     The search's last fine code is not probed: the chain's run starts there and its neutral window
@@ -774,7 +778,7 @@ def operating_codes(chain):
 
     running = None
     for _ in range(4):
-        codes = find_codes(frequency, known=known)
+        codes = find_codes(frequency, known=known, first=first)
         if codes == running:
             return codes, windows
         chain.start(*codes)
@@ -844,7 +848,7 @@ def main():
 
     with Chain(folder / "chain", corner) as chain:
         # DCO AT ABOUT 1.2 GHZ
-        (coarse, fine), first = operating_codes(chain)
+        (coarse, fine), first = operating_codes(chain, CORNER_COARSE.get(corner["name"], FIRST_COARSE))
         first, settling = settle_neutral(chain, first)
 
         # UNTRIMMED AND THE CURVE'S FIRST CODES
