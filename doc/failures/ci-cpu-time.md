@@ -1,0 +1,40 @@
+# CI CPU time: third attempt
+
+The CI run of commit 6c04a51 took 335 CPU-minutes, where the two-core limit allows about 220. This attempt looked for cuts that leave every printed figure of a bench as it was. Each candidate was run at one corner with `signoff sim signoff/thiquad.toml BENCH --corner C --samples 0 -j 1`, before and after, on a machine shared with other sessions, and the bench's own `cpu_s` is quoted. signoff ran these benches on the schematics. The runs before a cut were made at commit ae6d93f and the quad runs after it at commit 3e6f6ba. Where the CPU went was read from a cProfile of the bench script and from the user time of every ngspice process.
+
+## Where the time goes
+
+| Bench (tt unless named) | CPU-s | Parts |
+|---|---|---|
+| quad | 152 to 174 | chain session 111 s, detector sweeps 40 s, Python under 1 s |
+| model | 293 to 323 | fit 190 s (DCO band table 77 s, TDC walk 61 s, divider lock range 35 s, bias 16 s), ISF run 90 s, frozen noise 2 s, Python about 10 s |
+| flow (CI run of commit 6c04a51) | 1857 | detailed routing 1389 s, global routing 199 s, global placement 101 s, synthesis 26 s |
+
+The chain deck of the quad bench is held by its maximum step: 19647 time points for 323 ns at tt, one each 16.5 ps against a maximum of 16.7 ps. The model bench spends about 3 % of its time in Python, so vectorising its loops (`timedomain.run`, the ISF interpolation) could save at most 10 s a run and was not done.
+
+## Cuts taken
+
+The quad bench's DCO search started at coarse band 7 at every corner and needed four 20 ns probes where 1.2 GHz sits two bands away (ss, ff and fs, and one tt mismatch sample in ten in the CI run). It now starts at the band in which the chain ran at that corner (`CORNER_COARSE`, changed in `find_codes`, `operating_codes` and `main`). The bracket that the search returns does not depend on where it starts, so a corner whose band has moved costs probes and nothing else.
+
+| Run | Probes | CPU-s | Figures |
+|---|---|---|---|
+| quad, ss, before | 4 | 195.1 | |
+| quad, ss, after | 2 | 187.5 | all 56 printed figures identical |
+| quad, tt, before | 2 | 174.1 | |
+| quad, tt, after | 2 | 150.8 | all 56 printed figures identical (bands 6 and 7 probed in the other order) |
+
+The two tt runs did the same work, so their difference of 23 CPU-s is the load of the shared machine, and the ss saving of 7.6 CPU-s is of that order too. It is two of the four 20 ns probes against a chain run of 373 ns. Over a CI run this saves two probes at ss, ff and fs and at the mismatch samples whose band lies two away from band 7, about 7 CPU-s each, so roughly 30 CPU-s in all.
+
+## Tried and rejected
+
+- Quad chain at 40 steps a DCO cycle in place of 50 (tt): 186.6 against 174.1 CPU-s, so no saving, because the truncation error then sets the step (18056 time points against 19647). The untrimmed error moved from 1.370 to 1.656 deg, the trim code from 114 to 116 and the neutral window count from 3 to 2, far beyond the figures' resolution.
+- ISF run of the model bench at 5 ps in place of 4 ps (tt): about 74 against 90 to 96 s for that run by its file times (19354 against 24013 time points), and 309.9 against 322.7 CPU-s for the bench, so about 18 CPU-s a model run or 3 CPU-minutes over the ten model runs of a CI run with the jitter fault. Every figure but the jitter stayed the same, and those moved in their printed digits: `jitter_ps` 9.582 to 9.567, `jitter_ring_thermal_ps` 1.665 to 1.666, `jitter_ring_flicker_ps` 0.823 to 0.812, `jitter_bias_ps` 6.216 to 6.240 and `jitter_dac_ps` 2.292 to 2.300. No verdict changed, but the figures are not the same, so the step stays at 4 ps.
+- A `save` line for the TDC walk deck, which the model bench's fit and the TDC bench run without one, so that ngspice keeps every node: the deck run alone took 68.2 against 64.9 user CPU-s and wrote the same `walk.txt` byte for byte. Keeping every vector costs nothing measurable here, so nothing was changed.
+
+## Not tried
+
+- The flow bench's OpenROAD threads. Detailed routing took 1389 CPU-s at three threads for about 8 minutes of wall time in the CI run, and one thread may well cost less CPU, but a run takes about half an hour and the placement's threads may change the layout, so it needs a run of its own.
+- The quad bench's detector sweeps (40 CPU-s at tt), which are being changed on another branch.
+- The loop bench's settling and ten-cycle runs, whose physics the agreement rows depend on.
+
+The largest parts that remain are all simulator time at a fixed step: the loop bench's runs, the quad chain and detector sweeps over fifteen runs, the model bench's fit and ISF run (ten times a CI run with the jitter fault), and detailed routing. None of them can be cut by more than a few percent without moving figures, so `ci_time` stays open.
