@@ -31,9 +31,20 @@ The two tt runs did the same work, so their difference of 23 CPU-s is the load o
 - ISF run of the model bench at 5 ps in place of 4 ps (tt): about 74 against 90 to 96 s for that run by its file times (19354 against 24013 time points), and 309.9 against 322.7 CPU-s for the bench, so about 18 CPU-s a model run or 3 CPU-minutes over the ten model runs of a CI run with the jitter fault. Every figure but the jitter stayed the same, and those moved in their printed digits: `jitter_ps` 9.582 to 9.567, `jitter_ring_thermal_ps` 1.665 to 1.666, `jitter_ring_flicker_ps` 0.823 to 0.812, `jitter_bias_ps` 6.216 to 6.240 and `jitter_dac_ps` 2.292 to 2.300. No verdict changed, but the figures are not the same, so the step stays at 4 ps.
 - A `save` line for the TDC walk deck, which the model bench's fit and the TDC bench run without one, so that ngspice keeps every node: the deck run alone took 68.2 against 64.9 user CPU-s and wrote the same `walk.txt` byte for byte. Keeping every vector costs nothing measurable here, so nothing was changed.
 
+The flow bench ran OpenROAD at three threads. At one thread (`THREADS` in the flow bench, commit 99dc35b, run on commit 5454790 with only that value changed, and with the logic unchanged since commit 6c04a51) every one of its 39 printed lines but `cpu_s` is the same as in the CI run of commit 6c04a51, and the placement, clock tree and global routing logs give the same wirelength and overflow. Detailed routing met the same 3816, 1942 and 1817 violations in its first iterations.
+
+| Step | CPU-s, three threads (CI run) | CPU-s, one thread |
+|---|---|---|
+| global placement (both runs) | 124.8 | 18.9 |
+| global routing | 199.4 | 187.0 |
+| detailed routing | 1392.8 | 1427.6 |
+| whole bench (`cpu_s`) | 1857.0 | 1745.8 |
+
+The CI run had every core busy, which inflates CPU time (synthesis, single-threaded, took 27.1 against 19.9 CPU-s), so a fair saving is about 100 CPU-s, nearly all of it in global placement. The cost is wall time. Detailed routing took 23.8 minutes alone against about 9.5 at three threads, so the bench now takes about 29 minutes, near the loop bench's 22 to 26 minutes a corner in that CI run, and it can lengthen CI on eight cores. On two cores every bench is held by CPU, so the cut counts there.
+
 ## Not tried
 
-- The flow bench's OpenROAD threads. Detailed routing took 1389 CPU-s at three threads for about 8 minutes of wall time in the CI run, and one thread may well cost less CPU, but a run takes about half an hour and the placement's threads may change the layout, so it needs a run of its own.
+- Global placement alone at one thread and the rest of the flow at three, which would keep most of the saving without the wall time.
 - The quad bench's detector sweeps (40 CPU-s at tt), which are being changed on another branch.
 - The loop bench's settling and ten-cycle runs, whose physics the agreement rows depend on.
 
