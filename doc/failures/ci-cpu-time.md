@@ -25,12 +25,6 @@ The quad bench's DCO search started at coarse band 7 at every corner and needed 
 
 The two tt runs did the same work, so their difference of 23 CPU-s is the load of the shared machine, and the ss saving of 7.6 CPU-s is of that order too. It is two of the four 20 ns probes against a chain run of 373 ns. Over a CI run this saves two probes at ss, ff and fs and at the mismatch samples whose band lies two away from band 7, about 7 CPU-s each, so roughly 30 CPU-s in all.
 
-## Tried and rejected
-
-- Quad chain at 40 steps a DCO cycle in place of 50 (tt): 186.6 against 174.1 CPU-s, so no saving, because the truncation error then sets the step (18056 time points against 19647). The untrimmed error moved from 1.370 to 1.656 deg, the trim code from 114 to 116 and the neutral window count from 3 to 2, far beyond the figures' resolution.
-- ISF run of the model bench at 5 ps in place of 4 ps (tt): about 74 against 90 to 96 s for that run by its file times (19354 against 24013 time points), and 309.9 against 322.7 CPU-s for the bench, so about 18 CPU-s a model run or 3 CPU-minutes over the ten model runs of a CI run with the jitter fault. Every figure but the jitter stayed the same, and those moved in their printed digits: `jitter_ps` 9.582 to 9.567, `jitter_ring_thermal_ps` 1.665 to 1.666, `jitter_ring_flicker_ps` 0.823 to 0.812, `jitter_bias_ps` 6.216 to 6.240 and `jitter_dac_ps` 2.292 to 2.300. No verdict changed, but the figures are not the same, so the step stays at 4 ps.
-- A `save` line for the TDC walk deck, which the model bench's fit and the TDC bench run without one, so that ngspice keeps every node: the deck run alone took 68.2 against 64.9 user CPU-s and wrote the same `walk.txt` byte for byte. Keeping every vector costs nothing measurable here, so nothing was changed.
-
 The flow bench ran OpenROAD at three threads. At one thread (`THREADS` in the flow bench, commit 99dc35b, run on commit 5454790 with only that value changed, and with the logic unchanged since commit 6c04a51) every one of its 39 printed lines but `cpu_s` is the same as in the CI run of commit 6c04a51, and the placement, clock tree and global routing logs give the same wirelength and overflow. Detailed routing met the same 3816, 1942 and 1817 violations in its first iterations.
 
 | Step | CPU-s, three threads (CI run) | CPU-s, one thread |
@@ -41,6 +35,12 @@ The flow bench ran OpenROAD at three threads. At one thread (`THREADS` in the fl
 | whole bench (`cpu_s`) | 1857.0 | 1745.8 |
 
 The CI run had every core busy, which inflates CPU time (synthesis, single-threaded, took 27.1 against 19.9 CPU-s), so a fair saving is about 100 CPU-s, nearly all of it in global placement. The cost is wall time. Detailed routing took 23.8 minutes alone against about 9.5 at three threads, so the bench now takes about 29 minutes, near the loop bench's 22 to 26 minutes a corner in that CI run, and it can lengthen CI on eight cores. On two cores every bench is held by CPU, so the cut counts there.
+
+## Tried and rejected
+
+- Quad chain at 40 steps a DCO cycle in place of 50 (tt): 186.6 against 174.1 CPU-s, so no saving, because the truncation error then sets the step (18056 time points against 19647). The untrimmed error moved from 1.370 to 1.656 deg, the trim code from 114 to 116 and the neutral window count from 3 to 2, far beyond the figures' resolution.
+- ISF run of the model bench at 5 ps in place of 4 ps (tt): about 74 against 90 to 96 s for that run by its file times (19354 against 24013 time points), and 309.9 against 322.7 CPU-s for the bench, so about 18 CPU-s a model run or 3 CPU-minutes over the ten model runs of a CI run with the jitter fault. Every figure but the jitter stayed the same, and those moved in their printed digits: `jitter_ps` 9.582 to 9.567, `jitter_ring_thermal_ps` 1.665 to 1.666, `jitter_ring_flicker_ps` 0.823 to 0.812, `jitter_bias_ps` 6.216 to 6.240 and `jitter_dac_ps` 2.292 to 2.300. No verdict changed, but the figures are not the same, so the step stays at 4 ps.
+- A `save` line for the TDC walk deck, which the model bench's fit and the TDC bench run without one, so that ngspice keeps every node: the deck run alone took 68.2 against 64.9 user CPU-s and wrote the same `walk.txt` byte for byte. Keeping every vector costs nothing measurable here, so nothing was changed.
 
 ## Not tried
 
