@@ -63,6 +63,22 @@ def test_coarse_bands_hold_the_target(target):
     assert len(probed) == len(set(probed)) <= 2 * quad.COARSE_BITS
 
 
+@pytest.mark.parametrize("first", [0, 4, 9, 12, 31])
+def test_codes_do_not_depend_on_the_first_band(first):
+    probed = []
+
+    def frequency(coarse, fine):
+        probed.append(coarse)
+        return current_model(coarse, fine)
+    assert quad.find_codes(frequency, first=first) == quad.find_codes(current_model)
+
+    # from the band next to the target the bracket takes two probes
+    low, _ = quad.coarse_band(current_model, quad.TARGET_DCO_HZ, 128)
+    probed.clear()
+    quad.coarse_band(frequency, quad.TARGET_DCO_HZ, 128, first=low)
+    assert len(probed) == 2
+
+
 def test_known_frequencies_leave_the_last_code_to_the_caller():
     known = {}
 
