@@ -12,7 +12,7 @@ The CI run of commit 6c04a51 took 335 CPU-minutes, where the two-core limit allo
 
 The chain deck of the quad bench is held by its maximum step: 19647 time points for 323 ns at tt, one each 16.5 ps against a maximum of 16.7 ps. The model bench spends about 3 % of its time in Python, so vectorising its loops (`timedomain.run`, the ISF interpolation) could save at most 10 s a run and was not done.
 
-## Cuts taken
+## Cuts measured
 
 The quad bench's DCO search started at coarse band 7 at every corner and needed four 20 ns probes where 1.2 GHz sits two bands away (ss, ff and fs, and one tt mismatch sample in ten in the CI run). It now starts at the band in which the chain ran at that corner (`CORNER_COARSE`, changed in `find_codes`, `operating_codes` and `main`). The bracket that the search returns does not depend on where it starts, so a corner whose band has moved costs probes and nothing else.
 
@@ -34,7 +34,7 @@ The flow bench ran OpenROAD at three threads. At one thread (`THREADS` in the fl
 | detailed routing | 1392.8 | 1427.6 |
 | whole bench (`cpu_s`) | 1857.0 | 1745.8 |
 
-The CI run had every core busy, which inflates CPU time (synthesis, single-threaded, took 27.1 against 19.9 CPU-s), so a fair saving is about 100 CPU-s, nearly all of it in global placement. The cost is wall time. Detailed routing took 23.8 minutes alone against about 9.5 at three threads, so the bench now takes about 29 minutes, near the loop bench's 22 to 26 minutes a corner in that CI run, and it can lengthen CI on eight cores. On two cores every bench is held by CPU, so the cut counts there.
+The CI run had every core busy, which inflates CPU time (synthesis, single-threaded, took 27.1 against 19.9 CPU-s), so a fair saving is about 100 CPU-s, nearly all of it in global placement. The cost is wall time. Detailed routing took 23.8 minutes alone against about 9.5 at three threads, so the bench now takes about 29 minutes, near the loop bench's 22 to 26 minutes a corner in that CI run, and it can lengthen CI on eight cores. On two cores every bench is held by CPU, so the cut would count there, but 100 CPU-s is under 1 % of a CI run, and a flow bench nearly as long as a loop corner would lengthen the eight-core run, so the change was reverted and OpenROAD runs at three threads again.
 
 ## Tried and rejected
 
