@@ -14,29 +14,31 @@ The quad bench runs the DCO at 1.2 GHz (bias, DAC, ring, splitter), the skew adj
 
 ## Results
 
-The circuit is the 8-bit skew adjuster with its slow divider clock edges, the extracted divider and the differential output buffer; the other blocks are schematics with their wire estimates. Each crossing was run once with `signoff sim benches/crossings.toml quad --samples 0 -j 4` at commit c191d2a, the first six duty crossings among them (sf, fs, tt at 1.71 and 1.89 V, tt at -40 and 105 C), outside CI. The duty column gives the row's figure (the cycle furthest from 50 %) and the mean of I and Q over the window; the divider's duty is at the crossing of i with ib and at i's own mid-swing. CPU is the bench's own `cpu_s`.
+The circuit is the 8-bit skew adjuster with its slow divider clock edges, the extracted divider and the differential output buffer with the 2.5 µm second-stage nMOS of commit 3c901bd; the other blocks are schematics with their wire estimates. Each crossing was run once with `signoff sim benches/crossings.toml quad --samples 0 -j 2` on that circuit, outside CI, before the detector sweep's repair of commit 5c4661c, which changes nothing where the first fine sweep finds the threshold, as it did at every crossing. The duty column gives the row's figure (the cycle furthest from 50 %) and the mean of I and Q over the window; the divider's duty is at the crossing of i with ib and at i's own mid-swing. CPU is the bench's own `cpu_s`.
 
 | Crossing | Trimmed | Untrimmed | Codes (chop 0, 1, applied) | Duty (worst cycle); I, Q mean | Divider duty I at its crossing, at mid-swing | Step | Range | Divides through the end steps | Rise, fall I | Rise, fall Q | `outbuf_delays` | Buffer power | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.71 V, -40 C, R and C high | 0.146 deg | +0.86 deg | 131, 136, 134 | 48.78 %; 48.89, 48.86 % | 50.15, 48.06 % | 0.681 ps | 77.2 ps | yes, 0 wrong periods | 403.0, 381.8 ps | 410.2, 395.3 ps | 21.10 ps | 5.53 mW | 234 s |
-| ff, 1.71 V, 105 C, R and C low | 0.055 deg | -0.98 deg | 112, 120, 116 | 50.18 %; 50.16, 49.95 % | 50.17, 53.01 % | 0.570 ps | 72.3 ps | yes, 0 wrong periods | 286.5, 286.4 ps | 287.0, 287.7 ps | 0.64 ps | 5.95 mW | 221 s |
-| ss, 1.71 V, 105 C, R and C low | 0.154 deg | -1.36 deg | 110, 119, 115 | 49.67 %; 49.90, 49.68 % | 50.21, 50.35 % | 0.613 ps | 76.3 ps | yes, 0 wrong periods | 374.4, 369.3 ps | 377.2, 375.7 ps | 5.08 ps | 5.75 mW | 216 s |
-| ff, 1.89 V, -40 C, R and C high | 0.122 deg | -2.11 deg | 105, 108, 107 | 49.54 %; 49.80, 49.57 % | 50.15, 51.36 % | 0.488 ps | 61.9 ps | yes, 0 wrong periods | 257.0, 251.1 ps | 255.6, 249.7 ps | 5.90 ps | 6.95 mW | 210 s |
-| sf | 0.103 deg | -1.44 deg | 112, 112, 112 | 49.31 %; 49.52, 49.33 % | 50.17, 50.57 % | 0.501 ps | 62.6 ps | yes, 0 wrong periods | 315.3, 304.6 ps | 314.8, 305.6 ps | 10.75 ps | 6.29 mW | 186 s |
-| fs | 0.070 deg | -1.33 deg | 112, 120, 116 | 49.76 %; 50.03, 49.80 % | 50.20, 51.12 % | 0.635 ps | 80.5 ps | yes, 0 wrong periods | 302.2, 299.3 ps | 302.9, 301.8 ps | 2.85 ps | 6.37 mW | 239 s |
-| tt, 1.71 V | 0.156 deg | -1.15 deg | 112, 118, 115 | 49.42 %; 49.66, 49.46 % | 50.18, 50.08 % | 0.578 ps | 72.7 ps | yes, 0 wrong periods | 335.1, 326.5 ps | 336.3, 330.1 ps | 8.65 ps | 5.67 mW | 218 s |
-| tt, 1.89 V | 0.093 deg | -1.24 deg | 112, 113, 113 | 49.71 %; 49.96, 49.73 % | 50.18, 51.52 % | 0.568 ps | 72.1 ps | yes, 0 wrong periods | 282.0, 278.4 ps | 282.0, 279.2 ps | 3.62 ps | 7.02 mW | 221 s |
-| tt, -40 C | 0.244 deg | -1.60 deg | 112, 113, 113 | 49.35 %; 49.55, 49.39 % | 50.15, 50.34 % | 0.554 ps | 68.8 ps | yes, 0 wrong periods | 301.6, 291.7 ps | 300.8, 291.9 ps | 9.86 ps | 6.20 mW | 206 s |
-| tt, 105 C | 0.050 deg | -1.26 deg | 112, 120, 116 | 49.82 %; 50.05, 49.84 % | 50.21, 51.28 % | 0.602 ps | 76.5 ps | yes, 0 wrong periods | 313.2, 310.4 ps | 313.9, 313.9 ps | 2.74 ps | 6.50 mW | 246 s |
+| ss, 1.71 V, -40 C, R and C high | 0.086 deg | +0.62 deg | 131, 136, 134 | 49.36 %; 49.47, 49.41 % | 50.18, 48.06 % | 0.679 ps | 77.2 ps | yes, 0 wrong periods | 404.5, 392.7 ps | 411.2, 405.6 ps | 11.79 ps | 5.52 mW | 206 s |
+| ff, 1.71 V, 105 C, R and C low | 0.123 deg | -0.80 deg | 120, 120, 120 | 50.70 %; 50.69, 50.50 % | 50.17, 53.00 % | 0.570 ps | 72.5 ps | yes, 0 wrong periods | 289.2, 297.8 ps | 290.2, 299.9 ps | 9.76 ps | 5.95 mW | 161 s |
+| ss, 1.71 V, 105 C, R and C low | 0.021 deg | -1.26 deg | 108, 119, 114 | 50.66 %; 50.65, 50.43 % | 50.21, 50.34 % | 0.612 ps | 76.3 ps | yes, 0 wrong periods | 376.4, 383.7 ps | 379.6, 390.6 ps | 11.07 ps | 5.75 mW | 219 s |
+| ff, 1.89 V, -40 C, R and C high | 0.012 deg | -1.80 deg | 111, 111, 111 | 50.18 %; 50.13, 49.94 % | 50.15, 51.36 % | 0.489 ps | 62.3 ps | yes, 0 wrong periods | 259.6, 259.4 ps | 258.4, 258.6 ps | 0.29 ps | 6.97 mW | 184 s |
+| sf | 0.060 deg | -1.34 deg | 112, 113, 113 | 49.76 %; 49.94, 49.77 % | 50.17, 50.55 % | 0.501 ps | 62.7 ps | yes, 0 wrong periods | 317.6, 313.9 ps | 317.5, 315.6 ps | 3.72 ps | 6.30 mW | 161 s |
+| fs | 0.094 deg | -1.12 deg | 112, 120, 116 | 50.61 %; 50.59, 50.39 % | 50.20, 51.11 % | 0.634 ps | 80.5 ps | yes, 0 wrong periods | 303.4, 309.9 ps | 304.6, 313.3 ps | 8.70 ps | 6.36 mW | 198 s |
+| tt, 1.71 V | 0.167 deg | -1.08 deg | 112, 118, 115 | 50.22 %; 50.20, 50.03 % | 50.18, 50.06 % | 0.578 ps | 72.7 ps | yes, 0 wrong periods | 337.1, 337.5 ps | 338.4, 341.7 ps | 3.31 ps | 5.67 mW | 189 s |
+| tt, 1.89 V | 0.057 deg | -1.07 deg | 112, 113, 113 | 50.39 %; 50.38, 50.21 % | 50.18, 51.51 % | 0.569 ps | 72.3 ps | yes, 0 wrong periods | 283.5, 287.0 ps | 283.6, 288.8 ps | 5.22 ps | 7.03 mW | 195 s |
+| tt, -40 C | 0.221 deg | -1.49 deg | 113, 113, 113 | 49.78 %; 49.97, 49.81 % | 50.14, 50.36 % | 0.553 ps | 69.2 ps | yes, 0 wrong periods | 303.4, 300.6 ps | 302.7, 301.1 ps | 2.78 ps | 6.21 mW | 186 s |
+| tt, 105 C | 0.027 deg | -1.13 deg | 112, 118, 115 | 50.67 %; 50.65, 50.45 % | 50.21, 51.27 % | 0.601 ps | 76.2 ps | yes, 0 wrong periods | 314.9, 322.1 ps | 316.2, 326.4 ps | 10.22 ps | 6.50 mW | 182 s |
 
 What the crossings show against the rows:
 
-- The error after trim is at most 0.244 deg (tt, -40 C), inside 1 degree everywhere, and no search ends at an end of the range.
-- Every code divides: at each crossing the code steps from 128 to 0, to 255 and back, and no output period is wrong. At ss, 1.71 V, -40 C with high passives, where the 7-bit adjuster's divider slipped an edge at the neutral code, the crossing now gives its figures.
-- The duty row's figure is 48.78 % at ss and -40 C and 49.31 to 50.18 % elsewhere. The pins follow the divider's differential crossing, whose duty is 50.15 to 50.21 %, while the divider's own outputs run at 48.06 to 53.01 % at mid-swing.
-- The step is at most 0.681 ps and the range at least 61.9 ps.
-- The buffer's rise and fall delays differ by at most 10.75 ps (sf) at nine crossings, but by 21.10 ps at ss and -40 C, over the 15 ps of `outbuf_delays`, which is judged at the five corners and not at the crossings. In the I chain there the rise takes 403.0 ps and the fall 381.8 ps; the Q chain differs by 14.9 ps. The difference grows with cold and with slow nMOS (tt, -40 C 9.86 ps; sf 10.75 ps), as the driver's rise delay less its fall delay follows the corner's n/p ratio (outbuf delay spread note). It stands on the pending list.
-- The buffer takes 5.53 to 7.02 mW, against the plan's 7.0 mW for the buffers and the spine; 7.02 mW is at 1.89 V.
+- The error after trim is at most 0.221 deg (tt, -40 C), inside 1 degree everywhere, and no search ends at an end of the range.
+- Every code divides: at each crossing the code steps from 128 to 0, to 255 and back, and no output period is wrong.
+- The duty row's figure is 49.36 % at ss and -40 C and 49.76 to 50.70 % elsewhere. The pins follow the divider's differential crossing, whose duty is 50.14 to 50.21 %, while the divider's own outputs run at 48.06 to 53.00 % at mid-swing.
+- The step is at most 0.679 ps and the range at least 62.3 ps.
+- The buffer's rise and fall delays differ by at most 11.79 ps, at ss, 1.71 V, -40 C with high passives, within the 15 ps of `outbuf_delays`, which is judged at the five corners. With the second-stage nMOS of commit ee89922 that crossing read 21.10 ps; the narrower nMOS delays the pin's fall, which moves the difference by about -9 ps at every crossing and centres the spread on zero (buffer failure note at ss and -40 C).
+- The buffer takes 5.52 to 7.03 mW, against the plan's 7.0 mW for the buffers and the spine; 7.03 mW is at 1.89 V (7.02 mW with the earlier buffer).
+
+The same crossings with the second-stage nMOS of commit ee89922 (commit c191d2a) gave trimmed errors of at most 0.244 deg, duty 48.78 to 50.18 % and `outbuf_delays` 21.10 ps at ss and -40 C with high passives, 10.75 ps or less elsewhere.
 
 An earlier run of the same crossings (commit 9c708d8, the single-ended buffer) read the neutral code before the divider's coupled gates had settled and showed a false carry step at ss and -40 C (design failure notes); its table is superseded by the one above.
 
@@ -49,24 +51,24 @@ An earlier run of the same crossings (commit 9c708d8, the single-ended buffer) r
 | tt | 0.072 deg | 1.37 deg | 114 | 49.61 % | 5.91 ps | 6.32 mW | 172 s |
 | samples 1 to 10 | 0.079 to 0.505 deg (sample 9) | 0.13 to 3.25 deg | 92 to 126 | 49.39 (sample 2) to 49.83 % | 5.04 to 13.65 ps (sample 5) | 6.32 mW | 168 to 343 s |
 
-The ten samples took 2449 CPU-seconds in all. The same command at ss, run once at the same commit, gave duty 48.86 to 49.70 % and `outbuf_delays` 5.9 to 18.1 ps over its ten samples, two of them above 15 ps (17.1 ps in sample 5, 18.1 ps in sample 7); the row is judged without mismatch, and the mismatch rows are judged at tt, but the figure is on the pending list beside the cold crossing.
+The ten samples took 2449 CPU-seconds in all. The same command at ss, run once at the same commit, gave duty 48.86 to 49.70 % and `outbuf_delays` 5.9 to 18.1 ps over its ten samples, two of them above 15 ps (17.1 ps in sample 5, 18.1 ps in sample 7); the row is judged without mismatch, and the mismatch rows are judged at tt. Those samples had the buffer of commit ee89922; the narrower second-stage nMOS moves the difference by about -9 ps, and the ten samples at ss were not run again with it.
 
 ## Differential output buffer
 
-outbuf senses the crossing of each divider output with its complement. All four divider outputs drive the same input network (20 fF of MIM into an inverter self-biased through 130 kOhm), the I and IB chains (and Q and QB) are coupled by a pair of inverters after the second stage, and only I and Q have a spine driver. The complementary pre-drivers end in a dummy of the driver's gates. The buffer's circuit is that of commit ee89922.
+outbuf senses the crossing of each divider output with its complement. All four divider outputs drive the same input network (20 fF of MIM into an inverter self-biased through 130 kOhm), the I and IB chains (and Q and QB) are coupled by a pair of inverters after the second stage, and only I and Q have a spine driver. The complementary pre-drivers end in a dummy of the driver's gates. The buffer's circuit is that of commit ee89922 with the second-stage nMOS narrowed from 3.5 to 2.5 µm (commit 3c901bd).
 
 `outbuf_delays` is taken from the divider's differential crossing (i - ib or q - qb through zero, rising and falling) to the pin at vdd/2, worse chain. The quad bench prints the divider's duty at that crossing (`divider_differential_duty_i_pct`) beside its duty at each output's own mid-swing (`divider_duty_i_pct`). The buffer's power (`power_buf_mw`) is the current of its own supply, which feeds only outbuf, over the first window at code 128 (600 MHz, both spine loads, quad_det on the pins, fbtap into a kit inverter).
 
-### Divider bench with the new load
+### Divider bench with the buffer as its load
 
-`signoff sim signoff/thiquad.toml divider --corner NAME --samples 0 -j 1` at commit ee89922 (the buffer as above, the 7-bit adjuster, which the divider bench does not include) meets every divider row at the five corners:
+`signoff sim signoff/thiquad.toml divider --corner tt,ss,ff,sf,fs -j 2` with the buffer of commit 3c901bd (run on that circuit before it was committed; the divider bench does not include the adjuster) meets every divider row at the five corners:
 
 | Corner | Lowest locked input | Highest locked input | Symmetric start | Free-running edges | Full-swing clocks | CPU |
 |---|---|---|---|---|---|---|
-| tt | 0.275 GHz | 2.0875 GHz | divides | 0 | divides | 122 s |
-| ss | 0.2125 GHz | 1.6375 GHz | divides | 0 | divides | 124 s |
-| ff | 0.375 GHz | 2.7875 GHz | divides | 0 | divides | 142 s |
-| sf | 0.2875 GHz | 2.1125 GHz | divides | 0 | divides | 135 s |
-| fs | 0.25 GHz | 2.0625 GHz | divides | 0 | divides | 143 s |
+| tt | 0.275 GHz | 2.0 GHz | divides | 0 | divides | 124 s |
+| ss | 0.2125 GHz | 1.5875 GHz | divides | 0 | divides | 108 s |
+| ff | 0.3875 GHz | 2.6 GHz | divides | 0 | divides | 144 s |
+| sf | 0.3 GHz | 2.0125 GHz | divides | 0 | divides | 129 s |
+| fs | 0.25 GHz | 1.975 GHz | divides | 0 | divides | 125 s |
 
-The buffer's four equal input loads cost the divider some of its upper range: the highest locked input at ss is 1.6375 GHz, 9 % above the 1.5 GHz limit, where the CI run of commit 8259fad had 1.9 GHz with the single-ended buffer. The divider bench was not run at the crossings with this buffer.
+With the buffer of commit ee89922 the highest locked inputs were 0.05 to 0.19 GHz higher (1.6375 GHz at ss, 9 % above the 1.5 GHz limit, now 6 %). Above about 1.6 GHz at ss the divider still divides with 0.36 V of differential swing, but the weaker second-stage pull-down loses to the coupler at that swing and both pins stay at a rail, so the buffer now sets the bench's upper limit. The divider bench was not run at the crossings with this buffer.
