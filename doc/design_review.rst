@@ -476,8 +476,10 @@ column come from the runs named there; the crossing runs are in the quad crossin
        ``delay_difference`` have tests with known delays, a swapped edge, both orders and garbled
        input in ``tests/test_quad.py``. The duty was run once outside CI at sf, fs, 1.71 V,
        1.89 V, −40 °C and 105 °C (quad crossings note). At ss, 1.71 V, −40 °C with high passives
-       the rise and fall delays differ by 21.1 ps, over the row's 15 ps, which is not judged
-       there; that figure is on the pending list. In the CI run of commit ba2937a the duty is
+       the rise and fall delays differed by 21.1 ps, over the row's 15 ps, which is not judged
+       there; with the second-stage nMOS narrowed to 2.5 µm (commit 3c901bd) the crossings read
+       at most 11.79 ps, there, and the divider bench met every row at the five corners with that
+       buffer as its load (buffer failure note at ss and −40 °C). In the CI run of commit ba2937a the duty is
        49.31 % (sf) to 49.76 % at the five corners and 49.39 to 49.83 % over the ten samples, and
        ``outbuf_delays`` at most 10.75 ps (sf).
    * - M3
