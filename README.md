@@ -25,8 +25,8 @@ The figures below come from the CI run of commit 6c04a51 (`bash .ci/run` on a cl
 | `dco_overlap` | at least 30 % | 40.46 % (ss) | `dco` | met |
 | `bias_settle` | at most 640 ns | 188.3 ns (ss) | `bias` | met |
 | `bias_starts` | 1 | 1 at every corner | `bias` | met |
-| `divider_low` | at most 0.6 GHz | 0.375 GHz (ff) | `divider` | met |
-| `divider_high` | at least 1.5 GHz | 1.6375 GHz (ss), extracted layout | `divider` | met |
+| `divider_low` | at most 0.6 GHz | 0.3875 GHz (ff) | `divider` | met |
+| `divider_high` | at least 1.5 GHz | 1.5875 GHz (ss), extracted layout | `divider` | met |
 | `divider_quiet` | 0 edges | 0 at every corner | `divider` | met |
 | `divider_symmetric_start`, `divider_full_swing` | 1 | 1 at every corner | `divider` | met |
 | `tdc_lsb` | at most 45 ps | 39.02 ps (ss) | `tdc` | met |
@@ -34,17 +34,17 @@ The figures below come from the CI run of commit 6c04a51 (`bash .ci/run` on a cl
 | `tdc_dnl` | at most 0.5 LSB | 0.031 LSB (ss) | `tdc` | met |
 | `fbdiv_count` | 1 | 1 at every corner | `fbdiv` | met |
 | `refbuf_power` | at most 100 µW | 17.73 µW (ff) | `fbdiv` | met |
-| `splitter_spacing` | 46 to 54 % | 49.33 % to 51.27 % (ff) | `quad` | met |
-| `quad_trimmed` | at most 2° | 0.170° (ss) | `quad` | met |
-| `quad_trimmed_stretch` | at most 1° (stretch) | 0.170° (ss) | `quad` | met |
-| `quad_trimmed_mismatch` | at most 2°, ten samples at tt | 0.505° (sample 9) | `quad` | met |
-| `quad_untrimmed` | reported | 1.00° (ss) to 1.44° (sf); 0.13° to 3.25° over the ten samples at tt | `quad` | reported |
-| `duty` | 48 to 52 % | 49.31 % (sf) to 49.76 % (fs) | `quad` | met |
-| `duty_mismatch` | 48 to 52 %, ten samples at tt | 49.39 % (sample 2) to 49.83 % | `quad` | met |
-| `skew_step` | at most 1.2 ps | 0.635 ps (fs); 0.491 ps at ff | `quad` | met |
-| `skew_range` | at least 55 ps | 62.08 ps (ff) | `quad` | met |
+| `splitter_spacing` | 46 to 54 % | 49.33 % to 51.24 % (ff) | `quad` | met |
+| `quad_trimmed` | at most 2° | 0.153° (ss) | `quad` | met |
+| `quad_trimmed_stretch` | at most 1° (stretch) | 0.153° (ss) | `quad` | met |
+| `quad_trimmed_mismatch` | at most 2°, ten samples at tt | 0.478° (sample 9) | `quad` | met |
+| `quad_untrimmed` | reported | 1.00° (ss) to 1.50° (ff); 0.08° to 3.02° over the ten samples at tt | `quad` | reported |
+| `duty` | 48 to 52 % | 49.76 % to 50.61 % (fs) | `quad` | met |
+| `duty_mismatch` | 48 to 52 %, ten samples at tt | 50.06 % to 50.61 % (sample 3) | `quad` | met |
+| `skew_step` | at most 1.2 ps | 0.635 ps (fs); 0.490 ps at ff | `quad` | met |
+| `skew_range` | at least 55 ps | 61.83 ps (ff) | `quad` | met |
 | `trim_ends_divide` (the project's own) | 1 | 1 at every corner: every output period is two input periods while the code steps from 128 to 0, to 255 and back | `quad` | met |
-| `outbuf_delays` | at most 15 ps | 10.75 ps (sf) | `quad` | met |
+| `outbuf_delays` | at most 15 ps | 10.76 ps (ss) | `quad` | met |
 | `loop_bandwidth` | 0.7 to 2.0 MHz | 0.944 MHz (sf) to 0.991 MHz, worst of N = 16, 20, 24 | `model` | met (model) |
 | `loop_peaking` | at most 2 dB | 1.566 dB (sf) | `model` | met (model) |
 | `jitter` | at most 15 ps rms | 10.91 ps (ss), an estimate | `model` | met (model) |
@@ -63,9 +63,9 @@ The figures below come from the CI run of commit 6c04a51 (`bash .ci/run` on a cl
 | `flow_routed` | 0 violations | 0 | `flow` | met |
 | `logic_power` (the project's own) | at most 2.5 mW at tt | 1.099 mW, routed, typical Liberty, the activity of its own gate-level simulation in LOCK | `flow` | met |
 
-The stretch rows are printed and gate nothing: `quad_trimmed_stretch` and `jitter_stretch` are met at every corner, and `quad_untrimmed` reads 1.00° to 1.44° over the corners. The thiquad configuration's four faults (three patches in `tests/faults`) were each caught by a row: a saturated sample given the wrong sign in the logic by `logic_bench` (1 case); one TDC stage left at the symbol's default width by `tdc_dnl` (1.623 LSB at ff) and, as a second fault from the same patch, by `jitter` in the model (20.72 ps at sf, 16.50 to 20.72 ps over the five corners); and the Q latch's load coupling capacitor driven from its own tail's clock by `divider_full_swing` (0 at three corners). The divider's configuration caught its layout fault, a cross-coupled pMOS gate strapped to the wrong track, by LVS.
+The stretch rows are printed and gate nothing: `quad_trimmed_stretch` and `jitter_stretch` are met at every corner, and `quad_untrimmed` reads 1.00° to 1.50° over the corners. The thiquad configuration's four faults (three patches in `tests/faults`) were each caught by a row: a saturated sample given the wrong sign in the logic by `logic_bench` (1 case); one TDC stage left at the symbol's default width by `tdc_dnl` (1.623 LSB at ff) and, as a second fault from the same patch, by `jitter` in the model (20.72 ps at sf, 16.50 to 20.72 ps over the five corners); and the Q latch's load coupling capacitor driven from its own tail's clock by `divider_full_swing` (0 at three corners). The divider's configuration caught its layout fault, a cross-coupled pMOS gate strapped to the wrong track, by LVS.
 
-What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, which failed in 5 of 100 samples (below), the fine step and the DAC's bow, CI's time, the output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives (21.1 ps, where `outbuf_delays`, judged at the five corners, allows 15 ps), which is the one figure over a limit that the quad bench's crossings give. The whole transistor loop at ff, which did not lock within a fixed 150 cycles at commit 5c13978, locked at commit 38e9f4b, where the run goes on until the lock flag has been high for 66 cycles (the whole transistor loop, below).
+What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, in which every sample read meets both rows but four samples timed out on a loaded machine (below), the output buffer's rise against fall delay under mismatch at ss (38 of 96 samples over 15 ps, a row of the project's own), the fine step, which three attempts have not yet brought inside the plan's 0.04 to 0.06 % at every corner, and CI's time. The output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives, 21.1 ps with the earlier buffer, is 11.79 ps with the narrower second-stage nMOS (quad crossings note). The whole transistor loop at ff, which did not lock within a fixed 150 cycles at commit 5c13978, locked at commit 38e9f4b, where the run goes on until the lock flag has been high for 66 cycles (the whole transistor loop, below).
 
 ## The drawn divider
 
@@ -175,20 +175,21 @@ The whole run costs 62 to 127 CPU-minutes a corner on the final circuits (127 at
 
 ## Mismatch sweep (`make mismatch-sweep`)
 
-`make mismatch-sweep SAMPLES=100 SWEEP_CORES=6` ran the quad bench with its trim over 100 fixed-seed mismatch samples at ss (1.71 V, 105 °C) at commit 09cf4d6, in a clean clone with an empty HOME, outside CI, on the extracted divider and the other blocks' schematics. It failed. The duty row holds in every sample read, but five samples lose the trim, all in the detector's chop 0 state (failure note on the trim searches under mismatch):
+`make mismatch-sweep SAMPLES=100 SWEEP_CORES=5` ran the quad bench with its trim over 100 fixed-seed mismatch samples at ss (1.71 V, 105 °C) at commit 1cdf09d, in a clean clone with an empty HOME, outside CI, on the extracted divider and the other blocks' schematics. A CI run shared the machine for most of it. Every one of the 96 samples read meets both rows, but the target failed, because samples 38, 40, 43 and 44 had not finished within signoff's 15-minute time-out of the quad bench while the machine was loaded (13 to 21 processes on 8 cores):
 
 | Figure | Samples | Mean | Sigma | Worst | Limit | Misses |
 |---|---|---|---|---|---|---|
-| Quadrature error after trim | 96 | 0.532° | 0.58° | 4.989° (sample 95) | at most 2° | 1 |
-| Quadrature error at code 128 | 96 | 1.72° | 1.24° | 6.90° | reported | |
-| Duty, worst of I and Q | 96 | 49.41 % | 0.38 % | 48.69 % | 48 to 52 % | 0 |
-| Samples with no figure | 4 (11, 19, 26, 91) | | | | | 4 |
+| Quadrature error after trim | 96 | 0.467° | 0.302° | 1.32° (sample 51) | at most 2° | 0 |
+| Quadrature error at code 128 | 96 | 1.66° | 1.23° | 6.63° | reported | |
+| Duty, worst of I and Q | 96 | 50.67 % | 0.39 % | 51.87 % | 48 to 52 % | 0 |
+| Buffer rise against fall delay | 96 | 14.0 ps | 6.1 ps | 30.9 ps | 15 ps, judged without mismatch | 38 |
+| Samples with no figure (time-out) | 4 (38, 40, 43, 44) | | | | | 4 |
 
-In samples 11, 19, 26 and 91 the comparator's decision did not change in the chop 0 sweep around the threshold that the wide sweep found, and the bench stopped. In sample 95 it never changed over the wide sweep, the chop 0 search ran to code 255, and the logic applied the mean of 255 and chop 1's 107. The detector's offset has a sigma of 1.3° in each chop state. The run took 22688 CPU-seconds (229 s a sample) and 65 minutes of wall time; `signoff/pending` keeps it open as `mismatch_sweep`.
+No search ended at an end of the range (codes 83 to 198). The quad bench took 29865 CPU-seconds over the 96 samples (311 s a sample on the shared machine). The four samples were started again alone with the same header, cells and seed, and had not ended when this was written. `signoff/pending` keeps the sweep open as `mismatch_sweep`.
 
-The bench's detector sweeps were mended after that run. Rerun alone with the same seeds, samples 11, 19, 26, 91 and 95 trim to 0.15 to 1.23° with duty 49.05 to 49.78 % (failure note on the trim searches under mismatch, second attempt). The 100-sample sweep has not been run again.
+The buffer's rise and fall delays differ by more than 15 ps in 38 of the 96 samples. `outbuf_delays` is judged at the five corners without mismatch, where it is met (10.76 ps at ss), so no row fails, but the buffer with the narrower second-stage nMOS (commit 3c901bd), which met the cold crossing, moved the nominal ss difference to the other sign, and mismatch spreads it by 6.1 ps. It is on the pending list as `outbuf_delays_mismatch`.
 
-![Mismatch sweep at ss](doc/plots/mismatch_sweep.png)
+The first sweep (commit 09cf4d6) lost five samples to the bench's detector sweeps: four gave no figure and sample 95 read 4.989° after trim. The sweeps now start the fine run where the wide run's fit places the filter and repeat a run that starts from a false operating point (failure note on the trim searches under mismatch); rerun alone with the same seeds, those five samples trim to 0.15 to 1.23°.
 
 ## Plots
 
@@ -228,7 +229,7 @@ Other targets:
 | `make divider-lr` | the extracted divider's sensitivity (least differential sine that divides, 0.2 to 3 GHz) at tt and ss, over the phasor model's locking range with the loaded node, from the running divider's large-signal values and from small-signal ones, in `doc/plots/divider_lr.png` and `build/divider-lr/phasor_values.csv` (1062 CPU-seconds, 107 runs, at commit c191d2a; `LR_WORKERS`, 4 by default, sets the simulations at once) |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd (`benches/flow.py`, `flow/`): worst setup and hold slack over the slow and fast corners with a 5 % derate, routing violations, and the routed logic's power in LOCK at the typical Liberty from a gate-level simulation of the routed netlist around the plant, in `build/flow` (1472 CPU-seconds at commit 07ec564, outside CI) |
 | `make datasheet` | writes `doc/datasheet.md` from the last sign-off reports (`build/signoff/*/report.json`, or `THIQUAD_REPORT`, `DIVIDER_REPORT` and `DATASHEET_RUN` for another run's) and the long runs recorded in `doc/records/long_runs.toml` (a second) |
-| `make mismatch-sweep` | the quad bench with its trim over `SAMPLES` (100) fixed-seed mismatch samples at ss, the corner nearest the duty limit in ten-sample runs at ss and tt (commit c191d2a): count, mean, sigma, worst and misses of the trimmed quadrature and the I and Q duty, `build/mismatch-sweep/mismatch_sweep.csv` and `doc/plots/mismatch_sweep.png`; fails unless every sample meets the limits; 22688 CPU-seconds for 100 samples at ss (229 s a sample read), 65 minutes of wall time with `SWEEP_CORES=6`, at commit 09cf4d6; it failed (the mismatch sweep, above) |
+| `make mismatch-sweep` | the quad bench with its trim over `SAMPLES` (100) fixed-seed mismatch samples at ss, the corner nearest the duty limit in ten-sample runs at ss and tt (commit c191d2a): count, mean, sigma, worst and misses of the trimmed quadrature and the I and Q duty, `build/mismatch-sweep/mismatch_sweep.csv` and `doc/plots/mismatch_sweep.png`; fails unless every sample meets the limits; 29865 CPU-seconds for the 96 samples read at ss at commit 1cdf09d (311 s a sample on a machine shared with a CI run; 229 s a sample alone at commit 09cf4d6), 2 hours 29 minutes of wall time with `SWEEP_CORES=5` beside the CI run; it failed on four time-outs (the mismatch sweep, above) |
 | `make clean` | removes `build/` |
 
 ## CI time
