@@ -328,7 +328,7 @@ cycles (at most 250 cycles), before it for 150 cycles.
 | ss | 03dac22 | 169.3 ps | +1.2 ps | 0.62 LSB | +11.6 ppm | 9.65 mW | locked | 3468 s, 3584 s | 61 min | schematic | make loop CORNER=ss N=24 at commit 03dac22, outside CI |
 | ss | e6e881f | 170.5 ps | +5.2 ps | 0.66 LSB | +8.7 ppm | 9.82 mW | locked | 4990 s, 5111 s | 86 min | extracted layout | make loop CORNER=ss N=24 at commit e6e881f, outside CI |
 
-- ff at 38e9f4b: the run goes on until the lock flag has been high for 66 cycles; the error grew to 457 ps near cycle 36, came inside 2 LSB near cycle 86, the logic entered LOCK near cycle 103 and the flag rose at cycle 118, so the run ended at 184 cycles; the clock gates and the pipelined logic; run beside the mismatch sweep and a CI run.
+- ff at 38e9f4b: the run goes on until the lock flag has been high for 66 cycles; the error grew to 457 ps near cycle 36, came inside 2 LSB near cycle 86, the logic entered LOCK near cycle 102 and the flag rose at cycle 118, 32 good samples after the error entered the window, so the run ended at 184 cycles; the clock gates and the pipelined logic; run beside the mismatch sweep and a CI run.
 - tt at 5c13978: the pipelined logic, before the clock gates were added (they leave the logic bench's 208 cases unchanged); the DCO in the whole deck runs slower at the preset than the DCO bench's probes, so the error first grows to about 215 ps and the integrator then pulls it in over about 2 us; run side by side with the ss and ff runs and other work.
 - ss at 5c13978: the pipelined logic, before the clock gates were added; run side by side with the tt and ff runs and other work.
 - ff at 5c13978: the pipelined logic, before the clock gates were added; the error first grew to 458 ps, past the TDC's range, came inside 2 LSB near cycle 45 and stayed within 1.52 LSB over the last 64 cycles, but the lock flag rose only at cycle 117, 34 cycles before the run's end, so the 64-cycle verdict fails; no power in lock is read (whole-loop failure note); run side by side with the tt and ss runs and other work.
@@ -353,24 +353,25 @@ needs at most 0.41 Vpp across 0.6 to 1.5 GHz at both corners, against the divide
 
 ### Mismatch sweep
 
-From the run of `make mismatch-sweep SAMPLES=100 SWEEP_CORES=6` at commit 09cf4d6, in a clean clone with an empty HOME, outside CI, extracted divider, other blocks schematic:
+From the run of `make mismatch-sweep SAMPLES=100 SWEEP_CORES=5` at commit 1cdf09d, in a clean clone with an empty HOME, outside CI, beside a CI run, extracted divider, other blocks schematic:
 
 | Figure | Value |
 |---|---|
 | corner | ss, 1.71 V, 105 C |
-| verdict | not met: 4 of 100 samples gave no figure and 1 missed quad_trimmed |
+| verdict | not met by the target: 96 samples read and every one met both rows, but 4 samples (38, 40, 43, 44) gave no figure because the quad bench had not finished within its 15-minute time-out on the loaded machine |
 | samples_read | 96 |
-| samples_without_figure | 11, 19, 26, 91: the comparator's decision did not change in the chop 0 sweep around the threshold that the wide sweep found, so the bench stopped |
-| trimmed_deg_mean | 0.5317 |
-| trimmed_deg_sigma | 0.58 |
-| trimmed_deg_worst | 4.989 (sample 95: chop 0 never flipped over the wide sweep, its search ran to code 255, chop 1 ended at 107, and the mean code 181 was applied with trim_fail set) |
-| trimmed_deg_misses | 1 of 96 above 2 deg; the next worst 1.518 deg |
-| untrimmed_deg_mean | 1.724 |
-| untrimmed_deg_worst | 6.902 |
-| duty_pct_worst | 48.69 (mean 49.41, sigma 0.38), 0 of 96 outside 48 to 52 |
-| detector_offset_sigma_deg | 1.31 (chop 0), 1.35 (chop 1), up to 3.95 deg |
-| trim_codes | 84 to 198 |
-| cpu_s | 22688 (quad bench 21963 s over the 96 samples read, 229 s a sample; 65 minutes of wall time on six cores) |
+| samples_without_figure | 38, 40, 43, 44: signoff's 15-minute time-out of the quad bench, while a CI run shared the machine (load 13 to 21 on 8 cores); not a design failure |
+| trimmed_deg_mean | 0.4671 |
+| trimmed_deg_sigma | 0.302 |
+| trimmed_deg_worst | 1.32 (sample 51) |
+| trimmed_deg_misses | 0 of 96 above 2 deg |
+| untrimmed_deg_mean | 1.662 |
+| untrimmed_deg_worst | 6.633 |
+| duty_pct_worst | 51.87 (mean 50.67, sigma 0.39), 0 of 96 outside 48 to 52 |
+| trim_codes | 83 to 198, trim_fail in 0 of 96 |
+| outbuf_delay_diff_ps | mean 14.0, sigma 6.1, worst 30.9; 38 of 96 above 15 (the row is judged without mismatch; 10.76 at the nominal ss) |
+| cpu_s | 29865 for the quad bench over the 96 samples read (311 s a sample, on a machine shared with a CI run) |
+| first_attempt | commit 09cf4d6: 96 read, sample 95 at 4.989 deg and samples 11, 19, 26, 91 without a figure, all from the bench's detector sweeps (failure note on the trim searches under mismatch) |
 
 ## Plots
 
