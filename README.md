@@ -185,7 +185,7 @@ The whole run costs 62 to 127 CPU-minutes a corner on the final circuits (127 at
 | Buffer rise against fall delay | 96 | 14.0 ps | 6.1 ps | 30.9 ps | 15 ps, judged without mismatch | 38 |
 | Samples with no figure (time-out) | 4 (38, 40, 43, 44) | | | | | 4 |
 
-No search ended at an end of the range (codes 83 to 198). The quad bench took 29865 CPU-seconds over the 96 samples (311 s a sample on the shared machine). The four samples were started again alone with the same header, cells and seed, and had not ended when this was written. `signoff/pending` keeps the sweep open as `mismatch_sweep`.
+No search ended at an end of the range (codes 83 to 198). The quad bench took 29865 CPU-seconds over the 96 samples (311 s a sample on the shared machine). A rerun of those four with the same header, cells and seed was started at low priority beside the next CI run and stopped unfinished, so they have no figure yet. `signoff/pending` keeps the sweep open as `mismatch_sweep`.
 
 The buffer's rise and fall delays differ by more than 15 ps in 38 of the 96 samples. `outbuf_delays` is judged at the five corners without mismatch, where it is met (10.76 ps at ss), so no row fails, but the buffer with the narrower second-stage nMOS (commit 3c901bd), which met the cold crossing, moved the nominal ss difference to the other sign, and mismatch spreads it by 6.1 ps. It is on the pending list as `outbuf_delays_mismatch`.
 
