@@ -41,3 +41,7 @@ Each sample below was run once at ss (1.71 V, 105 °C) on the extracted divider 
 | 2 | 0.338° | 0.338° | 48.86 % (48.86 %) | 112, 112, 112 | -0.21°, -0.29° | 155 s |
 
 Every sample now meets both rows. Sample 11 gives the largest error after trim, 1.23°, with its two searches 74 codes apart; how much of that is the filter's residue between trials was not examined. Before the change, sample 95 took 220 CPU-seconds and the four that stopped took about 120 s each. A sample that goes through the wide sweep now costs about 300 to 370 s, for its extra detector runs. The 100-sample sweep has not been run again with this bench, so `mismatch_sweep` stays in `signoff/pending`.
+
+## The sweep run again
+
+`make mismatch-sweep SAMPLES=100 SWEEP_CORES=5` at commit 1cdf09d (this repair and the buffer of commit 3c901bd), in a clean clone beside a CI run, read 96 samples, and every one met both rows: 0.467° mean after trim, 0.302° sigma, 1.32° worst (sample 51), no `trim_fail`, duty 49.39 to 51.87 %. Samples 38, 40, 43 and 44 gave no figure, because the quad bench had not finished within signoff's 15-minute time-out on the loaded machine. Those four have not been run since, so the sweep stays open.
