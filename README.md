@@ -65,7 +65,7 @@ The figures below come from the CI run of commit 9a0b91c (`bash .ci/run` on a cl
 
 The stretch rows are printed and gate nothing: `quad_trimmed_stretch` and `jitter_stretch` are met at every corner, and `quad_untrimmed` reads 1.00° to 1.50° over the corners. The thiquad configuration's four faults (three patches in `tests/faults`) were each caught by a row: a saturated sample given the wrong sign in the logic by `logic_bench` (1 case); one TDC stage left at the symbol's default width by `tdc_dnl` (1.623 LSB at ff) and, as a second fault from the same patch, by `jitter` in the model (20.72 ps at sf, 16.50 to 20.72 ps over the five corners); and the Q latch's load coupling capacitor driven from its own tail's clock by `divider_full_swing` (0 at three corners). The divider's configuration caught its layout fault, a cross-coupled pMOS gate strapped to the wrong track, by LVS.
 
-What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, in which every sample read meets both rows but four samples timed out on a loaded machine (below), the output buffer's rise against fall delay under mismatch at ss (38 of 96 samples over 15 ps, a row of the project's own), the fine step, which three attempts have not yet brought inside the plan's 0.04 to 0.06 % at every corner, and CI's time. The output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives, 21.1 ps with the earlier buffer, is 11.79 ps with the narrower second-stage nMOS (quad crossings note). The whole transistor loop at ff, which did not lock within a fixed 150 cycles at commit 5c13978, locked at commit 38e9f4b, where the run goes on until the lock flag has been high for 66 cycles (the whole transistor loop, below).
+What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, in which all 100 samples meet both rows but the target's own run lost four samples to time-outs on a loaded machine (below), the output buffer's rise against fall delay under mismatch at ss (39 of 100 samples over 15 ps, a row of the project's own), the fine step, which three attempts have not yet brought inside the plan's 0.04 to 0.06 % at every corner, and CI's time. The output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives, 21.1 ps with the earlier buffer, is 11.79 ps with the narrower second-stage nMOS (quad crossings note). The whole transistor loop at ff, which did not lock within a fixed 150 cycles at commit 5c13978, locked at commit 38e9f4b, where the run goes on until the lock flag has been high for 66 cycles (the whole transistor loop, below).
 
 ## The drawn divider
 
@@ -175,19 +175,18 @@ The whole run costs 62 to 127 CPU-minutes a corner on the final circuits (127 at
 
 ## Mismatch sweep (`make mismatch-sweep`)
 
-`make mismatch-sweep SAMPLES=100 SWEEP_CORES=5` ran the quad bench with its trim over 100 fixed-seed mismatch samples at ss (1.71 V, 105 °C) at commit 1cdf09d, in a clean clone with an empty HOME, outside CI, on the extracted divider and the other blocks' schematics. A CI run shared the machine for most of it. Every one of the 96 samples read meets both rows, but the target failed, because samples 38, 40, 43 and 44 had not finished within signoff's 15-minute time-out of the quad bench while the machine was loaded (13 to 21 processes on 8 cores):
+`make mismatch-sweep SAMPLES=100 SWEEP_CORES=5` ran the quad bench with its trim over 100 fixed-seed mismatch samples at ss (1.71 V, 105 °C) at commit 1cdf09d, in a clean clone with an empty HOME, outside CI, on the extracted divider and the other blocks' schematics. A CI run shared the machine for most of it. The target failed, because samples 38, 40, 43 and 44 had not finished within signoff's 15-minute time-out of the quad bench while the machine was loaded (13 to 21 processes on 8 cores). Those four were then rerun in their own folders with the same header, cells and seed, outside signoff, and `benches/mismatch_sweep.py` read all 100: every sample meets both rows.
 
 | Figure | Samples | Mean | Sigma | Worst | Limit | Misses |
 |---|---|---|---|---|---|---|
-| Quadrature error after trim | 96 | 0.467° | 0.302° | 1.32° (sample 51) | at most 2° | 0 |
-| Quadrature error at code 128 | 96 | 1.66° | 1.23° | 6.63° | reported | |
-| Duty, worst of I and Q | 96 | 50.67 % | 0.39 % | 51.87 % | 48 to 52 % | 0 |
-| Buffer rise against fall delay | 96 | 14.0 ps | 6.1 ps | 30.9 ps | 15 ps, judged without mismatch | 38 |
-| Samples with no figure (time-out) | 4 (38, 40, 43, 44) | | | | | 4 |
+| Quadrature error after trim | 100 | 0.465° | 0.307° | 1.32° (sample 51) | at most 2° | 0 |
+| Quadrature error at code 128 | 100 | 1.70° | 1.22° | 6.63° | reported | |
+| Duty, worst of I and Q | 100 | 50.68 % | 0.39 % | 51.87 % | 48 to 52 % | 0 |
+| Buffer rise against fall delay | 100 | 13.8 ps | 6.1 ps | 30.9 ps | 15 ps, judged without mismatch | 39 |
 
-No search ended at an end of the range (codes 83 to 198). The quad bench took 29865 CPU-seconds over the 96 samples (311 s a sample on the shared machine). A rerun of those four with the same header, cells and seed was started at low priority beside the next CI run and stopped unfinished, so they have no figure yet. `signoff/pending` keeps the sweep open as `mismatch_sweep`.
+No search ended at an end of the range (codes 83 to 198). The quad bench took 31230 CPU-seconds over the 100 samples (312 s a sample on the shared machine). `signoff/pending` keeps the sweep open as `mismatch_sweep` until the target runs through by itself on a machine that is not shared.
 
-The buffer's rise and fall delays differ by more than 15 ps in 38 of the 96 samples. `outbuf_delays` is judged at the five corners without mismatch, where it is met (10.76 ps at ss), so no row fails, but the buffer with the narrower second-stage nMOS (commit 3c901bd), which met the cold crossing, moved the nominal ss difference to the other sign, and mismatch spreads it by 6.1 ps. It is on the pending list as `outbuf_delays_mismatch`.
+The buffer's rise and fall delays differ by more than 15 ps in 39 of the 100 samples. `outbuf_delays` is judged at the five corners without mismatch, where it is met (10.76 ps at ss), so no row fails, but the buffer with the narrower second-stage nMOS (commit 3c901bd), which met the cold crossing, moved the nominal ss difference to the other sign, and mismatch spreads it by 6.1 ps. It is on the pending list as `outbuf_delays_mismatch`.
 
 The first sweep (commit 09cf4d6) lost five samples to the bench's detector sweeps: four gave no figure and sample 95 read 4.989° after trim. The sweeps now start the fine run where the wide run's fit places the filter and repeat a run that starts from a false operating point (failure note on the trim searches under mismatch); rerun alone with the same seeds, those five samples trim to 0.15 to 1.23°.
 
@@ -229,7 +228,7 @@ Other targets:
 | `make divider-lr` | the extracted divider's sensitivity (least differential sine that divides, 0.2 to 3 GHz) at tt and ss, over the phasor model's locking range with the loaded node, from the running divider's large-signal values and from small-signal ones, in `doc/plots/divider_lr.png` and `build/divider-lr/phasor_values.csv` (1062 CPU-seconds, 107 runs, at commit c191d2a; `LR_WORKERS`, 4 by default, sets the simulations at once) |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd (`benches/flow.py`, `flow/`): worst setup and hold slack over the slow and fast corners with a 5 % derate, routing violations, and the routed logic's power in LOCK at the typical Liberty from a gate-level simulation of the routed netlist around the plant, in `build/flow` (1472 CPU-seconds at commit 07ec564, outside CI) |
 | `make datasheet` | writes `doc/datasheet.md` from the last sign-off reports (`build/signoff/*/report.json`, or `THIQUAD_REPORT`, `DIVIDER_REPORT` and `DATASHEET_RUN` for another run's) and the long runs recorded in `doc/records/long_runs.toml` (a second) |
-| `make mismatch-sweep` | the quad bench with its trim over `SAMPLES` (100) fixed-seed mismatch samples at ss, the corner nearest the duty limit in ten-sample runs at ss and tt (commit c191d2a): count, mean, sigma, worst and misses of the trimmed quadrature and the I and Q duty, `build/mismatch-sweep/mismatch_sweep.csv` and `doc/plots/mismatch_sweep.png`; fails unless every sample meets the limits; 29865 CPU-seconds for the 96 samples read at ss at commit 1cdf09d (311 s a sample on a machine shared with a CI run; 229 s a sample alone at commit 09cf4d6), 2 hours 29 minutes of wall time with `SWEEP_CORES=5` beside the CI run; it failed on four time-outs (the mismatch sweep, above) |
+| `make mismatch-sweep` | the quad bench with its trim over `SAMPLES` (100) fixed-seed mismatch samples at ss, the corner nearest the duty limit in ten-sample runs at ss and tt (commit c191d2a): count, mean, sigma, worst and misses of the trimmed quadrature and the I and Q duty, `build/mismatch-sweep/mismatch_sweep.csv` and `doc/plots/mismatch_sweep.png`; fails unless every sample meets the limits; 31230 CPU-seconds for 100 samples at ss at commit 1cdf09d, four of them rerun after a time-out (312 s a sample on a machine shared with a CI run; 229 s a sample alone at commit 09cf4d6), 2 hours 29 minutes of wall time with `SWEEP_CORES=5` beside the CI run; it failed on four time-outs (the mismatch sweep, above) |
 | `make clean` | removes `build/` |
 
 ## CI time

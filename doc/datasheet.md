@@ -358,19 +358,19 @@ From the run of `make mismatch-sweep SAMPLES=100 SWEEP_CORES=5` at commit 1cdf09
 | Figure | Value |
 |---|---|
 | corner | ss, 1.71 V, 105 C |
-| verdict | not met by the target: 96 samples read and every one met both rows, but 4 samples (38, 40, 43, 44) gave no figure because the quad bench had not finished within its 15-minute time-out on the loaded machine |
-| samples_read | 96 |
-| samples_without_figure | 38, 40, 43, 44: signoff's 15-minute time-out of the quad bench, while a CI run shared the machine (load 13 to 21 on 8 cores); not a design failure |
-| trimmed_deg_mean | 0.4671 |
-| trimmed_deg_sigma | 0.302 |
+| verdict | the target failed on four time-outs; with those four samples rerun alone, every one of the 100 samples meets both rows |
+| samples_read | 96 by the target, 100 with the four reruns |
+| samples_without_figure | 38, 40, 43, 44: signoff's 15-minute time-out of the quad bench, while a CI run shared the machine (load 13 to 21 on 8 cores); not a design failure; rerun alone in their own folders with the same header, cells and seed (`python3 benches/quad.py` with signoff's environment for each sample), then summarised with `benches/mismatch_sweep.py` |
+| trimmed_deg_mean | 0.4651 |
+| trimmed_deg_sigma | 0.307 |
 | trimmed_deg_worst | 1.32 (sample 51) |
-| trimmed_deg_misses | 0 of 96 above 2 deg |
-| untrimmed_deg_mean | 1.662 |
+| trimmed_deg_misses | 0 of 100 above 2 deg |
+| untrimmed_deg_mean | 1.696 |
 | untrimmed_deg_worst | 6.633 |
-| duty_pct_worst | 51.87 (mean 50.67, sigma 0.39), 0 of 96 outside 48 to 52 |
-| trim_codes | 83 to 198, trim_fail in 0 of 96 |
-| outbuf_delay_diff_ps | mean 14.0, sigma 6.1, worst 30.9; 38 of 96 above 15 (the row is judged without mismatch; 10.76 at the nominal ss) |
-| cpu_s | 29865 for the quad bench over the 96 samples read (311 s a sample, on a machine shared with a CI run) |
+| duty_pct_worst | 51.87 (mean 50.68, sigma 0.39), 0 of 100 outside 48 to 52 |
+| trim_codes | 83 to 198, trim_fail in 0 of 100 |
+| outbuf_delay_diff_ps | mean 13.8, sigma 6.1, worst 30.9; 39 of 100 above 15 (the row is judged without mismatch; 10.76 at the nominal ss) |
+| cpu_s | 31230 for the quad bench over the 100 samples, the four reruns included (312 s a sample, on a machine shared with a CI run) |
 | first_attempt | commit 09cf4d6: 96 read, sample 95 at 4.989 deg and samples 11, 19, 26, 91 without a figure, all from the bench's detector sweeps (failure note on the trim searches under mismatch) |
 
 ## Plots

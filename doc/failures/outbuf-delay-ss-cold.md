@@ -93,4 +93,4 @@ Not run: the mismatch samples at tt and ss (the ss run of commit c191d2a had 17.
 
 ## Under mismatch at ss
 
-The mismatch sweep of commit 1cdf09d (100 samples at ss, 1.71 V, 105 °C, 96 read) gave rise against fall delay differences of 14.0 ps mean, 6.1 ps sigma and 30.9 ps worst, and 38 samples over 15 ps, with this buffer. `outbuf_delays` is judged at the five corners without mismatch and reads 10.76 ps at ss, so no row fails. The narrower nMOS moved the nominal difference at ss, 105 °C to the other sign (pin fall later than rise), and mismatch spreads it. Ten samples at ss with the buffer of commit ee89922 gave 5.9 to 18.1 ps. The share of each stage's mismatch has not been found. Not mended; it stands on the pending list as `outbuf_delays_mismatch`.
+The mismatch sweep of commit 1cdf09d (100 samples at ss, 1.71 V, 105 °C, four of them rerun after a time-out) gave rise against fall delay differences of 13.8 ps mean, 6.1 ps sigma and 30.9 ps worst, and 39 samples over 15 ps, with this buffer. `outbuf_delays` is judged at the five corners without mismatch and reads 10.76 ps at ss, so no row fails. The narrower nMOS moved the nominal difference at ss, 105 °C to the other sign (pin fall later than rise), and mismatch spreads it. Ten samples at ss with the buffer of commit ee89922 gave 5.9 to 18.1 ps. The share of each stage's mismatch has not been found. Not mended; it stands on the pending list as `outbuf_delays_mismatch`.

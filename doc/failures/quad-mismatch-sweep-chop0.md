@@ -44,4 +44,4 @@ Every sample now meets both rows. Sample 11 gives the largest error after trim, 
 
 ## The sweep run again
 
-`make mismatch-sweep SAMPLES=100 SWEEP_CORES=5` at commit 1cdf09d (this repair and the buffer of commit 3c901bd), in a clean clone beside a CI run, read 96 samples, and every one met both rows: 0.467° mean after trim, 0.302° sigma, 1.32° worst (sample 51), no `trim_fail`, duty 49.39 to 51.87 %. Samples 38, 40, 43 and 44 gave no figure, because the quad bench had not finished within signoff's 15-minute time-out on the loaded machine. Those four have not been run since, so the sweep stays open.
+`make mismatch-sweep SAMPLES=100 SWEEP_CORES=5` at commit 1cdf09d (this repair and the buffer of commit 3c901bd), in a clean clone beside a CI run, read 96 samples, and every one met both rows: 0.467° mean after trim, 0.302° sigma, 1.32° worst (sample 51), no `trim_fail`, duty 49.39 to 51.87 %. Samples 38, 40, 43 and 44 gave no figure, because the quad bench had not finished within signoff's 15-minute time-out on the loaded machine. Those four were then rerun in their own folders with the same header, cells and seed, outside signoff (0.09 to 1.09° after trim, duty 50.23 to 51.44 %), so all 100 samples meet both rows: 0.465° mean, 0.307° sigma. The sweep stays open until the target runs through by itself.
