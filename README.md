@@ -16,7 +16,7 @@ Leaf cells are xschem schematics in `cells/`; the feedback divider and the analo
 
 ## Results
 
-The figures below come from the CI run of commit 9a0b91c (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`), made beside the mismatch sweep. Its flow bench had not finished within its 30-minute time-out on that loaded machine, so the four flow rows (`flow_setup`, `flow_hold`, `flow_routed`, `logic_power`) give no value in that run, and the thiquad configuration ended `SIGNOFF FAIL` on them alone; their figures below come from the CI run of commit 6c04a51, whose logic and flow scripts are the same. The flow bench's time-out is now 60 minutes. The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; the logic's rows come from its RTL and from the stock OpenROAD flow; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell. The divider's configuration ended `SIGNOFF PASS`; in the thiquad configuration every other row below is met, and every planted fault was caught (four in the thiquad configuration, one in the divider's). The project's own open items, which signoff does not judge, are listed after the table.
+The figures below come from the CI run of commit 9a0b91c (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`), made beside the mismatch sweep. Its flow bench had not finished within its 30-minute time-out on that loaded machine, so the four flow rows (`flow_setup`, `flow_hold`, `flow_routed`, `logic_power`) give no value in that run, and the thiquad configuration ended `SIGNOFF FAIL` on them alone; their figures below come from the CI run of commit 6c04a51, whose logic and flow scripts are the same. The flow bench's time-out is now 60 minutes, and in the CI run of commit 6d59d63, which has it, the spec stage passed 40 of 40 rows, with the same flow figures (+0.902 ns setup, +0.160 ns hold, 0 violations, 1.099 mW); that run's faults stage had not ended when this was written. The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; the logic's rows come from its RTL and from the stock OpenROAD flow; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell. The divider's configuration ended `SIGNOFF PASS`; in the thiquad configuration every other row below is met, and every planted fault was caught (four in the thiquad configuration, one in the divider's). The project's own open items, which signoff does not judge, are listed after the table.
 
 | Row | Limit | Worst figure | Bench | Verdict |
 |---|---|---|---|---|
