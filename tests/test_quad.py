@@ -50,13 +50,19 @@ def test_codes_out_of_reach_raise():
         quad.find_codes(lambda coarse, fine: 1.2e9 * (1 + 0.01 * coarse) * (1 - 1e-4 * fine))
 
 
-@pytest.mark.parametrize("target", [0.8e9, 0.9e9, 1.2e9, 1.5e9, 2.4e9])
-def test_coarse_bands_hold_the_target(target):
+def recording(model):
+    """The model, and the list of coarse bands it was asked for."""
     probed = []
 
     def frequency(coarse, fine):
         probed.append(coarse)
-        return band_model(coarse, fine)
+        return model(coarse, fine)
+    return frequency, probed
+
+
+@pytest.mark.parametrize("target", [0.8e9, 0.9e9, 1.2e9, 1.5e9, 2.4e9])
+def test_coarse_bands_hold_the_target(target):
+    frequency, probed = recording(band_model)
     low, high = quad.coarse_band(frequency, target, 128)
     assert high == low + 1
     assert band_model(low, 128) < target <= band_model(high, 128)
@@ -65,11 +71,7 @@ def test_coarse_bands_hold_the_target(target):
 
 @pytest.mark.parametrize("first", [0, 4, 9, 12, 31])
 def test_codes_do_not_depend_on_the_first_band(first):
-    probed = []
-
-    def frequency(coarse, fine):
-        probed.append(coarse)
-        return current_model(coarse, fine)
+    frequency, probed = recording(current_model)
     assert quad.find_codes(frequency, first=first) == quad.find_codes(current_model)
 
     # from the band next to the target the bracket takes two probes

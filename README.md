@@ -16,7 +16,7 @@ Leaf cells are xschem schematics in `cells/`; the feedback divider and the analo
 
 ## Results
 
-The figures below come from the CI run of commit 9a0b91c (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`), made beside the mismatch sweep. Its flow bench had not finished within its 30-minute time-out on that loaded machine, so the four flow rows (`flow_setup`, `flow_hold`, `flow_routed`, `logic_power`) give no value in that run, and the thiquad configuration ended `SIGNOFF FAIL` on them alone; their figures below come from the CI run of commit 6c04a51, whose logic and flow scripts are the same. The flow bench's time-out is now 60 minutes, and in the CI run of commit 6d59d63, which has it, the spec stage passed 40 of 40 rows, with the same flow figures (+0.902 ns setup, +0.160 ns hold, 0 violations, 1.099 mW); that run's faults stage had not ended when this was written. The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; the logic's rows come from its RTL and from the stock OpenROAD flow; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell. The divider's configuration ended `SIGNOFF PASS`; in the thiquad configuration every other row below is met, and every planted fault was caught (four in the thiquad configuration, one in the divider's). The project's own open items, which signoff does not judge, are listed after the table.
+The figures below come from the CI run of commit 6d59d63 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`). An earlier CI run of commit 9a0b91c, made beside the mismatch sweep, gave the same figure for every row except the four flow rows, which it could not measure because the flow bench had not finished within its 30-minute time-out on that loaded machine; the time-out is now 60 minutes. The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; the logic's rows come from its RTL and from the stock OpenROAD flow; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell. Both configurations ended `SIGNOFF PASS`: every row below met, and every planted fault caught (four in the thiquad configuration, one in the divider's). The project's own open items, which signoff does not judge, are listed after the table.
 
 | Row | Limit | Worst figure | Bench | Verdict |
 |---|---|---|---|---|
@@ -233,7 +233,7 @@ Other targets:
 
 ## CI time
 
-`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test`, draws the divider (`make layout`), runs every configuration in `signoff/`, and prints `signoff/pending` and its own wall time. The CI run of commit 6c04a51, on a clean clone with an empty HOME and nothing else running on this 8-core machine, printed `CI wall time: 3448 s` (57 minutes) and took 335 CPU-minutes by the machine's CPU counters, read just before its start and just after its end. Spread over two cores that is about 168 minutes by count, over the 120-minute limit; on eight cores it is nearly twice the 30-minute aim. Its stages: the packages, `make test` (559 tests in 29 s) and the layout about 40 s, the divider's configuration 190 s, the thiquad configuration's benches 2231 s and its four faults 986 s. The benches' own CPU figures in that run: the loop bench 6245 s (1895 to 2273 s a corner, each running its four settling runs and its ten transistor cycles side by side after the presets; 1316 to 1535 s of wall time a corner beside the other benches), the quad bench 3637 s (five corners and ten samples at tt, 175 to 345 s a run), the model bench 1954 s (360 to 425 s a corner), the flow bench 1857 s, the divider bench 797 s, the bias bench 655 s, the DCO bench 409 s and the logic bench 66 s. The faults rerun the benches of the row that each must move at every corner of that row: the model bench at five corners for the TDC stage fault on `jitter` is the longest of them. Earlier CI runs: commit ba2937a took 3063 s and about 270 CPU-minutes (the loop's runs one after another), and a run of `.ci/run` held to two cores (`taskset -c 0,1`) on that commit was still in the loop bench after 73 minutes and was stopped unfinished. The CI run of commit 9a0b91c, made beside the 100-sample mismatch sweep on the same eight cores, printed `CI wall time: 5198 s`; its flow bench had not finished within its 30-minute time-out there (detailed routing ran from 16:30 and was still reading pin access 18 minutes later), so that time-out is now 60 minutes, which also allows for a two-core machine. A third attempt at the CPU (failure note on CI CPU time) profiled the quad, model and flow benches and took two probes out of the quad bench's DCO search, about 30 CPU-seconds a CI run. The 30-minute aim and the two-core limit are open, as `ci_time` in `signoff/pending`.
+`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test`, draws the divider (`make layout`), runs every configuration in `signoff/`, and prints `signoff/pending` and its own wall time. The CI run of commit 6c04a51, on a clean clone with an empty HOME and nothing else running on this 8-core machine, printed `CI wall time: 3448 s` (57 minutes) and took 335 CPU-minutes by the machine's CPU counters, read just before its start and just after its end. Spread over two cores that is about 168 minutes by count, over the 120-minute limit; on eight cores it is nearly twice the 30-minute aim. Its stages: the packages, `make test` (559 tests in 29 s) and the layout about 40 s, the divider's configuration 190 s, the thiquad configuration's benches 2231 s and its four faults 986 s. The benches' own CPU figures in that run: the loop bench 6245 s (1895 to 2273 s a corner, each running its four settling runs and its ten transistor cycles side by side after the presets; 1316 to 1535 s of wall time a corner beside the other benches), the quad bench 3637 s (five corners and ten samples at tt, 175 to 345 s a run), the model bench 1954 s (360 to 425 s a corner), the flow bench 1857 s, the divider bench 797 s, the bias bench 655 s, the DCO bench 409 s and the logic bench 66 s. The faults rerun the benches of the row that each must move at every corner of that row: the model bench at five corners for the TDC stage fault on `jitter` is the longest of them. Earlier CI runs: commit ba2937a took 3063 s and about 270 CPU-minutes (the loop's runs one after another), and a run of `.ci/run` held to two cores (`taskset -c 0,1`) on that commit was still in the loop bench after 73 minutes and was stopped unfinished. The CI run of commit 6d59d63 ended `SIGNOFF PASS` for both configurations and printed `CI wall time: 4876 s`, on a machine it shared at first with the end of the mismatch sweep and later with four reruns of that sweep's samples, so that figure is not the time of CI alone. The CI run of commit 9a0b91c, made beside the 100-sample mismatch sweep on the same eight cores, printed `CI wall time: 5198 s`; its flow bench had not finished within its 30-minute time-out there (detailed routing ran from 16:30 and was still reading pin access 18 minutes later), so that time-out is now 60 minutes, which also allows for a two-core machine. A third attempt at the CPU (failure note on CI CPU time) profiled the quad, model and flow benches and took two probes out of the quad bench's DCO search, about 30 CPU-seconds a CI run. The 30-minute aim and the two-core limit are open, as `ci_time` in `signoff/pending`.
 
 ## Files
 

@@ -49,3 +49,7 @@ The CI run had every core busy, which inflates CPU time (synthesis, single-threa
 - The loop bench's settling and ten-cycle runs, whose physics the agreement rows depend on.
 
 The largest parts that remain are all simulator time at a fixed step: the loop bench's runs, the quad chain and detector sweeps over fifteen runs, the model bench's fit and ISF run (ten times a CI run with the jitter fault), and detailed routing. None of them can be cut by more than a few percent without moving figures, so `ci_time` stays open.
+
+## Flow time-out on a loaded machine
+
+The CI run of commit 9a0b91c shared the eight cores with the mismatch sweep, and its flow bench had not finished after its 30-minute time-out (detailed routing started at 16:30 and was still reading pin access 18 minutes later), so the four flow rows gave no value. The time-out is now 60 minutes (commit 6d59d63), and the CI run of that commit measured the same flow figures and ended `SIGNOFF PASS`.
