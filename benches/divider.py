@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import re
@@ -25,9 +26,14 @@ STEPS_PER_CYCLE = 60
 # Locked means that, started from the symmetric operating point with no .ic, both differential
 # outputs (i - ib and q - qb, crossings taken with 0.1 V of hysteresis) and both buffered outputs
 # behind outbuf (out_i and out_q, each passing 10 % and 90 % of vdd) have every period within 5 %
-# of two input periods over the 40 input cycles that follow 40 cycles of settling. The buffered
+# of two input periods over the 40 input cycles that follow the settling cycles. The buffered
 # half keeps a divider whose outputs divide with too little swing for outbuf from counting.
-SETTLE_CYCLES = 40
+# The sine runs settle for 20 cycles: every verdict of the five corners' searches was the same
+# after 15, 20 and 40, and two edge points changed only at 10. The square runs keep 40, because
+# their supply current still drifts after 20 cycles (0.8 % at 1.2 GHz at tt) and the power is read
+# in the same window.
+SETTLE_CYCLES = 20
+FULL_SWING_SETTLE_CYCLES = 40
 MEASURE_CYCLES = 40
 TOLERANCE = 0.05               # of one output period
 HYSTERESIS = 0.1               # V either side of zero on the differential output
@@ -41,6 +47,7 @@ HIGHEST_GHZ = 3.0
 BISECTIONS = 4                 # 12.5 MHz at the edge
 SYMMETRIC_GHZ = (0.6, 1.2, 1.5)
 POWER_GHZ = 1.2
+PARTS = ("all", "range", "full_swing")
 
 # FULL-SWING CLOCKS
 # The skew adjuster drives the divider rail to rail in the analog top, so the same rule is
@@ -251,9 +258,12 @@ def inward_edge(locks, end, start=START_GHZ, step=STEP_GHZ, bisections=BISECTION
 class Bench:
     """One corner of the divider bench, working only in its own folder."""
 
-    def __init__(self, folder, swing_pp=SWING_DIFF_PP, netlist=None):
+    def __init__(self, folder, swing_pp=SWING_DIFF_PP, netlist=None, settle_cycles=SETTLE_CYCLES):
         if not swing_pp > 0:
             raise ValueError(f"the differential swing must be positive, not {swing_pp}")
+        if settle_cycles < 1:
+            raise ValueError(f"a run needs one settling cycle or more, not {settle_cycles}")
+        self.settle_cycles = settle_cycles
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.corner = spicerun.corner()
@@ -320,8 +330,9 @@ class Bench:
             return self.results[key]
         frequency = ghz * 1e9
         period = 1 / frequency
-        stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period
-        start = SETTLE_CYCLES * period
+        settle = FULL_SWING_SETTLE_CYCLES if full_swing else self.settle_cycles
+        stop = (settle + MEASURE_CYCLES) * period
+        start = settle * period
         clocks = self.square_clocks(frequency) if full_swing else self.running_clocks(frequency)
         # No .ic: every point is a cold start, so a common-mode state that the clocks do not leave fails here.
         text = self.deck(clocks, f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e}",
@@ -450,25 +461,37 @@ def phasor_figures(bench):
         print(f"phasor_high_ghz = {predicted.input_high_hz / 1e9:.3f}")
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Divider bench at the corner in force")
+    parser.add_argument("--part", choices=PARTS, default="all",
+                        help="range: the lock range, the symmetric starts, held clocks and sine power; "
+                             "full_swing: the square-clock runs and their power; all: both")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
     started = time.process_time()
+    part = arguments(argv).part
     folder = Path(os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / "build/divider" / spicerun.corner()["name"])
     bench = Bench(folder)
-    low, high = bench.lock_range()
-    if low is None:
-        raise MeasurementError(f"the divider does not lock at {START_GHZ} GHz, so it has no range")
-    print(f"f_lock_low_ghz = {low}")
-    print(f"f_lock_high_ghz = {high}")
-    print(f"symmetric_start_divides = {bench.symmetric_start()}")
-    print(f"free_run_edges = {bench.held_edges()}")
-    print(f"power_mw = {bench.power_mw():.4f}")
-    print(f"full_swing_divides = {bench.full_swing()}")
-    print(f"power_full_swing_mw = {bench.power_mw(full_swing=True):.4f}")
-    try:
-        print(f"gm5_ro_held = {bench.held_gm5_ro():.4f}")
-    except (spicerun.SimulationError, MeasurementError) as error:
-        print(f"held gm5 RO not read: {error}")
-    phasor_figures(bench)
+    if part in ("all", "range"):
+        low, high = bench.lock_range()
+        if low is None:
+            raise MeasurementError(f"the divider does not lock at {START_GHZ} GHz, so it has no range")
+        print(f"f_lock_low_ghz = {low}")
+        print(f"f_lock_high_ghz = {high}")
+        print(f"symmetric_start_divides = {bench.symmetric_start()}")
+        print(f"free_run_edges = {bench.held_edges()}")
+        print(f"power_mw = {bench.power_mw():.4f}")
+    if part in ("all", "full_swing"):
+        print(f"full_swing_divides = {bench.full_swing()}")
+        print(f"power_full_swing_mw = {bench.power_mw(full_swing=True):.4f}")
+    if part in ("all", "range"):
+        try:
+            print(f"gm5_ro_held = {bench.held_gm5_ro():.4f}")
+        except (spicerun.SimulationError, MeasurementError) as error:
+            print(f"held gm5 RO not read: {error}")
+        phasor_figures(bench)
     children = os.times()
     print(f"cpu_s = {time.process_time() - started + children.children_user + children.children_system:.1f}")
 

@@ -20,6 +20,9 @@ POWER_TOP = ROOT / "flow/power_top.sv"
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 TYPICAL_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 THREADS = 3  # OpenROAD averages about 2.6 cores with 3 threads
+# Global placement spins its threads on a shared machine (125 CPU-s at three threads against 19 at
+# one, for the same placement), so synthesis, floorplan and placement run on one thread
+PLACE_THREADS = 1
 CORNERS = ("slow", "fast")
 FLOW_FOLDERS = ("LOG_DIR", "OBJECTS_DIR", "REPORTS_DIR", "RESULTS_DIR")
 CLOCK_PERIOD_S = 20e-9
@@ -254,12 +257,12 @@ def design_figures(report):
 
 
 # FLOW
-def flow_command(folder, *targets):
+def flow_command(folder, *targets, threads=THREADS):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise BenchError("FLOW_HOME is not set")
     return ["make", "-f", str(Path(flow_home) / "Makefile"), "--no-print-directory", f"DESIGN_CONFIG={CONFIG}",
-            f"WORK_HOME={folder}", f"NUM_CORES={THREADS}", *targets]
+            f"WORK_HOME={folder}", f"NUM_CORES={threads}", *targets]
 
 
 def flow_variables(folder):
@@ -277,9 +280,11 @@ def flow_variables(folder):
 
 def run_flow(folder):
     with open(folder / "flow.log", "w") as log:
-        done = subprocess.run(flow_command(folder, "finish"), cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise BenchError(f"the flow stopped (exit {done.returncode}); see {folder / 'flow.log'}")
+        for target, threads in (("place", PLACE_THREADS), ("finish", THREADS)):
+            done = subprocess.run(flow_command(folder, target, threads=threads), cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT)
+            if done.returncode != 0:
+                raise BenchError(f"the flow stopped in {target} (exit {done.returncode}); see {folder / 'flow.log'}")
 
 
 def time_corner(folder, variables, corner):

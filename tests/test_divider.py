@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -253,3 +254,51 @@ def test_a_missing_signoff_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     with pytest.raises(OSError):
         divider.spicerun.header_lines(["divider", "outbuf"])
+
+
+# RUN LENGTHS
+def recorded_bench(tmp_path, monkeypatch, **options):
+    """A bench whose simulations return a clean division, keeping each deck's tran line."""
+    bench = divider.Bench(tmp_path, **options)
+    decks = []
+
+    def simulate(name, text, columns):
+        step, stop = (float(value) for value in re.search(r"(?m)^tran (\S+) (\S+)$", text).groups())
+        decks.append((name, step, stop))
+        period = 1e-9 / float(name.split("_")[1])
+        time = np.linspace(0, stop, int(round(stop / period)) * 200 + 1)
+        i = 1.2 + 0.3 * square(time, 2 * period, -1, 1)
+        q = 1.2 + 0.3 * square(time, 2 * period, -1, 1, delay=period / 2)
+        out_i = square(time, 2 * period, 0.0, bench.vdd)
+        out_q = square(time, 2 * period, 0.0, bench.vdd, delay=period / 2)
+        return time, [i, 2.4 - i, q, 2.4 - q, out_i, out_q, np.full(time.size, -1e-4)]
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    return bench, decks
+
+
+def test_sine_runs_settle_for_twenty_cycles_and_square_runs_for_forty(tmp_path, monkeypatch):
+    bench, decks = recorded_bench(tmp_path, monkeypatch)
+    assert bench.locks(1.0) and bench.locks(0.5, full_swing=True)
+    (_, sine_step, sine_stop), (_, _, square_stop) = decks
+    assert sine_stop == pytest.approx(60e-9, rel=1e-4)
+    assert square_stop == pytest.approx(160e-9, rel=1e-4)
+    assert sine_step == pytest.approx(1e-9 / 60, rel=1e-3)
+    assert bench.power[(1.0, False)] == pytest.approx(1e-4 * bench.vdd)
+
+
+def test_a_bench_keeps_its_own_settling(tmp_path, monkeypatch):
+    bench, decks = recorded_bench(tmp_path, monkeypatch, settle_cycles=40)
+    assert bench.locks(2.0)
+    assert decks[0][2] == pytest.approx(40e-9, rel=1e-4)
+    with pytest.raises(ValueError):
+        divider.Bench(tmp_path, settle_cycles=0)
+
+
+# PARTS
+def test_parts_are_read_and_an_unknown_part_fails():
+    assert divider.arguments([]).part == "all"
+    assert divider.arguments(["--part", "range"]).part == "range"
+    assert divider.arguments(["--part", "full_swing"]).part == "full_swing"
+    with pytest.raises(SystemExit):
+        divider.arguments(["--part", "swing"])

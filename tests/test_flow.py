@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -201,3 +202,23 @@ def test_lock_workload_on_the_rtl(tmp_path):
     workload, vcd = flow.simulate_lock(tmp_path, cocotb_run.sources()[1:])
     assert workload["status_state"] == 6 and workload["cycles_to_lock"] < 150
     flow.check_window(workload, vcd)
+
+
+def test_placement_runs_on_one_thread_and_the_rest_on_three(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    calls = []
+
+    def run(command, **options):
+        calls.append(command)
+        return SimpleNamespace(returncode=0)
+
+    monkeypatch.setattr(flow.subprocess, "run", run)
+    flow.run_flow(tmp_path)
+    assert [(command[-2], command[-1]) for command in calls] == [("NUM_CORES=1", "place"), ("NUM_CORES=3", "finish")]
+
+
+def test_a_stage_that_stops_fails_the_flow(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setattr(flow.subprocess, "run", lambda command, **options: SimpleNamespace(returncode=2))
+    with pytest.raises(flow.BenchError, match="in place"):
+        flow.run_flow(tmp_path)
