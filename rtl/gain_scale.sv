@@ -18,7 +18,9 @@ module gain_scale #(
 
   // kp = alpha / K and ki = beta / K in real units. Both quotients run
   // side by side in 24 restoring steps, and the old pair stays in use until
-  // the last step.
+  // the last step. The dividend of ki is below 2^19 and the divisor at least
+  // 1, so the top five bits of ki are tied to zero, which lets synthesis drop
+  // them from the filter's integral path.
   logic [4:0]  steps;
   logic [7:0]  divisor;
   logic [23:0] kp_quotient, ki_quotient;
@@ -68,7 +70,7 @@ module gain_scale #(
       if (steps == 5'd1) begin
         busy <= 1'b0;
         kp   <= {kp_quotient[22:0], kp_bit};
-        ki   <= {ki_quotient[22:0], ki_bit};
+        ki   <= {5'd0, ki_quotient[17:0], ki_bit};
       end
     end
 
