@@ -684,7 +684,8 @@ def power_rows(report_path, report, run):
         figures = bench_log(report_path, "loop", corner)
         if figures and "power_mw" in figures:
             rows.append(("The same", f"{figures['power_mw']:.2f} mW", corner, source["loop"], run))
-    divider = bench_log(report_path, "divider", "tt") or {}
+    # the square-clock runs may have a bench of their own (divider.py --part full_swing)
+    divider = {**(bench_log(report_path, "divider_swing", "tt") or {}), **(bench_log(report_path, "divider", "tt") or {})}
     rows.append(("Divider, 1.2 GHz rail-to-rail square clocks, as the skew adjuster drives it",
                  f"{divider['power_full_swing_mw']:.2f} mW" if "power_full_swing_mw" in divider else "not in the logs",
                  "tt", source["divider"], run))

@@ -194,8 +194,8 @@ def test_datasheet_from_small_reports(tmp_path):
 
 
 # POWER
-def power_report(tmp_path, loop=None, flow=None):
-    for bench, text in (("loop", loop), ("flow", flow)):
+def power_report(tmp_path, loop=None, flow=None, divider=None, divider_swing=None):
+    for bench, text in (("loop", loop), ("flow", flow), ("divider", divider), ("divider_swing", divider_swing)):
         if text is not None:
             folder = tmp_path / "spec" / bench / "tt"
             folder.mkdir(parents=True)
@@ -221,3 +221,10 @@ def test_power_figures_fall_back_on_the_rows(tmp_path):
     assert datasheet.power_rows(path, figures, RUN)[1:] == (11.0, 1.5)
     assert datasheet.total_text(None, 1.5, RUN) == (
         f"The IP's total is not known, because the {RUN} gave no figure for the analog top's power.")
+
+
+def test_divider_powers_come_from_either_divider_bench(tmp_path):
+    path = power_report(tmp_path, divider="power_mw = 0.1733\n", divider_swing="power_full_swing_mw = 1.3273\n")
+    rows = {row[0]: row[1] for row in datasheet.power_rows(path, report(), RUN)[0]}
+    assert rows["Divider, 1.2 GHz rail-to-rail square clocks, as the skew adjuster drives it"] == "1.33 mW"
+    assert rows["Divider, 1.2 GHz sine clocks of 0.6 Vpp"] == "0.173 mW"
