@@ -26,14 +26,10 @@ STEPS_PER_CYCLE = 60
 # Locked means that, started from the symmetric operating point with no .ic, both differential
 # outputs (i - ib and q - qb, crossings taken with 0.1 V of hysteresis) and both buffered outputs
 # behind outbuf (out_i and out_q, each passing 10 % and 90 % of vdd) have every period within 5 %
-# of two input periods over the 40 input cycles that follow the settling cycles. The buffered
+# of two input periods over the 40 input cycles that follow 40 cycles of settling. The buffered
 # half keeps a divider whose outputs divide with too little swing for outbuf from counting.
-# The sine runs settle for 20 cycles: every verdict of the five corners' searches was the same
-# after 15, 20 and 40, and two edge points changed only at 10. The square runs keep 40, because
-# their supply current still drifts after 20 cycles (0.8 % at 1.2 GHz at tt) and the power is read
-# in the same window.
-SETTLE_CYCLES = 20
-FULL_SWING_SETTLE_CYCLES = 40
+# Fewer settling cycles move the low edge at fs: 0.25 GHz pulls in only after 30 to 40 cycles.
+SETTLE_CYCLES = 40
 MEASURE_CYCLES = 40
 TOLERANCE = 0.05               # of one output period
 HYSTERESIS = 0.1               # V either side of zero on the differential output
@@ -258,12 +254,9 @@ def inward_edge(locks, end, start=START_GHZ, step=STEP_GHZ, bisections=BISECTION
 class Bench:
     """One corner of the divider bench, working only in its own folder."""
 
-    def __init__(self, folder, swing_pp=SWING_DIFF_PP, netlist=None, settle_cycles=SETTLE_CYCLES):
+    def __init__(self, folder, swing_pp=SWING_DIFF_PP, netlist=None):
         if not swing_pp > 0:
             raise ValueError(f"the differential swing must be positive, not {swing_pp}")
-        if settle_cycles < 1:
-            raise ValueError(f"a run needs one settling cycle or more, not {settle_cycles}")
-        self.settle_cycles = settle_cycles
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.corner = spicerun.corner()
@@ -330,9 +323,8 @@ class Bench:
             return self.results[key]
         frequency = ghz * 1e9
         period = 1 / frequency
-        settle = FULL_SWING_SETTLE_CYCLES if full_swing else self.settle_cycles
-        stop = (settle + MEASURE_CYCLES) * period
-        start = settle * period
+        stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period
+        start = SETTLE_CYCLES * period
         clocks = self.square_clocks(frequency) if full_swing else self.running_clocks(frequency)
         # No .ic: every point is a cold start, so a common-mode state that the clocks do not leave fails here.
         text = self.deck(clocks, f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e}",

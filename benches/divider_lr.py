@@ -38,9 +38,6 @@ INPUT_GHZ = (0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 3.0)
 LOWEST_VPP = 0.1
 HIGHEST_VPP = 1.2
 BISECTIONS = 5                 # geometric: 8.1 % steps
-# The swing search settles each run for 40 cycles, as the recorded runs did; the CI bench's 20 were
-# checked at 0.6 Vpp only
-SETTLE_CYCLES = 40
 WORKERS = 4                    # the machine's other half stays free
 
 # PREDICTION
@@ -153,7 +150,7 @@ def search_point(job):
     runs = []
 
     def locks(vpp):
-        bench = divider.Bench(folder / f"{vpp:.4f}vpp", swing_pp=vpp, netlist=netlist, settle_cycles=SETTLE_CYCLES)
+        bench = divider.Bench(folder / f"{vpp:.4f}vpp", swing_pp=vpp, netlist=netlist)
         runs.append(vpp)
         return bench.locks(ghz)
 

@@ -20,7 +20,6 @@ SUPPLY = "vdd"
 
 # RUNNING DIVIDER
 RUN_GHZ = 1.0                  # inside the locked range at every corner
-RUN_SETTLE_CYCLES = 40         # as in the recorded runs
 AC_POINTS = 1
 
 
@@ -203,7 +202,7 @@ class Probe:
 
     def __init__(self, folder, netlist, swing_pp=divider.SWING_DIFF_PP, run_ghz=RUN_GHZ):
         self.netlist = Path(netlist)
-        self.bench = divider.Bench(folder, swing_pp=swing_pp, netlist=self.netlist, settle_cycles=RUN_SETTLE_CYCLES)
+        self.bench = divider.Bench(folder, swing_pp=swing_pp, netlist=self.netlist)
         self.run_ghz = run_ghz
         text = self.netlist.read_text()
         ports, _, _ = elements(text)
@@ -253,8 +252,7 @@ class Probe:
         """Effective values from the divider dividing at run_ghz with the bench's clocks."""
         frequency = self.run_ghz * 1e9
         period = 1 / frequency
-        settle = self.bench.settle_cycles
-        start, stop = settle * period, (settle + divider.MEASURE_CYCLES) * period
+        start, stop = divider.SETTLE_CYCLES * period, (divider.SETTLE_CYCLES + divider.MEASURE_CYCLES) * period
         record = [self.voltage(net) for net in (*SENSING, *OTHER)]
         devices = {device for side in self.sides for devices in (side.pair, side.load, side.xcpp) for device in devices}
         saves = sorted({self.vector(device, quantity) for device in devices for quantity in ("id", "gm", "gds")})

@@ -257,9 +257,9 @@ def test_a_missing_signoff_netlist_fails(tmp_path, monkeypatch):
 
 
 # RUN LENGTHS
-def recorded_bench(tmp_path, monkeypatch, **options):
+def recorded_bench(tmp_path, monkeypatch):
     """A bench whose simulations return a clean division, keeping each deck's tran line."""
-    bench = divider.Bench(tmp_path, **options)
+    bench = divider.Bench(tmp_path)
     decks = []
 
     def simulate(name, text, columns):
@@ -277,25 +277,56 @@ def recorded_bench(tmp_path, monkeypatch, **options):
     return bench, decks
 
 
-def test_sine_runs_settle_for_twenty_cycles_and_square_runs_for_forty(tmp_path, monkeypatch):
+def test_every_lock_run_settles_for_forty_cycles_and_measures_forty(tmp_path, monkeypatch):
     bench, decks = recorded_bench(tmp_path, monkeypatch)
     assert bench.locks(1.0) and bench.locks(0.5, full_swing=True)
     (_, sine_step, sine_stop), (_, _, square_stop) = decks
-    assert sine_stop == pytest.approx(60e-9, rel=1e-4)
+    assert sine_stop == pytest.approx(80e-9, rel=1e-4)
     assert square_stop == pytest.approx(160e-9, rel=1e-4)
     assert sine_step == pytest.approx(1e-9 / 60, rel=1e-3)
     assert bench.power[(1.0, False)] == pytest.approx(1e-4 * bench.vdd)
 
 
-def test_a_bench_keeps_its_own_settling(tmp_path, monkeypatch):
-    bench, decks = recorded_bench(tmp_path, monkeypatch, settle_cycles=40)
-    assert bench.locks(2.0)
-    assert decks[0][2] == pytest.approx(40e-9, rel=1e-4)
-    with pytest.raises(ValueError):
-        divider.Bench(tmp_path, settle_cycles=0)
-
-
 # PARTS
+def fake_bench(monkeypatch, tmp_path, lowest=0.3, highest=2.0):
+    """Bench methods that lock inside [lowest, highest] GHz without a simulator; the runs asked for."""
+    runs = []
+
+    def locks(self, ghz, full_swing=False):
+        runs.append((ghz, full_swing))
+        self.power[(ghz, full_swing)] = 1e-3 if full_swing else 1e-4
+        return lowest <= ghz <= highest
+
+    def no_values(self):
+        raise divider.MeasurementError("no operating point here")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(divider.Bench, "locks", locks)
+    monkeypatch.setattr(divider.Bench, "held_edges", lambda self: 0)
+    monkeypatch.setattr(divider.Bench, "held_gm5_ro", no_values)
+    monkeypatch.setattr(divider, "phasor_figures", lambda bench: None)
+    return runs
+
+
+def test_range_part_runs_no_square_clocks(tmp_path, monkeypatch, capsys):
+    runs = fake_bench(monkeypatch, tmp_path)
+    divider.main(["--part", "range"])
+    out = capsys.readouterr().out
+    assert "f_lock_low_ghz = 0.3\n" in out and "f_lock_high_ghz = 2.0\n" in out
+    assert "symmetric_start_divides = 1" in out and "free_run_edges = 0" in out
+    assert "full_swing" not in out
+    assert not any(full for _, full in runs)
+
+
+def test_full_swing_part_runs_its_four_frequencies_only(tmp_path, monkeypatch, capsys):
+    runs = fake_bench(monkeypatch, tmp_path, highest=1.4)
+    divider.main(["--part", "full_swing"])
+    out = capsys.readouterr().out
+    assert sorted(runs) == [(ghz, True) for ghz in divider.FULL_SWING_GHZ]
+    assert "full_swing_divides = 0" in out and "power_full_swing_mw = 1.8000" in out
+    assert "f_lock" not in out and "symmetric" not in out
+
+
 def test_parts_are_read_and_an_unknown_part_fails():
     assert divider.arguments([]).part == "all"
     assert divider.arguments(["--part", "range"]).part == "range"
