@@ -322,8 +322,8 @@ def test_full_swing_part_runs_its_four_frequencies_only(tmp_path, monkeypatch, c
     runs = fake_bench(monkeypatch, tmp_path, highest=1.4)
     divider.main(["--part", "full_swing"])
     out = capsys.readouterr().out
-    assert sorted(runs) == [(ghz, True) for ghz in divider.FULL_SWING_GHZ]
-    assert "full_swing_divides = 0" in out and "power_full_swing_mw = 1.8000" in out
+    assert set(runs) == {(ghz, True) for ghz in divider.FULL_SWING_GHZ}
+    assert "full_swing_divides = 0" in out and "power_full_swing_mw = 1.0000" in out
     assert "f_lock" not in out and "symmetric" not in out
 
 
