@@ -33,6 +33,10 @@ export ADDER_MAP_FILE =
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.50
+# Padding keeps neighbouring cells' pins apart. Pin access, which the flow runs three times, then
+# takes about half the CPU, and detailed routing starts from fewer met1 shorts.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # CLOCK TREE
 # Port budgets count from the tree's mean arrival, so timing is repaired once the SDC is read again
