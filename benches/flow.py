@@ -20,8 +20,8 @@ POWER_TOP = ROOT / "flow/power_top.sv"
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 TYPICAL_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 THREADS = 3  # OpenROAD averages about 2.6 cores with 3 threads
-# Global placement spins its threads on a shared machine (125 CPU-s at three threads against 19 at
-# one, for the same placement), so synthesis, floorplan and placement run on one thread
+# Global placement spins its threads on a shared machine (131 CPU-s at three threads against 24 at
+# one), so synthesis, floorplan and placement run on one thread
 PLACE_THREADS = 1
 CORNERS = ("slow", "fast")
 FLOW_FOLDERS = ("LOG_DIR", "OBJECTS_DIR", "REPORTS_DIR", "RESULTS_DIR")
