@@ -1,6 +1,6 @@
 # CI CPU time of the flow and the block benches
 
-The review's CI run of commit 0785b1d spent 2139 CPU-seconds in the flow bench, 779 in the bias bench and 776 in the divider bench (five corners each), and 365 in the DCO bench. The divider bench also runs in the divider's own configuration and again in the fault `divider_load_clock`, so it costs about three times its figure. We measured each of these benches with `signoff sim signoff/thiquad.toml BENCH --corner tt` before and after each change, and quote the `cpu_s` that the bench prints. The machine was shared with other simulations throughout (load average 10 to 14 on 8 cores), so a `cpu_s` figure can move by about 10 % from run to run with no change at all. Where that matters we quote time points or stage logs as well.
+The CI run of commit 0785b1d that the design review made (Review of the release candidate, N1) spent 2139 CPU-seconds in the flow bench, 779 in the bias bench and 776 in the divider bench (five corners each), and 365 in the DCO bench. The divider bench also runs in the divider's own configuration and again in the fault `divider_load_clock`, so it costs about three times its figure. We measured each of these benches with `signoff sim signoff/thiquad.toml BENCH`, at tt where the bench has corners, before and after each change, and quote the `cpu_s` that the bench prints. The machine was shared with other simulations throughout (load average 10 to 14 on 8 cores), so a `cpu_s` figure can move by about 10 % from run to run with no change at all. Where that matters we quote time points or stage logs as well.
 
 ## Flow
 
@@ -47,7 +47,7 @@ The logic's power rose by 3 %, nearly all of it in the clock tree (0.541 mW agai
 
 The divider bench runs three times in every CI run. The locked limits of the thiquad configuration hold `divider_low`, `divider_high` and `divider_quiet`, and the divider's own configuration, of kind analog, holds the same three rows on the extracted divider alone. Both run the whole bench at five corners on the same extracted netlist. The fault `divider_load_clock` then reruns the bench of the row `divider_full_swing` at its five corners, which is the whole bench once more.
 
-At tt one run simulates 144000 time points: 21 sine-clock runs of the lock search and the symmetric starts (97000 points, each 40 settling and 40 measured cycles at 60 steps a cycle), four square-clock runs (24700), three held-clock runs (21700) and the sensing point. The phasor estimate and the held operating point need device names of the schematic and are skipped on the extraction, as before.
+At tt one run simulates 144000 time points: 20 sine-clock runs of the lock search and the symmetric starts (97000 points, each 40 settling and 40 measured cycles at 60 steps a cycle), four square-clock runs (24700), three held-clock runs (21700) and the sensing point. The phasor estimate and the held operating point need device names of the schematic and are skipped on the extraction, as before.
 
 We tried two cuts of a run, and both moved a figure, so neither was kept:
 
@@ -72,9 +72,13 @@ The parts add up to more than the whole run because the machine's load changed b
 
 ## Bias and DCO
 
-The bias bench took 136.4 CPU-s at tt and gave `settle_ns` 148.9 (en 148.9, fast ramp 108.0, slow ramp 26.5) and `starts` 1. Its three runs hold 22500 (en step), 39200 (200 ns supply ramp) and 105900 (1 µs supply ramp) time points at 12 ps, and the four calibration runs 6600. The ring does not start before the supply reaches about 1.23 V, 0.70 µs into the slow ramp, yet that part is run at the 12 ps step that the frequency windows need, because ngspice holds one maximum step for a whole run. Run alone, the slow ramp's first 0.52 µs cost 22 CPU-s, and 2.8 CPU-s at a 0.2 ns step. Handing the state over to a second deck with the short step would save about 20 CPU-s a corner, but it restarts the solver from node voltages during the start-up that the rows judge, and the settling figures would no longer come from one run. We did not make that change.
+The bias bench took 136.4 CPU-s at tt and gave `settle_ns` 148.9 (en 148.9, fast ramp 108.0, slow ramp 26.5) and `starts` 1. Its three runs hold 22500 (en step), 39200 (200 ns supply ramp) and 105900 (1 µs supply ramp) time points at 12 ps, and the four calibration runs 6600. The ring does not start before the supply reaches about 1.23 V, 0.70 µs into the slow ramp, yet that part is run at the 12 ps step that the frequency windows need, because ngspice holds one maximum step for a whole run. Run alone in ngspice, the slow ramp's first 0.52 µs cost 22 CPU-s at that step, and 2.8 CPU-s at a 0.2 ns step. Handing the state over to a second deck with the short step would save about 20 CPU-s a corner, but it restarts the solver from node voltages during the start-up that the rows judge, and the settling figures would no longer come from one run. We did not make that change.
 
 The DCO bench took 72.6 CPU-s at tt (`f_low_mhz` 415.02, `f_high_mhz` 1963, `overlap_min_pct` 42.18, ten bands measured). It measures both edges of the bands that reach 800 to 1200 MHz, the two end codes and three fine-step probes, each run about 8 ns long at the step that its windows need, so we found no cut that keeps every measured frequency.
+
+## Effect on CI
+
+The flow bench runs once a CI run, so its change saves about 590 CPU-s (10 CPU-minutes) as measured here. The divider's split would save about 776 CPU-s more once the configurations are changed. Together that is about 23 of the 415 CPU-minutes.
 
 ## Not run
 
