@@ -23,7 +23,7 @@ Three changes were made:
 
 - Synthesis, floorplan and placement run on one thread, the rest on three. Global placement spent 131 CPU-s at three threads and 24 at one, and it was faster in wall time too. Detailed routing scales with its threads, so it keeps three.
 - The cells are padded by two sites in global placement and one in detailed placement (`CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT`). Pin access, which the stock flow runs three times (before global routing, before detailed routing and after the antenna repair), then took about half as long. Detailed routing also started from fewer violations (2815 against 3816, mostly met1 shorts), and its first four passes took 712 CPU-s instead of 997.
-- The integral gain `ki` of the loop filter keeps its top five bits at zero. Its dividend is beta times 2^11, below 2^19, and the divisor is at least 1, so those bits never were set, but synthesis could not know it. Synthesis now maps 6157 cells instead of 6261 (738 flip-flops instead of 748), and the routed design holds 6386 cells instead of 6468. `make test` passes with it, the logic bench runs its 208 cases with no failure and no unknown output after reset, and the four fault patches still apply.
+- The integral gain `ki` of the loop filter keeps its top five bits at zero. Its dividend is beta times 2^11, below 2^19, and the divisor is at least 1, so those bits never were set, but synthesis could not know it. Synthesis now maps 6157 cells instead of 6261 (738 flip-flops instead of 748, the five bits of `ki` and five sign copies in the filter's registered increment), and the routed design holds 6386 cells instead of 6468. `make test` passes with it, the logic bench runs its 208 cases with no failure and no unknown output after reset, and the four fault patches still apply.
 
 Padding of four sites in global placement and two in detailed placement was tried as well, with the one-thread placement and the `ki` change, outside signoff with the same bench script. It took 1703.5 CPU-s (detailed routing 1374.9, setup slack 0.9612 ns), more than the padding kept here.
 
