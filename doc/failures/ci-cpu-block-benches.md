@@ -68,7 +68,7 @@ What can be cut is the work that a configuration does not judge. The bench now t
 | `--part full_swing` | 34.0 | full swing 1, 1.3273 mW |
 | `--part range` in the divider's configuration | 138.9 | low 0.275 GHz, high 2 GHz, symmetric 1, quiet 0 edges, power 0.1733 mW |
 
-The parts add up to more than the whole run because the machine's load changed between the runs. By time points the full-swing part is 17 % of a run and by CPU about 20 %. With the divider's configuration on `--part range`, and the thiquad configuration split into a range bench and a full-swing bench that the fault reruns alone, a CI run would simulate the range part twice and the full-swing part twice instead of the whole bench three times. That saves one whole run at five corners, about 776 CPU-s or a third of the divider's CPU. The configurations are not changed here.
+The parts add up to more than the whole run because the machine's load changed between the runs. By time points the full-swing part is 17 % of a run and by CPU about 20 %. With the divider's configuration on `--part range`, and the thiquad configuration split into a range bench and a full-swing bench that the fault reruns alone, a CI run would simulate the range part twice and the full-swing part twice instead of the whole bench three times. That saves one whole run at five corners, about 776 CPU-s or a third of the divider's CPU. With the patch of `divider_load_clock` applied to a copy, the full-swing part at tt read `full_swing_divides` 0 in 20.1 CPU-s, so the shorter bench still catches the fault there (the other corners were not run). The configurations are not changed here.
 
 ## Bias and DCO
 
