@@ -34,7 +34,7 @@ export ADDER_MAP_FILE =
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.50
 # Padding keeps neighbouring cells' pins apart. Pin access, which the flow runs three times, then
-# takes about half the CPU, and detailed routing starts from fewer met1 shorts.
+# needs about half the CPU it did without, and detailed routing starts from fewer met1 shorts.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
