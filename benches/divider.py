@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import re
@@ -27,6 +28,7 @@ STEPS_PER_CYCLE = 60
 # behind outbuf (out_i and out_q, each passing 10 % and 90 % of vdd) have every period within 5 %
 # of two input periods over the 40 input cycles that follow 40 cycles of settling. The buffered
 # half keeps a divider whose outputs divide with too little swing for outbuf from counting.
+# Fewer settling cycles move the low edge at fs: 0.25 GHz pulls in only after 30 to 40 cycles.
 SETTLE_CYCLES = 40
 MEASURE_CYCLES = 40
 TOLERANCE = 0.05               # of one output period
@@ -41,6 +43,7 @@ HIGHEST_GHZ = 3.0
 BISECTIONS = 4                 # 12.5 MHz at the edge
 SYMMETRIC_GHZ = (0.6, 1.2, 1.5)
 POWER_GHZ = 1.2
+PARTS = ("all", "range", "full_swing")
 
 # FULL-SWING CLOCKS
 # The skew adjuster drives the divider rail to rail in the analog top, so the same rule is
@@ -450,25 +453,37 @@ def phasor_figures(bench):
         print(f"phasor_high_ghz = {predicted.input_high_hz / 1e9:.3f}")
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Divider bench at the corner in force")
+    parser.add_argument("--part", choices=PARTS, default="all",
+                        help="range: the lock range, the symmetric starts, held clocks and sine power; "
+                             "full_swing: the square-clock runs and their power; all: both")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
     started = time.process_time()
+    part = arguments(argv).part
     folder = Path(os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / "build/divider" / spicerun.corner()["name"])
     bench = Bench(folder)
-    low, high = bench.lock_range()
-    if low is None:
-        raise MeasurementError(f"the divider does not lock at {START_GHZ} GHz, so it has no range")
-    print(f"f_lock_low_ghz = {low}")
-    print(f"f_lock_high_ghz = {high}")
-    print(f"symmetric_start_divides = {bench.symmetric_start()}")
-    print(f"free_run_edges = {bench.held_edges()}")
-    print(f"power_mw = {bench.power_mw():.4f}")
-    print(f"full_swing_divides = {bench.full_swing()}")
-    print(f"power_full_swing_mw = {bench.power_mw(full_swing=True):.4f}")
-    try:
-        print(f"gm5_ro_held = {bench.held_gm5_ro():.4f}")
-    except (spicerun.SimulationError, MeasurementError) as error:
-        print(f"held gm5 RO not read: {error}")
-    phasor_figures(bench)
+    if part in ("all", "range"):
+        low, high = bench.lock_range()
+        if low is None:
+            raise MeasurementError(f"the divider does not lock at {START_GHZ} GHz, so it has no range")
+        print(f"f_lock_low_ghz = {low}")
+        print(f"f_lock_high_ghz = {high}")
+        print(f"symmetric_start_divides = {bench.symmetric_start()}")
+        print(f"free_run_edges = {bench.held_edges()}")
+        print(f"power_mw = {bench.power_mw():.4f}")
+    if part in ("all", "full_swing"):
+        print(f"full_swing_divides = {bench.full_swing()}")
+        print(f"power_full_swing_mw = {bench.power_mw(full_swing=True):.4f}")
+    if part in ("all", "range"):
+        try:
+            print(f"gm5_ro_held = {bench.held_gm5_ro():.4f}")
+        except (spicerun.SimulationError, MeasurementError) as error:
+            print(f"held gm5 RO not read: {error}")
+        phasor_figures(bench)
     children = os.times()
     print(f"cpu_s = {time.process_time() - started + children.children_user + children.children_system:.1f}")
 

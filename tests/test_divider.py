@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -253,3 +254,82 @@ def test_a_missing_signoff_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     with pytest.raises(OSError):
         divider.spicerun.header_lines(["divider", "outbuf"])
+
+
+# RUN LENGTHS
+def recorded_bench(tmp_path, monkeypatch):
+    """A bench whose simulations return a clean division, keeping each deck's tran line."""
+    bench = divider.Bench(tmp_path)
+    decks = []
+
+    def simulate(name, text, columns):
+        step, stop = (float(value) for value in re.search(r"(?m)^tran (\S+) (\S+)$", text).groups())
+        decks.append((name, step, stop))
+        period = 1e-9 / float(name.split("_")[1])
+        time = np.linspace(0, stop, int(round(stop / period)) * 200 + 1)
+        i = 1.2 + 0.3 * square(time, 2 * period, -1, 1)
+        q = 1.2 + 0.3 * square(time, 2 * period, -1, 1, delay=period / 2)
+        out_i = square(time, 2 * period, 0.0, bench.vdd)
+        out_q = square(time, 2 * period, 0.0, bench.vdd, delay=period / 2)
+        return time, [i, 2.4 - i, q, 2.4 - q, out_i, out_q, np.full(time.size, -1e-4)]
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    return bench, decks
+
+
+def test_every_lock_run_settles_for_forty_cycles_and_measures_forty(tmp_path, monkeypatch):
+    bench, decks = recorded_bench(tmp_path, monkeypatch)
+    assert bench.locks(1.0) and bench.locks(0.5, full_swing=True)
+    (_, sine_step, sine_stop), (_, _, square_stop) = decks
+    assert sine_stop == pytest.approx(80e-9, rel=1e-4)
+    assert square_stop == pytest.approx(160e-9, rel=1e-4)
+    assert sine_step == pytest.approx(1e-9 / 60, rel=1e-3)
+    assert bench.power[(1.0, False)] == pytest.approx(1e-4 * bench.vdd)
+
+
+# PARTS
+def fake_bench(monkeypatch, tmp_path, lowest=0.3, highest=2.0):
+    """Bench methods that lock inside [lowest, highest] GHz without a simulator; the runs asked for."""
+    runs = []
+
+    def locks(self, ghz, full_swing=False):
+        runs.append((ghz, full_swing))
+        self.power[(ghz, full_swing)] = 1e-3 if full_swing else 1e-4
+        return lowest <= ghz <= highest
+
+    def no_values(self):
+        raise divider.MeasurementError("no operating point here")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(divider.Bench, "locks", locks)
+    monkeypatch.setattr(divider.Bench, "held_edges", lambda self: 0)
+    monkeypatch.setattr(divider.Bench, "held_gm5_ro", no_values)
+    monkeypatch.setattr(divider, "phasor_figures", lambda bench: None)
+    return runs
+
+
+def test_range_part_runs_no_square_clocks(tmp_path, monkeypatch, capsys):
+    runs = fake_bench(monkeypatch, tmp_path)
+    divider.main(["--part", "range"])
+    out = capsys.readouterr().out
+    assert "f_lock_low_ghz = 0.3\n" in out and "f_lock_high_ghz = 2.0\n" in out
+    assert "symmetric_start_divides = 1" in out and "free_run_edges = 0" in out
+    assert "full_swing" not in out
+    assert not any(full for _, full in runs)
+
+
+def test_full_swing_part_runs_its_four_frequencies_only(tmp_path, monkeypatch, capsys):
+    runs = fake_bench(monkeypatch, tmp_path, highest=1.4)
+    divider.main(["--part", "full_swing"])
+    out = capsys.readouterr().out
+    assert set(runs) == {(ghz, True) for ghz in divider.FULL_SWING_GHZ}
+    assert "full_swing_divides = 0" in out and "power_full_swing_mw = 1.0000" in out
+    assert "f_lock" not in out and "symmetric" not in out
+
+
+def test_parts_are_read_and_an_unknown_part_fails():
+    assert divider.arguments([]).part == "all"
+    assert divider.arguments(["--part", "range"]).part == "range"
+    assert divider.arguments(["--part", "full_swing"]).part == "full_swing"
+    with pytest.raises(SystemExit):
+        divider.arguments(["--part", "swing"])
