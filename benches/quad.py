@@ -101,6 +101,31 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def process_cpu(pid):
+    """User and system CPU seconds of a running process."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+class Ledger:
+    """CPU seconds by step: this script, its finished ngspice runs and the chain's running session."""
+
+    def __init__(self):
+        self.session = None
+        self.spent = {}
+        self.last = self.total()
+
+    def total(self):
+        # the session first: once it has been reaped its time is counted with the children
+        session = self.session.cpu() if self.session else 0.0
+        return cpu_seconds() + session
+
+    def charge(self, step):
+        now = self.total()
+        self.spent[step] = self.spent.get(step, 0.0) + now - self.last
+        self.last = now
+
+
 # CHAIN DECK
 
 def _driver(lines, name, net, level, vdd, ohms=None):
@@ -203,6 +228,9 @@ class Session:
         if bad:
             raise spicerun.SimulationError(f"{self.path}: ngspice failed: {bad[0]}")
         return "".join(output)
+
+    def cpu(self):
+        return process_cpu(self.process.pid) if self.process.poll() is None else 0.0
 
     def close(self):
         if self.process.poll() is None:
@@ -791,7 +819,7 @@ def operating_codes(chain, first=FIRST_COARSE):
     raise BenchError(f"the DCO search did not settle on a fine code (last coarse {running[0]} fine {running[1]})")
 
 
-def detector_states(folder, shapes, duties, period, corner):
+def detector_states(folder, shapes, duties, period, corner, runs=None):
     """Filter fit and threshold of the detector and comparator in each chop state.
 
     The fine sweep runs around zero first; when its decisions never change, a wide coarse sweep finds
@@ -812,6 +840,8 @@ def detector_states(folder, shapes, duties, period, corner):
         for _ in range(OPERATING_POINT_TRIES):
             deck = detector_deck(shapes, duties, period, expression, stop, chop, start_level, corner, step)
             spicerun.run(deck, folder, f"chop{chop}")
+            if runs is not None:
+                runs.append((chop, stop, step))
             data = np.loadtxt(folder / "detector.txt")
             if data.ndim != 2 or data.shape[1] != 5:
                 raise BenchError(f"{folder / 'detector.txt'}: expected 5 columns, found {data.shape}")
@@ -857,6 +887,7 @@ def detector_states(folder, shapes, duties, period, corner):
 
 def main():
     start_cpu = cpu_seconds()
+    ledger = Ledger()
     corner = spicerun.corner()
     vdd = corner["vdd"]
     folder = Path(os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/quad/{corner['name']}")
@@ -866,9 +897,14 @@ def main():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
 
     with Chain(folder / "chain", corner) as chain:
+        ledger.session = chain.session
+        ledger.charge("setup")
+
         # DCO AT ABOUT 1.2 GHZ
         (coarse, fine), first = operating_codes(chain, CORNER_COARSE.get(corner["name"], FIRST_COARSE))
+        ledger.charge("dco_search")
         first, settling = settle_neutral(chain, first)
+        ledger.charge("neutral")
 
         # UNTRIMMED AND THE CURVE'S FIRST CODES
         # A sample needs only the second trial of the searches, on the side that the neutral error points to.
@@ -891,9 +927,13 @@ def main():
         measured = {figures["code"]: float(np.mean(figures["quadrature"])) for figures in start if figures["divides"]}
         divides = {figures["code"]: figures["divides"] for figures in start}
         spacing = {figures["code"]: float(np.mean(figures["ckt_spacing"])) for figures in start}
+        ledger.charge("curve")
 
         # DETECTOR AND COMPARATOR ON REPLICAS OF THE PINS
-        states = detector_states(folder / "detector", shapes, duties, period, corner)
+        detector_runs = []
+        states = detector_states(folder / "detector", shapes, duties, period, corner, detector_runs)
+        ledger.charge("detector")
+        trim_start = chain.clock
 
         # TRIM
         # The searches run on the error-against-code curve. A trial that the simulated codes do not
@@ -913,6 +953,8 @@ def main():
                     measured[figures["code"]] = float(np.mean(figures["quadrature"]))
         else:
             raise BenchError(f"codes {sorted(wanted)} are still not simulated after {TRIM_ROUNDS} rounds")
+        ledger.charge("trim")
+        trim_ns = 1e9 * (chain.clock - trim_start)
 
         # ENDS OF THE RANGE
         # Neutral, one end, the other and neutral again, with every output period checked from the
@@ -929,6 +971,10 @@ def main():
                 spacing[figures["code"]] = float(np.mean(figures["ckt_spacing"]))
                 if figures["divides"]:
                     measured[figures["code"]] = float(np.mean(figures["quadrature"]))
+            ledger.charge("ends")
+        chain_ns = 1e9 * chain.clock
+    ledger.session = None
+    ledger.charge("close")
 
     with open(folder / "trim_curve.csv", "w") as handle:
         handle.write("code,error_deg\n")
@@ -993,6 +1039,13 @@ def main():
     figures.update({f"power_{name[4:]}_mw": value * 1e3 for name, value in neutral["power"].items()})
     figures["neutral_windows"] = len(settling)
     figures["neutral_drift_deg"] = settling[-1] - settling[0]
+    figures["chain_run_ns"] = chain_ns
+    figures["trim_run_ns"] = trim_ns
+    figures["trim_codes_simulated"] = len(measured)
+    figures["detector_runs"] = len(detector_runs)
+    figures["detector_run_ns"] = 1e9 * sum(stop for _, stop, _ in detector_runs)
+    ledger.charge("figures")
+    figures.update({f"cpu_{step}_s": seconds for step, seconds in ledger.spent.items()})
     figures["cpu_s"] = cpu_seconds() - start_cpu
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
