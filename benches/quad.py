@@ -26,6 +26,9 @@ FIRST_COARSE = 7  # 1.2 GHz lies in coarse bands 5 to 9 at the corners
 # The band search starts at the band that the chain ran in at the corner, which brackets 1.2 GHz in two
 # probes. The bracket it finds is the same from any start, so a band that has moved only costs probes.
 CORNER_COARSE = {"tt": 6, "ss": 9, "ff": 4, "fs": 6, "sf": 7}
+# The chain's run starts at the codes that the search settled on at the corner. Where they miss half the
+# tolerance (a mismatch sample, a changed block) the search runs as before, and the miss costs one start.
+CORNER_CODES = {"tt": (6, 155)}
 DAC_UNITS = (330, 140)  # the DAC's current in fine steps: its offset, and a coarse step
 COARSE_BITS, FINE_BITS, TRIM_BITS = 5, 8, 8
 FINE_TOP = 2 ** FINE_BITS - 1
@@ -798,13 +801,14 @@ def settle_neutral(chain, windows):
                      f"{', '.join(f'{mean:+.2f}' for mean in means)} deg")
 
 
-def operating_codes(chain, first=FIRST_COARSE):
+def operating_codes(chain, first=FIRST_COARSE, guess=None):
     """DCO codes near 1.2 GHz, from short runs of the chain and the start of its own run.
 
     The search's last fine code is not probed: the chain's run starts there and its neutral window
     measures the frequency, and the search goes on from that only when it misses the tolerance. The
     deck starts from its operating point with en high, where the DCO bench starts its ring from rest
-    and waits for the bias to recover, so its own runs are both cheaper and closer here.
+    and waits for the bias to recover, so its own runs are both cheaper and closer here. A guess is
+    run first, and kept when its window is within half the tolerance.
     """
     known = {}
 
@@ -813,16 +817,23 @@ def operating_codes(chain, first=FIRST_COARSE):
             known[coarse, fine] = chain.probe(coarse, fine)
         return known[coarse, fine]
 
-    running = None
-    for _ in range(4):
-        codes = find_codes(frequency, known=known, first=first)
-        if codes == running:
-            return codes, windows
+    def run(codes):
         chain.start(*codes)
         windows = chain.hold([(NEUTRAL, START_PERIODS + FIRST_PERIODS, FIRST_PERIODS)])
         time, waves = chain.read()
         known[codes] = 2 / measure_windows(time, waves, windows, chain.vdd)[0]["period"]
-        running = codes
+        return windows
+
+    running = None
+    if guess is not None:
+        windows, running = run(guess), guess
+        if abs(known[guess] / TARGET_DCO_HZ - 1) <= FREQUENCY_TOLERANCE / 2:
+            return guess, windows
+    for _ in range(4):
+        codes = find_codes(frequency, known=known, first=first)
+        if codes == running:
+            return codes, windows
+        windows, running = run(codes), codes
     raise BenchError(f"the DCO search did not settle on a fine code (last coarse {running[0]} fine {running[1]})")
 
 
@@ -908,7 +919,8 @@ def main():
         ledger.charge("setup")
 
         # DCO AT ABOUT 1.2 GHZ
-        (coarse, fine), first = operating_codes(chain, CORNER_COARSE.get(corner["name"], FIRST_COARSE))
+        (coarse, fine), first = operating_codes(chain, CORNER_COARSE.get(corner["name"], FIRST_COARSE),
+                                                CORNER_CODES.get(corner["name"]))
         ledger.charge("dco_search")
         first, settling = settle_neutral(chain, first)
         ledger.charge("neutral")

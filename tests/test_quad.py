@@ -96,6 +96,57 @@ def test_known_frequencies_leave_the_last_code_to_the_caller():
     assert quad.find_codes(frequency, known=known) == (coarse, fine)
 
 
+class ModelChain:
+    """A chain whose DCO follows a frequency model: probes and starts are counted."""
+
+    def __init__(self, model):
+        self.model, self.probes, self.starts, self.codes = model, [], [], None
+        self.vdd = 1.8
+
+    def probe(self, coarse, fine):
+        self.probes.append((coarse, fine))
+        return self.model(coarse, fine)
+
+    def start(self, coarse, fine):
+        self.starts.append((coarse, fine))
+        self.codes = (coarse, fine)
+
+    def hold(self, holds):
+        return [(holds[0][0], 0.0, 1.0)]
+
+    def read(self):
+        return None, None
+
+
+@pytest.fixture
+def model_windows(monkeypatch):
+    def windows(chain):
+        monkeypatch.setattr(quad, "measure_windows", lambda *args: [{"period": 2 / chain.model(*chain.codes)}])
+    return windows
+
+
+def test_a_close_guess_skips_the_probes(model_windows):
+    chain = ModelChain(current_model)
+    model_windows(chain)
+    searched = quad.find_codes(current_model)
+    near = (searched[0], searched[1] - 3)
+    assert abs(current_model(*near) / quad.TARGET_DCO_HZ - 1) < quad.FREQUENCY_TOLERANCE / 2
+    codes, windows = quad.operating_codes(chain, guess=near)
+    assert codes == near and chain.probes == [] and chain.starts == [near]
+    assert windows[0][0] == quad.NEUTRAL
+
+
+@pytest.mark.parametrize("guess", [None, (2, 100), (12, 200)])
+def test_a_missed_guess_falls_back_on_the_search(model_windows, guess):
+    chain = ModelChain(current_model)
+    model_windows(chain)
+    codes, _ = quad.operating_codes(chain, guess=guess)
+    assert abs(current_model(*codes) / quad.TARGET_DCO_HZ - 1) <= quad.FREQUENCY_TOLERANCE / 2
+    assert codes == quad.find_codes(current_model)
+    assert chain.probes and chain.starts[-1] == codes
+    assert len(chain.starts) == 1 + (guess is not None)
+
+
 # DIVISION
 
 def test_division_check():
