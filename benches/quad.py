@@ -28,7 +28,7 @@ FIRST_COARSE = 7  # 1.2 GHz lies in coarse bands 5 to 9 at the corners
 CORNER_COARSE = {"tt": 6, "ss": 9, "ff": 4, "fs": 6, "sf": 7}
 # The chain's run starts at the codes that the search settled on at the corner. Where they miss half the
 # tolerance (a mismatch sample, a changed block) the search runs as before, and the miss costs one start.
-CORNER_CODES = {"tt": (6, 155), "ss": (9, 84), "ff": (4, 175), "fs": (6, 61)}
+CORNER_CODES = {"tt": (6, 155), "ss": (9, 84), "ff": (4, 175), "fs": (6, 61), "sf": (7, 140)}
 DAC_UNITS = (330, 140)  # the DAC's current in fine steps: its offset, and a coarse step
 COARSE_BITS, FINE_BITS, TRIM_BITS = 5, 8, 8
 FINE_TOP = 2 ** FINE_BITS - 1
