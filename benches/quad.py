@@ -996,8 +996,6 @@ def main():
                     measured[figures["code"]] = float(np.mean(figures["quadrature"]))
             ledger.charge("ends")
         chain_ns = 1e9 * chain.clock
-    ledger.session = None
-    ledger.charge("close")
 
     with open(folder / "trim_curve.csv", "w") as handle:
         handle.write("code,error_deg\n")
@@ -1067,7 +1065,6 @@ def main():
     figures["trim_codes_simulated"] = len(measured)
     figures["detector_runs"] = len(detector_runs)
     figures["detector_run_ns"] = 1e9 * sum(stop for _, stop, _ in detector_runs)
-    ledger.charge("figures")
     figures.update({f"cpu_{step}_s": seconds for step, seconds in ledger.spent.items()})
     figures["cpu_s"] = cpu_seconds() - start_cpu
     for name, value in figures.items():

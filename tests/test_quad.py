@@ -1,5 +1,7 @@
 import math
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -689,3 +691,41 @@ def test_settled_window_of_garbled_means_fails():
         quad.settled_window([0.1, float("nan"), 0.1])
     with pytest.raises(quadrature.MeasurementError):
         quad.settled_window([[0.1, 0.1]])
+
+
+# CPU LEDGER
+
+def test_process_cpu_reads_a_busy_child():
+    child = subprocess.Popen([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\n"
+                              "while time.process_time() < end: pass\ntime.sleep(5)"])
+    try:
+        time.sleep(3)
+        spent = quad.process_cpu(child.pid)
+        assert 0.35 <= spent <= 0.65
+    finally:
+        child.kill()
+        child.wait()
+    with pytest.raises(OSError):
+        quad.process_cpu(child.pid)
+
+
+class CountingSession:
+    def __init__(self):
+        self.seconds = 0.0
+
+    def cpu(self):
+        return self.seconds
+
+
+def test_ledger_charges_each_step_its_own_time(monkeypatch):
+    own = [10.0]
+    monkeypatch.setattr(quad, "cpu_seconds", lambda: own[0])
+    ledger = quad.Ledger()
+    session = ledger.session = CountingSession()
+    session.seconds = 5.0
+    ledger.charge("search")
+    own[0], session.seconds = 12.0, 8.0
+    ledger.charge("detector")
+    session.seconds = 9.5
+    ledger.charge("search")
+    assert ledger.spent == {"search": pytest.approx(6.5), "detector": pytest.approx(5.0)}
