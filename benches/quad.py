@@ -26,8 +26,9 @@ FIRST_COARSE = 7  # 1.2 GHz lies in coarse bands 5 to 9 at the corners
 # The band search starts at the band that the chain ran in at the corner, which brackets 1.2 GHz in two
 # probes. The bracket it finds is the same from any start, so a band that has moved only costs probes.
 CORNER_COARSE = {"tt": 6, "ss": 9, "ff": 4, "fs": 6, "sf": 7}
-# The chain's run starts at the codes that the search settled on at the corner. Where they miss half the
-# tolerance (a mismatch sample, a changed block) the search runs as before, and the miss costs one start.
+# A corner's run starts at the codes that the search settled on there. Where they miss half the tolerance
+# (a changed block) the search runs as before, and the miss costs one start. Mismatch moves a sample's fine
+# code by up to 30 steps at tt, so a sample searches from the start.
 CORNER_CODES = {"tt": (6, 155), "ss": (9, 84), "ff": (4, 175), "fs": (6, 61), "sf": (7, 140)}
 DAC_UNITS = (330, 140)  # the DAC's current in fine steps: its offset, and a coarse step
 COARSE_BITS, FINE_BITS, TRIM_BITS = 5, 8, 8
@@ -920,7 +921,7 @@ def main():
 
         # DCO AT ABOUT 1.2 GHZ
         (coarse, fine), first = operating_codes(chain, CORNER_COARSE.get(corner["name"], FIRST_COARSE),
-                                                CORNER_CODES.get(corner["name"]))
+                                                None if sample else CORNER_CODES.get(corner["name"]))
         ledger.charge("dco_search")
         first, settling = settle_neutral(chain, first)
         ledger.charge("neutral")
