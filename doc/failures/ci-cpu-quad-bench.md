@@ -86,4 +86,4 @@ This is not mended here. To make the trimmed error independent of the order, the
 
 ## What remains
 
-Over the fifteen runs that CI makes, the five corners took 1041 CPU-seconds before and 984 after, and the ten samples 3087 and 2033, so the bench fell from about 4130 to 3020 CPU-seconds (69 to 50 CPU-minutes) on this loaded machine. Of the samples' 2033 seconds after the change the trim takes 759 (2040 ns), the detector sweeps 639, the DCO search and the chain's start 389 and the neutral and curve codes 234. Only `tests/test_quad.py` was run as a whole after these changes, and CI as a whole was not run.
+Over the fifteen runs that CI makes, the five corners took 1041 CPU-seconds before and 984 after, and the ten samples 3087 and 2033, so the bench fell from about 4130 to 3020 CPU-seconds (69 to 50 CPU-minutes) on this loaded machine. Of the samples' 2033 seconds after the change the trim takes 759 (2040 ns), the detector sweeps 639, the DCO search and the chain's start 389 and the neutral and curve codes 234. The Python tests under `tests/` (cocotb aside) pass with these changes. CI as a whole was not run.
