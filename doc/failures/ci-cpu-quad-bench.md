@@ -20,7 +20,7 @@ The bench now prints the CPU of each step (`cpu_dco_search_s`, `cpu_neutral_s`, 
 
 The chain costs about 0.38 CPU-seconds a simulated nanosecond (a 20 ns probe took 7.6 s, 60 ns from the start 27 s), and a detector run about 0.033. Python, the reads of the chain's waveforms and the operating points are each under a second.
 
-A sample costs more than a corner although it skips the end steps and one curve code. Its trim ran 140 to 390 ns against 100 to 170 ns at the corners, because mismatch puts the two chopped searches 10 to 60 codes apart, and every round of the trim simulated the next trial of each search in turn. Each of those jumps was held 12 periods longer for the adjuster to settle.
+A sample costs more than a corner although it skips the end steps and one curve code. Its trim ran 140 to 390 ns against 100 to 170 ns at the corners, because mismatch puts the two chopped searches 7 to 60 codes apart, and every round of the trim simulated the next trial of each search in turn. Each of those jumps was held 12 periods longer for the adjuster to settle.
 
 ## How a sample is told apart
 
