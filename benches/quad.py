@@ -53,7 +53,7 @@ CURVE_CODES = (NEUTRAL // 2, NEUTRAL + NEUTRAL // 2)
 END_CODES = (0, TOP_CODE)
 CHAIN_STOP_S = 5e-6  # the chain's run is paused at every code change and never reaches its end
 TRIM_OHMS = 20e3  # with the inverter's gate, about 50 ps edges on a trim bit altered mid-run
-TRIM_ROUNDS = 2 * TRIM_BITS + 2  # a code a round: every trial of both searches, the applied code, and the last check
+TRIM_ROUNDS = 16
 # The adjuster spreads a change of its large bits over several nanoseconds, and the error overshoots
 # and decays after it, so a code reached by a jump of more than a few codes is held longer before its
 # window.
@@ -761,13 +761,6 @@ def unsettled_codes(measured, states, trials):
     return wanted
 
 
-def nearest_code(wanted, present):
-    """The wanted code closest to the present one, the lower on a tie."""
-    if not wanted:
-        raise BenchError("no code is wanted")
-    return min(sorted(wanted), key=lambda code: abs(code - present))
-
-
 def trim_holds(codes, previous):
     """Holds for codes in turn, with longer settling after a jump of more than JUMP_CODES."""
     holds = []
@@ -965,11 +958,7 @@ def main():
             wanted = (unsettled_codes(measured, states, trials) or {applied}) - set(measured) - stopped
             if not wanted:
                 break
-            # One code a round, the nearest first. The two chopped searches can settle tens of codes
-            # apart, and every jump between them costs a settling hold, so one search is followed as
-            # far as it can go before the other.
-            code = nearest_code(wanted, chain.code)
-            windows = chain.hold(trim_holds([code], chain.code))
+            windows = chain.hold(trim_holds(sorted(wanted), chain.code))
             time, waves = chain.read()
             for figures in measure_windows(time, waves, windows, vdd, tolerant=True):
                 divides[figures["code"]] = figures["divides"]

@@ -572,46 +572,6 @@ def test_trials_beyond_the_guard_are_decided_by_their_neighbours():
     assert quad.unsettled_codes({128: 0.5, 132: 0.2}, states, [[140]]) == {140}
 
 
-def test_nearest_code():
-    assert quad.nearest_code({96, 160}, 150) == 160
-    assert quad.nearest_code({160, 96}, 100) == 96
-    # a tie goes to the lower code, whatever the order given
-    assert quad.nearest_code({120, 136}, 128) == 120
-    assert quad.nearest_code([136, 120], 128) == 120
-    with pytest.raises(quad.BenchError):
-        quad.nearest_code(set(), 128)
-
-
-def settle_searches(curve, states, order):
-    """The bench's trim rounds on a known curve; returns the end codes and the periods held."""
-    measured = {code: curve(code) for code in (quad.NEUTRAL, 64)}
-    present, held = 64, 0
-    for _ in range(quad.TRIM_ROUNDS):
-        applied, codes, trials, _ = quad.trim(quad.code_curve(measured), states)
-        wanted = (quad.unsettled_codes(measured, states, trials) or {applied}) - set(measured)
-        if not wanted:
-            return applied, codes, held, measured
-        chosen = [quad.nearest_code(wanted, present)] if order == "nearest" else sorted(wanted)
-        for code, periods, _ in quad.trim_holds(chosen, present):
-            measured[code] = curve(code)
-            held += periods
-            present = code
-    raise AssertionError("the searches did not settle")
-
-
-def test_nearest_first_follows_one_search_at_a_time():
-    # offsets of +-2.4 deg put the two searches about 40 codes apart
-    curve = linear_curve(120.4)
-    states = [state(0.02, 0.048), state(-0.02, 0.048)]
-    applied, codes, held, measured = settle_searches(curve, states, "nearest")
-    applied_sorted, codes_sorted, held_sorted, measured_sorted = settle_searches(curve, states, "sorted")
-    assert codes == codes_sorted and applied == applied_sorted == 120
-    assert codes[1] - codes[0] > 30
-    assert set(measured) <= set(measured_sorted)
-    # no code is simulated twice, and far fewer periods go into settling after jumps
-    assert held < 0.7 * held_sorted
-
-
 def test_trim_holds_settle_after_jumps():
     holds = quad.trim_holds([72, 74, 83], 96)
     assert [held for _, held, _ in holds] == [quad.HOLD_PERIODS + quad.SETTLE_PERIODS, quad.HOLD_PERIODS,
