@@ -28,12 +28,12 @@ signoff sets `SIGNOFF_SEED` to the sample's seed for a mismatch run and leaves i
 
 ## Changes
 
-- The trim simulates one wanted code a round, the one nearest the code held (`nearest_code`, commit c5e3bbe), so one search is followed to its end before the chain jumps to the other. The number of rounds allowed is now two full searches and the applied code. The codes simulated are the same trials as before whenever the curve reads the same, and a test replays both orders on a known curve.
+- Tried and reverted: the trim simulated one wanted code a round, the one nearest the code held (commit c5e3bbe), so one search was followed to its end before the chain jumped to the other. It cut the samples' trim from 3280 to 2040 ns of simulated time, about 800 CPU-seconds a CI run, but it moved the mismatch row's trimmed error (table below), so it was reverted (commit 5f5d207) and the trim visits its codes in the earlier order.
 - A corner's run starts at the DCO codes that its search settled on there (`CORNER_CODES`) and keeps them when the first window is within half the tolerance, so the two band probes (40 ns) run only on a miss. A sample searches from the start as before, because mismatch moves its fine code from 125 to 175 at tt where the corner's is 155.
 
 ## Figures before and after
 
-At tt, ff and sf every printed figure but the CPU is the same. At ss and fs the trim took 20 ns less, and the end steps, which follow it, start that much earlier. There the figures that the end windows give moved by less than the window's own scatter, and every other figure is the same:
+The corner figures below are of the bench with both changes; the start codes alone leave the trim as it was. At tt, ff and sf every printed figure but the CPU is the same. At ss and fs the trim took 20 ns less, and the end steps, which follow it, start that much earlier. There the figures that the end windows give moved by less than the window's own scatter, and every other figure is the same:
 
 | Corner | skew_step_ps | skew_range_ps | iq_step_ps | CPU before, after | DCO search before, after |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ At tt, ff and sf every printed figure but the CPU is the same. At ss and fs the 
 
 At ss the clock spacing at code 0 alternates by 0.26 ps (standard deviation) from one output period to the next inside the end window, the size of the 0.32 ps change in the range. The trim curve at ss read codes 117, 118 and 124 to 126 up to 0.065° apart in the two orders, under the detector thresholds' resolution of 0.10 to 0.11°, and both searches ended on the same codes with the same trimmed error.
 
-Over the ten samples at tt the duty, the untrimmed error, the DCO codes and every detector figure are the same, and the trim's simulated time fell from 3280 to 2040 ns. The trimmed error did not stay the same:
+With the reordering, over the ten samples at tt the duty, the untrimmed error, the DCO codes and every detector figure are the same, and the trim's simulated time fell from 3280 to 2040 ns. The trimmed error did not stay the same:
 
 | Sample | Trimmed before | Trimmed after | Applied code before, after | Trim ns before, after | CPU-s before, after |
 |---|---|---|---|---|---|
@@ -86,4 +86,4 @@ This is not mended here. To make the trimmed error independent of the order, the
 
 ## What remains
 
-Over the fifteen runs that CI makes, the five corners took 1041 CPU-seconds before and 984 after, and the ten samples 3087 and 2033, so the bench fell from about 4130 to 3020 CPU-seconds (69 to 50 CPU-minutes) on this loaded machine. Of the samples' 2033 seconds after the change the trim takes 759 (2040 ns), the detector sweeps 639, the DCO search and the chain's start 389 and the neutral and curve codes 234. The Python tests under `tests/` (cocotb aside) pass with these changes. CI as a whole was not run.
+Over the fifteen runs that CI makes, the five corners took 1041 CPU-seconds before and 984 after with both changes, and the ten samples 3087 before and 2033 with the reordering, which was reverted. With the start codes alone the bench saves the corners' two probes, about 60 CPU-seconds a CI run on this loaded machine, and the samples cost what they did. The samples' trim (1570 CPU-seconds) and detector sweeps (720) are the parts left, and a trim that reads settled codes is the mend that both the cost and the figure need. The Python tests under `tests/` (cocotb aside) pass with these changes. CI as a whole was not run.
