@@ -76,7 +76,7 @@ We held codes 113 and 118 of sample 4 for 60 periods each on the chain, one afte
 
 Settled, code 113 reads 0.00° and code 118 -0.38°, while the trim read 113 as -0.23° before and 118 as -0.75° after. Both figures were off their own code's settled value by 0.2 to 0.4°. The readings settle to within 0.01° after 60 periods from either side, so the figure that the mismatch row judges is uncertain by about that 0.4° in either order, and the change of order moved it within that band.
 
-This is not mended here. To make the trimmed error independent of the order, the applied code can be held about 60 periods (100 ns, about 40 CPU-seconds a run) before its window, and the searches' trials can be read only after their step has settled, which costs more than the reordering saves. Until then the order the trim visits its codes is part of what the bench measures. If the previous order is wanted back, only commit c5e3bbe needs to be reverted, and the samples' trim costs about 800 CPU-seconds more.
+This is not mended here. To make the trimmed error independent of the order, the applied code can be held about 60 periods (100 ns, about 40 CPU-seconds a run) before its window, and the searches' trials can be read only after their step has settled, which costs more than the reordering saves. Until then the order the trim visits its codes is part of what the bench measures. The earlier order was restored by reverting commit c5e3bbe.
 
 ## Not cut
 
