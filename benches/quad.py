@@ -26,6 +26,10 @@ FIRST_COARSE = 7  # 1.2 GHz lies in coarse bands 5 to 9 at the corners
 # The band search starts at the band that the chain ran in at the corner, which brackets 1.2 GHz in two
 # probes. The bracket it finds is the same from any start, so a band that has moved only costs probes.
 CORNER_COARSE = {"tt": 6, "ss": 9, "ff": 4, "fs": 6, "sf": 7}
+# A corner's run starts at the codes that the search settled on there. Where they miss half the tolerance
+# (a changed block) the search runs as before, and the miss costs one start. Mismatch moves a sample's fine
+# code by up to 30 steps at tt, so a sample searches from the start.
+CORNER_CODES = {"tt": (6, 155), "ss": (9, 84), "ff": (4, 175), "fs": (6, 61), "sf": (7, 140)}
 DAC_UNITS = (330, 140)  # the DAC's current in fine steps: its offset, and a coarse step
 COARSE_BITS, FINE_BITS, TRIM_BITS = 5, 8, 8
 FINE_TOP = 2 ** FINE_BITS - 1
@@ -99,6 +103,31 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def process_cpu(pid):
+    """User and system CPU seconds of a running process."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+class Ledger:
+    """CPU seconds by step: this script, its finished ngspice runs and the chain's running session."""
+
+    def __init__(self):
+        self.session = None
+        self.spent = {}
+        self.last = self.total()
+
+    def total(self):
+        # the session first: once it has been reaped its time is counted with the children
+        session = self.session.cpu() if self.session else 0.0
+        return cpu_seconds() + session
+
+    def charge(self, step):
+        now = self.total()
+        self.spent[step] = self.spent.get(step, 0.0) + now - self.last
+        self.last = now
 
 
 # CHAIN DECK
@@ -203,6 +232,9 @@ class Session:
         if bad:
             raise spicerun.SimulationError(f"{self.path}: ngspice failed: {bad[0]}")
         return "".join(output)
+
+    def cpu(self):
+        return process_cpu(self.process.pid) if self.process.poll() is None else 0.0
 
     def close(self):
         if self.process.poll() is None:
@@ -763,13 +795,14 @@ def settle_neutral(chain, windows):
                      f"{', '.join(f'{mean:+.2f}' for mean in means)} deg")
 
 
-def operating_codes(chain, first=FIRST_COARSE):
+def operating_codes(chain, first=FIRST_COARSE, guess=None):
     """DCO codes near 1.2 GHz, from short runs of the chain and the start of its own run.
 
     The search's last fine code is not probed: the chain's run starts there and its neutral window
     measures the frequency, and the search goes on from that only when it misses the tolerance. The
     deck starts from its operating point with en high, where the DCO bench starts its ring from rest
-    and waits for the bias to recover, so its own runs are both cheaper and closer here.
+    and waits for the bias to recover, so its own runs are both cheaper and closer here. A guess is
+    run first, and kept when its window is within half the tolerance.
     """
     known = {}
 
@@ -778,20 +811,27 @@ def operating_codes(chain, first=FIRST_COARSE):
             known[coarse, fine] = chain.probe(coarse, fine)
         return known[coarse, fine]
 
-    running = None
-    for _ in range(4):
-        codes = find_codes(frequency, known=known, first=first)
-        if codes == running:
-            return codes, windows
+    def run(codes):
         chain.start(*codes)
         windows = chain.hold([(NEUTRAL, START_PERIODS + FIRST_PERIODS, FIRST_PERIODS)])
         time, waves = chain.read()
         known[codes] = 2 / measure_windows(time, waves, windows, chain.vdd)[0]["period"]
-        running = codes
+        return windows
+
+    running = None
+    if guess is not None:
+        windows, running = run(guess), guess
+        if abs(known[guess] / TARGET_DCO_HZ - 1) <= FREQUENCY_TOLERANCE / 2:
+            return guess, windows
+    for _ in range(4):
+        codes = find_codes(frequency, known=known, first=first)
+        if codes == running:
+            return codes, windows
+        windows, running = run(codes), codes
     raise BenchError(f"the DCO search did not settle on a fine code (last coarse {running[0]} fine {running[1]})")
 
 
-def detector_states(folder, shapes, duties, period, corner):
+def detector_states(folder, shapes, duties, period, corner, runs=None):
     """Filter fit and threshold of the detector and comparator in each chop state.
 
     The fine sweep runs around zero first; when its decisions never change, a wide coarse sweep finds
@@ -812,6 +852,8 @@ def detector_states(folder, shapes, duties, period, corner):
         for _ in range(OPERATING_POINT_TRIES):
             deck = detector_deck(shapes, duties, period, expression, stop, chop, start_level, corner, step)
             spicerun.run(deck, folder, f"chop{chop}")
+            if runs is not None:
+                runs.append((chop, stop, step))
             data = np.loadtxt(folder / "detector.txt")
             if data.ndim != 2 or data.shape[1] != 5:
                 raise BenchError(f"{folder / 'detector.txt'}: expected 5 columns, found {data.shape}")
@@ -857,6 +899,7 @@ def detector_states(folder, shapes, duties, period, corner):
 
 def main():
     start_cpu = cpu_seconds()
+    ledger = Ledger()
     corner = spicerun.corner()
     vdd = corner["vdd"]
     folder = Path(os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / f"build/quad/{corner['name']}")
@@ -866,9 +909,15 @@ def main():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
 
     with Chain(folder / "chain", corner) as chain:
+        ledger.session = chain.session
+        ledger.charge("setup")
+
         # DCO AT ABOUT 1.2 GHZ
-        (coarse, fine), first = operating_codes(chain, CORNER_COARSE.get(corner["name"], FIRST_COARSE))
+        (coarse, fine), first = operating_codes(chain, CORNER_COARSE.get(corner["name"], FIRST_COARSE),
+                                                None if sample else CORNER_CODES.get(corner["name"]))
+        ledger.charge("dco_search")
         first, settling = settle_neutral(chain, first)
+        ledger.charge("neutral")
 
         # UNTRIMMED AND THE CURVE'S FIRST CODES
         # A sample needs only the second trial of the searches, on the side that the neutral error points to.
@@ -891,9 +940,13 @@ def main():
         measured = {figures["code"]: float(np.mean(figures["quadrature"])) for figures in start if figures["divides"]}
         divides = {figures["code"]: figures["divides"] for figures in start}
         spacing = {figures["code"]: float(np.mean(figures["ckt_spacing"])) for figures in start}
+        ledger.charge("curve")
 
         # DETECTOR AND COMPARATOR ON REPLICAS OF THE PINS
-        states = detector_states(folder / "detector", shapes, duties, period, corner)
+        detector_runs = []
+        states = detector_states(folder / "detector", shapes, duties, period, corner, detector_runs)
+        ledger.charge("detector")
+        trim_start = chain.clock
 
         # TRIM
         # The searches run on the error-against-code curve. A trial that the simulated codes do not
@@ -913,6 +966,8 @@ def main():
                     measured[figures["code"]] = float(np.mean(figures["quadrature"]))
         else:
             raise BenchError(f"codes {sorted(wanted)} are still not simulated after {TRIM_ROUNDS} rounds")
+        ledger.charge("trim")
+        trim_ns = 1e9 * (chain.clock - trim_start)
 
         # ENDS OF THE RANGE
         # Neutral, one end, the other and neutral again, with every output period checked from the
@@ -929,6 +984,8 @@ def main():
                 spacing[figures["code"]] = float(np.mean(figures["ckt_spacing"]))
                 if figures["divides"]:
                     measured[figures["code"]] = float(np.mean(figures["quadrature"]))
+            ledger.charge("ends")
+        chain_ns = 1e9 * chain.clock
 
     with open(folder / "trim_curve.csv", "w") as handle:
         handle.write("code,error_deg\n")
@@ -993,6 +1050,12 @@ def main():
     figures.update({f"power_{name[4:]}_mw": value * 1e3 for name, value in neutral["power"].items()})
     figures["neutral_windows"] = len(settling)
     figures["neutral_drift_deg"] = settling[-1] - settling[0]
+    figures["chain_run_ns"] = chain_ns
+    figures["trim_run_ns"] = trim_ns
+    figures["trim_codes_simulated"] = len(measured)
+    figures["detector_runs"] = len(detector_runs)
+    figures["detector_run_ns"] = 1e9 * sum(stop for _, stop, _ in detector_runs)
+    figures.update({f"cpu_{step}_s": seconds for step, seconds in ledger.spent.items()})
     figures["cpu_s"] = cpu_seconds() - start_cpu
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

@@ -1,5 +1,7 @@
 import math
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -94,6 +96,57 @@ def test_known_frequencies_leave_the_last_code_to_the_caller():
     # once the caller has measured it, the search ends there
     known[coarse, fine] = band_model(coarse, fine)
     assert quad.find_codes(frequency, known=known) == (coarse, fine)
+
+
+class ModelChain:
+    """A chain whose DCO follows a frequency model: probes and starts are counted."""
+
+    def __init__(self, model):
+        self.model, self.probes, self.starts, self.codes = model, [], [], None
+        self.vdd = 1.8
+
+    def probe(self, coarse, fine):
+        self.probes.append((coarse, fine))
+        return self.model(coarse, fine)
+
+    def start(self, coarse, fine):
+        self.starts.append((coarse, fine))
+        self.codes = (coarse, fine)
+
+    def hold(self, holds):
+        return [(holds[0][0], 0.0, 1.0)]
+
+    def read(self):
+        return None, None
+
+
+@pytest.fixture
+def model_windows(monkeypatch):
+    def windows(chain):
+        monkeypatch.setattr(quad, "measure_windows", lambda *args: [{"period": 2 / chain.model(*chain.codes)}])
+    return windows
+
+
+def test_a_close_guess_skips_the_probes(model_windows):
+    chain = ModelChain(current_model)
+    model_windows(chain)
+    searched = quad.find_codes(current_model)
+    near = (searched[0], searched[1] - 3)
+    assert abs(current_model(*near) / quad.TARGET_DCO_HZ - 1) < quad.FREQUENCY_TOLERANCE / 2
+    codes, windows = quad.operating_codes(chain, guess=near)
+    assert codes == near and chain.probes == [] and chain.starts == [near]
+    assert windows[0][0] == quad.NEUTRAL
+
+
+@pytest.mark.parametrize("guess", [None, (2, 100), (12, 200)])
+def test_a_missed_guess_falls_back_on_the_search(model_windows, guess):
+    chain = ModelChain(current_model)
+    model_windows(chain)
+    codes, _ = quad.operating_codes(chain, guess=guess)
+    assert abs(current_model(*codes) / quad.TARGET_DCO_HZ - 1) <= quad.FREQUENCY_TOLERANCE / 2
+    assert codes == quad.find_codes(current_model)
+    assert chain.probes and chain.starts[-1] == codes
+    assert len(chain.starts) == 1 + (guess is not None)
 
 
 # DIVISION
@@ -598,3 +651,41 @@ def test_settled_window_of_garbled_means_fails():
         quad.settled_window([0.1, float("nan"), 0.1])
     with pytest.raises(quadrature.MeasurementError):
         quad.settled_window([[0.1, 0.1]])
+
+
+# CPU LEDGER
+
+def test_process_cpu_reads_a_busy_child():
+    child = subprocess.Popen([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\n"
+                              "while time.process_time() < end: pass\ntime.sleep(5)"])
+    try:
+        time.sleep(3)
+        spent = quad.process_cpu(child.pid)
+        assert 0.35 <= spent <= 0.65
+    finally:
+        child.kill()
+        child.wait()
+    with pytest.raises(OSError):
+        quad.process_cpu(child.pid)
+
+
+class CountingSession:
+    def __init__(self):
+        self.seconds = 0.0
+
+    def cpu(self):
+        return self.seconds
+
+
+def test_ledger_charges_each_step_its_own_time(monkeypatch):
+    own = [10.0]
+    monkeypatch.setattr(quad, "cpu_seconds", lambda: own[0])
+    ledger = quad.Ledger()
+    session = ledger.session = CountingSession()
+    session.seconds = 5.0
+    ledger.charge("search")
+    own[0], session.seconds = 12.0, 8.0
+    ledger.charge("detector")
+    session.seconds = 9.5
+    ledger.charge("search")
+    assert ledger.spent == {"search": pytest.approx(6.5), "detector": pytest.approx(5.0)}
