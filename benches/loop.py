@@ -234,7 +234,8 @@ def settling_run(setup, folder, vdd, offset_lsb, samples, name=None):
     np.savetxt(Path(folder) / f"{name}.txt", np.column_stack([starts, errors]), header="t_ref_s error_s")
     lock_levels = np.interp(starts + 0.75 * T_REF, time, waves[2]) > vdd / 2
     return {"name": name, "starts": starts, "errors": errors, "lock_levels": lock_levels,
-            "ref_edges": ref_edges, "fb_edges": fb_edges, "target": error, "pipeline_sample": pipeline_sample(log, name)}
+            "ref_edges": ref_edges, "fb_edges": fb_edges, "target": error, "pipeline_sample": pipeline_sample(log, name),
+            "solver": spicerun.solver_counts(log)}
 
 
 def pipeline_sample(log, name):
@@ -277,7 +278,7 @@ def transistor_run(setup, folder, vdd, cycles, error, name, hold=None):
     rose = re.search(r"lock rose at (\S+)", log)
     return {"time": time, "ref_edges": ref_edges, "fb_edges": fb_edges, "dco_edges": dco_edges,
             "starts": starts, "errors": errors, "lock": lock, "supply": supply, "log": log,
-            "lock_rose": float(rose.group(1)) if rose else None}
+            "lock_rose": float(rose.group(1)) if rose else None, "solver": spicerun.solver_counts(log)}
 
 
 def ten_cycles(setup, folder, vdd):
@@ -303,6 +304,7 @@ def ten_cycles(setup, folder, vdd):
         "transistor_fine_mean_shift": float(np.mean([row["fine"] for row in trace])) - preset_code,
         "transistor_correction_ok": int(sign == 1),
         "transistor_power_mw": power * 1e3,
+        **{f"transistor_{key}": value for key, value in run["solver"].items()},
     }
     return {"name": "transistor", "figures": figures, "ok": bool(count_ok and sign == 1), "power": power}
 
@@ -386,6 +388,8 @@ def main():
         report("whole_worst_lock_error_lsb", worst / setup["lsb"])
         report("whole_freq_error_ppm", frequency_error_ppm(run["fb_edges"], run["ref_edges"]))
         report("whole_cpu_s", cpu_seconds() - start)
+        for key, value in run["solver"].items():
+            report(f"whole_{key}", value)
         if locked:
             window = run["starts"][-LOCK_CYCLES], run["starts"][-1]
             report("power_mw", supply_power(run["time"], run["supply"], vdd, *window) * 1e3)
@@ -444,6 +448,9 @@ def main():
     report("settling_locked", locked)
     for index, run in enumerate(runs):
         report(f"settling_run{index}_start_miss_ps", (run["errors"][0] - run["target"]) * 1e12)
+    for index, run in enumerate(runs):
+        for key, value in run["solver"].items():
+            report(f"settling_run{index}_{key}", value)
     for name, value in transistor["figures"].items():
         report(name, value)
 

@@ -131,6 +131,7 @@ def placed_control_lines(step, stop, record, max_step, placement, vdd, waves, op
         f"alter @vref[pulse] = [ 0 {vdd} $&ref_edge 1n 1n 9n 20n ]",
         "delete all",
         *finish,
+        "rusage all",
         f"wrdata {waves} " + " ".join(record),
         ".endc",
         ".end",

@@ -108,6 +108,27 @@ def measures(log):
     return found
 
 
+# rusage lines of a transient, by the names the benches print
+SOLVER_COUNTS = {"Transient timepoints": "timepoints", "Accepted timepoints": "accepted",
+                 "Rejected timepoints": "rejected", "Transient iterations": "iterations"}
+
+
+def solver_counts(log):
+    """Time points and Newton iterations of the one transient whose rusage a log holds.
+
+    A log with none of the lines, or with one of them twice or unreadable, is refused."""
+    counts = {}
+    for line, name in SOLVER_COUNTS.items():
+        found = re.findall(rf"(?m)^{line}\s*=\s*(\S+)\s*$", log)
+        if len(found) != 1 or not re.fullmatch(r"\d+", found[0]):
+            raise SimulationError(f"the log holds {len(found)} readable '{line}' lines, one wanted")
+        counts[name] = int(found[0])
+    if counts["accepted"] + counts["rejected"] != counts["timepoints"] or counts["iterations"] < counts["accepted"]:
+        raise SimulationError(f"the solver counts do not add up: {counts}")
+    counts["iterations_per_point"] = counts["iterations"] / counts["accepted"]
+    return counts
+
+
 def read_wrdata(path, columns):
     """A wrdata file of `columns` vectors: a time array and one array a vector."""
     data = np.loadtxt(path)

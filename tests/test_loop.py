@@ -353,4 +353,4 @@ def test_whole_run_holds_after_lock_and_others_run_to_the_end():
     assert not any("lock" in line for line in plain)
     assert held.index("stop when v(lock) > 0.9") < held.index("let lock_rose = time[length(time) - 1]")
     assert "let hold_end = lock_rose + 1.320000e-06" in held
-    assert held[-3].startswith("wrdata") and held[-4] == "end"
+    assert held[-3].startswith("wrdata") and held[-4] == "rusage all" and held[-5] == "end"
