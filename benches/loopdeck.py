@@ -188,6 +188,13 @@ def settling_deck(setup, vdd, stop, record, placement, waves):
 
 
 # TRANSISTOR RUNS
+# The logic's XSPICE devices make ngspice lower trtol from 7 to 1. The truncation error then cuts the
+# step below its maximum at every ring, divider and buffer edge and rejects one point in four, which
+# nearly doubles the points of the ten-cycle run (design failure notes on the loop's CPU). The
+# transistor runs keep the default of an analog deck, so the step stays at 1/50 of a DCO cycle.
+TRANSISTOR_OPTIONS = "set xtrtol=7"
+
+
 def transistor_deck(setup, vdd, stop, record, placement, waves, hold=None):
     """The analog top and the logic, from the operating point with en tied high and the preset codes."""
     levels = preset_levels(setup, vdd)
@@ -219,11 +226,13 @@ def transistor_deck(setup, vdd, stop, record, placement, waves, hold=None):
         "* operating point converges without it at tt, ss and ff, but the ss run of CI without it had not",
         "* ended after 47 CPU-minutes, where the same deck with it takes about 7.",
         ".options rshunt=1e10",
+        "* KLU takes a quarter off the run, with the same counts, corrections and power.",
+        ".options klu",
     ]
     for node, value in setup.get("nodesets", {}).items():
         lines.append(f".nodeset v({node})={value:g}")
     step = 1 / (setup["n"] * 50e6 * setup["steps_per_cycle"])
-    lines += placed_control_lines(step, stop, record, step, placement, vdd, waves, hold=hold)
+    lines += placed_control_lines(step, stop, record, step, placement, vdd, waves, TRANSISTOR_OPTIONS, hold=hold)
     return "\n".join(lines) + "\n"
 
 
