@@ -1,0 +1,92 @@
+# CI CPU: the loop and model benches
+
+The review's CI run spent 8157 CPU-seconds in the loop bench over tt, ss and ff, 2556 in the model bench over its five corners, and another 2556 in the reruns of the model bench for the fault `tdc_stage_default_width_jitter`. Its longest single ngspice process, a corner's ten transistor cycles, ran for over ten minutes. This note covers what was measured in those two benches, the one cause found and removed in the ten-cycle deck, and what the model bench and its fault leave.
+
+Every run below was made at commit 0785b1d or on this branch, on the schematics with the divider's extracted layout, as `signoff sim` sets them up. The machine was shared with three other sessions (a load of 11 to 17 on 8 cores), so CPU-seconds run high against an idle machine. Counts of time points and iterations do not depend on the load.
+
+## Loop bench at tt
+
+`signoff sim signoff/thiquad.toml loop --corner tt` at commit 0785b1d printed:
+
+| Part | CPU-s |
+|---|---|
+| Presets (DCO band table, TDC walk, reference delay, placement run) | 186.7 |
+| Settling run 0 (to the lock verdict) | 449.0 |
+| Settling runs 1 to 3 (to the stop cycle 58) | 274.4, 258.7, 272.5 |
+| Ten transistor cycles | 726.1 |
+| Whole bench (`cpu_s`), wall time | 2167.5, 1247.5 s |
+
+All rows were met (locked 1, settle error 1.83 %, overshoot error 11.69 %, power 11.422 mW). The ten-cycle run is the longest single process, and it is the only one over ten minutes.
+
+## What sets the ten-cycle deck's time points
+
+The deck that run wrote was run again alone with `rusage all` added, and in variants. The bench now prints the same counts for every run (`transistor_timepoints`, `transistor_rejected`, `transistor_iterations`, `transistor_iterations_per_point` and the same for each settling run), read by `spicerun.solver_counts`.
+
+| Ten-cycle deck (296 ns, maximum step 16.67 ps) | Points tried | Accepted | Rejected | Newton iterations | A point | CPU-s |
+|---|---|---|---|---|---|---|
+| As the bench ran it (trtol lowered to 1, Sparse) | 32452 | 24850 | 7602 | 123029 | 4.95 | 690 |
+| `set xtrtol=7`, Sparse | 17844 | 17834 | 10 | 74512 | 4.18 | 399 |
+| `set xtrtol=7`, KLU (taken) | 17825 | 17818 | 7 | 74486 | 4.18 | 299 |
+| `set xtrtol=2`, KLU | 24342 | 20498 | 3844 | 96310 | 4.70 | 448 |
+
+At one point every 1/50 of a DCO cycle the run needs 17760 points. As the bench ran it, 40 % more points were accepted and another 7602 were rejected. The accepted steps fell to 6 to 11 ps in bursts around every ring edge, at an even rate through the run, not at the reference or logic events. Three shorter runs to 126 ns found the cause:
+
+- the same deck: 13522 points tried, 3101 rejected, 51300 iterations, 278 CPU-s
+- `.options itl4=40`: exactly the same counts, so no point failed to converge and every rejection was the truncation error's
+- the logic, its bridges and d_cosim replaced by constant code levels: 7587 points, 1 rejected, 31614 iterations, 162 CPU-s
+
+Any XSPICE device in a circuit makes ngspice lower trtol from 7 to 1 (the log says "Reducing trtol to 1 for xspice 'A' devices"). With the logic in the deck, the truncation error then holds the step below its maximum at every ring, divider and buffer edge. The breakpoints of the sources and the bridges cost little: with the tolerance lifted, the run took 84 points (0.5 %) beyond one every maximum step. `set xtrtol=7` in the transistor runs' control block keeps the tolerance of an analog deck, and the step then stays at its maximum, 50 steps a DCO cycle as before. KLU cuts the factor and solve time from 89 to 39 s. Evaluating the devices (278 to 340 s, with the machine's load) is most of what remains. The Newton iterations a point (4.18) are those of the analog deck without the logic (4.17).
+
+The lowered tolerance did not make the run more accurate. The ring's mean frequency from 20 to 66 ns, before the reference is placed and with the fine code at 152, was measured in the same deck with KLU:
+
+| Truncation tolerance, maximum step | Ring frequency | Against the 4 ps run |
+|---|---|---|
+| trtol 1, 4 ps (reference) | 1199.464 MHz | |
+| trtol 1, 16.67 ps (the bench as it ran) | 1198.870 MHz | -495 ppm |
+| trtol 2, 16.67 ps | 1199.483 MHz | +16 ppm |
+| trtol 7, 16.67 ps (taken) | 1199.552 MHz | +73 ppm |
+| trtol 7, 8 ps | 1199.475 MHz | +9 ppm |
+
+The DCO bench's probed line gives 1199.513 MHz at that code. The run as it was therefore held the DCO one fine code (0.05 %) slow, and this is much of the slowness of the whole deck against the DCO bench that the README notes for the ten cycles at tt. trtol 2 comes closer still but costs half as much again, and the ten-cycle rows do not need it.
+
+The ten cycles' figures, from the deck as the bench ran it and from the taken one (both from the same presets and placement code):
+
+| Ten-cycle figure | trtol 1, Sparse | trtol 7, Sparse | trtol 7, KLU | trtol 2, KLU |
+|---|---|---|---|---|
+| Start and end error | 92.5, 184.7 ps | 96.2, 113.0 ps | 117.6, 128.0 ps | 124.2, 131.0 ps |
+| DCO periods a feedback period | 24 every time | 24 every time | 24 every time | 24 every time |
+| Fine code's mean move, its sign | +1.375, right | +0.92, right | +1.175, right | +1.175, right |
+| Power | 11.422 mW | 11.433 mW | 11.432 mW | 11.430 mW |
+
+The count and the correction's sign are the same, and the power moves by 0.1 %. The start error depends on where the feedback divider starts from the operating point and on the feedback period measured in the first cycles, and it moved by up to 25 ps between decks that differ only in the solver. The end error grows much less once the DCO runs at its true frequency.
+
+The operating point converged with KLU and trtol 7 at ss (105 C, 1.71 V) and ff (-40 C, 1.89 V) in short runs of the tt deck with those corners' models (the tt presets, so the DCO ran at 1047 and 1401 MHz), 5420 and 5454 points to 90 ns with 0 and 16 rejected. The settling runs and the whole run of `make loop` were not run again. The whole run uses the same transistor deck, so it gains the same.
+
+## Tried and not taken
+
+- The settling runs keep trtol 1. Their TDC is transistors, and its thresholds come from the TDC walk, which runs at trtol 1 itself, so lifting it there would move the settling figures that the agreement rows judge. They are 1254 of the 2167 CPU-s at tt, so this is the largest part that is left.
+- `.options itl4=40` changed nothing (above).
+- `.options bypass=1`: see the last section.
+
+## Model bench at tt
+
+`signoff sim signoff/thiquad.toml model --corner tt` on this branch printed `cpu_s = 408.7` (8 min 41 s of wall time). Its fit records its parts' CPU:
+
+| Part | Block benches' functions | ngspice runs | CPU-s |
+|---|---|---|---|
+| Logic pipeline check | none (Icarus) | 0 | about 1 |
+| DCO band table | `dco.band_table` | 4 (calibration, training, checks, step probes) | 112.6 |
+| TDC thresholds | `tdc.characterise` | 1 (walk) | 95.1 |
+| Divider lock range | `divider.Bench.lock_range` | 7 (0.2 GHz, 0.4 and four bisections at the low end, 1.963 GHz at the top) | 38.4 |
+| Bias start-up | `bias.startup` | 1 (en) | 19.7 |
+| Cold starts at N = 16, 20 and 24 | none (Icarus) | 0 | about 3 |
+| Impulse sensitivity and frozen noise | `noise.oscillator_spectrum` | 2 | about 128 |
+| Phase step, fit uncertainty and jitter runs | none (Python) | 0 | about 10 |
+
+Every ngspice run feeds a row's figure. The step probes set the fit's fine-step tolerance, which the uncertainty cases of `model_step_settles` use. The divider's bisections set its lowest dividing frequency, and with 0.3 or 0.4 GHz in place of the 0.275 GHz found, the cold start at N = 24 took 21.00 or 21.52 µs against 21.12 µs and GAIN read another K, so the bisections stay. The ISF run's step was tried at 5 ps before (CI CPU time note), and it moved the jitter. No cut that leaves the figures as they are was found in the model bench. The one repeat seen is inside the TDC walk deck, whose first transient of 30 ns only finds the divider's first edge and is then run again from zero (about 6 % of the walk). It belongs to the TDC bench, which is being replaced, and was left alone here.
+
+## The model-row fault
+
+`tdc_stage_default_width_jitter` plants the TDC stage slip and must turn the `jitter` row from pass to fail. Every row of the model (`model.bw_mhz`, `model.peaking_db`, `model.jitter_ps`, `model.cold_start_us`, `model.step_settles`) is a figure of the model bench, since signoff names a figure by its bench. No other bench prints them: the TDC bench prints `tdc.*` and the loop bench `loop.*`. So no shorter bench can show a model row, and a fault on one reruns the whole model bench at each of the row's five corners, about 5 × 409 CPU-s by the run above. The model bench fits the whole plant afresh (benches share no results), so its rerun simulates the DCO, divider, bias and DCO noise again though only the TDC was patched, about three quarters of its CPU.
+
+The one lighter way signoff offers is a fault with its own test (`command` and `says`) in place of `fails`. Such a test could walk the patched copy's TDC at tt, take the rest of the plant and the DCO noise from a recorded model bench run, and run the model's cold start at N = 24 and its jitter (about 100 CPU-s a run). It would not be a row, though. It would judge the jitter on a DCO recorded from another run, and it would need that record kept in step with the DCO, which is what the rule that no bench reuses results guards against. It was not built here. The fault stays on the `jitter` row, and the configuration's comment says why.
