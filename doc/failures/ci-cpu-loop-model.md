@@ -66,7 +66,8 @@ The operating point converged with KLU and trtol 7 at ss (105 C, 1.71 V) and ff 
 
 - The settling runs keep trtol 1. Their TDC is transistors, and its thresholds come from the TDC walk, which runs at trtol 1 itself, so lifting it there would move the settling figures that the agreement rows judge. They are 1254 of the 2167 CPU-s at tt, so this is the largest part that is left.
 - `.options itl4=40` changed nothing (above).
-- `.options bypass=1`: see the last section.
+- `.options bypass=1`, which skips a device's evaluation while its terminals hardly move, took 63 against 82 CPU-s to 66 ns with trtol 7 and KLU, at the same iterations. It moved the ring to 1199.604 MHz, 43 ppm further from the 4 ps run, so it changes what the devices give and was not taken.
+- KLU without the lifted tolerance: to 66 ns it gave 1198.864 MHz against Sparse's 1198.870 MHz, so the slow DCO of trtol 1 does not come from the solver.
 
 ## Model bench at tt
 
