@@ -90,4 +90,11 @@ Every ngspice run feeds a row's figure. The step probes set the fit's fine-step 
 
 `tdc_stage_default_width_jitter` plants the TDC stage slip and must turn the `jitter` row from pass to fail. Every row of the model (`model.bw_mhz`, `model.peaking_db`, `model.jitter_ps`, `model.cold_start_us`, `model.step_settles`) is a figure of the model bench, since signoff names a figure by its bench. No other bench prints them: the TDC bench prints `tdc.*` and the loop bench `loop.*`. So no shorter bench can show a model row, and a fault on one reruns the whole model bench at each of the row's five corners, about 5 × 409 CPU-s by the run above. The model bench fits the whole plant afresh (benches share no results), so its rerun simulates the DCO, divider, bias and DCO noise again though only the TDC was patched, about three quarters of its CPU.
 
-The one lighter way signoff offers is a fault with its own test (`command` and `says`) in place of `fails`. Such a test could walk the patched copy's TDC at tt, take the rest of the plant and the DCO noise from a recorded model bench run, and run the model's cold start at N = 24 and its jitter (about 100 CPU-s a run). It would not be a row, though. It would judge the jitter on a DCO recorded from another run, and it would need that record kept in step with the DCO, which is what the rule that no bench reuses results guards against. It was not built here. The fault stays on the `jitter` row, and the configuration's comment says why.
+signoff offers one lighter way, a fault with its own test (`command` and `says`) in place of `fails`. `benches/tdc_jitter.py` is that test. It walks the TDC of the copy it runs in at tt (`tdc.characterise`, the one patched block), takes the rest of the fit and the DCO's noise spectrum from a record of the model bench at tt (`tests/cases/model_plant_tt.json`), and runs the model's cold start at N = 24 and its jitter runs as the model bench does. It fails when the jitter is over the `jitter` row's limit, which it reads from the locked limits file. The record holds the digests of the schematics and the drawn divider that it stands for, and the test refuses to run once one of them has changed, so a stale record fails the fault check rather than passing it. `python3 benches/tdc_jitter.py --record FOLDER --run "..."` makes it again from a model bench run's folder at tt.
+
+| Run of `python3 benches/tdc_jitter.py` (outside signoff, schematics) | TDC LSB | Largest bin error | K register | Jitter | Exit | CPU-s |
+|---|---|---|---|---|---|---|
+| This branch | 31.065 ps | 0.019 LSB | 83 | 9.582 ps | 0 | 108.6 |
+| A copy with `tests/faults/tdc_stage_default_width.patch` and `make netlists` | 36.341 ps | 1.508 LSB | 67 | 18.137 ps | 1, "18.14 ps is over the jitter row's limit of 15 ps" | 108.6 |
+
+On this branch it gives the model bench's own 9.582 ps. The patched copy's 18.14 ps compares with 18.24 ps from the patched model bench at tt in an earlier CI run. The test is not a row, and it judges the jitter at tt alone on a recorded DCO, where the row's rerun judged five corners on a DCO simulated afresh. The fault check only has to show that the slip is caught, and the slip lies in the TDC alone, so this is what the fault entry should use. Its cost is about 110 CPU-s, or twice that if signoff runs the test on the clean copy too, against about 2045 CPU-s for the model bench's five corners.
