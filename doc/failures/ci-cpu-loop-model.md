@@ -97,4 +97,4 @@ signoff offers one lighter way, a fault with its own test (`command` and `says`)
 | This branch | 31.065 ps | 0.019 LSB | 83 | 9.582 ps | 0 | 108.6 |
 | A copy with `tests/faults/tdc_stage_default_width.patch` and `make netlists` | 36.341 ps | 1.508 LSB | 67 | 18.137 ps | 1, "18.14 ps is over the jitter row's limit of 15 ps" | 108.6 |
 
-On this branch it gives the model bench's own 9.582 ps. The patched copy's 18.14 ps compares with 18.24 ps from the patched model bench at tt in an earlier CI run. The test is not a row, and it judges the jitter at tt alone on a recorded DCO, where the row's rerun judged five corners on a DCO simulated afresh. The fault check only has to show that the slip is caught, and the slip lies in the TDC alone, so this is what the fault entry should use. Its cost is about 110 CPU-s, or twice that if signoff runs the test on the clean copy too, against about 2045 CPU-s for the model bench's five corners.
+On this branch it gives the model bench's own 9.582 ps. The patched copy's 18.14 ps compares with 18.24 ps from the patched model bench at tt in the CI run of commit 70ff2b7. The test is not a row, and it judges the jitter at tt alone on a recorded DCO, where the row's rerun judged five corners on a DCO simulated afresh. The fault check only has to show that the slip is caught, and the slip lies in the TDC alone, so this is what the fault entry should use. Its cost is about 110 CPU-s, or twice that if signoff runs the test on the clean copy too, against about 2045 CPU-s for the model bench's five corners.
