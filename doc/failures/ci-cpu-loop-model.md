@@ -58,7 +58,7 @@ The ten cycles' figures, from the deck as the bench ran it and from the taken on
 | Fine code's mean move, its sign | +1.375, right | +0.92, right | +1.175, right | +1.175, right |
 | Power | 11.422 mW | 11.433 mW | 11.432 mW | 11.430 mW |
 
-The count and the correction's sign are the same, and the power moves by 0.1 %. The start error depends on where the feedback divider starts from the operating point and on the feedback period measured in the first cycles, and it moved by up to 25 ps between decks that differ only in the solver. The end error grows much less once the DCO runs at its true frequency.
+The bench's own `ten_cycles` on this branch, from the same presets and the same header and cells, gave the trtol 7 and KLU column to every digit (17825 points, 7 rejected, 74486 iterations, 4.18 a point) in 324 CPU-s with its Python, against 726 CPU-s for the ten cycles in the bench's run above. The count and the correction's sign are the same in every deck, and the power moves by 0.1 %. The start error depends on where the feedback divider starts from the operating point and on the feedback period measured in the first cycles, and it moved by up to 25 ps between decks that differ only in the solver. The end error grows much less once the DCO runs at its true frequency.
 
 The operating point converged with KLU and trtol 7 at ss (105 C, 1.71 V) and ff (-40 C, 1.89 V) in short runs of the tt deck with those corners' models (the tt presets, so the DCO ran at 1047 and 1401 MHz), 5420 and 5454 points to 90 ns with 0 and 16 rejected. The settling runs and the whole run of `make loop` were not run again. The whole run uses the same transistor deck, so it gains the same.
 
