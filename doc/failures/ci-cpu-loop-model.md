@@ -60,11 +60,11 @@ The ten cycles' figures, from the deck as the bench ran it and from the taken on
 
 The bench's own `ten_cycles` on this branch, from the same presets and the same header and cells, gave the trtol 7 and KLU column to every digit (17825 points, 7 rejected, 74486 iterations, 4.18 a point) in 324 CPU-s with its Python, against 726 CPU-s for the ten cycles in the bench's run above. The count and the correction's sign are the same in every deck, and the power moves by 0.1 %. The start error depends on where the feedback divider starts from the operating point and on the feedback period measured in the first cycles, and it moved by up to 25 ps between decks that differ only in the solver. The end error grows much less once the DCO runs at its true frequency.
 
-The operating point converged with KLU and trtol 7 at ss (105 C, 1.71 V) and ff (-40 C, 1.89 V) in short runs of the tt deck with those corners' models (the tt presets, so the DCO ran at 1047 and 1401 MHz), 5420 and 5454 points to 90 ns with 0 and 16 rejected. The settling runs and the whole run of `make loop` were not run again. The whole run uses the same transistor deck, so it gains the same.
+The ten cycles at ss, from presets measured at ss (a scratch configuration with the loop's cells, running the bench's `corner_fit`, `presets`, `reference_delay` and `ten_cycles` under `signoff sim`), counted 24 every time, moved the fine code by +1.95 the right way, started at 128.4 ps and ended at 119.4 ps, and drew 10.150 mW, with 17809 points, none rejected, 71951 iterations and 259.7 CPU-s (the CI run of commit 6c04a51 gave 127.8 ps, 129.1 ps, +1.95, 10.16 mW and 608 CPU-s there). The operating point also converged with KLU and trtol 7 at ss (105 C, 1.71 V) and ff (-40 C, 1.89 V) in short runs of the tt deck with those corners' models (the tt presets, so the DCO ran at 1047 and 1401 MHz), 5420 and 5454 points to 90 ns with 0 and 16 rejected. The whole loop bench was not run again with the change, nor at ff, and neither was the whole run of `make loop`. The settling runs did not change. The whole run uses the same transistor deck, so it gains the same.
 
 ## Tried and not taken
 
-- The settling runs keep trtol 1. Their TDC is transistors, and its thresholds come from the TDC walk, which runs at trtol 1 itself, so lifting it there would move the settling figures that the agreement rows judge. They are 1254 of the 2167 CPU-s at tt, so this is the largest part that is left.
+- The settling runs keep trtol 1. Their TDC is transistors, and its thresholds come from the TDC walk, which runs at trtol 1 itself. The tt run's deck for the offset of 0.25 LSB, run alone as it was and with `set xtrtol=7`, took 22397 accepted and 7900 rejected points (113844 iterations, 181 CPU-s) against 11115 and 2910 (63991 iterations, 106 CPU-s). Its first error fell from 207.8 to 180.1 ps, because the placement run that sets the start was made at trtol 1, and the errors differed by up to 35.6 ps over the 62 cycles. Lifting the tolerance there would need the TDC walk, the placement and the settling runs moved together, and the agreement rows checked again. The settling runs are 1254 of the 2167 CPU-s at tt, so this is the largest part that is left, worth about 40 % of it.
 - `.options itl4=40` changed nothing (above).
 - `.options bypass=1`, which skips a device's evaluation while its terminals hardly move, took 63 against 82 CPU-s to 66 ns with trtol 7 and KLU, at the same iterations. It moved the ring to 1199.604 MHz, 43 ppm further from the 4 ps run, so it changes what the devices give and was not taken.
 - KLU without the lifted tolerance: to 66 ns it gave 1198.864 MHz against Sparse's 1198.870 MHz, so the slow DCO of trtol 1 does not come from the solver.
