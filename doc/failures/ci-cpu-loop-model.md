@@ -37,7 +37,7 @@ At one point every 1/50 of a DCO cycle the run needs 17760 points. As the bench 
 
 Any XSPICE device in a circuit makes ngspice lower trtol from 7 to 1 (the log says "Reducing trtol to 1 for xspice 'A' devices"). With the logic in the deck, the truncation error then holds the step below its maximum at every ring, divider and buffer edge. The breakpoints of the sources and the bridges cost little: with the tolerance lifted, the run took 84 points (0.5 %) beyond one every maximum step. `set xtrtol=7` in the transistor runs' control block keeps the tolerance of an analog deck, and the step then stays at its maximum, 50 steps a DCO cycle as before. KLU cuts the factor and solve time from 89 to 39 s. Evaluating the devices (278 to 340 s, with the machine's load) is most of what remains. The Newton iterations a point (4.18) are those of the analog deck without the logic (4.17).
 
-The lowered tolerance did not make the run more accurate. The ring's mean frequency from 20 to 66 ns, before the reference is placed and with the fine code at 152, was measured in the same deck with KLU:
+The lowered tolerance did not make the run more accurate. The ring's mean frequency from 20 to 66 ns, before the reference is placed and while the logic holds the preset code (coarse 6, fine 152), was measured in the same deck with KLU:
 
 | Truncation tolerance, maximum step | Ring frequency | Against the 4 ps run |
 |---|---|---|
