@@ -60,7 +60,7 @@ The ten cycles' figures, from the deck as the bench ran it and from the taken on
 
 The bench's own `ten_cycles` on this branch, from the same presets and the same header and cells, gave the trtol 7 and KLU column to every digit (17825 points, 7 rejected, 74486 iterations, 4.18 a point) in 324 CPU-s with its Python, against 726 CPU-s for the ten cycles in the bench's run above. The count and the correction's sign are the same in every deck, and the power moves by 0.1 %. The start error depends on where the feedback divider starts from the operating point and on the feedback period measured in the first cycles, and it moved by up to 25 ps between decks that differ only in the solver. The end error grows much less once the DCO runs at its true frequency.
 
-The ten cycles at ss, from presets measured at ss (a scratch configuration with the loop's cells, running the bench's `corner_fit`, `presets`, `reference_delay` and `ten_cycles` under `signoff sim`), counted 24 every time, moved the fine code by +1.95 the right way, started at 128.4 ps and ended at 119.4 ps, and drew 10.150 mW, with 17809 points, none rejected, 71951 iterations and 259.7 CPU-s (the CI run of commit 6c04a51 gave 127.8 ps, 129.1 ps, +1.95, 10.16 mW and 608 CPU-s there). The operating point also converged with KLU and trtol 7 at ss (105 C, 1.71 V) and ff (-40 C, 1.89 V) in short runs of the tt deck with those corners' models (the tt presets, so the DCO ran at 1047 and 1401 MHz), 5420 and 5454 points to 90 ns with 0 and 16 rejected. The whole loop bench was not run again with the change, nor at ff, and neither was the whole run of `make loop`. The settling runs did not change. The whole run uses the same transistor deck, so it gains the same.
+The ten cycles at ss, from presets measured at ss (a scratch configuration with the loop's cells, running the bench's `corner_fit`, `presets`, `reference_delay` and `ten_cycles` under `signoff sim`), counted 24 every time, moved the fine code by +1.95 the right way, started at 128.4 ps and ended at 119.4 ps, and drew 10.150 mW, with 17809 points, none rejected, 71951 iterations and 259.7 CPU-s (the CI run of commit 6c04a51 gave 127.8 ps, 129.1 ps, +1.95, 10.16 mW and 608 CPU-s there). The operating point also converged with KLU and trtol 7 at ss (105 C, 1.71 V) and ff (-40 C, 1.89 V) in short runs of the tt deck with those corners' models (the tt presets, so the DCO ran at 1047 and 1401 MHz), 5420 and 5454 points to 90 ns with 0 and 16 rejected. The whole loop bench was not run again with the change, and neither was the whole run of `make loop`. The settling runs did not change. `make loop` uses the same transistor deck, so it gains the same.
 
 ## Tried and not taken
 
