@@ -190,9 +190,11 @@ def settling_deck(setup, vdd, stop, record, placement, waves):
 # TRANSISTOR RUNS
 # The logic's XSPICE devices make ngspice lower trtol from 7 to 1. The truncation error then cuts the
 # step below its maximum at every ring, divider and buffer edge and rejects one point in four, which
-# nearly doubles the points of the ten-cycle run (design failure notes on the loop's CPU). The
-# transistor runs keep the default of an analog deck, so the step stays at 1/50 of a DCO cycle.
-TRANSISTOR_OPTIONS = "set xtrtol=7"
+# nearly doubles the points of the ten-cycle run, and the tt ring still ran 0.05 % slow against a run at
+# 4 ps. The transistor runs take trtol 2, as the DCO bench does. At 7 the step stays at its maximum,
+# but the ff ring ran 0.1 % fast and the ten cycles corrected the wrong way (design failure notes on
+# the loop's CPU).
+TRANSISTOR_OPTIONS = "set xtrtol=2"
 
 
 def transistor_deck(setup, vdd, stop, record, placement, waves, hold=None):

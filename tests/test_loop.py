@@ -281,7 +281,7 @@ def test_runs_write_their_own_waves_files():
 
 def test_only_the_transistor_runs_lift_the_truncation_tolerance():
     # The settling runs keep ngspice's trtol of 1 with XSPICE devices, as the TDC walk that fits their
-    # thresholds does; the transistor runs go back to 7 before their analysis starts
+    # thresholds does; the transistor runs set 2 before their analysis starts
     setup = {"n": 24, "m": 12, "coarse": 9, "fine": 81, "fraction": 6, "trim": 128, "k": 0.156,
              "band_low_hz": [1.0e9] * 32, "band_high_hz": [1.3e9] * 32, "model_delay": 100e-12,
              "steps_per_cycle": 50}
@@ -289,7 +289,7 @@ def test_only_the_transistor_runs_lift_the_truncation_tolerance():
     transistor = loopdeck.transistor_deck(setup, 1.8, 3e-7, ["v(fb)"], placement, "waves.txt").splitlines()
     settling = loopdeck.settling_deck(setup, 1.8, 3e-7, ["v(fb)"], placement, "waves.txt").splitlines()
     first_tran = next(index for index, line in enumerate(transistor) if line.startswith("tran "))
-    assert transistor.index("set xtrtol=7") < first_tran
+    assert transistor.index("set xtrtol=2") < first_tran
     assert ".options klu" in transistor
     assert not any("xtrtol" in line or "klu" in line for line in settling)
     tran = next(line for line in transistor if line.startswith("tran "))
