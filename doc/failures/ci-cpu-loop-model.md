@@ -26,8 +26,8 @@ The deck that run wrote was run again alone with `rusage all` added, and in vari
 |---|---|---|---|---|---|---|
 | As the bench ran it (trtol lowered to 1, Sparse) | 32452 | 24850 | 7602 | 123029 | 4.95 | 690 |
 | `set xtrtol=7`, Sparse | 17844 | 17834 | 10 | 74512 | 4.18 | 399 |
-| `set xtrtol=7`, KLU (taken) | 17825 | 17818 | 7 | 74486 | 4.18 | 299 |
-| `set xtrtol=2`, KLU | 24342 | 20498 | 3844 | 96310 | 4.70 | 448 |
+| `set xtrtol=7`, KLU | 17825 | 17818 | 7 | 74486 | 4.18 | 299 |
+| `set xtrtol=2`, KLU (taken) | 24342 | 20498 | 3844 | 96310 | 4.70 | 448 |
 
 At one point every 1/50 of a DCO cycle the run needs 17760 points. As the bench ran it, 40 % more points were accepted and another 7602 were rejected. The accepted steps fell to 6 to 11 ps in bursts around every ring edge, at an even rate through the run, not at the reference or logic events. Three shorter runs to 126 ns found the cause:
 
@@ -35,7 +35,7 @@ At one point every 1/50 of a DCO cycle the run needs 17760 points. As the bench 
 - `.options itl4=40`: exactly the same counts, so no point failed to converge and every rejection was the truncation error's
 - the logic, its bridges and d_cosim replaced by constant code levels: 7587 points, 1 rejected, 31614 iterations, 162 CPU-s
 
-Any XSPICE device in a circuit makes ngspice lower trtol from 7 to 1 (the log says "Reducing trtol to 1 for xspice 'A' devices"). With the logic in the deck, the truncation error then holds the step below its maximum at every ring, divider and buffer edge. The breakpoints of the sources and the bridges cost little: with the tolerance lifted, the run took 84 points (0.5 %) beyond one every maximum step. `set xtrtol=7` in the transistor runs' control block keeps the tolerance of an analog deck, and the step then stays at its maximum, 50 steps a DCO cycle as before. KLU cuts the factor and solve time from 89 to 39 s. Evaluating the devices (278 to 340 s, with the machine's load) is most of what remains. The Newton iterations a point (4.18) are those of the analog deck without the logic (4.17).
+Any XSPICE device in a circuit makes ngspice lower trtol from 7 to 1 (the log says "Reducing trtol to 1 for xspice 'A' devices"). With the logic in the deck, the truncation error then holds the step below its maximum at every ring, divider and buffer edge. The breakpoints of the sources and the bridges cost little: with the tolerance lifted, the run took 84 points (0.5 %) beyond one every maximum step. `set xtrtol=N` in the control block sets the tolerance that ngspice then uses. At 7, the default of an analog deck, the step stays at its maximum, 50 steps a DCO cycle as before, but the ff ring runs fast (below). The transistor runs take 2, as the DCO bench does, which rejects half as many points as 1 and keeps the steps near their maximum between edges. KLU cuts the factor and solve time from 89 to 39 s. Evaluating the devices (278 to 340 s, with the machine's load) is most of what remains. The Newton iterations a point (4.18) are those of the analog deck without the logic (4.17).
 
 The lowered tolerance did not make the run more accurate. The ring's mean frequency from 20 to 66 ns, before the reference is placed and while the logic holds the preset code (coarse 6, fine 152), was measured in the same deck with KLU:
 
@@ -43,13 +43,13 @@ The lowered tolerance did not make the run more accurate. The ring's mean freque
 |---|---|---|
 | trtol 1, 4 ps (reference) | 1199.464 MHz | |
 | trtol 1, 16.67 ps (the bench as it ran) | 1198.870 MHz | -495 ppm |
-| trtol 2, 16.67 ps | 1199.483 MHz | +16 ppm |
-| trtol 7, 16.67 ps (taken) | 1199.552 MHz | +73 ppm |
+| trtol 2, 16.67 ps (taken) | 1199.483 MHz | +16 ppm |
+| trtol 7, 16.67 ps | 1199.552 MHz | +73 ppm |
 | trtol 7, 8 ps | 1199.475 MHz | +9 ppm |
 
-The DCO bench's probed line gives 1199.513 MHz at that code. The run as it was therefore held the DCO one fine code (0.05 %) slow, and this is much of the slowness of the whole deck against the DCO bench that the README notes for the ten cycles at tt. trtol 2 comes closer still but costs half as much again, and the ten-cycle rows do not need it.
+The DCO bench's probed line gives 1199.513 MHz at that code. The run as it was therefore held the DCO one fine code (0.05 %) slow, and this is much of the slowness of the whole deck against the DCO bench that the README notes for the ten cycles at tt. trtol 2 comes within 16 ppm of the 4 ps run. trtol 7 costs a third less again and is close enough at tt, but not at ff.
 
-The ten cycles' figures, from the deck as the bench ran it and from the taken one (both from the same presets and placement code):
+The ten cycles' figures at tt, from the deck as the bench ran it and from the variants (all from the same presets and placement code):
 
 | Ten-cycle figure | trtol 1, Sparse | trtol 7, Sparse | trtol 7, KLU | trtol 2, KLU |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ The ten cycles' figures, from the deck as the bench ran it and from the taken on
 | Fine code's mean move, its sign | +1.375, right | +0.92, right | +1.175, right | +1.175, right |
 | Power | 11.422 mW | 11.433 mW | 11.432 mW | 11.430 mW |
 
-The bench's own `ten_cycles` on this branch, from the same presets and the same header and cells, gave the trtol 7 and KLU column to every digit (17825 points, 7 rejected, 74486 iterations, 4.18 a point) in 324 CPU-s with its Python, against 726 CPU-s for the ten cycles in the bench's run above. The count and the correction's sign are the same in every deck, and the power moves by 0.1 %. The start error depends on where the feedback divider starts from the operating point and on the feedback period measured in the first cycles, and it moved by up to 25 ps between decks that differ only in the solver. The end error grows much less once the DCO runs at its true frequency.
+The bench's own `ten_cycles` on this branch, from the same presets and the same header and cells, gave the trtol 2 and KLU column to every digit (24342 points, 3844 rejected, 96310 iterations, 4.70 a point) in 410.5 CPU-s with its Python, against 726 CPU-s for the ten cycles in the bench's run above. The count and the correction's sign are the same in every deck, and the power moves by 0.1 %. The start error depends on where the feedback divider starts from the operating point and on the feedback period measured in the first cycles, and it moved by up to 25 ps between decks that differ only in the solver. The end error grows much less once the DCO runs at its true frequency.
 
 The ten cycles at ss, from presets measured at ss (a scratch configuration with the loop's cells, running the bench's `corner_fit`, `presets`, `reference_delay` and `ten_cycles` under `signoff sim`), counted 24 every time, moved the fine code by +1.95 the right way, started at 128.4 ps and ended at 119.4 ps, and drew 10.150 mW, with 17809 points, none rejected, 71951 iterations and 259.7 CPU-s (the CI run of commit 6c04a51 gave 127.8 ps, 129.1 ps, +1.95, 10.16 mW and 608 CPU-s there). The operating point also converged with KLU and trtol 7 at ss (105 C, 1.71 V) and ff (-40 C, 1.89 V) in short runs of the tt deck with those corners' models (the tt presets, so the DCO ran at 1047 and 1401 MHz), 5420 and 5454 points to 90 ns with 0 and 16 rejected. The whole loop bench was not run again with the change, and neither was the whole run of `make loop`. The settling runs did not change. `make loop` uses the same transistor deck, so it gains the same.
 
