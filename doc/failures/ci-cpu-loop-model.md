@@ -60,7 +60,22 @@ The ten cycles' figures at tt, from the deck as the bench ran it and from the va
 
 The bench's own `ten_cycles` on this branch, from the same presets and the same header and cells, gave the trtol 2 and KLU column to every digit (24342 points, 3844 rejected, 96310 iterations, 4.70 a point) in 410.5 CPU-s with its Python, against 726 CPU-s for the ten cycles in the bench's run above. The count and the correction's sign are the same in every deck, and the power moves by 0.1 %. The start error depends on where the feedback divider starts from the operating point and on the feedback period measured in the first cycles, and it moved by up to 25 ps between decks that differ only in the solver. The end error grows much less once the DCO runs at its true frequency.
 
-The ten cycles at ss, from presets measured at ss (a scratch configuration with the loop's cells, running the bench's `corner_fit`, `presets`, `reference_delay` and `ten_cycles` under `signoff sim`), counted 24 every time, moved the fine code by +1.95 the right way, started at 128.4 ps and ended at 119.4 ps, and drew 10.150 mW, with 17809 points, none rejected, 71951 iterations and 259.7 CPU-s (the CI run of commit 6c04a51 gave 127.8 ps, 129.1 ps, +1.95, 10.16 mW and 608 CPU-s there). The operating point also converged with KLU and trtol 7 at ss (105 C, 1.71 V) and ff (-40 C, 1.89 V) in short runs of the tt deck with those corners' models (the tt presets, so the DCO ran at 1047 and 1401 MHz), 5420 and 5454 points to 90 ns with 0 and 16 rejected. The whole loop bench was not run again with the change, and neither was the whole run of `make loop`. The settling runs did not change. `make loop` uses the same transistor deck, so it gains the same.
+The ten cycles at ss and ff were run from presets measured at those corners, through a scratch configuration with the loop's cells that runs the bench's `corner_fit`, `presets`, `reference_delay` and `ten_cycles` under `signoff sim`:
+
+| Ten cycles | ss, trtol 2 (taken) | ss, trtol 7 | ff, trtol 2 (taken) | ff, trtol 7 |
+|---|---|---|---|---|
+| Start and end error | 127.4, 107.2 ps | 128.4, 119.4 ps | 80.0, 205.7 ps | 64.0, -197.5 ps |
+| DCO periods a feedback period | 24 every time | 24 every time | 24 every time | 24 every time |
+| Fine code's mean move, its sign | +1.95, right | +1.95, right | +0.80, right | -0.30, wrong |
+| Power | 10.151 mW | 10.150 mW | 12.960 mW | 12.991 mW |
+| Points tried, rejected, Newton iterations | 20413, 1611, 80555 | 17809, 0, 71951 | 28956, 6195, 117874 | 18351, 369, 82338 |
+| CPU-s | 343.3 | 259.7 | 490.3 | 384.9 |
+
+The CI run of commit 6c04a51 (trtol 1, Sparse) gave 127.8 and 129.1 ps, +1.95, 10.16 mW and 608 CPU-s at ss, and 79.1 and 49.9 ps, +0.45, 12.95 mW and 760 CPU-s at ff.
+
+At ff with trtol 7 the ring ran at 1201.17 MHz before the reference was placed, about 0.1 % above the preset's 1200 MHz, so the error fell from +64 ps through zero within four cycles and the fine code's mean moved down. The count and the power held, but the correction was judged against the first error and failed, so `loop.locked` would have been 0 at ff. The DCO bench had met the same thing: its deck uses trtol 2 because at the default the ring's period wandered by up to 4e-4 from cycle to cycle at ff. The transistor runs therefore take trtol 2. That costs a third more than 7 at tt, and still about half of what the runs cost before.
+
+The operating point also converged with KLU and trtol 7 at ss (105 C, 1.71 V) and ff (-40 C, 1.89 V) in short runs of the tt deck with those corners' models (the tt presets, so the DCO ran at 1047 and 1401 MHz), 5420 and 5454 points to 90 ns with 0 and 16 rejected. The whole loop bench was not run again with the change, and neither was the whole run of `make loop`. The settling runs did not change. `make loop` uses the same transistor deck, so it gains the same.
 
 ## Tried and not taken
 
