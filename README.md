@@ -152,7 +152,7 @@ After the presets and one short run that places the reference edge, the four set
 | CPU: presets with the placement run, first settling run, three offset runs together, ten cycles, whole bench | 221, 435, 759, 662, 2077 s | 192, 416, 679, 608, 1895 s | 256, 418, 839, 760, 2273 s |
 | Wall time of the bench in CI (beside the other benches) | 1405 s | 1316 s | 1535 s |
 
-At tt the ten transistor cycles start 2.9 LSB late and the error still grows to 194 ps although the fine code rises by 1.3: the DCO in the whole deck runs slower at the preset than the probes of the DCO bench say (about 0.09 %, 1.5 to 2 fine codes, in the run of e6e881f). Most of that was numerical: the logic's XSPICE devices made ngspice lower trtol to 1, and at the 16.7 ps maximum step the ring then ran 495 ppm (one fine code) below a run at 4 ps. The transistor runs now keep trtol at 7 and use KLU, which put the ring within 73 ppm of the 4 ps run and took the ten cycles at tt from 690 to 299 CPU-seconds on a shared machine with the same counts, corrections and power (failure note on the loop and model benches' CPU). The table above is from before that change. The loop corrects the right way, but ten cycles are too few to pull it in; the whole runs below show the same loop pulling in a larger preset error. In the CI run of commit 70ff2b7 the model started from an empty pipeline, while the logic acts first on the TDC code registered on its boot edge; the ff overshoot agreement was then 30.7 % (design failure notes). In the CI run of commit e6e881f, with the 7-bit adjuster and the single-ended buffer, the ten cycles took 11.04 mW at tt, and the ss overshoot agreement was 25.3 %.
+At tt the ten transistor cycles start 2.9 LSB late and the error still grows to 194 ps although the fine code rises by 1.3: the DCO in the whole deck runs slower at the preset than the probes of the DCO bench say (about 0.09 %, 1.5 to 2 fine codes, in the run of e6e881f). Most of that was numerical: the logic's XSPICE devices made ngspice lower trtol to 1, and at the 16.7 ps maximum step the ring then ran 495 ppm (one fine code) below a run at 4 ps. The transistor runs now take trtol 2, as the DCO bench does, and KLU, which put the ring within 16 ppm of the 4 ps run and took the ten cycles at tt from 690 to 448 CPU-seconds on a shared machine with the same counts, corrections and power (failure note on the loop and model benches' CPU). The table above is from before that change. The loop corrects the right way, but ten cycles are too few to pull it in; the whole runs below show the same loop pulling in a larger preset error. In the CI run of commit 70ff2b7 the model started from an empty pipeline, while the logic acts first on the TDC code registered on its boot edge; the ff overshoot agreement was then 30.7 % (design failure notes). In the CI run of commit e6e881f, with the 7-bit adjuster and the single-ended buffer, the ten cycles took 11.04 mW at tt, and the ss overshoot agreement was 25.3 %.
 
 ### The whole transistor loop (`make loop`)
 
