@@ -73,7 +73,16 @@ The ten cycles at ss and ff were run from presets measured at those corners, thr
 
 The CI run of commit 6c04a51 (trtol 1, Sparse) gave 127.8 and 129.1 ps, +1.95, 10.16 mW and 608 CPU-s at ss, and 79.1 and 49.9 ps, +0.45, 12.95 mW and 760 CPU-s at ff.
 
-At ff with trtol 7 the ring ran at 1201.17 MHz before the reference was placed, about 0.1 % above the preset's 1200 MHz, so the error fell from +64 ps through zero within four cycles and the fine code's mean moved down. The count and the power held, but the correction was judged against the first error and failed, so `loop.locked` would have been 0 at ff. The DCO bench had met the same thing: its deck uses trtol 2 because at the default the ring's period wandered by up to 4e-4 from cycle to cycle at ff. The transistor runs therefore take trtol 2. That costs half as much again as 7 at tt, and still about 60 % of what the runs cost before.
+At ff with trtol 7 the ring ran at 1201.17 MHz before the reference was placed, about 0.1 % above the preset's 1200 MHz, so the error fell from +64 ps through zero within four cycles and the fine code's mean moved down. The count and the power held, but the correction was judged against the first error and failed, so `loop.locked` would have been 0 at ff. The DCO bench had met the same thing: its deck uses trtol 2 because at the default the ring's period wandered by up to 4e-4 from cycle to cycle at ff. The same short runs to 66 ns were made of the ff deck (preset coarse 4, fine 174, KLU), against a run at 4 ps:
+
+| ff, truncation tolerance, maximum step | Ring frequency | Against the 4 ps run |
+|---|---|---|
+| trtol 1, 4 ps (reference) | 1200.463 MHz | |
+| trtol 1, 16.67 ps (the bench as it ran) | 1199.492 MHz | -809 ppm |
+| trtol 2, 16.67 ps (taken) | 1198.968 MHz | -1245 ppm |
+| trtol 7, 16.67 ps | 1201.169 MHz | +588 ppm |
+
+At ff no tolerance holds the ring within 0.05 % at 50 steps a DCO cycle, and trtol 2 is the furthest of the three. The ten-cycle rows hold at trtol 1 and 2 because the ring's error there has the sign of the start error, so the error does not cross zero in ten cycles. A finer step would settle it but changes the step a DCO cycle, which was not done. The transistor runs take trtol 2, because it meets the rows at tt, ss and ff, matches the DCO bench and keeps the longest run under ten minutes. It costs half as much again as 7 at tt, and still about 60 % of what the runs cost before. The ff ring's error at this step is left open, and it is also why the ten cycles at ff end far from their start error.
 
 The operating point also converged with KLU and trtol 7 at ss (105 C, 1.71 V) and ff (-40 C, 1.89 V) in short runs of the tt deck with those corners' models (the tt presets, so the DCO ran at 1047 and 1401 MHz), 5420 and 5454 points to 90 ns with 0 and 16 rejected. The whole loop bench was not run again with the change, and neither was the whole run of `make loop`. The settling runs did not change. `make loop` uses the same transistor deck, so it gains the same.
 
