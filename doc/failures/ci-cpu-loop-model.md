@@ -89,6 +89,7 @@ The operating point also converged with KLU and trtol 7 at ss (105 C, 1.71 V) an
 ## Tried and not taken
 
 - The settling runs keep trtol 1. Their TDC is transistors, and its thresholds come from the TDC walk, which runs at trtol 1 itself. The tt run's deck for the offset of 0.25 LSB, run alone as it was and with `set xtrtol=7`, took 22397 accepted and 7900 rejected points (113844 iterations, 181 CPU-s) against 11115 and 2910 (63991 iterations, 106 CPU-s). Its first error fell from 207.8 to 180.1 ps, because the placement run that sets the start was made at trtol 1, and the errors differed by up to 35.6 ps over the 62 cycles. Lifting the tolerance there would need the TDC walk, the placement and the settling runs moved together, and the agreement rows checked again. The settling runs are 1254 of the 2167 CPU-s at tt, so this is the largest part that is left, worth about 40 % of it.
+- trtol 7 in the transistor runs, the cheapest (above): it failed the correction at ff.
 - `.options itl4=40` changed nothing (above).
 - `.options bypass=1`, which skips a device's evaluation while its terminals hardly move, took 63 against 82 CPU-s to 66 ns with trtol 7 and KLU, at the same iterations. It moved the ring to 1199.604 MHz, 43 ppm further from the 4 ps run, so it changes what the devices give and was not taken.
 - KLU without the lifted tolerance: to 66 ns it gave 1198.864 MHz against Sparse's 1198.870 MHz, so the slow DCO of trtol 1 does not come from the solver.
