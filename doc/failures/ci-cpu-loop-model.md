@@ -35,7 +35,7 @@ At one point every 1/50 of a DCO cycle the run needs 17760 points. As the bench 
 - `.options itl4=40`: exactly the same counts, so no point failed to converge and every rejection was the truncation error's
 - the logic, its bridges and d_cosim replaced by constant code levels: 7587 points, 1 rejected, 31614 iterations, 162 CPU-s
 
-Any XSPICE device in a circuit makes ngspice lower trtol from 7 to 1 (the log says "Reducing trtol to 1 for xspice 'A' devices"). With the logic in the deck, the truncation error then holds the step below its maximum at every ring, divider and buffer edge. The breakpoints of the sources and the bridges cost little: with the tolerance lifted, the run took 84 points (0.5 %) beyond one every maximum step. `set xtrtol=N` in the control block sets the tolerance that ngspice then uses. At 7, the default of an analog deck, the step stays at its maximum, 50 steps a DCO cycle as before, but the ff ring runs fast (below). The transistor runs take 2, as the DCO bench does, which rejects half as many points as 1 and keeps the steps near their maximum between edges. KLU cuts the factor and solve time from 89 to 39 s. Evaluating the devices (278 to 340 s, with the machine's load) is most of what remains. The Newton iterations a point (4.18) are those of the analog deck without the logic (4.17).
+Any XSPICE device in a circuit makes ngspice lower trtol from 7 to 1 (the log says "Reducing trtol to 1 for xspice 'A' devices"). With the logic in the deck, the truncation error then holds the step below its maximum at every ring, divider and buffer edge. The breakpoints of the sources and the bridges cost little: with the tolerance lifted, the run took 84 points (0.5 %) beyond one every maximum step. `set xtrtol=N` in the control block sets the tolerance that ngspice then uses. At 7, the default of an analog deck, the step stays at its maximum, 50 steps a DCO cycle as before, but the ff ring runs fast (below). The transistor runs take 2, as the DCO bench does, which rejects half as many points as 1 and keeps the steps near their maximum between edges. KLU cuts the factor and solve time from 89 to 39 s. Evaluating the devices (278 to 340 s, with the machine's load) is most of what remains. At trtol 7 the Newton iterations a point (4.18) are those of the analog deck without the logic (4.17), so the iterations a point are the circuit's own, and at trtol 2 the retried points bring them to 4.70.
 
 The lowered tolerance did not make the run more accurate. The ring's mean frequency from 20 to 66 ns, before the reference is placed and while the logic holds the preset code (coarse 6, fine 152), was measured in the same deck with KLU:
 
