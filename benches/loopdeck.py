@@ -131,6 +131,7 @@ def placed_control_lines(step, stop, record, max_step, placement, vdd, waves, op
         f"alter @vref[pulse] = [ 0 {vdd} $&ref_edge 1n 1n 9n 20n ]",
         "delete all",
         *finish,
+        "rusage all",
         f"wrdata {waves} " + " ".join(record),
         ".endc",
         ".end",
@@ -187,6 +188,15 @@ def settling_deck(setup, vdd, stop, record, placement, waves):
 
 
 # TRANSISTOR RUNS
+# The logic's XSPICE devices make ngspice lower trtol from 7 to 1. The truncation error then cuts the
+# step below its maximum at every ring, divider and buffer edge and rejects one point in four, which
+# nearly doubles the points of the ten-cycle run, and the tt ring still ran 0.05 % slow against a run at
+# 4 ps. The transistor runs take trtol 2, as the DCO bench does. At 7 the step stays at its maximum,
+# but the ff ring ran 0.1 % fast and the ten cycles corrected the wrong way (design failure notes on
+# the loop's CPU).
+TRANSISTOR_OPTIONS = "set xtrtol=2"
+
+
 def transistor_deck(setup, vdd, stop, record, placement, waves, hold=None):
     """The analog top and the logic, from the operating point with en tied high and the preset codes."""
     levels = preset_levels(setup, vdd)
@@ -218,11 +228,13 @@ def transistor_deck(setup, vdd, stop, record, placement, waves, hold=None):
         "* operating point converges without it at tt, ss and ff, but the ss run of CI without it had not",
         "* ended after 47 CPU-minutes, where the same deck with it takes about 7.",
         ".options rshunt=1e10",
+        "* KLU takes a quarter off the run, with the same counts, corrections and power.",
+        ".options klu",
     ]
     for node, value in setup.get("nodesets", {}).items():
         lines.append(f".nodeset v({node})={value:g}")
     step = 1 / (setup["n"] * 50e6 * setup["steps_per_cycle"])
-    lines += placed_control_lines(step, stop, record, step, placement, vdd, waves, hold=hold)
+    lines += placed_control_lines(step, stop, record, step, placement, vdd, waves, TRANSISTOR_OPTIONS, hold=hold)
     return "\n".join(lines) + "\n"
 
 
