@@ -3,6 +3,7 @@ import argparse
 import dataclasses
 import hashlib
 import json
+import os
 import sys
 import tomllib
 from pathlib import Path
@@ -104,7 +105,7 @@ def main():
     corner = spicerun.corner()["name"]
     if corner != fit.corner:
         raise RecordError(f"the record is at {fit.corner}, the run at {corner}")
-    folder = ROOT / f"build/tdc-jitter/{corner}"
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / f"build/tdc-jitter/{corner}")
     timing = tdc.characterise(folder / "tdc")
     value, point = jitter(fit, spectrum, timing["thresholds_s"], folder)
     limit = jitter_limit_ps()
