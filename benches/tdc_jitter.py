@@ -114,6 +114,8 @@ def main():
     print(f"tdc_dnl_max_lsb = {timing['dnl_max_lsb']:.3f}")
     print(f"k_register = {point.k_code}")
     print(f"jitter_ps = {value * 1e12:.3f}")
+    children = os.times()
+    print(f"cpu_s = {children.user + children.system + children.children_user + children.children_system:.1f}")
     if value * 1e12 > limit:
         print(f"tdc_jitter: {value * 1e12:.2f} ps is over the jitter row's limit of {limit:g} ps")
         sys.exit(1)
