@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -210,6 +211,7 @@ def characterise(folder):
 
 
 def main():
+    started = time.process_time()
     folder = os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / "build/fbdiv" / spicerun.corner()["name"]
     result = characterise(folder)
     print(f"count_ok = {int(result['count_ok'])}")
@@ -221,6 +223,8 @@ def main():
     print(f"ref_delay_ps = {result['ref_delay_s'] * 1e12:.2f}")
     print(f"clock_delay_ps = {result['clock_delay_s'] * 1e12:.2f}")
     print(f"refbuf_power_uw = {result['refbuf_power_w'] * 1e6:.2f}")
+    children = os.times()
+    print(f"cpu_s = {time.process_time() - started + children.children_user + children.children_system:.1f}")
 
 
 if __name__ == "__main__":

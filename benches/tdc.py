@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -259,6 +260,7 @@ def characterise(folder):
 
 
 def main():
+    started = time.process_time()
     folder = os.environ.get("SIGNOFF_DIR") or spicerun.ROOT / "build/tdc" / spicerun.corner()["name"]
     result = characterise(folder)
     print(f"lsb_ps = {result['lsb_s'] * 1e12:.3f}")
@@ -271,6 +273,8 @@ def main():
     print(f"bubble_samples = {result['bubble_samples']}")
     for k, value in enumerate(result["thresholds_s"]):
         print(f"threshold_{k}_ps = {value * 1e12:.3f}")
+    children = os.times()
+    print(f"cpu_s = {time.process_time() - started + children.children_user + children.children_system:.1f}")
 
 
 if __name__ == "__main__":
