@@ -2,7 +2,7 @@
 
 The review's CI run spent 8157 CPU-seconds in the loop bench over tt, ss and ff, 2556 in the model bench over its five corners, and another 2556 in the reruns of the model bench for the fault `tdc_stage_default_width_jitter`. Its longest single ngspice process, a corner's ten transistor cycles, ran for over ten minutes. This note covers what was measured in those two benches, the one cause found and removed in the ten-cycle deck, and what the model bench and its fault leave.
 
-Every run below was made at commit 0785b1d or on this branch, on the schematics with the divider's extracted layout, as `signoff sim` sets them up. The machine was shared with three other sessions (a load of 11 to 17 on 8 cores), so CPU-seconds run high against an idle machine. Counts of time points and iterations do not depend on the load.
+Every run below was made at commit 0785b1d or on the commits that followed it (96c28de to a914f85), on the schematics with the divider's extracted layout, as `signoff sim` sets them up. The machine was shared with three other sessions (a load of 11 to 17 on 8 cores), so CPU-seconds run high against an idle machine. Counts of time points and iterations do not depend on the load.
 
 ## Loop bench at tt
 
@@ -58,7 +58,7 @@ The ten cycles' figures at tt, from the deck as the bench ran it and from the va
 | Fine code's mean move, its sign | +1.375, right | +0.92, right | +1.175, right | +1.175, right |
 | Power | 11.422 mW | 11.433 mW | 11.432 mW | 11.430 mW |
 
-The bench's own `ten_cycles` on this branch, from the same presets and the same header and cells, gave the trtol 2 and KLU column to every digit (24342 points, 3844 rejected, 96310 iterations, 4.70 a point) in 410.5 CPU-s with its Python, against 726 CPU-s for the ten cycles in the bench's run above. The count and the correction's sign are the same in every deck, and the power moves by 0.1 %. The start error depends on where the feedback divider starts from the operating point and on the feedback period measured in the first cycles, and it moved by up to 25 ps between decks that differ only in the solver. The end error grows much less once the DCO runs at its true frequency.
+The bench's own `ten_cycles` with the change, from the same presets and the same header and cells, gave the trtol 2 and KLU column to every digit (24342 points, 3844 rejected, 96310 iterations, 4.70 a point) in 410.5 CPU-s with its Python, against 726 CPU-s for the ten cycles in the bench's run above. The count and the correction's sign are the same in every deck, and the power moves by 0.1 %. The start error depends on where the feedback divider starts from the operating point and on the feedback period measured in the first cycles, and it moved by up to 25 ps between decks that differ only in the solver. The end error grows much less once the DCO runs at its true frequency.
 
 The ten cycles at ss and ff were run from presets measured at those corners, through a scratch configuration with the loop's cells that runs the bench's `corner_fit`, `presets`, `reference_delay` and `ten_cycles` under `signoff sim`:
 
@@ -96,7 +96,7 @@ The operating point also converged with KLU and trtol 7 at ss (105 C, 1.71 V) an
 
 ## Model bench at tt
 
-`signoff sim signoff/thiquad.toml model --corner tt` on this branch printed `cpu_s = 408.7` (8 min 41 s of wall time). Its fit records its parts' CPU:
+`signoff sim signoff/thiquad.toml model --corner tt` at commit 96c28de printed `cpu_s = 408.7` (8 min 41 s of wall time). Its fit records its parts' CPU:
 
 | Part | Block benches' functions | ngspice runs | CPU-s |
 |---|---|---|---|
@@ -119,7 +119,7 @@ signoff offers one lighter way, a fault with its own test (`command` and `says`)
 
 | Run of `python3 benches/tdc_jitter.py` (outside signoff, schematics) | TDC LSB | Largest bin error | K register | Jitter | Exit | CPU-s |
 |---|---|---|---|---|---|---|
-| This branch | 31.065 ps | 0.019 LSB | 83 | 9.582 ps | 0 | 108.6 |
+| Commit 9bb3a9b | 31.065 ps | 0.019 LSB | 83 | 9.582 ps | 0 | 108.6 |
 | A copy with `tests/faults/tdc_stage_default_width.patch` and `make netlists` | 36.341 ps | 1.508 LSB | 67 | 18.137 ps | 1, "18.14 ps is over the jitter row's limit of 15 ps" | 108.6 |
 
-On this branch it gives the model bench's own 9.582 ps. The patched copy's 18.14 ps compares with 18.24 ps from the patched model bench at tt in the CI run of commit 70ff2b7. The test is not a row, and it judges the jitter at tt alone on a recorded DCO, where the row's rerun judged five corners on a DCO simulated afresh. The fault check only has to show that the slip is caught, and the slip lies in the TDC alone, so this is what the fault entry should use. Its cost is about 110 CPU-s, or twice that if signoff runs the test on the clean copy too, against about 2045 CPU-s for the model bench's five corners.
+At commit 9bb3a9b it gives the model bench's own 9.582 ps. The patched copy's 18.14 ps compares with 18.24 ps from the patched model bench at tt in the CI run of commit 70ff2b7. The test is not a row, and it judges the jitter at tt alone on a recorded DCO, where the row's rerun judged five corners on a DCO simulated afresh. The fault check only has to show that the slip is caught, and the slip lies in the TDC alone, so this is what the fault entry should use. Its cost is about 110 CPU-s, or twice that if signoff runs the test on the clean copy too, against about 2045 CPU-s for the model bench's five corners.
