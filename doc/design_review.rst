@@ -8,7 +8,9 @@ benches and its failure notes were read in a separate review (L1 to L10), and a 
 of the revised plan against the budgets added L11 to L17. A review of the drawn divider, the
 corners and the flow gave M1 to M16, in two tables: one on the output path (M1, M2, M3, M9, M12,
 M13 and M15), and one on the logic's pipeline and power, the model's agreement, CI's time and the
-whole loop (M4 to M8, M10, M11, M14 and M16). Each row gives the failing case, its severity, the fix as built, and the test or run that
+whole loop (M4 to M8, M10, M11, M14 and M16). A review of the release candidate gave N1 to N12, of
+which the table here holds those on CI's cost and the TDC (N1, N9 and N10); N2 to N8, N11 and N12 have no
+fix or covering run yet. Each row gives the failing case, its severity, the fix as built, and the test or run that
 covers it.
 
 The tests named below run in three places. The unit benches of the logic (``tests/rtl``) and the
@@ -678,3 +680,65 @@ loop (M4 to M8, M10, M11, M14 and M16).
        the first zero crossing, run from the same presets and offsets) plus 20 cycles.
      - ``tests/test_model_stepmetrics.py`` cases on a known undershoot and its turn, the mean
        trace and the window; the runs' CPU times are printed by the loop bench.
+
+Review of the release candidate
+-------------------------------
+
+The release candidate (commit 0785b1d) was run through CI again on a clean clone and read with its
+netlists, decks, records and plots (N1 to N8), and a second reader then checked the revised plan by
+arithmetic (N9 to N12). This table holds the findings on CI's cost and the TDC (N1, N9 and N10). The
+CPU figures in the last column are the ``cpu_s`` that each bench prints, from ``signoff sim`` runs
+on a machine shared with other simulations unless a CI run is named, so they scatter by about 10 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - CI took 4488 s and 415 CPU-minutes on an idle 8-core machine (loop bench 8157 CPU-s, quad
+       4479, model 2556 and as much again in the jitter fault's reruns, flow 2139, bias 779,
+       divider 776), about 208 minutes on two cores against the 120-minute limit.
+     - CI over its limit on two cores
+     - ``.ci/run`` prints its CPU minutes from the machine's counters and from its own processes,
+       and a table of every bench's CPU summed from the ``cpu_s`` line that each bench now prints
+       (``tdc`` and ``fbdiv`` printed none). The ten transistor cycles take KLU and a truncation
+       tolerance of 2 where the logic's XSPICE devices had cut it to 1 (failure note on the loop and
+       model benches' CPU). The jitter fault is judged by its own test at tt on the recorded
+       plant, the divider's square-clock runs are a bench of their own so that the load-clock
+       fault reruns only them, the flow places on one thread with padded cells and a narrower
+       ``ki``, and the quad bench starts each corner at its own DCO codes.
+     - The CI run named in the README prints the total and the table; ``ci_time`` in
+       ``signoff/pending`` carries each attempt's breakdown. ``tests/test_cpu_report.py``,
+       ``tests/test_spicerun.py`` (solver counts), ``tests/test_tdc_jitter.py``,
+       ``tests/test_divider.py`` (parts) and ``tests/test_flow.py``.
+   * - N9
+     - The first levers named for N1 reach about 260 to 290 CPU-minutes by the reviewer's estimate,
+       and on two cores the longest single ngspice process, a ten-cycle run of over ten minutes,
+       leaves cores waiting.
+     - CI over its limit on two cores
+     - The budget is built bench by bench from the printed CPU. The ten-cycle deck's time points
+       were counted: 32452 tried and 7602 rejected for 17760 maximum steps, because the
+       truncation tolerance had been lowered for the XSPICE devices. With the tolerance at 2 and
+       KLU the run takes 20413 to 28956 points and 343 to 490 CPU-s at ss, tt and ff, under ten
+       minutes on the shared machine. The quad bench's samples already skip the step, range and
+       end codes, and a reordered trim search that saved about 800 CPU-s a CI run was reverted
+       because it moved the mismatch row's figure (failure note on the quad bench's CPU).
+     - The loop bench prints each run's time points, rejected points and Newton iterations, and
+       its CPU; the ten cycles at tt, ss and ff kept 24 DCO periods a feedback period and a fine
+       correction of the right sign. ``tests/test_loop.py`` checks that only the transistor decks
+       carry the solver settings and that the step stays 1/50 of a DCO cycle.
+   * - N10
+     - A single-ended sampler deciding at its own trip point widens alternate bins by about
+       ±20 ps at ss, and a 62 to 66 ps zero bin takes the jitter to about 16 ps; 16 such samplers
+       and the 168-device line are about 330 devices.
+     - risk to ``jitter``
+     - Not on main. A TDC of 322 devices with pulsed differential samplers of nine devices, which
+       decide at the crossing of the line's two rails, meets the TDC rows and the zero bin at the
+       five corners on branch tdc, but the loop bench at tt misses ``model_overshoot`` with it
+       (20.28 % against 20 %), so the TDC of 472 devices stays and ``tdc_devices`` is pending.
+     - ``tdc_devices`` in ``signoff/pending`` with that branch's figures.
