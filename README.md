@@ -16,7 +16,7 @@ Leaf cells are xschem schematics in `cells/`; the feedback divider and the analo
 
 ## Results
 
-The figures below come from the CI run of commit 6d59d63 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`). An earlier CI run of commit 9a0b91c, made beside the mismatch sweep, gave the same figure for every row except the four flow rows, which it could not measure because the flow bench had not finished within its 30-minute time-out on that loaded machine; the time-out is now 60 minutes. The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; the logic's rows come from its RTL and from the stock OpenROAD flow; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell. Both configurations ended `SIGNOFF PASS`: every row below met, and every planted fault caught (four in the thiquad configuration, one in the divider's). The project's own open items, which signoff does not judge, are listed after the table.
+The figures below come from the CI run of commit 2e09301 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`). The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; the logic's rows come from its RTL and from the stock OpenROAD flow; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell. Both configurations ended `SIGNOFF PASS`: every row below met, and every planted fault caught (four in the thiquad configuration, one in the divider's). The project's own open items, which signoff does not judge, are listed after the table.
 
 | Row | Limit | Worst figure | Bench | Verdict |
 |---|---|---|---|---|
@@ -28,7 +28,8 @@ The figures below come from the CI run of commit 6d59d63 (`bash .ci/run` on a cl
 | `divider_low` | at most 0.6 GHz | 0.3875 GHz (ff) | `divider` | met |
 | `divider_high` | at least 1.5 GHz | 1.5875 GHz (ss), extracted layout | `divider` | met |
 | `divider_quiet` | 0 edges | 0 at every corner | `divider` | met |
-| `divider_symmetric_start`, `divider_full_swing` | 1 | 1 at every corner | `divider` | met |
+| `divider_symmetric_start` | 1 | 1 at every corner | `divider` | met |
+| `divider_full_swing` | 1 | 1 at every corner | `divider_swing` | met |
 | `tdc_lsb` | at most 45 ps | 39.02 ps (ss) | `tdc` | met |
 | `tdc_read` | 0 cycles | 0 | `tdc` | met |
 | `tdc_dnl` | at most 0.5 LSB | 0.031 LSB (ss) | `tdc` | met |
@@ -55,17 +56,17 @@ The figures below come from the CI run of commit 6d59d63 (`bash .ci/run` on a cl
 | `lock_corners` | 1 at tt, ss, ff | 1 at each | `loop` | met |
 | `model_settling` | at most 20 %, tt, ss, ff | 1.83 % (tt); 0.95 % at ss, 0.91 % at ff | `loop` | met (bench-model loop against the model) |
 | `model_overshoot` | at most 20 %, tt, ss, ff | 14.61 % (ss); 11.69 % at tt, 11.72 % at ff | `loop` | met (bench-model loop against the model) |
-| `power` | at most 20 mW at tt, N = 24 | 11.42 mW, the analog top on transistors; with the logic's 1.10 mW, 12.51 mW for the IP | `loop` | met |
+| `power` | at most 20 mW at tt, N = 24 | 11.43 mW, the analog top on transistors; with the logic's 1.13 mW, 12.56 mW for the IP | `loop` | met |
 | `logic_bench` | 0 cases | 0 failures | `logic` | met |
 | `logic_reset` | 0 outputs | 0 | `logic` | met |
-| `flow_setup` | at least 0 ns, slow and fast, 5 % derate | +0.902 ns (slow), +4.618 ns (fast) | `flow` | met |
-| `flow_hold` | at least 0 ns, slow and fast, 5 % derate | +0.160 ns (fast) | `flow` | met |
+| `flow_setup` | at least 0 ns, slow and fast, 5 % derate | +1.253 ns (slow), +4.744 ns (fast) | `flow` | met |
+| `flow_hold` | at least 0 ns, slow and fast, 5 % derate | +0.162 ns (fast) | `flow` | met |
 | `flow_routed` | 0 violations | 0 | `flow` | met |
-| `logic_power` (the project's own) | at most 2.5 mW at tt | 1.099 mW, routed, typical Liberty, the activity of its own gate-level simulation in LOCK | `flow` | met |
+| `logic_power` (the project's own) | at most 2.5 mW at tt | 1.132 mW, routed, typical Liberty, the activity of its own gate-level simulation in LOCK | `flow` | met |
 
-The stretch rows are printed and gate nothing: `quad_trimmed_stretch` and `jitter_stretch` are met at every corner, and `quad_untrimmed` reads 1.00° to 1.50° over the corners. The thiquad configuration's four faults (three patches in `tests/faults`) were each caught by a row: a saturated sample given the wrong sign in the logic by `logic_bench` (1 case); one TDC stage left at the symbol's default width by `tdc_dnl` (1.623 LSB at ff) and, as a second fault from the same patch, by `jitter` in the model (20.72 ps at sf, 16.50 to 20.72 ps over the five corners); and the Q latch's load coupling capacitor driven from its own tail's clock by `divider_full_swing` (0 at three corners). The divider's configuration caught its layout fault, a cross-coupled pMOS gate strapped to the wrong track, by LVS.
+The stretch rows are printed and gate nothing: `quad_trimmed_stretch` and `jitter_stretch` are met at every corner, and `quad_untrimmed` reads 1.00° to 1.50° over the corners. The thiquad configuration's four faults (three patches in `tests/faults`) were each caught, three by a row and one by its own test: a saturated sample given the wrong sign in the logic by `logic_bench` (1 case); one TDC stage left at the symbol's default width by `tdc_dnl` (1.623 LSB at ff) and, as a second fault from the same patch, by its own test on the `jitter` row (`benches/tdc_jitter.py`, which walks the patched TDC at tt and runs the model's cold start and jitter on the plant recorded from a model bench run at tt: 18.14 ps against 15 ps); and the Q latch's load coupling capacitor driven from its own tail's clock by `divider_full_swing` (0 at three corners). The divider's configuration caught its layout fault, a cross-coupled pMOS gate strapped to the wrong track, by LVS.
 
-What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, in which all 100 samples meet both rows but the target's own run lost four samples to time-outs on a loaded machine (below), the output buffer's rise against fall delay under mismatch at ss (39 of 100 samples over 15 ps, a row of the project's own), the fine step, which three attempts have not yet brought inside the plan's 0.04 to 0.06 % at every corner, and CI's time. The output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives, 21.1 ps with the earlier buffer, is 11.79 ps with the narrower second-stage nMOS (quad crossings note). The whole transistor loop at ff, which did not lock within a fixed 150 cycles at commit 5c13978, locked at commit 38e9f4b, where the run goes on until the lock flag has been high for 66 cycles (the whole transistor loop, below).
+What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, in which all 100 samples meet both rows but the target's own run lost four samples to time-outs on a loaded machine (below), the output buffer's rise against fall delay under mismatch at ss (39 of 100 samples over 15 ps, a row of the project's own), the fine step, which three attempts have not yet brought inside the plan's 0.04 to 0.06 % at every corner, CI's time, and the TDC's device count (a lighter TDC is built but not merged, because the loop bench at tt misses `model_overshoot` with it). The output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives, 21.1 ps with the earlier buffer, is 11.79 ps with the narrower second-stage nMOS (quad crossings note). The whole transistor loop at ff, which did not lock within a fixed 150 cycles at commit 5c13978, locked at commit 38e9f4b, where the run goes on until the lock flag has been high for 66 cycles (the whole transistor loop, below).
 
 ## The drawn divider
 
@@ -233,7 +234,27 @@ Other targets:
 
 ## CI time
 
-`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test`, draws the divider (`make layout`), runs every configuration in `signoff/`, and prints `signoff/pending` and its own wall time. The CI run of commit 6c04a51, on a clean clone with an empty HOME and nothing else running on this 8-core machine, printed `CI wall time: 3448 s` (57 minutes) and took 335 CPU-minutes by the machine's CPU counters, read just before its start and just after its end. Spread over two cores that is about 168 minutes by count, over the 120-minute limit; on eight cores it is nearly twice the 30-minute aim. Its stages: the packages, `make test` (559 tests in 29 s) and the layout about 40 s, the divider's configuration 190 s, the thiquad configuration's benches 2231 s and its four faults 986 s. The benches' own CPU figures in that run: the loop bench 6245 s (1895 to 2273 s a corner, each running its four settling runs and its ten transistor cycles side by side after the presets; 1316 to 1535 s of wall time a corner beside the other benches), the quad bench 3637 s (five corners and ten samples at tt, 175 to 345 s a run), the model bench 1954 s (360 to 425 s a corner), the flow bench 1857 s, the divider bench 797 s, the bias bench 655 s, the DCO bench 409 s and the logic bench 66 s. The faults rerun the benches of the row that each must move at every corner of that row: the model bench at five corners for the TDC stage fault on `jitter` is the longest of them. Earlier CI runs: commit ba2937a took 3063 s and about 270 CPU-minutes (the loop's runs one after another), and a run of `.ci/run` held to two cores (`taskset -c 0,1`) on that commit was still in the loop bench after 73 minutes and was stopped unfinished. The CI run of commit 6d59d63 ended `SIGNOFF PASS` for both configurations and printed `CI wall time: 4876 s`, on a machine it shared at first with the end of the mismatch sweep and later with four reruns of that sweep's samples, so that figure is not the time of CI alone. The CI run of commit 9a0b91c, made beside the 100-sample mismatch sweep on the same eight cores, printed `CI wall time: 5198 s`; its flow bench had not finished within its 30-minute time-out there (detailed routing ran from 16:30 and was still reading pin access 18 minutes later), so that time-out is now 60 minutes, which also allows for a two-core machine. A third attempt at the CPU (failure note on CI CPU time) profiled the quad, model and flow benches and took two probes out of the quad bench's DCO search, about 30 CPU-seconds a CI run. The 30-minute aim and the two-core limit are open, as `ci_time` in `signoff/pending`.
+`.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test`, draws the divider (`make layout`), runs every configuration in `signoff/`, and prints a table of every bench's CPU (summed from the `cpu_s` line that each bench prints last, `benches/cpu_report.py`), `signoff/pending`, its own wall time and its CPU minutes, from the machine's counters and from its own processes. CI's budget is 220 CPU-minutes, which ends within the 120-minute limit on two cores.
+
+The CI run of commit 2e09301, on a clean clone with an empty HOME and nothing else running on this 8-core machine, printed `CI wall time: 2334 s (38 minutes)` and 267 CPU-minutes by the machine's counters (266 by its own processes), so it is still over the budget and `ci_time` stays open. Its stages: the divider's configuration 137 s of simulation, the thiquad configuration's spec stage 1912 s and its four faults 238 s; the packages, the build, `make test` (599 Python tests in 34 s) and the layout took the rest, under a minute. The benches' own CPU in that run:
+
+| Bench | Runs | CPU-s | CPU-s in the CI run of commit 0785b1d |
+|---|---|---|---|
+| `loop` (presets, four settling runs and ten transistor cycles a corner) | 3 | 5592 | 8157 |
+| `quad` (five corners and ten samples at tt) | 15 | 3110 | 4479 |
+| `model` | 5 | 1928 | 2556 |
+| `flow` | 1 | 1303 | 2139 |
+| `bias` | 5 | 674 | 779 |
+| `divider` in the divider's configuration | 5 | 583 | |
+| `divider` (lock range, starts, held clocks) and `divider_swing` (square clocks) | 10 | 710 | 776 |
+| `tdc` | 5 | 467 | |
+| `fbdiv` | 5 | 404 | |
+| `dco` | 5 | 327 | 365 |
+| `logic` | 1 | 55 | 68 |
+| faults: TDC stage on `tdc_dnl`, on `jitter` (own test at tt), load clock, saturated sign | 12 | 639 | 2556 in the jitter fault's model bench reruns alone |
+| all benches | 72 | 15793 | |
+
+The longest single ngspice process was a settling run at tt, 454 CPU-s, and the ten transistor cycles took 398 to 515 CPU-s a corner, under ten minutes. The changes since commit 0785b1d are the ten transistor cycles' solver settings (KLU and a truncation tolerance of 2, where the logic's XSPICE devices had lowered it to 1), the jitter fault's own test in place of five model bench reruns, the divider's square-clock runs in a bench of their own, the flow's placement on one thread with padded cells and a narrower `ki`, and the quad bench's start at each corner's own DCO codes (failure notes on the CPU of the loop and model benches, of the quad bench and of the flow and block benches). The TDC of 472 devices, the largest lever left, is still in every settling, ten-cycle and walk simulation. Earlier runs: commit 0785b1d took 4488 s and 415 CPU-minutes (the design review's run), commit 6c04a51 3448 s and 335 CPU-minutes, and commit ba2937a 3063 s and about 270 CPU-minutes.
 
 ## Files
 
