@@ -1,4 +1,4 @@
-# CI CPU time: third attempt
+# CI CPU time
 
 The CI run of commit 6c04a51 took 335 CPU-minutes, where the two-core limit allows about 220. This attempt looked for cuts that leave every printed figure of a bench as it was. Each candidate was run at one corner with `signoff sim signoff/thiquad.toml BENCH --corner C --samples 0 -j 1`, before and after, on a machine shared with other sessions, and the bench's own `cpu_s` is quoted. signoff ran these benches on the schematics. The runs before a cut were made at commit ae6d93f and the quad runs after it at commit 3e6f6ba. Where the CPU went was read from a cProfile of the bench script and from the user time of every ngspice process.
 
@@ -53,3 +53,23 @@ The largest parts that remain are all simulator time at a fixed step: the loop b
 ## Flow time-out on a loaded machine
 
 The CI run of commit 9a0b91c shared the eight cores with the mismatch sweep, and its flow bench had not finished after its 30-minute time-out (detailed routing started at 16:30 and was still reading pin access 18 minutes later), so the four flow rows gave no value. The time-out is now 60 minutes (commit 6d59d63), and the CI run of that commit measured the same flow figures and ended `SIGNOFF PASS`.
+
+## Fourth attempt
+
+The design review's CI run of commit 0785b1d took 415 CPU-minutes and 4488 s on an idle 8-core machine. `.ci/run` now prints its CPU minutes from the machine's counters and from its own processes, and a table of every bench's CPU summed from the `cpu_s` line that each bench prints last (the tdc and fbdiv benches printed none before). Each change below was measured at one corner with `signoff sim` on a shared machine, and the whole was then measured by the CI run of commit 2e09301 on a clean clone with an empty HOME and nothing else running:
+
+| Bench | CPU-s, commit 0785b1d | CPU-s, commit 2e09301 | Change |
+|---|---|---|---|
+| loop | 8157 | 5592 | ten transistor cycles with KLU and trtol 2 (failure note on the loop and model benches' CPU) |
+| quad | 4479 | 3110 | each corner starts at its own DCO codes (failure note on the quad bench's CPU); the rest is the idle machine |
+| model | 2556 | 1928 | none; the idle machine |
+| model, jitter fault | 2556 | 81 | own test at tt on a recorded plant |
+| flow | 2139 | 1303 | placement on one thread, padded cells, `ki` of 19 bits (failure note on the flow and block benches' CPU) |
+| divider, thiquad configuration | 776 | 569 + 141 | square-clock runs in `divider_swing`, so the load-clock fault reruns only them (104 CPU-s) |
+| bias, dco, logic | 779, 365, 68 | 674, 327, 55 | none |
+
+CI took 2334 s and 267 CPU-minutes by the machine's counters, so the budget of 220 is still missed by 47 CPU-minutes. The longest single ngspice process was 515 CPU-s (ten transistor cycles at ff), under ten minutes. The run had every core busy for most of the spec stage, and the benches that did not change took 4 to 25 % less CPU than in the review's run, so part of the drop is the load the two runs had, not the changes.
+
+What was tried and not taken is in the three notes named above: a trim that follows one search to its end (it moved the mismatch row's figure), 20 settling cycles or 50 steps a cycle in the divider bench (they moved the fs low edge), trtol 7 in the transistor runs (the ff ring ran 0.1 % fast and the ten cycles corrected the wrong way), `bypass=1` and a higher trtol in the settling runs (they moved the ring and the runs' errors).
+
+Two levers are left. A TDC of 322 devices in place of 472 is built and meets its own rows, the model rows and the loop rows at ss and ff, but the loop bench at tt read `model_overshoot` 20.28 % against 20 % with it, so it is not merged (`tdc_devices` in the pending list). It would take about a quarter of the transistors out of every settling, ten-cycle and walk simulation. The quad bench's ten samples took 2283 of its 3110 CPU-s, most of it in the trim, which reads each code 6 or 18 periods after a step, before the code settles. A trim that reads settled codes is needed for the figure as well as for the cost.
