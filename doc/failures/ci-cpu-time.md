@@ -68,7 +68,7 @@ The design review's CI run of commit 0785b1d took 415 CPU-minutes and 4488 s on 
 | divider, thiquad configuration | 776 | 569 + 141 | square-clock runs in `divider_swing`, so the load-clock fault reruns only them (104 CPU-s) |
 | bias, dco, logic | 779, 365, 68 | 674, 327, 55 | none |
 
-CI took 2334 s and 267 CPU-minutes by the machine's counters, so the budget of 220 is still missed by 47 CPU-minutes. The longest single ngspice process was 515 CPU-s (ten transistor cycles at ff), under ten minutes. The run had every core busy for most of the spec stage, and the benches that did not change took 4 to 25 % less CPU than in the review's run, so part of the drop is the load the two runs had, not the changes.
+CI took 2334 s and 267 CPU-minutes by the machine's counters, so the budget of 220 is still missed by 47 CPU-minutes. The longest single ngspice process was 515 CPU-s (ten transistor cycles at ff), under ten minutes. The run had every core busy for most of the spec stage, and the benches that did not change took 10 to 25 % less CPU than in the review's run, so part of the drop is the load the two runs had, not the changes.
 
 What was tried and not taken is in the three notes named above: a trim that follows one search to its end (it moved the mismatch row's figure), 20 settling cycles or 50 steps a cycle in the divider bench (they moved the fs low edge), trtol 7 in the transistor runs (the ff ring ran 0.1 % fast and the ten cycles corrected the wrong way), `bypass=1` and a higher trtol in the settling runs (they moved the ring and the runs' errors).
 
