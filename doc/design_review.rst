@@ -739,6 +739,9 @@ on a machine shared with other simulations unless a CI run is named, so they sca
      - risk to ``jitter``
      - Not on main. A TDC of 322 devices with pulsed differential samplers of nine devices, which
        decide at the crossing of the line's two rails, meets the TDC rows and the zero bin at the
-       five corners on branch tdc, but the loop bench at tt misses ``model_overshoot`` with it
-       (20.28 % against 20 %), so the TDC of 472 devices stays and ``tdc_devices`` is pending.
+       five corners on branch tdc, but the loop bench at tt missed ``model_overshoot`` with it
+       (20.28 % against 20 %). The miss was traced to the settling deck's behavioural DCO, whose
+       edges fall about 1.4 ps rms off at the deck's 0.3 ns step; at 50 ps the loop bench at tt
+       meets the row (8.55 %), but ss and ff have not been rerun with that step, so the TDC of
+       472 devices stays and ``tdc_devices`` is pending.
      - ``tdc_devices`` in ``signoff/pending`` with that branch's figures.
