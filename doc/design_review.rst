@@ -283,16 +283,16 @@ Review of the first loop
        division at a swing the next stage could not use.
      - blocks the divider rows and start-up
      - The clocks are AC-coupled into the latches, whose tails and loads are biased from mirrors
-       and clamped against full-swing clocks. The common-mode state is no longer stable. Every
-       lock run starts from the symmetric operating point with no .ic, and the lock rule also
-       requires the buffered outputs to swing rail to rail. The phasor equations are in
-       ``model/phasor.py``.
+       and clamped against full-swing clocks. Every lock run starts from the symmetric operating
+       point with no .ic, and the lock rule also requires the buffered outputs to swing rail to
+       rail. The phasor equations are in ``model/phasor.py``. The common-mode state is still stable
+       after a restart at ss, -40 C and in the symmetric start at ff, 1.89 V, 105 C; not mended.
      - The divider bench (``benches/divider.py``) in rows ``divider_low``, ``divider_high``,
        ``divider_quiet``, ``divider_symmetric_start`` and ``divider_full_swing``, and the fault
        ``divider_load_clock``, which must fail ``divider_full_swing``. ``tests/test_phasor.py``
        checks the equations against the letter's values (for example
-       ``test_alpha0_is_87_7_degrees``). The crossing runs meet every divider row (the divider
-       crossing notes).
+       ``test_alpha0_is_87_7_degrees``). Rows ``restart_inband_divides`` and ``divider_low_hot``
+       show the open cases, pending, as do two crossings (the divider crossing notes).
    * - L5
      - The divider bench wrote every corner to one fixed folder, and corners and mismatch samples
        run side by side overwrote each other's waveforms.
