@@ -335,7 +335,7 @@ TOP_PORTS = {
     "vss": ("supply", "ground"),
     "ref_in": ("input", "50 MHz reference from a 50 Ω source"),
     "out_i": ("output", "I clock, 400 to 600 MHz, onto the clock spine"),
-    "out_q": ("output", "Q clock, in quadrature with out_i, onto the clock spine"),
+    "out_q": ("output", "Q clock, 90° after out_i, onto the clock spine"),
     "en": ("input", "bias and DCO enable"),
     "c": ("input", "coarse band code of the DCO DAC"),
     "f": ("input", "fine code of the DCO DAC"),
@@ -590,7 +590,9 @@ a stuck comparator makes them, the trim returns to 128. The PLL stays locked in 
 - **Bypass** (mode 2) drives coarse, fine and trim from MANUAL_DCO and MANUAL_TRIM with the loop open. Both
   halves of a code reach the outputs together on the MANUAL_TRIM write.
 - **start_at_track** loads the preset codes and K, enters TRACK at once and goes on to LOCK without GAIN
-  and TRIM. The transistor loop runs start this way.
+  and TRIM. The transistor loop runs start this way. The PI gains are scaled by K as the GAIN register
+  holds it (84 after reset), so the bandwidth and peaking figures hold only when that register holds the
+  K that GAIN measured on the same chip at the same N.
 - A write of DIVIDE restarts from BAND, and `restart` goes back to RESET. Both clear the flags
   `band_fail`, `acq_fail` and `trim_fail`.
 """

@@ -235,7 +235,9 @@ Modes and flags
   and holds the sequencer in RESET. The MANUAL_DCO fields wait in a shadow until MANUAL_TRIM is
   written, so both halves of a code reach the outputs in the same cycle.
 - ``start_at_track`` loads the preset coarse, fine and trim and the K register, enters TRACK
-  without waiting in RESET, and goes on to LOCK, skipping GAIN and TRIM.
+  without waiting in RESET, and goes on to LOCK, skipping GAIN and TRIM. The PI gains are scaled by
+  K as the GAIN register holds it (84 after reset), so the loop's bandwidth and peaking hold only
+  when that register holds the K that GAIN measured on the same chip at the same N.
 - A DIVIDE write restarts from BAND (after the hold, if written during one). A restart goes back
   to RESET. Both clear the flags.
 - ``en`` rises on the first clock after reset and stays high, so the bias settles during RESET.
