@@ -16,7 +16,7 @@ Leaf cells are xschem schematics in `cells/`; the feedback divider and the analo
 
 ## Results
 
-The figures below come from the CI run of commit 2e09301 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`). The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; the logic's rows come from its RTL and from the stock OpenROAD flow; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell. Both configurations ended `SIGNOFF PASS`: every row below met, and every planted fault caught (four in the thiquad configuration, one in the divider's). The project's own open items, which signoff does not judge, are listed after the table.
+The figures below come from the CI run of commit 9205bd5 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on `signoff/divider.toml` and `signoff/thiquad.toml`). The divider is simulated from its extracted layout (capacitance only) in every bench that includes it; every other block is simulated from its schematic with estimated wire loads. The jitter and the other model rows come from the model fitted to that run's block benches; the logic's rows come from its RTL and from the stock OpenROAD flow; every other figure is a simulation of the transistors. Each row gives the worst figure over the corners that the row is judged at (tt, ss, ff, sf and fs unless the row says otherwise) and where it fell. Both configurations ended `SIGNOFF OPEN`: every row below is met except the three marked open, which miss and stand on the pending list, and every planted fault was caught (four in the thiquad configuration, one in the divider's). Every figure of the rows that the CI run of commit 2e09301 also had is the same in both runs. The project's own open items, which signoff does not judge, are listed after the table.
 
 | Row | Limit | Worst figure | Bench | Verdict |
 |---|---|---|---|---|
@@ -30,6 +30,10 @@ The figures below come from the CI run of commit 2e09301 (`bash .ci/run` on a cl
 | `divider_quiet` | 0 edges | 0 at every corner | `divider` | met |
 | `divider_symmetric_start` | 1 | 1 at every corner | `divider` | met |
 | `divider_full_swing` | 1 | 1 at every corner | `divider_swing` | met |
+| `divider_low_hot` (the project's own) | at most 0.6 GHz at ff, 1.89 V, 105 °C | 0.6625 GHz, extracted layout | `divider` (divider's configuration) | open: the symmetric start fails below it |
+| `divider_high_hot` (the project's own) | at least 1.5 GHz at ff, 1.89 V, 105 °C | 2.6625 GHz, extracted layout | `divider` (divider's configuration) | met |
+| `divider_quiet_hot` (the project's own) | 0 edges at ff, 1.89 V, 105 °C | 0, extracted layout | `divider` (divider's configuration) | met |
+| `restart_inband_divides` (the project's own) | 1 at ss, 1.71 V, −40 °C | 0: after en is cycled, no division at coarse 9 and 8 | `restart` | open |
 | `tdc_lsb` | at most 45 ps | 39.02 ps (ss) | `tdc` | met |
 | `tdc_read` | 0 cycles | 0 | `tdc` | met |
 | `tdc_dnl` | at most 0.5 LSB | 0.031 LSB (ss) | `tdc` | met |
@@ -66,7 +70,7 @@ The figures below come from the CI run of commit 2e09301 (`bash .ci/run` on a cl
 
 The stretch rows are printed and gate nothing: `quad_trimmed_stretch` and `jitter_stretch` are met at every corner, and `quad_untrimmed` reads 1.00° to 1.50° over the corners. The thiquad configuration's four faults (three patches in `tests/faults`) were each caught, three by a row and one by its own test: a saturated sample given the wrong sign in the logic by `logic_bench` (1 case); one TDC stage left at the symbol's default width by `tdc_dnl` (1.623 LSB at ff) and, as a second fault from the same patch, by its own test on the `jitter` row (`benches/tdc_jitter.py`, which walks the patched TDC at tt and runs the model's cold start and jitter on the plant recorded from a model bench run at tt: 18.14 ps against 15 ps); and the Q latch's load coupling capacitor driven from its own tail's clock by `divider_full_swing` (0 at three corners). The divider's configuration caught its layout fault, a cross-coupled pMOS gate strapped to the wrong track, by LVS.
 
-What stands open, with its reason, is in `signoff/pending`: the long mismatch sweep, in which all 100 samples meet both rows but the target's own run lost four samples to time-outs on a loaded machine (below), the output buffer's rise against fall delay under mismatch at ss (39 of 100 samples over 15 ps, a row of the project's own), the fine step, which three attempts have not yet brought inside the plan's 0.04 to 0.06 % at every corner, CI's time, and the TDC's device count (a lighter TDC is built but not merged, because the loop bench at tt misses `model_overshoot` with it). The output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives, 21.1 ps with the earlier buffer, is 11.79 ps with the narrower second-stage nMOS (quad crossings note). The whole transistor loop at ff, which did not lock within a fixed 150 cycles at commit 5c13978, locked at commit 38e9f4b, where the run goes on until the lock flag has been high for 66 cycles (the whole transistor loop, below).
+What stands open, with its reason, is in `signoff/pending`: the divider's common-mode state, which the restart bench (`benches/restart.py`) shows in the chain at ss, 1.71 V, −40 °C after en is cycled, and the divider bench at ff, 1.89 V, 105 °C in the symmetric start, with the divider crossing at ss, 1.71 V, −40 °C that misses its upper edge, symmetric start and square clocks (failure note on the divider's common-mode state after a restart; four attempts, none built), the long mismatch sweep, in which all 100 samples meet both rows but the target's own run lost four samples to time-outs on a loaded machine (below), the output buffer's rise against fall delay under mismatch at ss (39 of 100 samples over 15 ps, a row of the project's own), the fine step, which three attempts have not yet brought inside the plan's 0.04 to 0.06 % at every corner, CI's time, and the TDC's device count (a lighter TDC is built but not merged, because the loop bench at tt misses `model_overshoot` with it). The output buffer's rise against fall delay at ss, 1.71 V, −40 °C with high passives, 21.1 ps with the earlier buffer, is 11.79 ps with the narrower second-stage nMOS (quad crossings note). The whole transistor loop at ff, which did not lock within a fixed 150 cycles at commit 5c13978, locked at commit 38e9f4b, where the run goes on until the lock flag has been high for 66 cycles (the whole transistor loop, below).
 
 ## The drawn divider
 
@@ -218,7 +222,7 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the whole sign-off of `signoff/thiquad.toml`, as CI runs it (most of the 335 CPU-minutes of the CI run in the CI time section) |
+| `make signoff` | the whole sign-off of `signoff/thiquad.toml`, as CI runs it (most of the CPU-minutes of the CI run in the CI time section) |
 | `make cocotb` | the logic's 208 cocotb cases against the plant model (about 55 CPU-seconds in the logic bench of the CI run of commit ba2937a) |
 | `make model CORNER=tt` | the model bench at one corner, then the model run again from the presets, offsets, first sample and stop cycle of the last `make signoff`'s settling runs at that corner (`settling_setup.json`), printing the same step table and agreement figures as the loop bench and the runs it read; it fails when there are none (`LOOP_RUNS` names another folder) (368 CPU-seconds and 6.1 minutes at ff in the clean clone of the CI run of commit 6c04a51, run with an empty HOME; it printed settle error 0.9087 % and overshoot error 11.7206 %, the loop bench's own figures at ff in that run) |
 | `make crossings` | the block benches at the crossings of the specification's ranges (the quad bench alone took 36 CPU-minutes over the ten crossings at commit c191d2a; the whole target was not timed since) |
@@ -236,25 +240,26 @@ Other targets:
 
 `.ci/run` installs what it uses (apt and pip), builds the netlists and the logic, runs `make test`, draws the divider (`make layout`), runs every configuration in `signoff/`, and prints a table of every bench's CPU (summed from the `cpu_s` line that each bench prints last, `benches/cpu_report.py`), `signoff/pending`, its own wall time and its CPU minutes, from the machine's counters and from its own processes. CI's budget is 220 CPU-minutes, which ends within the 120-minute limit on two cores.
 
-The CI run of commit 2e09301, on a clean clone with an empty HOME and nothing else running on this 8-core machine, printed `CI wall time: 2334 s (38 minutes)` and 267 CPU-minutes by the machine's counters (266 by its own processes), so it is still over the budget and `ci_time` stays open. Its stages: the divider's configuration 137 s of simulation, the thiquad configuration's spec stage 1912 s and its four faults 238 s; the packages, the build, `make test` (599 Python tests in 34 s) and the layout took the rest, under a minute. The benches' own CPU in that run:
+The CI run of commit 9205bd5, on a clean clone with an empty HOME and nothing else of this session running on this 8-core machine, printed `CI wall time: 4195 s (69 minutes)` and 478 CPU-minutes by the machine's counters (477 by its own processes), so it is over the budget and `ci_time` stays open. Its stages: the divider's configuration 177 s of simulation, the thiquad configuration's spec stage 3519 s and its four faults 435 s; the packages, the build, `make test` (608 Python tests in 44 s) and the layout took the rest. The benches' own CPU in that run, beside the CI run of commit 2e09301:
 
-| Bench | Runs | CPU-s | CPU-s in the CI run of commit 0785b1d |
+| Bench | Runs | CPU-s | CPU-s in the CI run of commit 2e09301 |
 |---|---|---|---|
-| `loop` (presets, four settling runs and ten transistor cycles a corner) | 3 | 5592 | 8157 |
-| `quad` (five corners and ten samples at tt) | 15 | 3110 | 4479 |
-| `model` | 5 | 1928 | 2556 |
-| `flow` | 1 | 1303 | 2139 |
-| `bias` | 5 | 674 | 779 |
-| `divider` in the divider's configuration | 5 | 583 | |
-| `divider` (lock range, starts, held clocks) and `divider_swing` (square clocks) | 10 | 710 | 776 |
-| `tdc` | 5 | 467 | |
-| `fbdiv` | 5 | 404 | |
-| `dco` | 5 | 327 | 365 |
-| `logic` | 1 | 55 | 68 |
-| faults: TDC stage on `tdc_dnl`, on `jitter` (own test at tt), load clock, saturated sign | 12 | 639 | 2556 in the jitter fault's model bench reruns alone |
-| all benches | 72 | 15793 | |
+| `loop` (presets, four settling runs and ten transistor cycles a corner) | 3 | 10584 | 5592 |
+| `quad` (five corners and ten samples at tt) | 15 | 6171 | 3110 |
+| `model` | 5 | 3427 | 1928 |
+| `flow` | 1 | 1728 | 1303 |
+| `tdc` | 5 | 906 | 467 |
+| `divider` in the divider's configuration, five corners and ff at 1.89 V, 105 °C | 6 | 893 | 583 (five corners) |
+| `bias` | 5 | 871 | 674 |
+| `divider` (lock range, starts, held clocks) and `divider_swing` (square clocks) | 10 | 929 | 710 |
+| `fbdiv` | 5 | 632 | 404 |
+| `restart` (ss, 1.71 V, −40 °C) | 1 | 600 | |
+| `dco` | 5 | 458 | 327 |
+| `logic` | 1 | 66 | 55 |
+| faults: TDC stage on `tdc_dnl`, on `jitter` (own test at tt), load clock, saturated sign | 12 | 1056 | 639 |
+| all benches | 74 | 28322 | 15793 |
 
-The longest single ngspice process was a settling run at tt, 454 CPU-s, and the ten transistor cycles took 398 to 515 CPU-s a corner, under ten minutes. The changes since commit 0785b1d are the ten transistor cycles' solver settings (KLU and a truncation tolerance of 2, where the logic's XSPICE devices had lowered it to 1), the jitter fault's own test in place of five model bench reruns, the divider's square-clock runs in a bench of their own, the flow's placement on one thread with padded cells and a narrower `ki`, and the quad bench's start at each corner's own DCO codes (failure notes on the CPU of the loop and model benches, of the quad bench and of the flow and block benches). The TDC of 472 devices, the largest lever left, is still in every settling, ten-cycle and walk simulation. Earlier runs: commit 0785b1d took 4488 s and 415 CPU-minutes (the design review's run), commit 6c04a51 3448 s and 335 CPU-minutes, and commit ba2937a 3063 s and about 270 CPU-minutes.
+The two benches this run adds, the restart bench and the divider bench's sixth corner, took 600 and 176 CPU-s. The benches that did not change took 1.2 to 1.9 times their CPU of the CI run of commit 2e09301 (the loop bench 1.9 times, its ten transistor cycles 654 to 963 CPU-s a corner). The DCO bench at tt, run alone on the idle machine after this CI run (`signoff sim signoff/thiquad.toml dco --corner tt`), took 77.8 CPU-s against 65 a corner in the run of commit 2e09301, so this machine was slower per CPU-second on this day, and more so while CI loaded all eight cores (81.7 to 99.9 CPU-s a corner in the CI run). The two runs' CPU figures therefore do not compare one to one; the cause of the slower machine was not traced. The earlier attempts on CI's time are in `ci_time` and in the failure notes on CPU time. Earlier runs: commit 2e09301 took 2334 s and 267 CPU-minutes, commit 0785b1d 4488 s and 415 CPU-minutes (the design review's run), commit 6c04a51 3448 s and 335 CPU-minutes, and commit ba2937a 3063 s and about 270 CPU-minutes.
 
 ## Files
 
